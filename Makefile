@@ -1,0 +1,33 @@
+PYTHON_BASE ?= python3.11
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CORNER ?= tt
+WORKERS ?= $(shell nproc)
+DEVELOPMENT := tests/cases/nets_development.toml
+PROOF := tests/cases/nets_proof.toml
+
+# The project itself is never installed into the venv: faults run in copies of
+# the tree, and each copy must import its own code.
+export REQUIREMENTS := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))
+
+.PHONY: run proof test venv
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet $$($(PYTHON) -c "$$REQUIREMENTS")
+	touch $@
+
+venv: $(VENV)/installed
+
+run: venv
+	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --corner $(CORNER) --workers $(WORKERS) \
+		--report build/reports/development_$(CORNER).md --command-line "make run"
+
+proof: venv
+	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \
+		--step-check m4_l160 --report reports/two_line_$(CORNER).md --command-line "make proof"
+
+test: venv
+	$(PYTHON) -m pytest -q
+	signoff run signoff/crosstalk.toml

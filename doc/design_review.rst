@@ -1,0 +1,108 @@
+Design review
+=============
+
+Two reviews of the plan found the cases below. Each row names the test or run that covers it in this project, or the row of ``signoff/pending`` under which it waits with its part.
+
+First review
+------------
+
+Three reviewers each hunted one kind of failure across the plan, with ngspice runs of kit cells on M4 and numpy models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Superposing single-aggressor responses misses both bounds
+     - high
+     - 200 um M4 with an opposite aggressor: superposed push-out 71 ps short of the reference. 300 um three-line net with two same-direction aggressors: 4.3% of VDD low
+     - every figure comes from one run with all switching aggressors; superposition only chooses the alignment
+     - the glitch and delay benches, which run every scenario in one run of each form. The two-aggressor case waits under ``release1:three_line_nets`` and the alignment under ``release1:glitch_alignment``
+   * - 2
+     - A quiet aggressor reduced segment by segment behaves as grounded
+     - high
+     - three-line M4 net: 3.35% of VDD low at 100 um, and the grounded fault then moves the prediction by under 0.4% of VDD
+     - the whole quiet line is reduced through its holding resistance, coupling caps kept; a line coupled to a switching aggressor is never reduced
+     - ``release1:quiet_reduction`` and ``release1:fault_quiet_grounded``. The holding resistance it needs is measured now (``tests/test_spice.py``)
+   * - 3
+     - A negative pi element that keeps the branch whole hides the sign fault
+     - high
+     - 20 um branch: any single sign flip gives a negative element, the branch is kept whole, and every check compares exact with exact
+     - a negative element is an error; moments checked against hand values; stub admittance against an AC run near 1/(2 pi R C_far)
+     - ``release1:branch_reduction`` and ``release1:fault_branch_sign``
+   * - 4
+     - The Release 3 proof has no power at 2% of VDD
+     - high
+     - short M4 nets: dropping the correlation moves sigma by 0.13 to 0.56% of VDD, so a sigma of 0 would pass
+     - grid cells of fixed size, Lseg in um, the proof net chosen beforehand from the linear form, a Monte Carlo sampler of its own
+     - ``release3:spatial_correlation``, ``release3:monte_carlo`` and ``release3:fault_correlation_length``
+   * - 5
+     - Run cost, fixed windows and CI arithmetic
+     - high
+     - decks started with uic took 68 to 230 s; a 300 um glitch was still above half its peak 550 ps after the edge
+     - operating-point start, 2 ps step checked against 0.5 ps, stop time from the net's RC, a run-cost table, CI on a fixed sample
+     - ``reports/two_line_tt.md`` (time step and run-cost sections). Every run fails when a line has not settled at the stop time or a glitch is still above half its peak
+   * - 6
+     - Deviations taken as Gaussian sigma give non-physical geometry
+     - medium
+     - T with a 35% sigma falls to zero or below in 10 to 47% of samples
+     - deviations taken as 3 sigma; a dimension at or below zero is an error
+     - ``release3:geometry``
+   * - 7
+     - Edge lines get the shielded ground capacitance on their open side
+     - medium
+     - two-line M4 net: 0.131 fF/um a line against setRC.tcl's 0.189, glitch 4.3% of VDD high, and the proof cannot see it
+     - the open side takes half the isolated line's ground
+     - the M4 hand calculation in ``tests/test_wires.py`` and the fault ``edge_line_shielded``; the report prints every line's total beside setRC.tcl's
+   * - 8
+     - Branch pin capacitance counted twice
+     - minor
+     - 20 um branch: 1.325 fF becomes 1.88 fF
+     - C_far excludes the pin capacitance in SPEF and in the reduced deck
+     - ``release1:branch_reduction``. The written SPEF has no pin capacitance now (``tests/test_spef.py``)
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Every case held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 20 22
+
+   * - #
+     - Case
+     - What we ran or changed
+     - Status
+     - Covered by
+   * - 1
+     - Stage delay did not say which 50% crossing counts, so a late opposing aggressor can show no push-out
+     - On the 250 um development net with the aggressor clocked 150 ps late, the rising victim crosses 50%, is pulled back and crosses again well over 100 ps later. The stage delay now ends at the last crossing for opposite aggressors and at the first for same-direction ones, in prediction and reference alike
+     - fixed
+     - ``tests/test_review_cases.py`` (the run), ``tests/test_measure.py`` (the rule) and the fault ``first_crossing``
+   * - 2
+     - Glitch and delay are never measured at the D pins of side branches
+     - The rule is written into the method note's rules for parts not built yet
+     - not built yet
+     - ``release1:branch_pins``
+   * - 3
+     - Prediction and reference can both miss the worst delay alignment
+     - The rule is written into the method note's rules for parts not built yet
+     - not built yet
+     - ``release1:delay_alignment``
+   * - 4
+     - Push-out has no bound, so both stage delays can pass while the push-out is far off
+     - A push-out error figure and our own row ``pushout_error`` on the delay bench. Full and reference forms agree far inside it now, because both keep every driver at transistor level. The row matters once the reduced form is the prediction
+     - fixed
+     - the row ``pushout_error`` and the fault ``segment_length_pushout``
+   * - 5
+     - The worst delay alignment, read as the largest delay, hides the speed-up from same-direction aggressors
+     - Same-direction scenarios are measured in the early sense and reported as a speed-up. The alignment rule is written into the method note
+     - not built yet for alignment
+     - ``release1:delay_alignment_sense``

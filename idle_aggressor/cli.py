@@ -1,0 +1,179 @@
+import argparse
+import os
+import shlex
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import kit, measure, nets, proof, report, spef, specification, spice, wires
+
+CONFIG = "signoff/crosstalk.toml"
+FIGURES = {"glitch": ("glitch_error_pct_vdd",), "delay": ("delay_error_ratio", "pushout_error_ratio")}
+STEP_CHECK_PS = 0.5
+
+
+class RunFailure(Exception):
+    pass
+
+
+def bounds(config):
+    return {figure: specification.bound(config, figure) for kind in FIGURES.values() for figure in kind}
+
+
+def misses(rows, limits):
+    found = []
+    for row in rows:
+        for figure, bound in limits.items():
+            if figure in row and row[figure] > bound:
+                found.append((row, figure))
+    return found
+
+
+# RUN
+
+def run(arguments):
+    chosen = spice.setting(arguments.corner)
+    net_sets = [(Path(path).stem, nets.read_net_set(path)) for path in arguments.nets]
+    every_net = [net for _, net_list in net_sets for net in net_list]
+    layers = {net.layer: nets.layer(net.layer) for net in every_net}
+    drivers = sorted({line.driver for net in every_net for line in net.lines})
+    holding = {(cell, level): spice.holding_resistance(cell, level, chosen) for cell in drivers for level in (0, 1)}
+    holding_dc = {(cell, 1): spice.holding_resistance_dc(cell, 1, chosen) for cell in drivers}
+
+    jobs = proof.jobs_for(every_net, nets.SCENARIO_KINDS)
+    step_net = None
+    if arguments.step_check:
+        step_net = next((net for net in every_net if net.name == arguments.step_check), None)
+        if step_net is None:
+            raise RunFailure(f"--step-check names {arguments.step_check}, which is in none of the net sets")
+        jobs += [
+            proof.Job(step_net, proof.PREDICTION, scenario, STEP_CHECK_PS)
+            for scenario in nets.scenarios(step_net)
+        ]
+    records = proof.simulate(jobs, chosen, arguments.workers)
+    rows = proof.compare(records, chosen.vdd)
+
+    limits = bounds(arguments.config)
+    missed = misses(rows, limits)
+    left_out = sorted({row["net"] for row, _ in missed})
+    spef_dir = Path(arguments.spef_dir)
+    written = []
+    for net in every_net:
+        if net.name in left_out:
+            continue
+        circuit = nets.build(net, proof.PREDICTION)
+        spef.write_spef(circuit, spef_dir / f"{net.name}.spef")
+        spef.write_verilog(circuit, spef_dir / f"{net.name}.v")
+        written.append(net.name)
+
+    command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
+    text = report.two_line_report(
+        command=command,
+        when=datetime.now(timezone.utc),
+        corner=chosen,
+        net_sets=net_sets,
+        layers=layers,
+        holding=holding,
+        holding_dc=holding_dc,
+        records=records,
+        rows=rows,
+        bounds=limits,
+        missed=missed,
+        written=written,
+        step_net=step_net,
+        step_ps=STEP_CHECK_PS,
+    )
+    kit.write_atomic(arguments.report, text)
+    print(f"report written to {arguments.report}; SPEF of {len(written)} nets in {spef_dir}")
+    for row, figure in missed:
+        print(f"miss: net {row['net']}, {row['scenario']}: {figure} {row[figure]:.3g} over {limits[figure]:g}", file=sys.stderr)
+    return 0
+
+
+# BENCH
+
+def bench(arguments):
+    corner_name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    chosen = spice.setting(corner_name)
+    net_list = [net for path in arguments.nets for net in nets.read_net_set(path)]
+    records = proof.simulate(proof.jobs_for(net_list, (arguments.kind,)), chosen, arguments.workers)
+    rows = proof.compare(records, chosen.vdd)
+    if not rows:
+        raise RunFailure(f"bench {arguments.kind}: the net sets give no {arguments.kind} scenario")
+
+    figures = FIGURES[arguments.kind]
+    for row in rows:
+        stem = f"{row['net']}_{row['scenario']}" + (f"_{row['sense']}" if "sense" in row else "")
+        for figure in figures:
+            if figure in row:
+                print(f"{stem}_{figure} = {row[figure]:.6g}")
+    for figure in figures:
+        candidates = [row for row in rows if figure in row]
+        print(f"{figure} = {measure.worst(candidates, figure)[figure]:.6g}")
+    return 0
+
+
+# WIRES AND PENDING
+
+def wire_table(arguments):
+    print(report.wire_table([wires.read_layer(name) for name in wires.LAYERS]))
+    return 0
+
+
+def pending_list(arguments):
+    rows = specification.read_pending(arguments.file)
+    print(Path(arguments.file).read_text(), end="")
+    if arguments.check:
+        standing = specification.accuracy_rows(rows, arguments.config)
+        for key, reason in standing:
+            print(f"error: accuracy row on the pending list: {key}  {reason}", file=sys.stderr)
+        if standing:
+            return 1
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="idle_aggressor")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    run_parser = commands.add_parser("run", help="predict and prove net sets, write the report and SPEF")
+    run_parser.add_argument("--nets", action="append", required=True)
+    run_parser.add_argument("--corner", default="tt")
+    run_parser.add_argument("--workers", type=int, default=None)
+    run_parser.add_argument("--report", required=True)
+    run_parser.add_argument("--spef-dir", default=str(kit.build_dir() / "spef"))
+    run_parser.add_argument("--step-check", help="net also run at a 0.5 ps step")
+    run_parser.add_argument("--command-line", help="the command to name in the report")
+    run_parser.add_argument("--config", default=CONFIG)
+    run_parser.set_defaults(function=run)
+
+    bench_parser = commands.add_parser("bench", help="a signoff bench: print figures as name = value")
+    bench_parser.add_argument("kind", choices=nets.SCENARIO_KINDS)
+    bench_parser.add_argument("--nets", action="append", required=True)
+    bench_parser.add_argument("--corner", default="tt")
+    bench_parser.add_argument("--workers", type=int, default=None)
+    bench_parser.set_defaults(function=bench)
+
+    wire_parser = commands.add_parser("wires", help="print the layer table with its sources")
+    wire_parser.set_defaults(function=wire_table)
+
+    pending_parser = commands.add_parser("pending", help="print the pending list")
+    pending_parser.add_argument("--file", default="signoff/pending")
+    pending_parser.add_argument("--config", default=CONFIG)
+    pending_parser.add_argument("--check", action="store_true", help="fail if an accuracy figure stands on it")
+    pending_parser.set_defaults(function=pending_list)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
+            spef.SpefError, specification.SpecificationError, RunFailure) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

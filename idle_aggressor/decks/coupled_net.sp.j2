@@ -1,0 +1,46 @@
+* {{ title }}
+.include {{ header }}
+{% for path in cell_files %}
+.include {{ path }}
+{% endfor %}
+.option klu noinit
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* DRIVERS AND RECEIVERS
+{% for line in lines %}
+vclock_{{ line.name }} clock_{{ line.name }} 0 pwl({{ line.clock }})
+vdata_{{ line.name }} data_{{ line.name }} 0 pwl({{ line.data }})
+vlatch_{{ line.name }} latch_clock_{{ line.name }} 0 pwl({{ line.latch_clock }})
+x_driver_{{ line.name }} {{ line.driver_nodes }} {{ line.driver }}
+x_receiver_{{ line.name }} {{ line.receiver_nodes }} {{ line.receiver }}
+{% endfor %}
+
+* WIRES
+{% for name, a, b, ohms in circuit.resistors %}
+{{ name }} {{ a }} {{ b }} {{ '%.6g' % ohms }}
+{% endfor %}
+{% for name, node, femtofarads in circuit.ground %}
+{{ name }} {{ node }} 0 {{ '%.6g' % femtofarads }}f
+{% endfor %}
+{% for name, a, b, femtofarads in circuit.coupling %}
+{{ name }} {{ a }} {{ b }} {{ '%.6g' % femtofarads }}f
+{% endfor %}
+
+* ANALYSIS
+.nodeset{% for node, volts in nodesets %} v({{ node }})={{ '%.6g' % volts }}{% endfor %}
+
+.tran {{ step_ps }}p {{ stop_ps }}p 0 {{ max_step_ps }}p
+{% for name, node, time_ps in levels %}
+.meas tran {{ name }} find v({{ node }}) at={{ time_ps }}p
+{% endfor %}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waveforms.txt{% for vector in vectors %} {{ vector }}{% endfor %}
+
+quit
+.endc
+.end

@@ -1,0 +1,258 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import kit, wires
+
+SEGMENTS = {"full": 25, "reference": 100}
+NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+NET_KEYS = {"name", "layer", "length_um", "clock_slew_ps", "victim", "latch", "scenarios", "line"}
+LINE_KEYS = {"name", "driver", "receiver"}
+LINE_OPTIONS = {"clock_offset_ps"}
+SCENARIO_KINDS = ("glitch", "delay")
+LATCH_STATES = ("closed", "transparent")
+
+
+class NetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Line:
+    name: str
+    driver: str
+    receiver: str
+    clock_offset_ps: float = 0.0
+
+
+@dataclass(frozen=True)
+class Net:
+    name: str
+    layer: str
+    length_um: float
+    clock_slew_ps: float
+    lines: tuple
+    victim: str
+    latch: str
+    scenarios: tuple
+    source: str
+
+    def line(self, name):
+        return next(line for line in self.lines if line.name == name)
+
+    def aggressors(self):
+        return [line.name for line in self.lines if line.name != self.victim]
+
+
+# READING
+
+def positive(value, what, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise NetError(f"{where}: {what} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def identifier(value, what, where):
+    if not isinstance(value, str) or not NAME.match(value):
+        raise NetError(f"{where}: {what} {value!r} must be a name of letters, digits and '_'")
+    return value
+
+
+def read_line(entry, where):
+    if not isinstance(entry, dict):
+        raise NetError(f"{where}: a line is a table")
+    unknown = set(entry) - LINE_KEYS - LINE_OPTIONS
+    missing = LINE_KEYS - set(entry)
+    if unknown or missing:
+        raise NetError(f"{where}: line keys {sorted(unknown)} are unknown, {sorted(missing)} are missing")
+    name = identifier(entry["name"], "line name", where)
+    try:
+        kit.driver(entry["driver"])
+        kit.receiver(entry["receiver"])
+    except kit.KitError as error:
+        raise NetError(f"{where}, line {name}: {error}") from None
+    offset = entry.get("clock_offset_ps", 0.0)
+    if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not offset >= 0:
+        raise NetError(f"{where}, line {name}: clock_offset_ps must be a number of 0 or more, not {offset!r}")
+    return Line(name, entry["driver"], entry["receiver"], float(offset))
+
+
+def read_net(entry, source, index):
+    where = f"{source}, net {index + 1}"
+    if not isinstance(entry, dict):
+        raise NetError(f"{where}: a net is a table")
+    unknown = set(entry) - NET_KEYS
+    if unknown:
+        raise NetError(f"{where}: unknown keys {sorted(unknown)}")
+    for key in ("name", "layer", "length_um", "clock_slew_ps", "victim", "line"):
+        if key not in entry:
+            raise NetError(f"{where}: {key} is missing")
+    name = identifier(entry["name"], "net name", where)
+    where = f"{source}, net {name}"
+    if entry["layer"] not in wires.LAYERS:
+        raise NetError(f"{where}: layer {entry['layer']!r} is not one of {', '.join(wires.LAYERS)}")
+    lines = entry["line"]
+    if not isinstance(lines, list):
+        raise NetError(f"{where}: line must be an array of tables")
+    lines = tuple(read_line(line, f"{where}, line {number + 1}") for number, line in enumerate(lines))
+    if len(lines) != 2:
+        raise NetError(f"{where}: has {len(lines)} lines; two-line nets are built so far")
+    names = [line.name for line in lines]
+    if len(set(names)) != len(names):
+        raise NetError(f"{where}: line names repeat")
+    if entry["victim"] not in names:
+        raise NetError(f"{where}: victim {entry['victim']!r} is not one of its lines {names}")
+    latch = entry.get("latch", "closed")
+    if latch not in LATCH_STATES:
+        raise NetError(f"{where}: latch must be one of {LATCH_STATES}, not {latch!r}")
+    scenarios = entry.get("scenarios", list(SCENARIO_KINDS))
+    if not isinstance(scenarios, list) or not scenarios or any(kind not in SCENARIO_KINDS for kind in scenarios):
+        raise NetError(f"{where}: scenarios must list some of {SCENARIO_KINDS}, not {scenarios!r}")
+    return Net(
+        name=name,
+        layer=entry["layer"],
+        length_um=positive(entry["length_um"], "length_um", where),
+        clock_slew_ps=positive(entry["clock_slew_ps"], "clock_slew_ps", where),
+        lines=lines,
+        victim=entry["victim"],
+        latch=latch,
+        scenarios=tuple(scenarios),
+        source=str(source),
+    )
+
+
+def read_net_set(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetError(f"net set {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise NetError(f"{path}: not valid TOML: {error}") from None
+    unknown = set(data) - {"net"}
+    if unknown:
+        raise NetError(f"{path}: unknown keys {sorted(unknown)}")
+    entries = data.get("net")
+    if not isinstance(entries, list) or not entries:
+        raise NetError(f"{path}: holds no [[net]]")
+    nets = [read_net(entry, path.name, index) for index, entry in enumerate(entries)]
+    names = [net.name for net in nets]
+    if len(set(names)) != len(names):
+        raise NetError(f"{path}: net names repeat")
+    return nets
+
+
+@lru_cache(maxsize=None)
+def layer(name):
+    return wires.read_layer(name)
+
+
+# FORMS
+
+@dataclass
+class Circuit:
+    net: Net
+    form: str
+    segments: int
+    resistors: list = field(default_factory=list)
+    ground: list = field(default_factory=list)
+    coupling: list = field(default_factory=list)
+
+    def node(self, line, index):
+        return f"{line}_{index}"
+
+    def driver_node(self, line):
+        return self.node(line, 0)
+
+    def receiver_node(self, line):
+        return self.node(line, self.segments)
+
+    def totals(self, line):
+        nodes = {self.node(line, index) for index in range(self.segments + 1)}
+        resistance = sum(ohms for _, a, b, ohms in self.resistors if a in nodes)
+        ground = sum(femtofarads for _, node, femtofarads in self.ground if node in nodes)
+        coupling = sum(femtofarads for _, a, b, femtofarads in self.coupling if a in nodes or b in nodes)
+        return resistance, ground, coupling
+
+
+def build(net, form):
+    if form not in SEGMENTS:
+        raise NetError(f"unknown form {form!r}; forms: {', '.join(SEGMENTS)}")
+    wire = layer(net.layer)
+    segments = SEGMENTS[form]
+    circuit = Circuit(net, form, segments)
+    length = net.length_um / segments
+    names = [line.name for line in net.lines]
+
+    for position, name in enumerate(names):
+        neighbours = (position > 0) + (position < len(names) - 1)
+        resistance = wire.resistance_kohm_per_um * 1000.0 * length
+        ground = wire.ground_ff_per_um(neighbours) * length
+        for index in range(segments):
+            circuit.resistors.append((f"r_{name}_{index}", circuit.node(name, index), circuit.node(name, index + 1), resistance))
+        for index in range(segments + 1):
+            share = 0.5 if index in (0, segments) else 1.0
+            circuit.ground.append((f"cg_{name}_{index}", circuit.node(name, index), ground * share))
+
+    coupling = wire.coupling_ff_per_um * length
+    for first, second in zip(names, names[1:]):
+        for index in range(segments + 1):
+            share = 0.5 if index in (0, segments) else 1.0
+            circuit.coupling.append((f"cc_{first}_{second}_{index}", circuit.node(first, index), circuit.node(second, index), coupling * share))
+    return circuit
+
+
+def elmore_ps(circuit, line, driver_ohms=0.0):
+    # Coupling counts twice, as when the neighbour switches the other way.
+    capacitance = {circuit.node(line, index): 0.0 for index in range(circuit.segments + 1)}
+    for _, node, femtofarads in circuit.ground:
+        if node in capacitance:
+            capacitance[node] += femtofarads
+    for _, a, b, femtofarads in circuit.coupling:
+        for node in (a, b):
+            if node in capacitance:
+                capacitance[node] += 2 * femtofarads
+    series = {a: ohms for _, a, b, ohms in circuit.resistors}
+    upstream = driver_ohms
+    delay = upstream * capacitance[circuit.node(line, 0)]
+    for index in range(1, circuit.segments + 1):
+        upstream += series[circuit.node(line, index - 1)]
+        delay += upstream * capacitance[circuit.node(line, index)]
+    return delay * 1e-3
+
+
+# SCENARIOS
+
+@dataclass(frozen=True)
+class Scenario:
+    name: str
+    kind: str
+    levels: tuple
+    senses: tuple
+    baseline: str = ""
+
+    def level(self, line):
+        return dict(self.levels)[line]
+
+
+def scenarios(net):
+    victim = net.victim
+    others = net.aggressors()
+    found = []
+
+    def levels(victim_levels, other_levels):
+        return tuple([(victim, victim_levels)] + [(name, other_levels) for name in others])
+
+    if "glitch" in net.scenarios:
+        found.append(Scenario("glitch_high_fall", "glitch", levels((1, 1), (1, 0)), ()))
+        found.append(Scenario("glitch_low_rise", "glitch", levels((0, 0), (0, 1)), ()))
+    if "delay" in net.scenarios:
+        for edge, (start, end) in (("rise", (0, 1)), ("fall", (1, 0))):
+            quiet = f"delay_{edge}_quiet"
+            # A quiet neighbour is held at the victim's starting level.
+            found.append(Scenario(quiet, "delay", levels((start, end), (start, start)), ("late", "early")))
+            found.append(Scenario(f"delay_{edge}_same", "delay", levels((start, end), (start, end)), ("early",), quiet))
+            found.append(Scenario(f"delay_{edge}_opposite", "delay", levels((start, end), (end, start)), ("late",), quiet))
+    return found

@@ -1,0 +1,105 @@
+from dataclasses import dataclass
+
+from . import measure, nets, spice
+
+PREDICTION = "full"
+REFERENCE = "reference"
+
+
+@dataclass(frozen=True)
+class Job:
+    net: nets.Net
+    form: str
+    scenario: nets.Scenario
+    max_step_ps: float = spice.MAX_STEP_PS
+
+    def folder(self, chosen):
+        step = "" if self.max_step_ps == spice.MAX_STEP_PS else f"_step{self.max_step_ps:g}ps"
+        return spice.runs_dir() / chosen.corner / self.net.name / self.form / f"{self.scenario.name}{step}"
+
+
+def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
+    return [
+        Job(net, form, scenario)
+        for net in net_list
+        for scenario in nets.scenarios(net)
+        if scenario.kind in kinds
+        for form in forms
+    ]
+
+
+# SIMULATION
+
+def simulate(jobs, chosen, workers=None):
+    prepared = []
+    for job in jobs:
+        circuit = nets.build(job.net, job.form)
+        text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, chosen, job.max_step_ps)
+        prepared.append((spice.run_deck, (job.folder(chosen), text, measures, vectors)))
+    results = spice.run_parallel(prepared, workers)
+    return [figures(job, result, chosen) for job, result in zip(jobs, results)]
+
+
+def figures(job, result, chosen):
+    net, scenario, vdd = job.net, job.scenario, chosen.vdd
+    segments = nets.SEGMENTS[job.form]
+    waves = result.waveforms
+    where = str(result.folder)
+    for line in net.lines:
+        start, end = scenario.level(line.name)
+        measure.check_start(result.measures[f"level_{line.name}_edge"], start, vdd, f"{where}, line {line.name}")
+        measure.check_settled(result.measures[f"level_{line.name}_end"], end, vdd, f"{where}, line {line.name}")
+    victim = waves[f"v({net.victim}_{segments})"]
+    time, clock = waves["time"], waves[f"v(clock_{net.victim})"]
+    edge_after = spice.timing(net, chosen).measured_edge_ps * 1e-12
+    record = {"net": net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
+              "senses": scenario.senses, "baseline": scenario.baseline,
+              "max_step_ps": job.max_step_ps, "cpu_s": result.cpu_seconds}
+    start, end = scenario.level(net.victim)
+    if scenario.kind == "glitch":
+        edge = measure.clock_edge(time, clock, vdd, edge_after, where)
+        record.update(measure.glitch(time, victim, start, vdd, edge, where))
+    else:
+        for sense in ("early", "late"):
+            record[f"delay_{sense}_s"] = measure.stage_delay(time, clock, victim, end > start, vdd, edge_after, sense, where)
+    return record
+
+
+# COMPARISON
+
+def compare(records, vdd):
+    table = {(record["net"], record["form"], record["scenario"], record["max_step_ps"]): record for record in records}
+    rows = []
+    for (net, form, scenario_name, step), predicted in table.items():
+        if form != PREDICTION or step != spice.MAX_STEP_PS:
+            continue
+        reference = table.get((net, REFERENCE, scenario_name, step))
+        if reference is None:
+            raise measure.MeasureError(f"net {net}, {scenario_name}: no reference run to compare with")
+        row = {"net": net, "scenario": scenario_name, "kind": predicted["kind"]}
+        if predicted["kind"] == "glitch":
+            row.update({
+                "predicted_peak_v": predicted["peak_v"],
+                "reference_peak_v": reference["peak_v"],
+                "predicted_width_s": predicted["width_s"],
+                "reference_width_s": reference["width_s"],
+                "predicted_overshoot_v": predicted["overshoot_v"],
+                "reference_overshoot_v": reference["overshoot_v"],
+                "glitch_error_pct_vdd": measure.glitch_error_pct_vdd(predicted["peak_v"], reference["peak_v"], vdd),
+            })
+            rows.append(row)
+            continue
+        for sense in predicted["senses"]:
+            entry = dict(row, sense=sense)
+            entry["predicted_delay_s"] = predicted[f"delay_{sense}_s"]
+            entry["reference_delay_s"] = reference[f"delay_{sense}_s"]
+            entry["delay_error_ratio"] = measure.delay_error_ratio(entry["predicted_delay_s"], entry["reference_delay_s"])
+            baseline = predicted["baseline"]
+            if baseline:
+                quiet_predicted = table[(net, PREDICTION, baseline, step)]
+                quiet_reference = table[(net, REFERENCE, baseline, step)]
+                entry["predicted_pushout_s"] = measure.push_out(entry["predicted_delay_s"], quiet_predicted[f"delay_{sense}_s"])
+                entry["reference_pushout_s"] = measure.push_out(entry["reference_delay_s"], quiet_reference[f"delay_{sense}_s"])
+                entry["pushout_error_ratio"] = measure.pushout_error_ratio(entry["predicted_pushout_s"], entry["reference_pushout_s"])
+            rows.append(entry)
+    return rows

@@ -1,0 +1,235 @@
+from collections import defaultdict
+
+from . import measure, nets, proof, spice
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def picoseconds(seconds):
+    return f"{seconds * 1e12:.2f}"
+
+
+def millivolts(volts):
+    return f"{volts * 1e3:.2f}"
+
+
+# WIRES
+
+def wire_table(layers):
+    rows = []
+    for layer in layers:
+        sources = layer.sources
+        rows.append([
+            layer.name,
+            f"{layer.resistance_kohm_per_um * 1e3:.4g}",
+            f"{layer.coupling_ff_per_um:.4f}",
+            f"{layer.ground_shielded_ff_per_um:.4f}",
+            f"{layer.ground_isolated_ff_per_um:.4f}",
+            f"{layer.total_ff_per_um(2):.4f}",
+            f"{layer.setrc_capacitance_ff_per_um:.4f}",
+            f"{layer.width_um:g} / {layer.spacing_um:g} / {layer.pitch_um:g}",
+            f"{sources['resistance']}; {sources['coupling']}; {sources['ground_isolated']}; "
+            f"{sources['spacing']}",
+        ])
+    return table(
+        ["Layer", "R (ohm/um)", "Coupling, one side (fF/um)", "Ground, shielded (fF/um)", "Ground, isolated (fF/um)",
+         "Inner line total (fF/um)", "setRC.tcl C (fF/um)", "Width / spacing / pitch (um)",
+         "Sources"],
+        rows,
+    )
+
+
+def line_table(net_sets, layers):
+    rows = []
+    for set_name, net_list in net_sets:
+        for net in net_list:
+            layer = layers[net.layer]
+            for position, line in enumerate(net.lines):
+                neighbours = (position > 0) + (position < len(net.lines) - 1)
+                rows.append([
+                    set_name, net.name, line.name, net.layer, neighbours,
+                    f"{layer.ground_ff_per_um(neighbours):.4f}",
+                    f"{layer.total_ff_per_um(neighbours):.4f}",
+                    f"{layer.setrc_capacitance_ff_per_um:.4f}",
+                ])
+    return table(
+        ["Set", "Net", "Line", "Layer", "Neighbours", "Ground (fF/um)", "Total (fF/um)", "setRC.tcl (fF/um)"],
+        rows,
+    )
+
+
+# FIGURES
+
+def glitch_table(rows, set_of):
+    body = []
+    for row in rows:
+        if row["kind"] != "glitch":
+            continue
+        body.append([
+            set_of[row["net"]], row["net"], row["scenario"],
+            millivolts(row["predicted_peak_v"]), millivolts(row["reference_peak_v"]),
+            f"{row['glitch_error_pct_vdd']:.4f}",
+            picoseconds(row["predicted_width_s"]), picoseconds(row["reference_width_s"]),
+            millivolts(row["predicted_overshoot_v"]), millivolts(row["reference_overshoot_v"]),
+        ])
+    return table(
+        ["Set", "Net", "Scenario", "Peak, full (mV)", "Peak, reference (mV)", "Error (% VDD)",
+         "Width, full (ps)", "Width, reference (ps)", "Overshoot, full (mV)", "Overshoot, reference (mV)"],
+        body,
+    )
+
+
+def delay_table(rows, set_of):
+    body = []
+    for row in rows:
+        if row["kind"] != "delay":
+            continue
+        pushout = "pushout_error_ratio" in row
+        body.append([
+            set_of[row["net"]], row["net"], row["scenario"], row["sense"],
+            picoseconds(row["predicted_delay_s"]), picoseconds(row["reference_delay_s"]),
+            f"{row['delay_error_ratio']:.4f}",
+            picoseconds(row["predicted_pushout_s"]) if pushout else "",
+            picoseconds(row["reference_pushout_s"]) if pushout else "",
+            f"{row['pushout_error_ratio']:.4f}" if pushout else "",
+        ])
+    return table(
+        ["Set", "Net", "Scenario", "Crossing", "Delay, full (ps)", "Delay, reference (ps)", "Delay error ratio",
+         "Push-out, full (ps)", "Push-out, reference (ps)", "Push-out error ratio"],
+        body,
+    )
+
+
+def worst_table(rows, bounds):
+    body = []
+    for figure, bound in bounds.items():
+        candidates = [row for row in rows if figure in row]
+        if not candidates:
+            continue
+        row = measure.worst(candidates, figure)
+        where = f"{row['net']}, {row['scenario']}" + (f", {row['sense']}" if "sense" in row else "")
+        body.append([figure, f"{row[figure]:.4f}", f"{bound:g}", where])
+    return table(["Figure", "Worst", "Bound", "Net and scenario"], body)
+
+
+def step_table(records, step_net, step_ps):
+    if step_net is None:
+        return "No net was run at a second step."
+    index = {(r["net"], r["form"], r["scenario"], r["max_step_ps"]): r for r in records}
+    body = []
+    for scenario in nets.scenarios(step_net):
+        coarse = index[(step_net.name, proof.PREDICTION, scenario.name, spice.MAX_STEP_PS)]
+        fine = index[(step_net.name, proof.PREDICTION, scenario.name, step_ps)]
+        if scenario.kind == "glitch":
+            pairs = [("peak (mV)", millivolts, "peak_v"), ("width (ps)", picoseconds, "width_s")]
+        else:
+            pairs = [(f"{sense} delay (ps)", picoseconds, f"delay_{sense}_s") for sense in scenario.senses]
+        for label, unit, key in pairs:
+            body.append([scenario.name, label, unit(coarse[key]), unit(fine[key]), unit(abs(coarse[key] - fine[key]))])
+    return table(["Scenario", "Figure", f"{spice.MAX_STEP_PS:g} ps step", f"{step_ps:g} ps step", "Difference"], body)
+
+
+def cost_table(records, every_net):
+    longest = max(every_net, key=lambda net: net.length_um)
+    seconds = defaultdict(list)
+    for record in records:
+        if record["net"] == longest.name and record["max_step_ps"] == spice.MAX_STEP_PS:
+            seconds[record["form"]].append(record["cpu_s"])
+    body = []
+    for form in (proof.PREDICTION, proof.REFERENCE):
+        values = seconds[form]
+        body.append([longest.name, form, nets.SEGMENTS[form], len(values), f"{sum(values) / len(values):.1f}", f"{max(values):.1f}"])
+    ratio = (sum(seconds[proof.REFERENCE]) / len(seconds[proof.REFERENCE])) / (sum(seconds[proof.PREDICTION]) / len(seconds[proof.PREDICTION]))
+    text = table(["Net", "Form", "Segments", "Runs", "Mean CPU (s)", "Largest CPU (s)"], body)
+    return text + f"\n\nReference against full form, mean CPU per run: {ratio:.2f}."
+
+
+# REPORT
+
+def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc, records, rows, bounds, missed, written,
+                    step_net, step_ps):
+    set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
+    every_net = [net for _, net_list in net_sets for net in net_list]
+    holding_rows = []
+    for (cell, level), ohms in sorted(holding.items()):
+        second = holding_dc.get((cell, level))
+        holding_rows.append([
+            cell, "high" if level else "low", f"{ohms / 1e3:.3f}",
+            f"{second / 1e3:.3f}" if second else "not run",
+            f"{(second - ohms) / ohms * 100:+.2f}" if second else "",
+        ])
+    left_out = sorted({row["net"] for row, _ in missed})
+    miss_text = "Every net met every bound, so every net was written as SPEF." if not missed else table(
+        ["Net", "Scenario", "Figure", "Measured", "Bound"],
+        [[row["net"], row["scenario"], figure, f"{row[figure]:.4f}", f"{bounds[figure]:g}"] for row, figure in missed],
+    )
+    parts = [
+        f"# Two-line coupled nets at {corner.corner}",
+        "",
+        f"This file is generated by `idle_aggressor.report`. It was written by `{command}` on "
+        f"{when:%Y-%m-%d at %H:%M} UTC, and every figure in it comes from that run.",
+        "",
+        f"Corner {corner.corner}: VDD {corner.vdd:g} V, header `{corner.header.name}`. Each net was run in its full form "
+        f"({nets.SEGMENTS['full']} segments a line, the prediction) and its reference form "
+        f"({nets.SEGMENTS['reference']} segments a line), both with the kit's transistor netlists of every driver "
+        f"and receiver, at a {spice.MAX_STEP_PS:g} ps maximum step. Nets: "
+        + ", ".join(f"{net.name} ({set_of[net.name]}, {net.layer}, {net.length_um:g} um, clock slew {net.clock_slew_ps:g} ps)" for net in every_net)
+        + ".",
+        "",
+        "## Wires",
+        "",
+        "Per-layer values from the platform files, with the file and line each came from.",
+        "",
+        wire_table([layers[name] for name in sorted(layers)]),
+        "",
+        "Each line of each net, with our total capacitance per um beside setRC.tcl's.",
+        "",
+        line_table(net_sets, layers),
+        "",
+        "## Holding resistance",
+        "",
+        "From our own transient runs of each driver with its value clocked in and a current step at the output. "
+        "The DC sweep is a second determination, made only where the operating point lands in the held state.",
+        "",
+        table(["Driver", "Output held", "Transient (kOhm)", "DC sweep (kOhm)", "Difference (%)"], holding_rows),
+        "",
+        "## Glitch",
+        "",
+        glitch_table(rows, set_of),
+        "",
+        "## Delay and push-out",
+        "",
+        "The crossing is the victim D pin's first (early) or last (late) 50% crossing after the clock edge.",
+        "",
+        delay_table(rows, set_of),
+        "",
+        "## Worst figures",
+        "",
+        worst_table(rows, bounds),
+        "",
+        "## Nets left out",
+        "",
+        miss_text,
+        "",
+        f"Written as SPEF: {', '.join(written) if written else 'none'}"
+        + (f" (left out: {', '.join(left_out)})." if left_out else "."),
+        "",
+        "## Time step",
+        "",
+        (f"Net {step_net.name}, full form, at the {spice.MAX_STEP_PS:g} ps maximum step and at {step_ps:g} ps."
+         if step_net else ""),
+        "",
+        step_table(records, step_net, step_ps),
+        "",
+        "## Run cost",
+        "",
+        "CPU seconds of each ngspice run (one thread) on the longest net.",
+        "",
+        cost_table(records, every_net),
+        "",
+    ]
+    return "\n".join(parts)

@@ -1,0 +1,74 @@
+import re
+import tomllib
+from pathlib import Path
+
+ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+class SpecificationError(Exception):
+    pass
+
+
+def read_config(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecificationError(f"configuration {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpecificationError(f"{path}: not valid TOML: {error}") from None
+    included = data.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in read_config(Path(name)).items():
+            if isinstance(value, list) and isinstance(data.get(key), list):
+                data[key] = value + data[key]
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def spec_rows(config):
+    rows = read_config(config).get("spec", [])
+    for row in rows:
+        if not {"name", "figure", "max"} <= set(row):
+            raise SpecificationError(f"{config}: spec row {row.get('name', row)} needs name, figure and max")
+    return rows
+
+
+def bound(config, figure):
+    found = [row["max"] for row in spec_rows(config) if row["figure"].split(".", 1)[-1] == figure]
+    if len(found) != 1:
+        raise SpecificationError(f"{config}: expected one spec row on {figure}, found {len(found)}")
+    return float(found[0])
+
+
+# PENDING LIST
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecificationError(f"pending list {path} does not exist")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line)
+        if not match or ":" not in match.group(1):
+            raise SpecificationError(f"{path}:{number}: a row is a KEY with a colon, then its reason")
+        rows.append((match.group(1), match.group(2).strip()))
+    return rows
+
+
+def accuracy_rows(rows, config):
+    # Every spec row of this project bounds an accuracy figure, and so does
+    # signoff's kit-median check.
+    names = {"reference"}
+    for row in spec_rows(config):
+        names.add(row["name"])
+        names.update(row["figure"].split("."))
+    standing = []
+    for key, reason in rows:
+        parts = set(re.split(r"[:/.]", key))
+        if parts & names:
+            standing.append((key, reason))
+    return standing

@@ -1,0 +1,362 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import kit, nets
+
+DECKS = Path(__file__).resolve().parent / "decks"
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(DECKS),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+# Times in ps from the start of a coupled-net run.
+FIRST_EDGE_PS = 20.0
+HALF_PERIOD_PS = 100.0
+DATA_RAMP_PS = 10.0
+LATCH_LEAD_PS = 20.0
+DRIVER_ALLOWANCE_PS = 100.0
+MAX_STEP_PS = 2.0
+
+# The kit's Liberty gives slews between 10% and 90% of the swing.
+SLEW_SHARE = 0.8
+
+FAILURE = re.compile(
+    r"^[ \t]*error\b|simulation\(s\) aborted|timestep too small|iteration limit reached|failed!",
+    re.IGNORECASE | re.MULTILINE,
+)
+MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class RunResult:
+    folder: Path
+    measures: dict
+    waveforms: dict
+    cpu_seconds: float
+
+
+@dataclass(frozen=True)
+class Setting:
+    corner: str
+    vdd: float
+    header: Path
+    signoff_netlist: Path | None
+
+
+# SETTING
+
+def setting(corner_name):
+    chosen = kit.corner(corner_name)
+    if "SIGNOFF_HEADER" not in os.environ:
+        return Setting(chosen.name, chosen.vdd, kit.corner_header(chosen.name), None)
+    for key in ("SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if not os.environ.get(key):
+            raise SpiceError(f"SIGNOFF_HEADER is set but {key} is not")
+    if os.environ["SIGNOFF_CORNER"] != chosen.name:
+        raise SpiceError(f"signoff runs corner {os.environ['SIGNOFF_CORNER']}, the bench asked for {chosen.name}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not math.isclose(vdd, chosen.vdd, rel_tol=1e-9):
+        raise SpiceError(f"signoff gives VDD {vdd} V at {chosen.name}, our corner table {chosen.vdd} V")
+    return Setting(chosen.name, vdd, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+
+
+def runs_dir():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "runs"
+    return kit.build_dir() / "runs"
+
+
+def cell_files(cells, chosen):
+    # Signoff's netlist holds the bench's own cell; every other cell comes from our preparation.
+    files, covered = [], set()
+    if chosen.signoff_netlist is not None:
+        if not chosen.signoff_netlist.is_file():
+            raise SpiceError(f"SIGNOFF_NETLIST {chosen.signoff_netlist} does not exist")
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", chosen.signoff_netlist.read_text(), re.IGNORECASE | re.MULTILINE))
+        covered = defined & set(cells)
+        if not covered:
+            raise SpiceError(f"SIGNOFF_NETLIST defines none of the cells {sorted(cells)}")
+        files.append(chosen.signoff_netlist)
+    files.extend(kit.prepare_cell(cell) for cell in sorted(set(cells) - covered))
+    return files
+
+
+# RENDERING
+
+def render(template, **context):
+    text = TEMPLATES.get_template(template).render(**context)
+    if not text.startswith("* "):
+        raise SpiceError(f"deck from {template} does not start with a title line")
+    return text
+
+
+def pwl(points, vdd_symbol="{vdd}"):
+    words = []
+    for time_ps, level in points:
+        value = "0" if level == 0 else vdd_symbol if level == 1 else f"{level:g}"
+        words.append(f"{time_ps:g}p {value}")
+    return " ".join(words)
+
+
+def ports(cell, connections):
+    return " ".join(connections[pin] for pin in kit.pins(cell))
+
+
+@dataclass(frozen=True)
+class Timing:
+    ramp_ps: float
+    settle_ps: float
+    data_change_ps: float
+    latch_close_ps: float
+    measured_edge_ps: float
+    stop_ps: float
+
+
+def timing(net, chosen):
+    # The operating point lands the flops in whatever state gmin stepping finds,
+    # whatever the nodesets say, so the first clock edge gets a whole settling
+    # window before the measured edge, as long as the window after it.
+    circuit = nets.build(net, "reference")
+    ramp = net.clock_slew_ps / SLEW_SHARE
+    slowest = 0.0
+    for line in net.lines:
+        resistance = max(holding_resistance(line.driver, level, chosen) for level in (0, 1))
+        slowest = max(slowest, nets.elmore_ps(circuit, line.name, resistance))
+    settle = 10.0 * math.ceil((ramp + DRIVER_ALLOWANCE_PS + 3 * slowest) / 10.0)
+    measured = FIRST_EDGE_PS + settle
+    latest = max(line.clock_offset_ps for line in net.lines)
+    return Timing(
+        ramp_ps=ramp,
+        settle_ps=settle,
+        data_change_ps=FIRST_EDGE_PS + HALF_PERIOD_PS,
+        latch_close_ps=measured - ramp - LATCH_LEAD_PS,
+        measured_edge_ps=measured,
+        stop_ps=measured + latest + settle,
+    )
+
+
+def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
+    net = circuit.net
+    plan = timing(net, chosen)
+    ramp, stop, edge = plan.ramp_ps, plan.stop_ps, plan.measured_edge_ps
+    lines, nodesets, levels, vectors, cells = [], [], [], [f"v(clock_{net.victim})"], set()
+    for line in net.lines:
+        clock = pwl([
+            (0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (FIRST_EDGE_PS + HALF_PERIOD_PS, 1),
+            (FIRST_EDGE_PS + HALF_PERIOD_PS + ramp, 0), (edge + line.clock_offset_ps, 0),
+            (edge + line.clock_offset_ps + ramp, 1),
+        ])
+        driver = kit.driver(line.driver)
+        receiver = kit.receiver(line.receiver)
+        cells.update((line.driver, line.receiver))
+        start, end = scenario.level(line.name)
+        data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
+        transparent = receiver.transparent_clock
+        closed_level = 1 - transparent if net.latch == "closed" else transparent
+        first, last = circuit.driver_node(line.name), circuit.receiver_node(line.name)
+        lines.append({
+            "name": line.name,
+            "driver": line.driver,
+            "receiver": line.receiver,
+            "clock": clock,
+            "data": pwl([(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]),
+            "latch_clock": pwl([(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + ramp, closed_level)]),
+            "driver_nodes": ports(line.driver, {
+                "VSS": "0", "VDD": "vdd", driver.clock: f"clock_{line.name}", driver.data: f"data_{line.name}", driver.output: first,
+            }),
+            "receiver_nodes": ports(line.receiver, {
+                "VSS": "0", "VDD": "vdd", receiver.clock: f"latch_clock_{line.name}", receiver.data: last,
+                receiver.output: f"q_{line.name}",
+            }),
+        })
+        nodesets.append((first, start * chosen.vdd))
+        levels.append((f"level_{line.name}_edge", last, edge))
+        levels.append((f"level_{line.name}_end", last, stop))
+        vectors.extend([f"v({first})", f"v({last})"])
+    text = render(
+        "coupled_net.sp.j2",
+        title=f"idle-aggressor net {net.name}, {circuit.form} form, {scenario.name} at {chosen.corner}",
+        header=chosen.header,
+        cell_files=cell_files(cells, chosen),
+        lines=lines,
+        circuit=circuit,
+        nodesets=nodesets,
+        step_ps=f"{max_step_ps:g}",
+        stop_ps=f"{stop + max_step_ps:g}",
+        max_step_ps=f"{max_step_ps:g}",
+        levels=levels,
+        vectors=vectors,
+    )
+    return text, [name for name, _, _ in levels], vectors, plan
+
+
+# HOLDING RESISTANCE
+
+# The output is pulled by -I and then +I after the value is clocked in, and
+# the holding resistance is the slope between the two settled levels.
+HOLDING_PROBE_AMPS = 10e-6
+HOLDING_WINDOWS_PS = (("level_zero", 250, 300), ("level_minus", 550, 600), ("level_plus", 850, 900))
+HOLDING = {}
+
+
+def holding_resistance(cell, level, chosen):
+    key = (cell, level, chosen)
+    if key in HOLDING:
+        return HOLDING[key]
+    driver = kit.driver(cell)
+    data_level = 1 - level if driver.inverting else level
+    current = HOLDING_PROBE_AMPS
+    text = render(
+        "holding.sp.j2",
+        cell=cell,
+        output=driver.output,
+        level=level,
+        corner=chosen.corner,
+        header=chosen.header,
+        cell_files=cell_files([cell], chosen),
+        clock=pwl([(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + 25, 1)]),
+        data_level=data_level,
+        nodes=ports(cell, {"VSS": "0", "VDD": "vdd", driver.clock: "clock", driver.data: "data", driver.output: "out"}),
+        probe=f"0 0 300p 0 310p {-current:g} 600p {-current:g} 610p {current:g}",
+        held_volts=level * chosen.vdd,
+        max_step_ps=f"{MAX_STEP_PS:g}",
+        stop_ps=HOLDING_WINDOWS_PS[-1][2],
+        windows=HOLDING_WINDOWS_PS,
+    )
+    folder = runs_dir() / "holding" / chosen.corner / f"{cell}_{'high' if level else 'low'}"
+    measures = run_deck(folder, text, [name for name, _, _ in HOLDING_WINDOWS_PS]).measures
+    if abs(measures["level_zero"] - level * chosen.vdd) > 0.05 * chosen.vdd:
+        raise SpiceError(f"{folder}: {cell} {driver.output} sits at {measures['level_zero']:.4f} V, not held {'high' if level else 'low'}")
+    ohms = (measures["level_plus"] - measures["level_minus"]) / (2 * current)
+    if not ohms > 0:
+        raise SpiceError(f"{folder}: holding resistance {ohms} ohm is not positive")
+    HOLDING[key] = ohms
+    return ohms
+
+
+# The flip-flop's operating point holds whatever state gmin stepping finds, so
+# this second determination serves only where that state is the one wanted.
+HOLDING_DC_PROBE_AMPS = 1e-6
+
+
+def holding_resistance_dc(cell, level, chosen):
+    driver = kit.driver(cell)
+    data_level = 1 - level if driver.inverting else level
+    current = HOLDING_DC_PROBE_AMPS
+    text = render(
+        "holding_dc.sp.j2",
+        cell=cell,
+        output=driver.output,
+        level=level,
+        corner=chosen.corner,
+        header=chosen.header,
+        cell_files=cell_files([cell], chosen),
+        data_level=data_level,
+        nodes=ports(cell, {"VSS": "0", "VDD": "vdd", driver.clock: "clock", driver.data: "data", driver.output: "out"}),
+        held_volts=level * chosen.vdd,
+        probe_amps=current,
+    )
+    folder = runs_dir() / "holding_dc" / chosen.corner / f"{cell}_{'high' if level else 'low'}"
+    waves = run_deck(folder, text, vectors=["v(out)"], scale="i-sweep").waveforms
+    swept, volts = waves["i-sweep"], waves["v(out)"]
+    if len(swept) != 3 or not np.allclose(swept, [-current, 0, current], atol=current * 1e-6):
+        raise SpiceError(f"{folder}: the probe sweep gave currents {list(swept)}")
+    if abs(volts[1] - level * chosen.vdd) > 0.05 * chosen.vdd:
+        raise SpiceError(f"{folder}: the operating point holds {driver.output} at {volts[1]:.4f} V, "
+                         f"not {'high' if level else 'low'}, so this state has no DC determination")
+    ohms = (volts[2] - volts[0]) / (2 * current)
+    if not ohms > 0:
+        raise SpiceError(f"{folder}: holding resistance {ohms} ohm is not positive")
+    return ohms
+
+
+# RUNNING
+
+def spiceinit():
+    return "\n".join([
+        f"osdi {kit.osdi_model()}",
+        "set num_threads=1",
+        "set norefvalue",
+        "",
+    ])
+
+
+def run_deck(folder, text, measures=(), vectors=(), scale="time"):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = folder / "deck.sp"
+    log = folder / "ngspice.log"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(spiceinit())
+    if shutil.which("ngspice") is None:
+        raise SpiceError(f"{deck}: ngspice is not on PATH")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
+    failure = FAILURE.search(output)
+    if failure:
+        line = output[output.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
+        raise SpiceError(f"{deck}: ngspice reported {line!r}; see {log}")
+    found = {name.lower(): float(value) for name, value in MEASURE_LINE.findall(output)}
+    values = {}
+    for name in measures:
+        if name.lower() not in found:
+            raise SpiceError(f"{deck}: measurement {name} is missing from {log}")
+        values[name] = found[name.lower()]
+    waveforms = read_waveforms(folder / "waveforms.txt", vectors, scale) if vectors else {}
+    return RunResult(folder, values, waveforms, usage.ru_utime + usage.ru_stime)
+
+
+def read_waveforms(path, vectors, scale="time"):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"waveform file {path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"waveform file {path} is empty")
+    names = lines[0].split()
+    wanted = [scale] + [vector.lower() for vector in vectors]
+    if names != wanted:
+        raise SpiceError(f"{path}: columns {names}, expected {wanted}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise SpiceError(f"{path}: unreadable row: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SpiceError(f"{path}: expected rows of {len(names)} numbers")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SpiceError(f"{path}: {scale} runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def run_parallel(jobs, workers=None):
+    from joblib import Parallel, delayed
+
+    workers = workers or len(os.sched_getaffinity(0))
+    if workers == 1 or len(jobs) == 1:
+        return [function(*arguments) for function, arguments in jobs]
+    return Parallel(n_jobs=workers)(delayed(function)(*arguments) for function, arguments in jobs)

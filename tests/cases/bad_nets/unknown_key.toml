@@ -1,0 +1,18 @@
+# a net with a key the reader does not know
+[[net]]
+name = "garbled"
+layer = "M4"
+length_um = 120
+clock_slew_ps = 30
+victim = "victim"
+spacing_um = 0.1
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"

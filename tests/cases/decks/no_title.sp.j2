@@ -1,0 +1,4 @@
+vsupply supply 0 {{ volts }}
+rload supply 0 1k
+.op
+.end

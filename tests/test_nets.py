@@ -1,0 +1,277 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from idle_aggressor import kit, nets, wires
+
+CASES = Path(__file__).resolve().parent / "cases"
+DEVELOPMENT = CASES / "nets_development.toml"
+PROOF = CASES / "nets_proof.toml"
+FORMS = ("full", "reference")
+
+
+def circuits():
+    return [nets.build(net, form) for path in (DEVELOPMENT, PROOF) for net in nets.read_net_set(path) for form in FORMS]
+
+
+def edge_ground_ff_per_um(layer):
+    # one shielded side, one open side
+    return layer.ground_shielded_ff_per_um / 2 + layer.ground_isolated_ff_per_um / 2
+
+
+def segment_values(circuit):
+    layer = wires.read_layer(circuit.net.layer)
+    length = circuit.net.length_um / circuit.segments
+    return length * edge_ground_ff_per_um(layer), length * layer.coupling_ff_per_um
+
+
+def end_and_inner(circuit, line):
+    ends = {circuit.node(line, 0), circuit.node(line, circuit.segments)}
+    inner = {circuit.node(line, index) for index in range(1, circuit.segments)}
+    return ends, inner
+
+
+# LINE TOTALS
+
+def test_line_resistance_is_length_times_per_um():
+    for circuit in circuits():
+        layer = wires.read_layer(circuit.net.layer)
+        for line in circuit.net.lines:
+            resistance, _, _ = circuit.totals(line.name)
+            assert resistance == pytest.approx(circuit.net.length_um * layer.resistance_kohm_per_um * 1000.0, rel=1e-9)
+
+
+def test_line_ground_is_length_times_edge_line_per_um():
+    for circuit in circuits():
+        layer = wires.read_layer(circuit.net.layer)
+        for line in circuit.net.lines:
+            _, ground, _ = circuit.totals(line.name)
+            assert ground == pytest.approx(circuit.net.length_um * edge_ground_ff_per_um(layer), rel=1e-9)
+
+
+def test_line_coupling_is_length_times_per_um():
+    for circuit in circuits():
+        layer = wires.read_layer(circuit.net.layer)
+        for line in circuit.net.lines:
+            _, _, coupling = circuit.totals(line.name)
+            assert coupling == pytest.approx(circuit.net.length_um * layer.coupling_ff_per_um, rel=1e-9)
+
+
+def test_forms_have_25_and_100_segments():
+    assert sorted({(circuit.form, circuit.segments) for circuit in circuits()}) == [("full", 25), ("reference", 100)]
+
+
+# SEGMENT SHARES
+
+def test_end_nodes_get_half_a_segment_ground():
+    for circuit in circuits():
+        ground, _ = segment_values(circuit)
+        for line in circuit.net.lines:
+            ends, _ = end_and_inner(circuit, line.name)
+            found = [farads for _, node, farads in circuit.ground if node in ends]
+            assert found == pytest.approx([ground / 2] * 2, rel=1e-9)
+
+
+def test_inner_nodes_get_a_whole_segment_ground():
+    for circuit in circuits():
+        ground, _ = segment_values(circuit)
+        for line in circuit.net.lines:
+            _, inner = end_and_inner(circuit, line.name)
+            found = [farads for _, node, farads in circuit.ground if node in inner]
+            assert found == pytest.approx([ground] * (circuit.segments - 1), rel=1e-9)
+
+
+def test_end_nodes_get_half_a_segment_coupling():
+    for circuit in circuits():
+        _, coupling = segment_values(circuit)
+        victim = circuit.net.victim
+        ends, _ = end_and_inner(circuit, victim)
+        found = [farads for _, a, b, farads in circuit.coupling if a in ends or b in ends]
+        assert found == pytest.approx([coupling / 2] * 2, rel=1e-9)
+
+
+def test_inner_nodes_get_a_whole_segment_coupling():
+    for circuit in circuits():
+        _, coupling = segment_values(circuit)
+        victim = circuit.net.victim
+        _, inner = end_and_inner(circuit, victim)
+        found = [farads for _, a, b, farads in circuit.coupling if a in inner or b in inner]
+        assert found == pytest.approx([coupling] * (circuit.segments - 1), rel=1e-9)
+
+
+def test_coupling_joins_same_index_nodes():
+    for circuit in circuits():
+        first, second = (line.name for line in circuit.net.lines)
+        pairs = {frozenset((a, b)) for _, a, b, _ in circuit.coupling}
+        wanted = {frozenset((circuit.node(first, index), circuit.node(second, index))) for index in range(circuit.segments + 1)}
+        assert pairs == wanted
+
+
+def test_every_segment_resistor_is_an_equal_share():
+    for circuit in circuits():
+        layer = wires.read_layer(circuit.net.layer)
+        share = circuit.net.length_um / circuit.segments * layer.resistance_kohm_per_um * 1000.0
+        assert [ohms for _, _, _, ohms in circuit.resistors] == pytest.approx([share] * 2 * circuit.segments, rel=1e-9)
+
+
+# NET SETS
+
+def test_development_and_proof_lengths_are_disjoint():
+    development = {net.length_um for net in nets.read_net_set(DEVELOPMENT)}
+    proof = {net.length_um for net in nets.read_net_set(PROOF)}
+    assert development and proof and not development & proof
+
+
+def test_development_and_proof_clock_slews_are_disjoint():
+    development = {net.clock_slew_ps for net in nets.read_net_set(DEVELOPMENT)}
+    proof = {net.clock_slew_ps for net in nets.read_net_set(PROOF)}
+    assert development and proof and not development & proof
+
+
+def test_every_cell_of_both_sets_has_its_role_pins_in_the_kit():
+    for path in (DEVELOPMENT, PROOF):
+        for net in nets.read_net_set(path):
+            for line in net.lines:
+                for cell, role in ((line.driver, kit.driver(line.driver)), (line.receiver, kit.receiver(line.receiver))):
+                    assert {"VSS", "VDD", role.clock, role.data, role.output} <= set(kit.pins(cell))
+
+
+# READ ERRORS
+
+@pytest.mark.parametrize("case, message", [
+    ("not_toml.toml", "not valid TOML"),
+    ("unknown_key.toml", r"unknown keys \['spacing_um'\]"),
+    ("missing_layer.toml", "layer is missing"),
+    ("negative_length.toml", "length_um must be a positive number, not -120"),
+    ("zero_length.toml", "length_um must be a positive number, not 0"),
+    ("unknown_cell.toml", "line victim: cell 'nokit' is not in the kit netlist"),
+    ("victim_not_a_line.toml", "victim 'bystander' is not one of its lines"),
+    ("repeated_line_names.toml", "line names repeat"),
+    ("three_lines.toml", "has 3 lines; two-line nets are built so far"),
+    ("layer_m1.toml", "layer 'M1' is not one of M2"),
+    ("empty.toml", r"holds no \[\[net\]\]"),
+])
+def test_garbled_net_set_raises(case, message):
+    with pytest.raises(nets.NetError, match=message):
+        nets.read_net_set(CASES / "bad_nets" / case)
+
+
+def test_missing_net_set_raises(tmp_path):
+    with pytest.raises(nets.NetError, match="does not exist"):
+        nets.read_net_set(tmp_path / "nets_missing.toml")
+
+
+# SCENARIOS
+
+DELAY_LEVELS = [
+    ("delay_rise_quiet", (0, 1), (0, 0)),
+    ("delay_rise_same", (0, 1), (0, 1)),
+    ("delay_rise_opposite", (0, 1), (1, 0)),
+    ("delay_fall_quiet", (1, 0), (1, 1)),
+    ("delay_fall_same", (1, 0), (1, 0)),
+    ("delay_fall_opposite", (1, 0), (0, 1)),
+]
+
+
+@pytest.fixture(params=["m4_l100", "m4_l250"])
+def net(request):
+    return next(net for net in nets.read_net_set(DEVELOPMENT) if net.name == request.param)
+
+
+def by_name(net):
+    return {scenario.name: scenario for scenario in nets.scenarios(net)}
+
+
+def test_two_line_net_has_eight_scenarios(net):
+    names = [scenario.name for scenario in nets.scenarios(net)]
+    assert sorted(names) == sorted(["glitch_high_fall", "glitch_low_rise"] + [name for name, _, _ in DELAY_LEVELS])
+
+
+def test_glitch_high_fall_levels(net):
+    scenario = by_name(net)["glitch_high_fall"]
+    assert scenario.level(net.victim) == (1, 1)
+    assert scenario.level(net.aggressors()[0]) == (1, 0)
+
+
+def test_glitch_low_rise_levels(net):
+    scenario = by_name(net)["glitch_low_rise"]
+    assert scenario.level(net.victim) == (0, 0)
+    assert scenario.level(net.aggressors()[0]) == (0, 1)
+
+
+@pytest.mark.parametrize("name, victim, aggressor", DELAY_LEVELS)
+def test_delay_levels(net, name, victim, aggressor):
+    scenario = by_name(net)[name]
+    assert scenario.level(net.victim) == victim
+    assert scenario.level(net.aggressors()[0]) == aggressor
+
+
+@pytest.mark.parametrize("name", ["delay_rise_same", "delay_fall_same"])
+def test_same_direction_sense_is_early(net, name):
+    assert by_name(net)[name].senses == ("early",)
+
+
+@pytest.mark.parametrize("name", ["delay_rise_opposite", "delay_fall_opposite"])
+def test_opposite_direction_sense_is_late(net, name):
+    assert by_name(net)[name].senses == ("late",)
+
+
+@pytest.mark.parametrize("name", ["delay_rise_quiet", "delay_fall_quiet"])
+def test_quiet_senses_are_both(net, name):
+    assert sorted(by_name(net)[name].senses) == ["early", "late"]
+
+
+@pytest.mark.parametrize("name, baseline", [
+    ("delay_rise_same", "delay_rise_quiet"),
+    ("delay_rise_opposite", "delay_rise_quiet"),
+    ("delay_fall_same", "delay_fall_quiet"),
+    ("delay_fall_opposite", "delay_fall_quiet"),
+])
+def test_push_out_baseline_names_the_quiet_scenario(net, name, baseline):
+    assert by_name(net)[name].baseline == baseline
+
+
+def test_glitch_only_net_has_glitch_scenarios_only(net):
+    names = [scenario.name for scenario in nets.scenarios(dataclasses.replace(net, scenarios=("glitch",)))]
+    assert sorted(names) == ["glitch_high_fall", "glitch_low_rise"]
+
+
+# ELMORE DELAY
+
+DRIVER_OHMS = 2000.0
+
+
+@pytest.fixture
+def four_segments(monkeypatch):
+    monkeypatch.setitem(nets.SEGMENTS, "full", 4)
+    net = nets.read_net_set(DEVELOPMENT)[0]
+    circuit = nets.build(net, "full")
+    assert circuit.segments == 4
+    return circuit
+
+
+def four_segment_elmore_ps(resistance, capacitance, driver_ohms):
+    # Node i sits behind i/4 of R; the node shares of C are 1/8, 1/4, 1/4, 1/4, 1/8.
+    wire = resistance * capacitance * (1 / 4 * 1 / 4 + 2 / 4 * 1 / 4 + 3 / 4 * 1 / 4 + 4 / 4 * 1 / 8)
+    assert wire == pytest.approx(resistance * capacitance / 2, rel=1e-12)
+    return (driver_ohms * capacitance + wire) * 1e-3
+
+
+def test_elmore_of_four_segments_matches_hand_calculation(four_segments):
+    net = four_segments.net
+    layer = wires.read_layer(net.layer)
+    resistance = net.length_um * layer.resistance_kohm_per_um * 1000.0
+    # coupling counts twice
+    capacitance = net.length_um * (edge_ground_ff_per_um(layer) + 2 * layer.coupling_ff_per_um)
+    expected = four_segment_elmore_ps(resistance, capacitance, DRIVER_OHMS)
+    assert nets.elmore_ps(four_segments, net.victim, DRIVER_OHMS) == pytest.approx(expected, rel=1e-9)
+
+
+def test_elmore_counts_coupling_twice(four_segments):
+    net = four_segments.net
+    layer = wires.read_layer(net.layer)
+    resistance = net.length_um * layer.resistance_kohm_per_um * 1000.0
+    coupling_only = dataclasses.replace(four_segments, ground=[])
+    expected = four_segment_elmore_ps(resistance, 2 * net.length_um * layer.coupling_ff_per_um, DRIVER_OHMS)
+    assert nets.elmore_ps(coupling_only, net.victim, DRIVER_OHMS) == pytest.approx(expected, rel=1e-9)

@@ -1,0 +1,88 @@
+from pathlib import Path
+
+import pytest
+
+from idle_aggressor import specification
+from idle_aggressor.specification import SpecificationError
+
+CASES = Path("tests/cases/signoff")
+CONFIG = CASES / "config.toml"
+
+
+def standing(name):
+    return specification.accuracy_rows(specification.read_pending(CASES / name), CONFIG)
+
+
+# BOUNDS
+
+def test_bound_from_the_included_limits():
+    assert specification.bound(CONFIG, "glitch_error_pct_vdd") == 3.0
+
+
+def test_bound_from_the_configuration_itself():
+    assert specification.bound(CONFIG, "pushout_error_ratio") == 1.0
+
+
+def test_bound_of_an_unknown_figure_raises():
+    with pytest.raises(SpecificationError, match="expected one spec row"):
+        specification.bound(CONFIG, "delay_error_ratio")
+
+
+def test_project_configuration_bounds():
+    config = Path("signoff/crosstalk.toml")
+    assert specification.bound(config, "glitch_error_pct_vdd") == 3.0
+    assert specification.bound(config, "delay_error_ratio") == 1.0
+    assert specification.bound(config, "pushout_error_ratio") == 1.0
+
+
+def test_missing_configuration_raises():
+    with pytest.raises(SpecificationError, match="does not exist"):
+        specification.spec_rows(CASES / "absent.toml")
+
+
+def test_garbled_configuration_raises(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text("[[spec]\nname = 1\n")
+    with pytest.raises(SpecificationError, match="not valid TOML"):
+        specification.spec_rows(config)
+
+
+def test_spec_row_without_max_raises(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "x"\nfigure = "b.x"\n')
+    with pytest.raises(SpecificationError, match="needs name, figure and max"):
+        specification.spec_rows(config)
+
+
+# PENDING LIST
+
+def test_rows_of_unbuilt_parts_are_not_accuracy_rows():
+    assert standing("pending_clean") == []
+
+
+def test_spec_row_on_the_list_is_an_accuracy_row():
+    assert standing("pending_spec_row") == [("crosstalk:spec:glitch_error", "the glitch bound is missed")]
+
+
+def test_accuracy_figure_on_the_list_is_an_accuracy_row():
+    assert [key for key, _ in standing("pending_figure")] == ["release1:pushout_error_ratio"]
+
+
+def test_kit_median_on_the_list_is_an_accuracy_row():
+    assert [key for key, _ in standing("pending_kit_median")] == ["crosstalk:reference:tt"]
+
+
+def test_row_without_reason_raises():
+    with pytest.raises(SpecificationError, match=":1:"):
+        specification.read_pending(CASES / "pending_no_reason")
+
+
+def test_row_without_colon_raises():
+    with pytest.raises(SpecificationError, match="KEY with a colon"):
+        specification.read_pending(CASES / "pending_no_colon")
+
+
+def test_missing_pending_list_raises():
+    with pytest.raises(SpecificationError, match="does not exist"):
+        specification.read_pending(CASES / "absent")
+

@@ -1,0 +1,324 @@
+import math
+import re
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from idle_aggressor import kit, measure, nets, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+DECKS = CASES / "decks"
+LOCAL_TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(DECKS),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+DRIVER = "DFFHQNx1_ASAP7_75t_R"
+VDD = kit.corner("tt").vdd
+
+# LUMPED NODE
+
+HOLD_OHMS = 1000.0
+GROUND_FF = 20.0
+COUPLING_FF = 10.0
+TAU_S = HOLD_OHMS * (GROUND_FF + COUPLING_FF) * 1e-15
+SHARE = COUPLING_FF / (COUPLING_FF + GROUND_FF)
+EDGE_PS = 10.0
+STEP_PS = 0.1
+RAMP_PS = 20.0
+STOP_PS = 210.0
+VECTORS = ["v(victim)", "v(drive)", "v(aggressor)"]
+
+
+def held(level):
+    return f"0 {level * VDD:g}"
+
+
+def edge(start, end, at_ps, ramp_ps):
+    return f"0 {start * VDD:g} {at_ps:g}p {start * VDD:g} {at_ps + ramp_ps:g}p {end * VDD:g}"
+
+
+VICTIM_STEP = edge(0, 1, EDGE_PS, STEP_PS)
+LUMPED_CASES = {
+    "glitch": (held(0), edge(0, 1, EDGE_PS, RAMP_PS)),
+    "quiet": (VICTIM_STEP, held(0)),
+    "same": (VICTIM_STEP, edge(0, 1, EDGE_PS, STEP_PS)),
+    "opposite": (VICTIM_STEP, edge(1, 0, EDGE_PS, STEP_PS)),
+    "late_aggressor": (VICTIM_STEP, edge(1, 0, EDGE_PS + TAU_S * 1e12, STEP_PS)),
+}
+
+
+@pytest.fixture(scope="module")
+def lumped(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lumped")
+    runs = {}
+    for case, (drive, aggressor) in LUMPED_CASES.items():
+        text = LOCAL_TEMPLATES.get_template("coupled_node.sp.j2").render(
+            case=case, drive=drive, aggressor=aggressor, hold_ohms=f"{HOLD_OHMS:g}",
+            ground_ff=f"{GROUND_FF:g}", coupling_ff=f"{COUPLING_FF:g}", stop_ps=f"{STOP_PS:g}",
+        )
+        runs[case] = spice.run_deck(folder / case, text, ["peak_victim"], VECTORS)
+    return runs
+
+
+def victim_delay(run, sense):
+    waves = run.waveforms
+    return measure.stage_delay(waves["time"], waves["v(drive)"], waves["v(victim)"], True, VDD, 0.0, sense)
+
+
+# HAND CALCULATIONS
+
+def glitch_peak_v(ramp_s):
+    # v(t) = VDD k (tau/t_r) (1 - exp(-t/tau)) during the ramp, largest at t = t_r
+    return VDD * SHARE * TAU_S / ramp_s * (1 - math.exp(-ramp_s / TAU_S))
+
+
+def glitch_width_s(ramp_s):
+    # Half the peak is crossed at t1 during the ramp, where 1 - exp(-t1/tau) = (1 - exp(-t_r/tau)) / 2,
+    # and again at t_r + tau ln 2 while v decays as exp(-(t - t_r)/tau).
+    rise = -TAU_S * math.log((1 + math.exp(-ramp_s / TAU_S)) / 2)
+    return ramp_s + TAU_S * math.log(2) - rise
+
+
+def step_delay_s(jump):
+    # v(t) = VDD (1 - (1 - jump) exp(-t/tau)) after the steps, with jump = k (same), 0 (quiet) or -k (opposite)
+    return TAU_S * math.log(2 * (1 - jump))
+
+
+def late_aggressor_delay_s():
+    # The victim rises alone to VDD (1 - exp(-1)) at t = tau, the aggressor's fall drops it by k VDD,
+    # and it relaxes from there to its last 50% crossing at tau + tau ln(2 (exp(-1) + k)).
+    return TAU_S + TAU_S * math.log(2 * (math.exp(-1) + SHARE))
+
+
+def test_hand_values_are_apart():
+    values = [step_delay_s(SHARE), step_delay_s(0), step_delay_s(-SHARE), late_aggressor_delay_s()]
+    assert min(abs(a - b) for index, a in enumerate(values) for b in values[index + 1:]) > 0.2 * TAU_S
+
+
+def test_glitch_peak_matches_hand_calculation(lumped):
+    waves = lumped["glitch"].waveforms
+    found = measure.glitch(waves["time"], waves["v(victim)"], 0, VDD, 0.0)
+    assert found["peak_v"] == pytest.approx(glitch_peak_v(RAMP_PS * 1e-12), rel=0.005)
+
+
+def test_glitch_peak_is_at_end_of_ramp(lumped):
+    waves = lumped["glitch"].waveforms
+    found = measure.glitch(waves["time"], waves["v(victim)"], 0, VDD, 0.0)
+    assert found["peak_s"] == pytest.approx((EDGE_PS + RAMP_PS) * 1e-12, abs=STEP_PS * 1e-12)
+
+
+def test_glitch_width_matches_hand_calculation(lumped):
+    waves = lumped["glitch"].waveforms
+    found = measure.glitch(waves["time"], waves["v(victim)"], 0, VDD, 0.0)
+    assert found["width_s"] == pytest.approx(glitch_width_s(RAMP_PS * 1e-12), rel=0.01)
+
+
+def test_deck_measurement_matches_waveform_peak(lumped):
+    run = lumped["glitch"]
+    assert run.measures["peak_victim"] == pytest.approx(run.waveforms["v(victim)"].max(), rel=1e-5)
+
+
+def test_quiet_delay_matches_hand_calculation(lumped):
+    assert victim_delay(lumped["quiet"], "late") == pytest.approx(step_delay_s(0), rel=0.01)
+
+
+def test_quiet_delay_is_the_same_in_both_senses(lumped):
+    assert victim_delay(lumped["quiet"], "early") == pytest.approx(victim_delay(lumped["quiet"], "late"), rel=1e-9)
+
+
+def test_same_direction_delay_matches_hand_calculation(lumped):
+    assert victim_delay(lumped["same"], "early") == pytest.approx(step_delay_s(SHARE), rel=0.01)
+
+
+def test_opposite_direction_delay_matches_hand_calculation(lumped):
+    assert victim_delay(lumped["opposite"], "late") == pytest.approx(step_delay_s(-SHARE), rel=0.01)
+
+
+def test_opposite_push_out_matches_hand_calculation(lumped):
+    found = measure.push_out(victim_delay(lumped["opposite"], "late"), victim_delay(lumped["quiet"], "late"))
+    assert found == pytest.approx(TAU_S * math.log(1 + SHARE), rel=0.01)
+
+
+def test_same_direction_speed_up_matches_hand_calculation(lumped):
+    found = measure.push_out(victim_delay(lumped["same"], "early"), victim_delay(lumped["quiet"], "late"))
+    assert found == pytest.approx(TAU_S * math.log(1 - SHARE), rel=0.01)
+
+
+def test_late_sense_takes_last_crossing(lumped):
+    assert victim_delay(lumped["late_aggressor"], "late") == pytest.approx(late_aggressor_delay_s(), rel=0.01)
+
+
+def test_early_sense_takes_first_crossing(lumped):
+    assert victim_delay(lumped["late_aggressor"], "early") == pytest.approx(step_delay_s(0), rel=0.01)
+
+
+# RUN FAILURES
+
+def deck_text(name):
+    return (DECKS / name).read_text()
+
+
+def test_unknown_subcircuit_raises_naming_the_deck(tmp_path):
+    deck = tmp_path / "run" / "deck.sp"
+    with pytest.raises(spice.SpiceError, match=re.escape(f"{deck}: ngspice exited with 1")):
+        spice.run_deck(tmp_path / "run", deck_text("unknown_subcircuit.sp"))
+
+
+def test_failed_measurement_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice reported .*never_crossed"):
+        spice.run_deck(tmp_path / "run", deck_text("measure_never_met.sp"))
+
+
+def test_measurement_the_deck_does_not_define_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="measurement peak_out is missing"):
+        spice.run_deck(tmp_path / "run", deck_text("one_measure.sp"), ["final_out", "peak_out"])
+
+
+def test_defined_measurement_is_read(tmp_path):
+    # 1 kOhm into 1 fF after a 1 ps ramp: 9 time constants by 10 ps
+    found = spice.run_deck(tmp_path / "run", deck_text("one_measure.sp"), ["final_out"]).measures
+    assert found["final_out"] == pytest.approx(VDD, rel=1e-3)
+
+
+def test_missing_waveform_file_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="waveform file .* is missing"):
+        spice.run_deck(tmp_path / "run", deck_text("one_measure.sp"), ["final_out"], ["v(out)"])
+
+
+def test_waveform_columns_other_than_requested_raise(tmp_path):
+    with pytest.raises(spice.SpiceError, match=re.escape("columns ['time', 'v(out)'], expected ['time', 'v(supply)']")):
+        spice.run_deck(tmp_path / "run", deck_text("one_vector.sp"), vectors=["v(supply)"])
+
+
+def test_requested_waveform_is_read(tmp_path):
+    waves = spice.run_deck(tmp_path / "run", deck_text("one_vector.sp"), vectors=["v(OUT)"]).waveforms
+    assert sorted(waves) == ["time", "v(out)"]
+    assert waves["time"][-1] == pytest.approx(10e-12, rel=1e-6)
+
+
+# WAVEFORM FILES
+
+def write_waveforms(tmp_path, text):
+    path = tmp_path / "waveforms.txt"
+    path.write_text(text)
+    return path
+
+
+def test_waveform_with_non_number_raises(tmp_path):
+    path = write_waveforms(tmp_path, " time v(out)\n 0 0\n 1e-12 high\n")
+    with pytest.raises(spice.SpiceError, match="unreadable row"):
+        spice.read_waveforms(path, ["v(out)"])
+
+
+def test_waveform_with_time_running_backwards_raises(tmp_path):
+    path = write_waveforms(tmp_path, " time v(out)\n 0 0\n 2e-12 0.1\n 1e-12 0.2\n")
+    with pytest.raises(spice.SpiceError, match="time runs backwards"):
+        spice.read_waveforms(path, ["v(out)"])
+
+
+def test_waveform_with_nan_raises(tmp_path):
+    path = write_waveforms(tmp_path, " time v(out)\n 0 0\n 1e-12 nan\n")
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.read_waveforms(path, ["v(out)"])
+
+
+def test_waveform_with_only_a_header_raises(tmp_path):
+    path = write_waveforms(tmp_path, " time v(out)\n")
+    with pytest.raises(spice.SpiceError, match="expected rows of 2 numbers"):
+        spice.read_waveforms(path, ["v(out)"])
+
+
+def test_waveform_with_short_row_raises(tmp_path):
+    path = write_waveforms(tmp_path, " time v(out)\n 0 0\n 1e-12\n")
+    with pytest.raises(spice.SpiceError, match="unreadable row"):
+        spice.read_waveforms(path, ["v(out)"])
+
+
+def test_empty_waveform_file_raises(tmp_path):
+    path = write_waveforms(tmp_path, "")
+    with pytest.raises(spice.SpiceError, match="is empty"):
+        spice.read_waveforms(path, ["v(out)"])
+
+
+# RENDERING
+
+@pytest.fixture
+def local_templates(monkeypatch):
+    monkeypatch.setattr(spice, "TEMPLATES", LOCAL_TEMPLATES)
+
+
+def test_render_refuses_deck_without_title_line(local_templates):
+    with pytest.raises(spice.SpiceError, match="does not start with a title line"):
+        spice.render("no_title.sp.j2", volts=VDD)
+
+
+def test_render_keeps_titled_deck(local_templates):
+    assert spice.render("titled.sp.j2", volts=VDD).startswith("* a titled deck\n")
+
+
+# HOLDING RESISTANCE AND TIMING
+
+@pytest.fixture(scope="module")
+def setting(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path_factory.mktemp("build")))
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
+            patch.delenv(name, raising=False)
+        yield spice.setting("tt")
+
+
+def test_holding_resistance_high_is_plausible(setting):
+    assert 2000.0 <= spice.holding_resistance(DRIVER, 1, setting) <= 3500.0
+
+
+def test_holding_resistance_low_is_plausible(setting):
+    assert 1500.0 <= spice.holding_resistance(DRIVER, 0, setting) <= 2500.0
+
+
+def test_holding_resistance_high_exceeds_low(setting):
+    assert spice.holding_resistance(DRIVER, 1, setting) > spice.holding_resistance(DRIVER, 0, setting)
+
+
+def test_holding_resistance_dc_sweep_agrees_at_high(setting):
+    transient = spice.holding_resistance(DRIVER, 1, setting)
+    assert spice.holding_resistance_dc(DRIVER, 1, setting) == pytest.approx(transient, rel=0.10)
+
+
+def test_holding_resistance_dc_sweep_refuses_a_state_it_cannot_hold(setting):
+    with pytest.raises(spice.SpiceError, match="no DC determination"):
+        spice.holding_resistance_dc(DRIVER, 0, setting)
+
+
+def test_holding_runs_stay_in_the_build_folder(setting):
+    spice.holding_resistance(DRIVER, 1, setting)
+    assert (kit.build_dir() / "runs" / "holding" / "tt" / f"{DRIVER}_high" / "deck.sp").is_file()
+
+
+def proof_nets():
+    found = nets.read_net_set(CASES / "nets_proof.toml")
+    assert found
+    return found
+
+
+def test_measured_edge_follows_first_edge_and_settle_window(setting):
+    for net in proof_nets():
+        plan = spice.timing(net, setting)
+        assert plan.measured_edge_ps >= spice.FIRST_EDGE_PS + plan.settle_ps
+
+
+def test_stop_follows_measured_edge_and_settle_window(setting):
+    for net in proof_nets():
+        plan = spice.timing(net, setting)
+        assert plan.stop_ps >= plan.measured_edge_ps + plan.settle_ps
+
+
+def test_settle_window_covers_three_elmore_delays(setting):
+    for net in proof_nets():
+        circuit = nets.build(net, "full")
+        slowest = 0.0
+        for line in net.lines:
+            resistance = max(spice.holding_resistance(line.driver, level, setting) for level in (0, 1))
+            slowest = max(slowest, nets.elmore_ps(circuit, line.name, resistance))
+        assert spice.timing(net, setting).settle_ps >= 3 * slowest

@@ -1,0 +1,286 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from idle_aggressor import wires
+from idle_aggressor.wires import WireError
+
+CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
+TECHNOLOGY_LEF = "lef/asap7_tech_1x_201209.lef"
+
+
+def platform_line(source):
+    name, line_number = source.rsplit(":", 1)
+    folder = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7"
+    path = folder / (TECHNOLOGY_LEF if name.endswith(".lef") else name)
+    return path.read_text().splitlines()[int(line_number) - 1]
+
+
+def fragment_platform(tmp_path, monkeypatch, garbled=None, missing=None):
+    # M4 fragment, one file garbled or dropped
+    folder = tmp_path / "platforms" / "asap7"
+    shutil.copytree(FIXTURES / "platform_m4", folder)
+    if garbled:
+        case, relative = garbled
+        shutil.copyfile(CASES / "platform_garbled" / case, folder / relative)
+    if missing:
+        (folder / missing).unlink()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+
+
+# HAND CALCULATIONS
+# $FLOW_HOME/platforms/asap7/rcx_patterns.rules, table "Metal 4 OVER 3 UNDER 5", in pF/um:
+#   first DIST row, 0.024 um:               coupling 9.29375e-05, ground 3.84176e-05
+#   first row without coupling, 0.084 um:   ground 8.26749e-05
+# $FLOW_HOME/platforms/asap7/setRC.tcl, M4: -resistance 2.03083E-02 kOhm/um, -capacitance 1.89434E-01 fF/um
+# In fF/um (1 pF = 1000 fF):
+COUPLING = 9.29375e-05 * 1000            # 0.0929375
+GROUND_SHIELDED = 3.84176e-05 * 1000     # 0.0384176
+GROUND_ISOLATED = 8.26749e-05 * 1000     # 0.0826749
+# inner line: shielded ground and two neighbours
+INNER_TOTAL = GROUND_SHIELDED + 2 * COUPLING                 # 0.0384176 + 0.185875 = 0.2242926
+# edge line: half the shielded ground on its neighbour's side, half the isolated on its open side
+EDGE_GROUND = GROUND_SHIELDED / 2 + GROUND_ISOLATED / 2      # 0.0192088 + 0.04133745 = 0.06054625
+EDGE_TOTAL = EDGE_GROUND + COUPLING                          # 0.06054625 + 0.0929375 = 0.15348375
+TIGHT = 1e-6
+
+
+@pytest.fixture(scope="module")
+def m4():
+    return wires.read_layer("M4")
+
+
+# M4 AGAINST THE HAND CALCULATION
+
+def test_m4_inner_total(m4):
+    assert INNER_TOTAL == pytest.approx(0.2242926, rel=TIGHT)
+    assert m4.total_ff_per_um(2) == pytest.approx(INNER_TOTAL, rel=TIGHT)
+    assert m4.total_ff_per_um(2) == pytest.approx(0.2243, abs=5e-5)
+
+
+def test_m4_inner_ground_is_shielded(m4):
+    assert m4.ground_ff_per_um(2) == pytest.approx(0.0384176, rel=TIGHT)
+
+
+def test_m4_edge_ground(m4):
+    assert EDGE_GROUND == pytest.approx(0.06054625, rel=TIGHT)
+    assert m4.ground_ff_per_um(1) == pytest.approx(EDGE_GROUND, rel=TIGHT)
+    assert m4.ground_ff_per_um(1) == pytest.approx(0.0605, abs=5e-5)
+
+
+def test_m4_edge_total(m4):
+    assert EDGE_TOTAL == pytest.approx(0.15348375, rel=TIGHT)
+    assert m4.total_ff_per_um(1) == pytest.approx(EDGE_TOTAL, rel=TIGHT)
+
+
+def test_m4_isolated_ground(m4):
+    assert m4.ground_ff_per_um(0) == pytest.approx(GROUND_ISOLATED, rel=TIGHT)
+    assert m4.total_ff_per_um(0) == pytest.approx(0.0826749, rel=TIGHT)
+
+
+def test_m4_coupling(m4):
+    assert m4.coupling_ff_per_um == pytest.approx(0.0929375, rel=TIGHT)
+
+
+def test_m4_resistance(m4):
+    assert m4.resistance_kohm_per_um == pytest.approx(0.0203083, rel=TIGHT)
+
+
+def test_m4_setrc_capacitance(m4):
+    assert m4.setrc_capacitance_ff_per_um == pytest.approx(0.189434, rel=TIGHT)
+
+
+def test_m4_geometry(m4):
+    assert (m4.width_um, m4.spacing_um, m4.pitch_um) == pytest.approx((0.024, 0.024, 0.048))
+
+
+# SOURCES
+
+def test_m4_resistance_source(m4):
+    assert m4.sources["resistance"].startswith("setRC.tcl:")
+    assert platform_line(m4.sources["resistance"]).split() == [
+        "set_layer_rc", "-layer", "M4", "-resistance", "2.03083E-02", "-capacitance", "1.89434E-01",
+    ]
+
+
+def test_m4_coupling_source(m4):
+    source = m4.sources["coupling"]
+    name, line_number = source.rsplit(":", 1)
+    assert name == "rcx_patterns.rules"
+    assert platform_line(source).split() == ["0.024", "9.29375e-05", "3.84176e-05", "0.00901823"]
+    assert platform_line(f"{name}:{int(line_number) - 2}").strip() == "Metal 4 OVER 3 UNDER 5"
+
+
+def test_m4_ground_shielded_source(m4):
+    assert m4.sources["ground_shielded"] == m4.sources["coupling"]
+
+
+def test_m4_ground_isolated_source(m4):
+    source = m4.sources["ground_isolated"]
+    name, line_number = source.rsplit(":", 1)
+    assert platform_line(source).split() == ["0.084", "0", "8.26749e-05", "0.00901823"]
+    # 0.084 is the fifth row: four rows below the coupling row
+    assert int(line_number) == int(m4.sources["coupling"].rsplit(":", 1)[1]) + 4
+
+
+@pytest.mark.parametrize("quantity, words", [
+    ("width", ["WIDTH", "0.024", ";"]),
+    ("spacing", ["SPACING", "0.024", ";"]),
+    ("pitch", ["PITCH", "0.048", ";"]),
+])
+def test_m4_lef_source(m4, quantity, words):
+    assert m4.sources[quantity].startswith("asap7_tech_1x_201209.lef:")
+    assert platform_line(m4.sources[quantity]).split() == words
+
+
+# EVERY LAYER
+
+@pytest.mark.parametrize("name", wires.LAYERS)
+def test_layer_values_are_positive(name):
+    layer = wires.read_layer(name)
+    for value in (
+        layer.resistance_kohm_per_um, layer.coupling_ff_per_um, layer.ground_shielded_ff_per_um,
+        layer.ground_isolated_ff_per_um, layer.setrc_capacitance_ff_per_um, layer.width_um,
+        layer.spacing_um, layer.pitch_um,
+    ):
+        assert value > 0
+
+
+@pytest.mark.parametrize("name", wires.LAYERS)
+def test_layer_width_and_spacing_make_the_pitch(name):
+    layer = wires.read_layer(name)
+    assert layer.width_um + layer.spacing_um == pytest.approx(layer.pitch_um, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", wires.LAYERS)
+def test_layer_coupling_row_is_at_minimum_spacing(name):
+    # The coupling must be the one at the layer's own minimum spacing from the technology LEF.
+    layer = wires.read_layer(name)
+    source = layer.sources["coupling"]
+    if " and " in source:
+        assert source.endswith(f"at {layer.spacing_um:g} um")
+    else:
+        assert float(platform_line(source).split()[0]) == pytest.approx(layer.spacing_um, abs=1e-9)
+
+
+def test_m1_raises():
+    with pytest.raises(WireError, match="M1"):
+        wires.read_layer("M1")
+
+
+def test_made_up_layer_raises():
+    with pytest.raises(WireError, match="M44"):
+        wires.read_layer("M44")
+
+
+def test_three_neighbours_raise(m4):
+    with pytest.raises(WireError, match="neighbours"):
+        m4.ground_ff_per_um(3)
+
+
+# MISSING PLATFORM
+
+@pytest.mark.parametrize("missing", ["setRC.tcl", "rcx_patterns.rules", TECHNOLOGY_LEF])
+def test_missing_platform_file_raises(tmp_path, monkeypatch, missing):
+    fragment_platform(tmp_path, monkeypatch, missing=missing)
+    with pytest.raises(WireError, match=Path(missing).name):
+        wires.read_layer("M4")
+
+
+def test_flow_home_unset_raises(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(WireError, match="FLOW_HOME"):
+        wires.read_layer("M4")
+
+
+# GARBLED PLATFORM
+
+def test_fragment_platform_reads(tmp_path, monkeypatch):
+    fragment_platform(tmp_path, monkeypatch)
+    layer = wires.read_layer("M4")
+    assert layer.total_ff_per_um(2) == pytest.approx(INNER_TOTAL, rel=TIGHT)
+    assert layer.ground_ff_per_um(1) == pytest.approx(EDGE_GROUND, rel=TIGHT)
+    assert layer.resistance_kohm_per_um == pytest.approx(0.0203083, rel=TIGHT)
+    assert (layer.width_um, layer.spacing_um, layer.pitch_um) == pytest.approx((0.024, 0.024, 0.048))
+
+
+def test_rules_row_of_three_numbers_raises(tmp_path, monkeypatch):
+    fragment_platform(tmp_path, monkeypatch, garbled=("rules_row_of_three.rules", "rcx_patterns.rules"))
+    with pytest.raises(WireError, match=r"rcx_patterns.rules:5: a DIST row has four numbers"):
+        wires.read_layer("M4")
+
+
+def test_rules_without_end_dist_raises(tmp_path, monkeypatch):
+    fragment_platform(tmp_path, monkeypatch, garbled=("rules_without_end_dist.rules", "rcx_patterns.rules"))
+    with pytest.raises(WireError, match="does not end"):
+        wires.read_layer("M4")
+
+
+def test_setrc_not_a_number_raises(tmp_path, monkeypatch):
+    fragment_platform(tmp_path, monkeypatch, garbled=("setrc_not_a_number.tcl", "setRC.tcl"))
+    with pytest.raises(WireError, match=r"setRC.tcl:1: '2.03O83E-02' is not a number"):
+        wires.read_layer("M4")
+
+
+def test_lef_without_spacing_raises(tmp_path, monkeypatch):
+    fragment_platform(tmp_path, monkeypatch, garbled=("lef_without_spacing.lef", TECHNOLOGY_LEF))
+    with pytest.raises(WireError, match="no plain SPACING"):
+        wires.read_layer("M4")
+
+
+# SPACING BETWEEN TABLE ROWS
+# $FLOW_HOME/platforms/asap7/rcx_patterns.rules, table "Metal 6 OVER 5 UNDER 7", in pF/um:
+#   0.024 um: coupling 0.000110344, ground 2.81081e-05
+#   0.048 um: coupling 5.08777e-05, ground 5.02173e-05
+# The LEF spacing of M6 is 0.032 um, a third of the way from the first row to the second.
+M6_COUPLING = (0.000110344 + (5.08777e-05 - 0.000110344) / 3) * 1000     # 0.0905219
+M6_GROUND = (2.81081e-05 + (5.02173e-05 - 2.81081e-05) / 3) * 1000      # 0.0354778
+
+
+def test_m6_coupling_interpolated_at_lef_spacing():
+    layer = wires.read_layer("M6")
+    assert layer.coupling_ff_per_um == pytest.approx(M6_COUPLING, rel=TIGHT)
+    assert layer.ground_shielded_ff_per_um == pytest.approx(M6_GROUND, rel=TIGHT)
+    assert layer.sources["coupling"].endswith("at 0.032 um")
+
+
+ROWS = [
+    (0.01, 3e-4, 1e-5, 0.1, "rules:1"),
+    (0.02, 2e-4, 2e-5, 0.1, "rules:2"),
+    (0.04, 1e-4, 5e-5, 0.1, "rules:3"),
+]
+
+
+def test_spacing_on_a_row_takes_the_row():
+    assert wires.at_spacing(ROWS, 0.02, "Mx") == (2e-4, 2e-5, "rules:2")
+
+
+def test_spacing_in_the_last_interval():
+    coupling, ground, where = wires.at_spacing(ROWS, 0.035, "Mx")
+    assert coupling == pytest.approx(2e-4 - 0.75 * 1e-4, rel=TIGHT)
+    assert ground == pytest.approx(2e-5 + 0.75 * 3e-5, rel=TIGHT)
+    assert where == "rules:2 and 3, at 0.035 um"
+
+
+def test_spacing_beyond_the_table_raises():
+    with pytest.raises(WireError, match="does not reach"):
+        wires.at_spacing(ROWS, 0.041, "Mx")
+
+
+def test_spacing_before_the_table_raises():
+    with pytest.raises(WireError, match="does not reach"):
+        wires.at_spacing(ROWS, 0.009, "Mx")
+
+
+def test_spacing_next_to_a_row_without_coupling_raises():
+    rows = ROWS[:2] + [(0.04, 0.0, 5e-5, 0.1, "rules:3")]
+    with pytest.raises(WireError, match="do not both have coupling"):
+        wires.at_spacing(rows, 0.03, "Mx")
+
+
+def test_spacing_inside_a_property_string_is_not_the_layer_rule(tmp_path, monkeypatch):
+    fragment_platform(tmp_path, monkeypatch, garbled=("lef_spacing_in_property.lef", TECHNOLOGY_LEF))
+    assert wires.read_layer("M4").spacing_um == pytest.approx(0.024)

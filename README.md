@@ -1,0 +1,66 @@
+# idle-aggressor
+
+idle-aggressor tells a reliability engineer whether a glitch on a long coupled ASAP7 net reaches a latch or flip-flop D pin, and how far the net's delay moves when its neighbours switch. It builds coupled RC models of a net, predicts peak glitch, glitch width, stage delay and push-out, writes the net as SPEF with a matching Verilog netlist, and proves every figure against ngspice runs of the kit's own transistor netlists.
+
+This release covers two parallel lines on one layer, each driven by DFFHQNx1_ASAP7_75t_R (QN) and received by DHLx1_ASAP7_75t_R (D), at the tt corner. What is not built yet stands in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make run` | predicts and proves the development nets at tt, writes `build/reports/development_tt.md` and SPEF under `build/spef/` |
+| `make test` | pytest, then `signoff run signoff/crosstalk.toml` whole |
+| `make proof` | the development and proof nets, one net also at a 0.5 ps step, writes `reports/two_line_tt.md` |
+
+Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line.
+
+## What a run computes
+
+A net is read from a TOML net set, and each line is built as 25 RC-pi segments (the full form, our prediction) and as 100 (the reference form). Both forms run in ngspice with the transistor netlists of every driver and receiver, in these scenarios:
+
+| Scenario | Victim | Aggressor | Figures |
+|---|---|---|---|
+| `glitch_high_fall` | held high | falls | peak glitch, overshoot, glitch width |
+| `glitch_low_rise` | held low | rises | peak glitch, overshoot, glitch width |
+| `delay_{rise,fall}_quiet` | rises or falls | held at the victim's starting level | stage delay |
+| `delay_{rise,fall}_same` | rises or falls | switches the same way | stage delay, speed-up |
+| `delay_{rise,fall}_opposite` | rises or falls | switches the other way | stage delay, push-out |
+
+The method, its timeline and its measurements are described in `doc/method.rst`. A run writes:
+
+| Output | Holds |
+|---|---|
+| `build/reports/*.md`, `reports/two_line_tt.md` | layer table with its sources, holding resistances, every figure of both forms with its error, worst figures, the step comparison, run cost |
+| `build/spef/NET.spef`, `build/spef/NET.v` | the full form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
+| `build/runs/` | one folder a run: deck, ngspice log, waveform file |
+
+A net that misses a bound is not written as SPEF; the report and the run's error output name it with its figure.
+
+## Net sets
+
+| Key | Meaning |
+|---|---|
+| `name` | net name, also the SPEF design and Verilog module |
+| `layer` | M2 to M7 |
+| `length_um`, `clock_slew_ps` | line length; 10% to 90% slew of the ideal clock at the drivers |
+| `victim` | name of the victim line |
+| `latch` | `closed` (default) or `transparent`: receiver state from just before the measured edge |
+| `scenarios` | `glitch`, `delay` or both (default) |
+| `[[net.line]]` | `name`, `driver`, `receiver`, in their order across the channel |
+
+`tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with `bsimcmg.osdi` | every simulation, one thread a run |
+| the ASAP7 kit under `$PDK_ROOT/asap7` | model cards and the cells' `.sp` netlists |
+| the asap7 platform under `$FLOW_HOME/platforms/asap7` | `setRC.tcl`, `rcx_patterns.rules`, the technology LEF, the TT Liberty that OpenSTA links |
+| OpenSTA (`sta`) | reads every written SPEF; any warning or error fails the test |
+| `signoff` | the project's sign-off |
+| Python 3.11 | numpy, jinja2, joblib and pytest, pinned in `pyproject.toml` |
+
+`signoff run signoff/crosstalk.toml` judges the benches `glitch` and `delay` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own push-out row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
+
+The other Python packages of the project's plan (scipy, pandas, matplotlib, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
