@@ -29,19 +29,19 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - three-line M4 net: 3.35% of VDD low at 100 um, and the grounded fault then moves the prediction by under 0.4% of VDD
      - the whole quiet line is reduced through its holding resistance, coupling caps kept; a line coupled to a switching aggressor is never reduced
-     - ``release1:quiet_reduction`` and ``release1:fault_quiet_grounded``. The holding resistance it needs is measured now (``tests/test_spice.py``)
+     - planned: the delay net with a quiet neighbour on the delay bench, an A-Q-V net in the proof set and a hand-value test of the reduced line's y2, under ``release1:quiet_reduction`` and ``release1:fault_quiet_grounded``. The holding resistance it needs is measured now, with a second determination (``tests/test_spice.py``)
    * - 3
      - A negative pi element that keeps the branch whole hides the sign fault
      - high
      - 20 um branch: any single sign flip gives a negative element, the branch is kept whole, and every check compares exact with exact
      - a negative element is an error; moments checked against hand values; stub admittance against an AC run near 1/(2 pi R C_far)
-     - ``release1:branch_reduction`` and ``release1:fault_branch_sign``
+     - planned: the moment test against hand values on a single RC and a two-segment ladder, which the sign fault must fail by assertion, and the AC comparison of stub and branch, under ``release1:branch_reduction`` and ``release1:fault_branch_sign``
    * - 4
      - The Release 3 proof has no power at 2% of VDD
      - high
      - short M4 nets: dropping the correlation moves sigma by 0.13 to 0.56% of VDD, so a sigma of 0 would pass
      - grid cells of fixed size, Lseg in um, the proof net chosen beforehand from the linear form, a Monte Carlo sampler of its own
-     - ``release3:spatial_correlation``, ``release3:monte_carlo`` and ``release3:fault_correlation_length``
+     - planned: the correlation matrix against hand values (0.368 at d = Lseg, 0.905 under the fault), the Monte Carlo comparison and the correlation-drop shift, under ``release3:spatial_correlation``, ``release3:monte_carlo`` and ``release3:fault_correlation_length``
    * - 5
      - Run cost, fixed windows and CI arithmetic
      - high
@@ -53,7 +53,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - medium
      - T with a 35% sigma falls to zero or below in 10 to 47% of samples
      - deviations taken as 3 sigma; a dimension at or below zero is an error
-     - ``release3:geometry``
+     - planned: a sampler test with a garbled sigma that must fail, under ``release3:geometry``
    * - 7
      - Edge lines get the shielded ground capacitance on their open side
      - medium
@@ -65,7 +65,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - minor
      - 20 um branch: 1.325 fF becomes 1.88 fF
      - C_far excludes the pin capacitance in SPEF and in the reduced deck
-     - ``release1:branch_reduction``. The written SPEF has no pin capacitance now (``tests/test_spef.py``)
+     - planned: total capacitance of reduced and full branch forms compared, under ``release1:branch_reduction``. The written SPEF has no pin capacitance now (``tests/test_spef.py``)
 
 Second review
 -------------

@@ -60,6 +60,9 @@ def run(arguments):
     written = []
     for net in every_net:
         if net.name in left_out:
+            # An earlier run's files of this net must not pass for proved ones.
+            for suffix in (".spef", ".v"):
+                (spef_dir / f"{net.name}{suffix}").unlink(missing_ok=True)
             continue
         circuit = nets.build(net, proof.PREDICTION)
         spef.write_spef(circuit, spef_dir / f"{net.name}.spef")

@@ -213,76 +213,70 @@ HOLDING_PROBE_AMPS = 10e-6
 HOLDING_WINDOWS_PS = (("level_zero", 250, 300), ("level_minus", 550, 600), ("level_plus", 850, 900))
 HOLDING = {}
 
+# The flip-flop's operating point holds whatever state gmin stepping finds, so
+# the DC sweep serves as a second determination only where that state is the one wanted.
+HOLDING_DC_PROBE_AMPS = 1e-6
+
+
+def holding_deck(template, cell, level, chosen, **context):
+    driver = kit.driver(cell)
+    text = render(
+        template,
+        cell=cell,
+        output=driver.output,
+        level=level,
+        corner=chosen.corner,
+        header=chosen.header,
+        cell_files=cell_files([cell], chosen),
+        data_level=1 - level if driver.inverting else level,
+        nodes=ports(cell, {"VSS": "0", "VDD": "vdd", driver.clock: "clock", driver.data: "data", driver.output: "out"}),
+        held_volts=level * chosen.vdd,
+        **context,
+    )
+    state = "high" if level else "low"
+    return text, f"{cell}_{state}", f"{cell} {driver.output} held {state}"
+
+
+def slope_ohms(minus, plus, current, what):
+    ohms = (plus - minus) / (2 * current)
+    if not ohms > 0:
+        raise SpiceError(f"{what}: holding resistance {ohms} ohm is not positive")
+    return ohms
+
 
 def holding_resistance(cell, level, chosen):
     key = (cell, level, chosen)
     if key in HOLDING:
         return HOLDING[key]
-    driver = kit.driver(cell)
-    data_level = 1 - level if driver.inverting else level
     current = HOLDING_PROBE_AMPS
-    text = render(
-        "holding.sp.j2",
-        cell=cell,
-        output=driver.output,
-        level=level,
-        corner=chosen.corner,
-        header=chosen.header,
-        cell_files=cell_files([cell], chosen),
+    text, name, what = holding_deck(
+        "holding.sp.j2", cell, level, chosen,
         clock=pwl([(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + 25, 1)]),
-        data_level=data_level,
-        nodes=ports(cell, {"VSS": "0", "VDD": "vdd", driver.clock: "clock", driver.data: "data", driver.output: "out"}),
         probe=f"0 0 300p 0 310p {-current:g} 600p {-current:g} 610p {current:g}",
-        held_volts=level * chosen.vdd,
         max_step_ps=f"{MAX_STEP_PS:g}",
         stop_ps=HOLDING_WINDOWS_PS[-1][2],
         windows=HOLDING_WINDOWS_PS,
     )
-    folder = runs_dir() / "holding" / chosen.corner / f"{cell}_{'high' if level else 'low'}"
-    measures = run_deck(folder, text, [name for name, _, _ in HOLDING_WINDOWS_PS]).measures
+    folder = runs_dir() / "holding" / chosen.corner / name
+    measures = run_deck(folder, text, [window for window, _, _ in HOLDING_WINDOWS_PS]).measures
     if abs(measures["level_zero"] - level * chosen.vdd) > 0.05 * chosen.vdd:
-        raise SpiceError(f"{folder}: {cell} {driver.output} sits at {measures['level_zero']:.4f} V, not held {'high' if level else 'low'}")
-    ohms = (measures["level_plus"] - measures["level_minus"]) / (2 * current)
-    if not ohms > 0:
-        raise SpiceError(f"{folder}: holding resistance {ohms} ohm is not positive")
-    HOLDING[key] = ohms
-    return ohms
-
-
-# The flip-flop's operating point holds whatever state gmin stepping finds, so
-# this second determination serves only where that state is the one wanted.
-HOLDING_DC_PROBE_AMPS = 1e-6
+        raise SpiceError(f"{folder}: {what}, but it sits at {measures['level_zero']:.4f} V")
+    HOLDING[key] = slope_ohms(measures["level_minus"], measures["level_plus"], current, folder)
+    return HOLDING[key]
 
 
 def holding_resistance_dc(cell, level, chosen):
-    driver = kit.driver(cell)
-    data_level = 1 - level if driver.inverting else level
     current = HOLDING_DC_PROBE_AMPS
-    text = render(
-        "holding_dc.sp.j2",
-        cell=cell,
-        output=driver.output,
-        level=level,
-        corner=chosen.corner,
-        header=chosen.header,
-        cell_files=cell_files([cell], chosen),
-        data_level=data_level,
-        nodes=ports(cell, {"VSS": "0", "VDD": "vdd", driver.clock: "clock", driver.data: "data", driver.output: "out"}),
-        held_volts=level * chosen.vdd,
-        probe_amps=current,
-    )
-    folder = runs_dir() / "holding_dc" / chosen.corner / f"{cell}_{'high' if level else 'low'}"
+    text, name, what = holding_deck("holding_dc.sp.j2", cell, level, chosen, probe_amps=current)
+    folder = runs_dir() / "holding_dc" / chosen.corner / name
     waves = run_deck(folder, text, vectors=["v(out)"], scale="i-sweep").waveforms
     swept, volts = waves["i-sweep"], waves["v(out)"]
     if len(swept) != 3 or not np.allclose(swept, [-current, 0, current], atol=current * 1e-6):
         raise SpiceError(f"{folder}: the probe sweep gave currents {list(swept)}")
     if abs(volts[1] - level * chosen.vdd) > 0.05 * chosen.vdd:
-        raise SpiceError(f"{folder}: the operating point holds {driver.output} at {volts[1]:.4f} V, "
-                         f"not {'high' if level else 'low'}, so this state has no DC determination")
-    ohms = (volts[2] - volts[0]) / (2 * current)
-    if not ohms > 0:
-        raise SpiceError(f"{folder}: holding resistance {ohms} ohm is not positive")
-    return ohms
+        raise SpiceError(f"{folder}: {what}, but the operating point holds it at {volts[1]:.4f} V, "
+                         f"so this state has no DC determination")
+    return slope_ohms(volts[0], volts[2], current, folder)
 
 
 # RUNNING

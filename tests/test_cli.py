@@ -1,0 +1,39 @@
+from pathlib import Path
+
+from idle_aggressor import cli
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_run_with_an_unknown_cell_fails_and_writes_nothing(tmp_path, capsys):
+    report = tmp_path / "report.md"
+    status = cli.main([
+        "run", "--nets", str(CASES / "bad_nets" / "unknown_cell.toml"), "--report", str(report),
+        "--spef-dir", str(tmp_path / "spef"),
+    ])
+    assert status == 1
+    assert "nokit" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_bench_with_garbled_nets_fails(capsys):
+    assert cli.main(["bench", "glitch", "--nets", str(CASES / "bad_nets" / "not_toml.toml")]) == 1
+    assert "not valid TOML" in capsys.readouterr().err
+
+
+def test_pending_check_fails_on_an_accuracy_row(capsys):
+    status = cli.main([
+        "pending", "--check", "--file", str(CASES / "signoff" / "pending_spec_row"),
+        "--config", str(CASES / "signoff" / "config.toml"),
+    ])
+    assert status == 1
+    assert "crosstalk:spec:glitch_error" in capsys.readouterr().err
+
+
+def test_pending_check_passes_on_rows_of_unbuilt_parts(capsys):
+    status = cli.main([
+        "pending", "--check", "--file", str(CASES / "signoff" / "pending_clean"),
+        "--config", str(CASES / "signoff" / "config.toml"),
+    ])
+    assert status == 0
+    assert "release1:quiet_reduction" in capsys.readouterr().out
