@@ -2,7 +2,7 @@ import numpy as np
 
 # A line counts as settled within this share of VDD of its rail.
 SETTLED_SHARE = 0.10
-# Before the measured edge every line must sit this close to its starting rail.
+# Before the measured edge every line, and every held output, must sit this close to its starting rail.
 START_SHARE = 0.05
 # Delay bounds of the specification.
 DELAY_SHARE = 0.05
@@ -49,7 +49,7 @@ def level_at(time, value, when, what="waveform"):
 
 def check_start(volts, rail, vdd, what):
     if abs(volts - rail * vdd) > START_SHARE * vdd:
-        raise MeasureError(f"{what}: {volts:.4f} V before the measured edge, not at its starting rail {rail * vdd:g} V")
+        raise MeasureError(f"{what}: {volts:.4f} V at the start, not within {START_SHARE:.0%} of VDD of its rail {rail * vdd:g} V")
 
 
 def check_settled(volts, rail, vdd, what):

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import kit, nets
+from . import kit, measure, nets
 
 DECKS = Path(__file__).resolve().parent / "decks"
 TEMPLATES = jinja2.Environment(
@@ -259,8 +259,7 @@ def holding_resistance(cell, level, chosen):
     )
     folder = runs_dir() / "holding" / chosen.corner / name
     measures = run_deck(folder, text, [window for window, _, _ in HOLDING_WINDOWS_PS]).measures
-    if abs(measures["level_zero"] - level * chosen.vdd) > 0.05 * chosen.vdd:
-        raise SpiceError(f"{folder}: {what}, but it sits at {measures['level_zero']:.4f} V")
+    measure.check_start(measures["level_zero"], level, chosen.vdd, f"{folder}: {what}")
     HOLDING[key] = slope_ohms(measures["level_minus"], measures["level_plus"], current, folder)
     return HOLDING[key]
 
@@ -273,9 +272,7 @@ def holding_resistance_dc(cell, level, chosen):
     swept, volts = waves["i-sweep"], waves["v(out)"]
     if len(swept) != 3 or not np.allclose(swept, [-current, 0, current], atol=current * 1e-6):
         raise SpiceError(f"{folder}: the probe sweep gave currents {list(swept)}")
-    if abs(volts[1] - level * chosen.vdd) > 0.05 * chosen.vdd:
-        raise SpiceError(f"{folder}: {what}, but the operating point holds it at {volts[1]:.4f} V, "
-                         f"so this state has no DC determination")
+    measure.check_start(volts[1], level, chosen.vdd, f"{folder}: {what}, which the operating point must hold for a DC determination")
     return slope_ohms(volts[0], volts[2], current, folder)
 
 

@@ -287,7 +287,7 @@ def test_holding_resistance_dc_sweep_agrees_at_high(setting):
 
 
 def test_holding_resistance_dc_sweep_refuses_a_state_it_cannot_hold(setting):
-    with pytest.raises(spice.SpiceError, match="no DC determination"):
+    with pytest.raises(measure.MeasureError, match="operating point must hold"):
         spice.holding_resistance_dc(DRIVER, 0, setting)
 
 
