@@ -29,6 +29,21 @@ def misses(rows, limits):
     return found
 
 
+def write_spef_set(net_list, left_out, spef_dir):
+    written = []
+    for net in net_list:
+        if net.name in left_out:
+            # An earlier run's files of this net must not pass for proved ones.
+            for suffix in (".spef", ".v"):
+                (spef_dir / f"{net.name}{suffix}").unlink(missing_ok=True)
+            continue
+        circuit = nets.build(net, proof.PREDICTION)
+        spef.write_spef(circuit, spef_dir / f"{net.name}.spef")
+        spef.write_verilog(circuit, spef_dir / f"{net.name}.v")
+        written.append(net.name)
+    return written
+
+
 # RUN
 
 def run(arguments):
@@ -57,17 +72,7 @@ def run(arguments):
     missed = misses(rows, limits)
     left_out = sorted({row["net"] for row, _ in missed})
     spef_dir = Path(arguments.spef_dir)
-    written = []
-    for net in every_net:
-        if net.name in left_out:
-            # An earlier run's files of this net must not pass for proved ones.
-            for suffix in (".spef", ".v"):
-                (spef_dir / f"{net.name}{suffix}").unlink(missing_ok=True)
-            continue
-        circuit = nets.build(net, proof.PREDICTION)
-        spef.write_spef(circuit, spef_dir / f"{net.name}.spef")
-        spef.write_verilog(circuit, spef_dir / f"{net.name}.v")
-        written.append(net.name)
+    written = write_spef_set(every_net, left_out, spef_dir)
 
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = report.two_line_report(

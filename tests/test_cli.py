@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from idle_aggressor import cli
+from idle_aggressor import cli, nets
 
 CASES = Path(__file__).parent / "cases"
 
@@ -37,3 +37,13 @@ def test_pending_check_passes_on_rows_of_unbuilt_parts(capsys):
     ])
     assert status == 0
     assert "release1:quiet_reduction" in capsys.readouterr().out
+
+
+def test_a_left_out_net_loses_its_earlier_spef(tmp_path):
+    net_list = nets.read_net_set(CASES / "nets_proof.toml")
+    cli.write_spef_set(net_list, [], tmp_path)
+    written = cli.write_spef_set(net_list, [net_list[0].name], tmp_path)
+    assert written == [net.name for net in net_list[1:]]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        f"{net.name}{suffix}" for net in net_list[1:] for suffix in (".spef", ".v")
+    )

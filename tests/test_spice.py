@@ -322,3 +322,13 @@ def test_settle_window_covers_three_elmore_delays(setting):
             resistance = max(spice.holding_resistance(line.driver, level, setting) for level in (0, 1))
             slowest = max(slowest, nets.elmore_ps(circuit, line.name, resistance))
         assert spice.timing(net, setting).settle_ps >= 3 * slowest
+
+
+def test_holding_slope_is_the_voltage_step_over_twice_the_current():
+    # 2.7 mV either side of a 1 uA pull gives 2.7 kOhm
+    assert spice.slope_ohms(0.6973, 0.7027, 1e-6, "out") == pytest.approx(2700.0)
+
+
+def test_holding_slope_that_is_not_positive_raises():
+    with pytest.raises(spice.SpiceError, match="not positive"):
+        spice.slope_ohms(0.7027, 0.6973, 1e-6, "out")
