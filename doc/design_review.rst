@@ -58,14 +58,36 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - Edge lines get the shielded ground capacitance on their open side
      - medium
      - two-line M4 net: 0.131 fF/um a line against setRC.tcl's 0.189, glitch 4.3% of VDD high, and the proof cannot see it
-     - the open side takes half the isolated line's ground
-     - the M4 hand calculation in ``tests/test_wires.py`` and the fault ``edge_line_shielded``; the report prints every line's total beside setRC.tcl's
+     - the open side takes the ground of the rule table's last row, as OpenRCX reads it (finding 14 replaced the first fix, half the isolated line's ground)
+     - the M4 hand calculation in ``tests/test_wires.py``, the OpenRCX comparison in ``tests/test_openrcx.py`` and the fault ``edge_line_shielded``; the report prints every line's total beside setRC.tcl's
    * - 8
      - Branch pin capacitance counted twice
      - minor
      - 20 um branch: 1.325 fF becomes 1.88 fF
      - C_far excludes the pin capacitance in SPEF and in the reduced deck
      - planned: total capacitance of reduced and full branch forms compared, under ``release1:branch_reduction``. The written SPEF has no pin capacitance now (``tests/test_spef.py``)
+
+Found at the first review, later
+--------------------------------
+
+An extraction of straight wires with the platform's own extractor showed that the first reading of the rule file, finding 7's fix included, was not the extractor's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - The rule file was read differently from OpenRCX
+     - high
+     - 100 um M4 wires with ground plates on M3 and M5: OpenRCX gives 0.1576 (alone), 0.1172 (edge) and 0.0768 (inner) fF/um of ground and 18.04 ohm/um, against our 0.0827, 0.0605, 0.0384 and 20.31
+     - resistance from ``RESOVER``, ground once per side with the last row for an open side, one rule table per net context
+     - ``tests/test_openrcx.py`` on every layer M2 to M7 with plates on the adjacent layers and with none, and on M4 in three more contexts, within 0.1%; with the first reading's values in place of ours, all 72 lines of its adjacent and open contexts miss. ``reports/two_line_tt.md`` gives the new figures, and each net set holds a net with nothing below or above
 
 Second review
 -------------

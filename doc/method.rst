@@ -26,13 +26,37 @@ Both forms keep the real drivers and receivers at transistor level. Node 0 of a 
 Layer values
 ------------
 
-Resistance per um comes from ``setRC.tcl``. Coupling and shielded ground capacitance per um come from the table ``Metal n OVER n-1 UNDER n+1`` of ``rcx_patterns.rules`` at the layer's minimum spacing from the technology LEF, and the isolated line's ground from the first row of the same table without coupling.
+Every per-um value is read from ``rcx_patterns.rules`` as the platform's extractor, OpenRCX, reads it, so that our nets carry what ``extract_parasitics`` would give the same wires. Width, spacing and pitch come from the technology LEF.
 
-- On M2 to M5 the table has a row at the LEF spacing, which is its first row.
-- On M6 and M7 the table starts at 0.024 um, below the LEF spacing of 0.032 um, so coupling and ground are interpolated linearly between the rows either side. Coupling falls with spacing along a convex curve, so the interpolated coupling is on the high side.
-- An inner line takes the shielded ground. An edge line takes half the shielded and half the isolated ground, because its open side has no neighbour.
+- Resistance comes from the table ``Metal n RESOVER 0`` (M4: 0.0180365 kOhm/um). Its rows all hold the same value, and a table whose rows differ is refused.
+- Capacitance comes from one table per context, chosen by the layers below and above the net. The table is ``Metal n OVER b UNDER a`` with both, ``OVER b`` or ``UNDER a`` with one, and ``OVER 0`` with none. A net names its context with the keys ``below`` and ``above``, each a layer from M1 to M9 or ``none``. The default is the adjacent layers on both sides, as in dense routing. A context the rule file has no rows for is an error.
+- Column 2 of the table is the coupling to one neighbour at that neighbour's spacing.
+- Column 3 is ground capacitance, taken once for each side of a line. A side with a neighbour takes it at the neighbour's spacing. An open side takes the table's last row (0.288 um on M4).
+- Column 4 enters no capacitance.
 
-The report prints every layer's values with the file and line each came from, and each line's total capacitance per um beside ``setRC.tcl``'s.
+Lines sit at the layer's LEF pitch, so a neighbour is always at the LEF spacing. On M2 to M5 the table has a row there. On M6 and M7 the LEF spacing of 0.032 um falls between the rows at 0.024 and 0.048 um, and the extractor interpolates linearly between them, so we do too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M4 line, M3 below and M5 above
+     - Ground (fF/um)
+     - Coupling to each neighbour (fF/um)
+   * - alone
+     - 0.1576
+     -
+   * - edge line of two or three
+     - 0.1172
+     - 0.0929
+   * - inner line of three
+     - 0.0768
+     - 0.0929
+
+With nothing below or above, an M4 edge line takes 0.0433 fF/um of ground and 0.1128 fF/um of coupling, so the context moves the coupling share a long way. The report states each net's context.
+
+``tests/test_openrcx.py`` writes a DEF of parallel wires on each layer from M2 to M7, alone and in groups of two and three, with ground plates on the adjacent layers and with nothing around them, and on M4 also with one plate, or plates two layers away. It runs ``extract_parasitics`` in ``openroad`` and requires every line's resistance, ground and coupling per um to match ours within 0.1%. The extracted SPEF puts half of a net's ground on each end node, so the test adds all of them. A routed wire reaches half its width past each end point, so the per-um values divide by the drawn length plus the width.
+
+The report prints every layer's values for each context used, with the file and line each came from, and each line's total capacitance per um beside ``setRC.tcl``'s. ``setRC.tcl`` gives one R and one C per layer for routing estimates (M4: 20.31 ohm/um and 0.189 fF/um). It is reported beside ours and enters no net.
 
 Run timeline
 ------------

@@ -50,7 +50,7 @@ def run(arguments):
     chosen = spice.setting(arguments.corner)
     net_sets = [(Path(path).stem, nets.read_net_set(path)) for path in arguments.nets]
     every_net = [net for _, net_list in net_sets for net in net_list]
-    layers = {net.layer: nets.layer(net.layer) for net in every_net}
+    layers = list({nets.wire(net).table: nets.wire(net) for net in every_net}.values())
     drivers = sorted({line.driver for net in every_net for line in net.lines})
     holding = {(cell, level): spice.holding_resistance(cell, level, chosen) for cell in drivers for level in (0, 1)}
     holding_dc = {(cell, 1): spice.holding_resistance_dc(cell, 1, chosen) for cell in drivers}

@@ -8,7 +8,8 @@ from . import kit, wires
 
 SEGMENTS = {"full": 25, "reference": 100}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-NET_KEYS = {"name", "layer", "length_um", "clock_slew_ps", "victim", "latch", "scenarios", "line"}
+NET_KEYS = {"name", "layer", "below", "above", "length_um", "clock_slew_ps", "victim", "latch", "scenarios", "line"}
+NO_LAYER = "none"
 LINE_KEYS = {"name", "driver", "receiver"}
 LINE_OPTIONS = {"clock_offset_ps"}
 SCENARIO_KINDS = ("glitch", "delay")
@@ -31,6 +32,8 @@ class Line:
 class Net:
     name: str
     layer: str
+    below: str | None
+    above: str | None
     length_um: float
     clock_slew_ps: float
     lines: tuple
@@ -79,6 +82,22 @@ def read_line(entry, where):
     return Line(name, entry["driver"], entry["receiver"], float(offset))
 
 
+def read_context(entry, where):
+    # Each side defaults to the adjacent layer, as in dense routing.
+    default = wires.default_context(entry["layer"])
+    sides = []
+    for key, fallback in zip(("below", "above"), default):
+        value = entry.get(key, fallback)
+        if not isinstance(value, str):
+            raise NetError(f"{where}: {key} must be a layer name or {NO_LAYER!r}, not {value!r}")
+        sides.append(None if value == NO_LAYER else value)
+    try:
+        wires.read_layer(entry["layer"], tuple(sides))
+    except wires.WireError as error:
+        raise NetError(f"{where}: {error}") from None
+    return tuple(sides)
+
+
 def read_net(entry, source, index):
     where = f"{source}, net {index + 1}"
     if not isinstance(entry, dict):
@@ -93,6 +112,7 @@ def read_net(entry, source, index):
     where = f"{source}, net {name}"
     if entry["layer"] not in wires.LAYERS:
         raise NetError(f"{where}: layer {entry['layer']!r} is not one of {', '.join(wires.LAYERS)}")
+    below, above = read_context(entry, where)
     lines = entry["line"]
     if not isinstance(lines, list):
         raise NetError(f"{where}: line must be an array of tables")
@@ -113,6 +133,8 @@ def read_net(entry, source, index):
     return Net(
         name=name,
         layer=entry["layer"],
+        below=below,
+        above=above,
         length_um=positive(entry["length_um"], "length_um", where),
         clock_slew_ps=positive(entry["clock_slew_ps"], "clock_slew_ps", where),
         lines=lines,
@@ -144,9 +166,13 @@ def read_net_set(path):
     return nets
 
 
+def wire(net):
+    return layer(net.layer, net.below, net.above)
+
+
 @lru_cache(maxsize=None)
-def layer(name):
-    return wires.read_layer(name)
+def layer(name, below, above):
+    return wires.read_layer(name, (below, above))
 
 
 # FORMS
@@ -180,7 +206,7 @@ class Circuit:
 def build(net, form):
     if form not in SEGMENTS:
         raise NetError(f"unknown form {form!r}; forms: {', '.join(SEGMENTS)}")
-    wire = layer(net.layer)
+    line_wire = wire(net)
     segments = SEGMENTS[form]
     circuit = Circuit(net, form, segments)
     length = net.length_um / segments
@@ -188,15 +214,15 @@ def build(net, form):
 
     for position, name in enumerate(names):
         neighbours = (position > 0) + (position < len(names) - 1)
-        resistance = wire.resistance_kohm_per_um * 1000.0 * length
-        ground = wire.ground_ff_per_um(neighbours) * length
+        resistance = line_wire.resistance_kohm_per_um * 1000.0 * length
+        ground = line_wire.ground_ff_per_um(neighbours) * length
         for index in range(segments):
             circuit.resistors.append((f"r_{name}_{index}", circuit.node(name, index), circuit.node(name, index + 1), resistance))
         for index in range(segments + 1):
             share = 0.5 if index in (0, segments) else 1.0
             circuit.ground.append((f"cg_{name}_{index}", circuit.node(name, index), ground * share))
 
-    coupling = wire.coupling_ff_per_um * length
+    coupling = line_wire.coupling_ff_per_um * length
     for first, second in zip(names, names[1:]):
         for index in range(segments + 1):
             share = 0.5 if index in (0, segments) else 1.0

@@ -25,39 +25,42 @@ def wire_table(layers):
         sources = layer.sources
         rows.append([
             layer.name,
+            f"`{layer.table}`",
             f"{layer.resistance_kohm_per_um * 1e3:.4g}",
+            f"{layer.setrc_resistance_kohm_per_um * 1e3:.4g}",
             f"{layer.coupling_ff_per_um:.4f}",
-            f"{layer.ground_shielded_ff_per_um:.4f}",
-            f"{layer.ground_isolated_ff_per_um:.4f}",
+            f"{layer.ground_near_ff_per_um:.4f}",
+            f"{layer.ground_open_ff_per_um:.4f}",
             f"{layer.total_ff_per_um(2):.4f}",
             f"{layer.setrc_capacitance_ff_per_um:.4f}",
             f"{layer.width_um:g} / {layer.spacing_um:g} / {layer.pitch_um:g}",
-            f"{sources['resistance']}; {sources['coupling']}; {sources['ground_isolated']}; "
-            f"{sources['spacing']}",
+            f"R {sources['resistance']}; coupling and ground beside a neighbour {sources['coupling']}; "
+            f"open side {sources['ground_open']}; {sources['setrc']}; spacing {sources['spacing']}",
         ])
     return table(
-        ["Layer", "R (ohm/um)", "Coupling, one side (fF/um)", "Ground, shielded (fF/um)", "Ground, isolated (fF/um)",
-         "Inner line total (fF/um)", "setRC.tcl C (fF/um)", "Width / spacing / pitch (um)",
-         "Sources"],
+        ["Layer", "Rule table", "R (ohm/um)", "setRC.tcl R (ohm/um)", "Coupling to a neighbour (fF/um)",
+         "Ground, side with a neighbour (fF/um)", "Ground, open side (fF/um)", "Inner line total (fF/um)",
+         "setRC.tcl C (fF/um)", "Width / spacing / pitch (um)", "Sources"],
         rows,
     )
 
 
-def line_table(net_sets, layers):
+def line_table(net_sets):
     rows = []
     for set_name, net_list in net_sets:
         for net in net_list:
-            layer = layers[net.layer]
+            layer = nets.wire(net)
             for position, line in enumerate(net.lines):
                 neighbours = (position > 0) + (position < len(net.lines) - 1)
                 rows.append([
-                    set_name, net.name, line.name, net.layer, neighbours,
+                    set_name, net.name, line.name, net.layer, layer.context, neighbours,
                     f"{layer.ground_ff_per_um(neighbours):.4f}",
                     f"{layer.total_ff_per_um(neighbours):.4f}",
                     f"{layer.setrc_capacitance_ff_per_um:.4f}",
                 ])
     return table(
-        ["Set", "Net", "Line", "Layer", "Neighbours", "Ground (fF/um)", "Total (fF/um)", "setRC.tcl (fF/um)"],
+        ["Set", "Net", "Line", "Layer", "Context", "Neighbours", "Ground (fF/um)", "Total (fF/um)",
+         "setRC.tcl (fF/um)"],
         rows,
     )
 
@@ -182,13 +185,15 @@ def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc
         "",
         "## Wires",
         "",
-        "Per-layer values from the platform files, with the file and line each came from.",
+        "Per-layer values read from the platform files as OpenRCX reads them, for the rule table of each "
+        "context that a net uses, with the file and line each came from. setRC.tcl's values are given beside ours "
+        "and enter no net.",
         "",
-        wire_table([layers[name] for name in sorted(layers)]),
+        wire_table(sorted(layers, key=lambda layer: (layer.name, layer.table))),
         "",
-        "Each line of each net, with our total capacitance per um beside setRC.tcl's.",
+        "Each line of each net, with its context and our total capacitance per um beside setRC.tcl's.",
         "",
-        line_table(net_sets, layers),
+        line_table(net_sets),
         "",
         "## Holding resistance",
         "",

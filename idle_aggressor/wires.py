@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LAYERS = ("M2", "M3", "M4", "M5", "M6", "M7")
+CONTEXT_LAYERS = tuple(f"M{index}" for index in range(1, 10))
 FF_PER_PF = 1000.0
 
 
@@ -14,23 +15,31 @@ class WireError(Exception):
 @dataclass(frozen=True)
 class Layer:
     name: str
+    below: str | None
+    above: str | None
+    table: str
     resistance_kohm_per_um: float
     coupling_ff_per_um: float
-    ground_shielded_ff_per_um: float
-    ground_isolated_ff_per_um: float
+    ground_near_ff_per_um: float
+    ground_open_ff_per_um: float
+    setrc_resistance_kohm_per_um: float
     setrc_capacitance_ff_per_um: float
     width_um: float
     spacing_um: float
     pitch_um: float
     sources: dict
 
+    @property
+    def context(self):
+        return context_name(self.below, self.above)
+
     def ground_ff_per_um(self, neighbours):
-        # A line's open side sees half of the isolated line's ground capacitance,
-        # each shielded side half of the shielded value.
+        # Column 3 of the table is taken once for each side of the line: at the
+        # neighbour's spacing where there is one, at the table's last row where
+        # the side is open.
         if neighbours not in (0, 1, 2):
             raise WireError(f"a line has 0, 1 or 2 neighbours, not {neighbours}")
-        shielded = self.ground_shielded_ff_per_um / 2 * neighbours
-        return shielded + self.ground_isolated_ff_per_um / 2 * (2 - neighbours)
+        return self.ground_near_ff_per_um * neighbours + self.ground_open_ff_per_um * (2 - neighbours)
 
     def total_ff_per_um(self, neighbours):
         return self.ground_ff_per_um(neighbours) + neighbours * self.coupling_ff_per_um
@@ -75,28 +84,43 @@ def read_setrc(path):
 
 # RCX_PATTERNS.RULES
 
-def read_rule_table(path, layer_index):
-    header = f"Metal {layer_index} OVER {layer_index - 1} UNDER {layer_index + 1}"
+def read_rule_tables(path):
+    name = Path(path).name
     lines = Path(path).read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip() == header]
-    if len(starts) != 1:
-        raise WireError(f"{Path(path).name}: expected one table {header!r}, found {len(starts)}")
-    start = starts[0]
-    count_line = lines[start + 1] if start + 1 < len(lines) else ""
-    match = re.match(r"^\s*DIST count (\d+) width (\S+)\s*$", count_line)
-    if not match:
-        raise WireError(f"{Path(path).name}:{start + 2}: expected 'DIST count N width W' after {header!r}")
-    rows = []
-    for offset in range(int(match.group(1))):
-        index = start + 2 + offset
-        where = f"{Path(path).name}:{index + 1}"
-        words = lines[index].split() if index < len(lines) else []
-        if len(words) != 4:
-            raise WireError(f"{where}: a DIST row has four numbers")
-        rows.append(tuple(number(word, where) for word in words) + (where,))
-    end = start + 2 + len(rows)
-    if end >= len(lines) or lines[end].strip() != "END DIST":
-        raise WireError(f"{Path(path).name}:{end + 1}: table {header!r} does not end after its {len(rows)} rows")
+    tables = {}
+    index = 0
+    while index < len(lines):
+        match = re.match(r"^\s*DIST count (\d+) width (\S+)\s*$", lines[index])
+        if not match:
+            if lines[index].strip().startswith("DIST"):
+                raise WireError(f"{name}:{index + 1}: cannot read {lines[index].strip()!r}")
+            index += 1
+            continue
+        header = lines[index - 1].strip() if index > 0 else ""
+        if not header.startswith("Metal "):
+            raise WireError(f"{name}:{index + 1}: a DIST table has no 'Metal' header above it")
+        if header in tables:
+            raise WireError(f"{name}:{index}: table {header!r} appears twice")
+        rows = []
+        for offset in range(int(match.group(1))):
+            row_index = index + 1 + offset
+            where = f"{name}:{row_index + 1}"
+            words = lines[row_index].split() if row_index < len(lines) else []
+            if len(words) != 4:
+                raise WireError(f"{where}: a DIST row has four numbers")
+            rows.append(tuple(number(word, where) for word in words) + (where,))
+        end = index + 1 + len(rows)
+        if end >= len(lines) or lines[end].strip() != "END DIST":
+            raise WireError(f"{name}:{end + 1}: table {header!r} does not end after its {len(rows)} rows")
+        tables[header] = rows
+        index = end + 1
+    return tables
+
+
+def rule_table(tables, header, path):
+    rows = tables.get(header)
+    if not rows:
+        raise WireError(f"{Path(path).name} has no rows for table {header!r}")
     return rows
 
 
@@ -145,19 +169,57 @@ def read_lef_layer(path, name):
         pitch = [pitch[1] if direction == "HORIZONTAL" else pitch[0]]
     if len(pitch) != 1:
         raise WireError(f"{pitch_where}: cannot read the PITCH of LAYER {name}")
+    if direction not in ("HORIZONTAL", "VERTICAL"):
+        raise WireError(f"{Path(path).name}: LAYER {name} has no DIRECTION")
     return {
+        "direction": direction,
         "width": (values["WIDTH"][0][0], values["WIDTH"][1]),
         "spacing": (values["SPACING"][0][0], values["SPACING"][1]),
         "pitch": (pitch[0], pitch_where),
     }
 
 
+# CONTEXT
+
+def context_index(name, role):
+    if name not in CONTEXT_LAYERS:
+        raise WireError(f"the layer {role} must be one of {', '.join(CONTEXT_LAYERS)} or none, not {name!r}")
+    return int(name[1:])
+
+
+def default_context(name):
+    index = int(name[1:])
+    return f"M{index - 1}", f"M{index + 1}"
+
+
+def context_name(below, above):
+    if not below and not above:
+        return "no layer below or above"
+    return f"{below or 'no layer'} below, {above or 'no layer'} above"
+
+
+def table_header(name, below, above):
+    # The extractor picks its table by the layers found below and above a wire.
+    index = int(name[1:])
+    words = [f"Metal {index}"]
+    if below:
+        if not context_index(below, "below") < index:
+            raise WireError(f"{below} is not below {name}")
+        words.append(f"OVER {int(below[1:])}")
+    if above:
+        if not context_index(above, "above") > index:
+            raise WireError(f"{above} is not above {name}")
+        words.append(f"UNDER {int(above[1:])}")
+    if not below and not above:
+        words.append("OVER 0")
+    return " ".join(words)
+
+
 # LAYER TABLE
 
 def at_spacing(rows, spacing, name):
-    # The tables of M6 and M7 start at 0.024 um, below their LEF spacing of
-    # 0.032 um, so their values are interpolated between the rows either side.
-    # Coupling falls with spacing in a convex curve, so the chord overstates it.
+    # The extractor interpolates linearly between the rows either side of a
+    # spacing. On M6 and M7 the LEF spacing of 0.032 um falls between rows.
     for row in rows:
         if abs(row[0] - spacing) < 1e-9:
             if row[1] <= 0 or row[2] <= 0:
@@ -174,36 +236,61 @@ def at_spacing(rows, spacing, name):
     raise WireError(f"{rows[0][4]}: the {name} table does not reach the LEF spacing {spacing:g} um")
 
 
-def read_layer(name):
+def open_side(rows, name):
+    # A side with no neighbour takes the last row, as the extractor does.
+    last = rows[-1]
+    if last[1] != 0 or last[2] <= 0:
+        raise WireError(f"{last[4]}: the last {name} row must have no coupling and some ground capacitance")
+    return last[2], last[4]
+
+
+def resistance_of(rows, name):
+    values = {row[3] for row in rows}
+    if len(values) != 1:
+        raise WireError(f"{rows[0][4]}: the {name} resistance changes from row to row, which we do not read")
+    value = rows[0][3]
+    if value <= 0:
+        raise WireError(f"{rows[0][4]}: the {name} resistance must be positive")
+    return value, rows[0][4]
+
+
+def read_layer(name, context=None):
     if name not in LAYERS:
         raise WireError(f"layer {name!r} is not offered; the layers are {', '.join(LAYERS)}")
+    below, above = default_context(name) if context is None else context
+    header = table_header(name, below, above)
     index = int(name[1:])
     setrc = read_setrc(platform_file("setRC.tcl"))
     if name not in setrc:
         raise WireError(f"setRC.tcl has no set_layer_rc line for {name}")
-    resistance, capacitance, setrc_where = setrc[name]
-    rows = read_rule_table(platform_file("rcx_patterns.rules"), index)
+    setrc_resistance, setrc_capacitance, setrc_where = setrc[name]
+    rules = platform_file("rcx_patterns.rules")
+    tables = read_rule_tables(rules)
+    resistance, resistance_where = resistance_of(rule_table(tables, f"Metal {index} RESOVER 0", rules), name)
+    rows = rule_table(tables, header, rules)
     lef = read_lef_layer(platform_file("lef/asap7_tech_1x_201209.lef"), name)
-    coupling, shielded, coupling_where = at_spacing(rows, lef["spacing"][0], name)
-    isolated = [row for row in rows if row[1] == 0]
-    if not isolated:
-        raise WireError(f"{rows[0][4]}: the {name} table has no row without coupling")
+    coupling, near, near_where = at_spacing(rows, lef["spacing"][0], name)
+    open_ground, open_where = open_side(rows, name)
     return Layer(
         name=name,
+        below=below,
+        above=above,
+        table=header,
         resistance_kohm_per_um=resistance,
         coupling_ff_per_um=coupling * FF_PER_PF,
-        ground_shielded_ff_per_um=shielded * FF_PER_PF,
-        ground_isolated_ff_per_um=isolated[0][2] * FF_PER_PF,
-        setrc_capacitance_ff_per_um=capacitance,
+        ground_near_ff_per_um=near * FF_PER_PF,
+        ground_open_ff_per_um=open_ground * FF_PER_PF,
+        setrc_resistance_kohm_per_um=setrc_resistance,
+        setrc_capacitance_ff_per_um=setrc_capacitance,
         width_um=lef["width"][0],
         spacing_um=lef["spacing"][0],
         pitch_um=lef["pitch"][0],
         sources={
-            "resistance": setrc_where,
-            "setrc_capacitance": setrc_where,
-            "coupling": coupling_where,
-            "ground_shielded": coupling_where,
-            "ground_isolated": isolated[0][4],
+            "resistance": resistance_where,
+            "setrc": setrc_where,
+            "coupling": near_where,
+            "ground_near": near_where,
+            "ground_open": open_where,
             "width": lef["width"][1],
             "spacing": lef["spacing"][1],
             "pitch": lef["pitch"][1],

@@ -16,12 +16,16 @@ def circuits():
 
 
 def edge_ground_ff_per_um(layer):
-    # one shielded side, one open side
-    return layer.ground_shielded_ff_per_um / 2 + layer.ground_isolated_ff_per_um / 2
+    # one side with a neighbour, one open side
+    return layer.ground_near_ff_per_um + layer.ground_open_ff_per_um
+
+
+def layer_of(net):
+    return wires.read_layer(net.layer, (net.below, net.above))
 
 
 def segment_values(circuit):
-    layer = wires.read_layer(circuit.net.layer)
+    layer = layer_of(circuit.net)
     length = circuit.net.length_um / circuit.segments
     return length * edge_ground_ff_per_um(layer), length * layer.coupling_ff_per_um
 
@@ -36,7 +40,7 @@ def end_and_inner(circuit, line):
 
 def test_line_resistance_is_length_times_per_um():
     for circuit in circuits():
-        layer = wires.read_layer(circuit.net.layer)
+        layer = layer_of(circuit.net)
         for line in circuit.net.lines:
             resistance, _, _ = circuit.totals(line.name)
             assert resistance == pytest.approx(circuit.net.length_um * layer.resistance_kohm_per_um * 1000.0, rel=1e-9)
@@ -44,7 +48,7 @@ def test_line_resistance_is_length_times_per_um():
 
 def test_line_ground_is_length_times_edge_line_per_um():
     for circuit in circuits():
-        layer = wires.read_layer(circuit.net.layer)
+        layer = layer_of(circuit.net)
         for line in circuit.net.lines:
             _, ground, _ = circuit.totals(line.name)
             assert ground == pytest.approx(circuit.net.length_um * edge_ground_ff_per_um(layer), rel=1e-9)
@@ -52,7 +56,7 @@ def test_line_ground_is_length_times_edge_line_per_um():
 
 def test_line_coupling_is_length_times_per_um():
     for circuit in circuits():
-        layer = wires.read_layer(circuit.net.layer)
+        layer = layer_of(circuit.net)
         for line in circuit.net.lines:
             _, _, coupling = circuit.totals(line.name)
             assert coupling == pytest.approx(circuit.net.length_um * layer.coupling_ff_per_um, rel=1e-9)
@@ -110,7 +114,7 @@ def test_coupling_joins_same_index_nodes():
 
 def test_every_segment_resistor_is_an_equal_share():
     for circuit in circuits():
-        layer = wires.read_layer(circuit.net.layer)
+        layer = layer_of(circuit.net)
         share = circuit.net.length_um / circuit.segments * layer.resistance_kohm_per_um * 1000.0
         assert [ohms for _, _, _, ohms in circuit.resistors] == pytest.approx([share] * 2 * circuit.segments, rel=1e-9)
 
@@ -150,11 +154,35 @@ def test_every_cell_of_both_sets_has_its_role_pins_in_the_kit():
     ("repeated_line_names.toml", "line names repeat"),
     ("three_lines.toml", "has 3 lines; two-line nets are built so far"),
     ("layer_m1.toml", "layer 'M1' is not one of M2"),
+    ("above_below_the_layer.toml", "net garbled: M3 is not above M4"),
+    ("below_not_a_name.toml", "below must be a layer name or 'none', not 3"),
+    ("below_pad.toml", "the layer below must be one of M1, .*, not 'Pad'"),
     ("empty.toml", r"holds no \[\[net\]\]"),
 ])
 def test_garbled_net_set_raises(case, message):
     with pytest.raises(nets.NetError, match=message):
         nets.read_net_set(CASES / "bad_nets" / case)
+
+
+def test_context_defaults_to_the_adjacent_layers():
+    net = next(net for net in nets.read_net_set(PROOF) if net.name == "m4_l160")
+    assert (net.below, net.above) == ("M3", "M5")
+    assert nets.wire(net).table == "Metal 4 OVER 3 UNDER 5"
+
+
+def test_context_none_takes_the_open_table():
+    net = next(net for net in nets.read_net_set(PROOF) if net.name == "m4_l200_open")
+    assert (net.below, net.above) == (None, None)
+    assert nets.wire(net).table == "Metal 4 OVER 0"
+    # "Metal 4 OVER 0": ground 9.87151e-06 at 0.024 um and 3.34429e-05 at the last row
+    _, ground, coupling = nets.build(net, "full").totals(net.victim)
+    assert ground == pytest.approx(200 * (0.00987151 + 0.0334429), rel=1e-9)
+    assert coupling == pytest.approx(200 * 0.112849, rel=1e-9)
+
+
+def test_both_sets_hold_a_net_with_nothing_around():
+    for path in (DEVELOPMENT, PROOF):
+        assert any((net.below, net.above) == (None, None) for net in nets.read_net_set(path))
 
 
 def test_missing_net_set_raises(tmp_path):
@@ -260,7 +288,7 @@ def four_segment_elmore_ps(resistance, capacitance, driver_ohms):
 
 def test_elmore_of_four_segments_matches_hand_calculation(four_segments):
     net = four_segments.net
-    layer = wires.read_layer(net.layer)
+    layer = layer_of(net)
     resistance = net.length_um * layer.resistance_kohm_per_um * 1000.0
     # coupling counts twice
     capacitance = net.length_um * (edge_ground_ff_per_um(layer) + 2 * layer.coupling_ff_per_um)
@@ -270,7 +298,7 @@ def test_elmore_of_four_segments_matches_hand_calculation(four_segments):
 
 def test_elmore_counts_coupling_twice(four_segments):
     net = four_segments.net
-    layer = wires.read_layer(net.layer)
+    layer = layer_of(net)
     resistance = net.length_um * layer.resistance_kohm_per_um * 1000.0
     coupling_only = dataclasses.replace(four_segments, ground=[])
     expected = four_segment_elmore_ps(resistance, 2 * net.length_um * layer.coupling_ff_per_um, DRIVER_OHMS)

@@ -2,9 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from idle_aggressor import nets, proof, spice
+from idle_aggressor import nets, proof, specification, spice
 
 CASES = Path(__file__).parent / "cases"
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+DENSE_MISS = "miss:review_late_aggressor_dense"
 
 
 @pytest.fixture(scope="module")
@@ -12,13 +14,31 @@ def late_aggressor(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("IDLE_AGGRESSOR_BUILD", str(build))
-        net = nets.read_net_set(CASES / "nets_review.toml")[0]
         chosen = spice.setting("tt")
-        scenario = next(item for item in nets.scenarios(net) if item.name == "delay_rise_opposite")
-        return proof.simulate([proof.Job(net, proof.PREDICTION, scenario)], chosen, workers=1)[0]
+        jobs = []
+        for net in nets.read_net_set(CASES / "nets_review.toml"):
+            scenario = next(item for item in nets.scenarios(net) if item.name == "delay_rise_opposite")
+            jobs.append(proof.Job(net, proof.PREDICTION, scenario))
+        return {record["net"]: record for record in proof.simulate(jobs, chosen, workers=2)}
 
 
-def test_late_opposing_aggressor_pulls_the_victim_back_across_half_vdd(late_aggressor):
+def crossing_gap(record):
+    return record["delay_late_s"] - record["delay_early_s"]
+
+
+def test_late_opposing_aggressor_pulls_the_open_net_back_across_half_vdd(late_aggressor):
     # The first 50% crossing comes before the aggressor's edge and the last one
     # well after it, so only the last crossing gives the delay of valid data.
-    assert late_aggressor["delay_late_s"] - late_aggressor["delay_early_s"] > 100e-12
+    assert crossing_gap(late_aggressor["m4_l250_late_aggressor_open"]) > 100e-12
+
+
+def test_late_opposing_aggressor_on_the_dense_net(late_aggressor):
+    # With the extractor's wire values the dense net stays above half VDD, and
+    # stands on the pending list as a miss. A listed case that shows the two
+    # crossings again is an error, so that the row is taken off.
+    listed = any(key == DENSE_MISS for key, _ in specification.read_pending(PENDING))
+    gap = crossing_gap(late_aggressor["m4_l250_late_aggressor"])
+    if listed:
+        assert gap <= 100e-12, f"{DENSE_MISS} is listed, but the crossings are {gap * 1e12:.1f} ps apart"
+    else:
+        assert gap > 100e-12

@@ -11,13 +11,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 NET_SETS = ("nets_development.toml", "nets_proof.toml")
 EVERY_NET = [(set_name, net.name) for set_name in NET_SETS for net in nets.read_net_set(CASES / set_name)]
 
-# M4 per-um values from the platform's rule file: the minimum-spacing row of
-# the Metal 4 table, and its first row without coupling.
-M4_GROUND_SHIELDED = 0.0384176
-M4_GROUND_ISOLATED = 0.0826749
+# M4 per-um values from the platform's rule file: the minimum-spacing row and
+# the last row of "Metal 4 OVER 3 UNDER 5", and "Metal 4 RESOVER 0" in kOhm/um
+M4_GROUND_NEAR = 0.0384176
+M4_GROUND_OPEN = 0.0787823
 M4_COUPLING = 0.0929375
-# M4 resistance per um from the platform's setRC.tcl, in kOhm/um
-M4_RESISTANCE = 0.0203083
+M4_RESISTANCE = 0.0180365
 
 
 def net_named(set_name, name):
@@ -65,7 +64,7 @@ def test_victim_total_of_proof_net_against_hand_calculation(tmp_path):
     # An edge line's ground is half the shielded plus half the isolated value,
     # and it couples to its one neighbour over the whole length:
     # 160 um * (0.0384176 / 2 + 0.0826749 / 2 + 0.0929375) fF/um = 24.5574 fF
-    expected = 160 * (M4_GROUND_SHIELDED / 2 + M4_GROUND_ISOLATED / 2 + M4_COUPLING)
+    expected = 160 * (M4_GROUND_NEAR + M4_GROUND_OPEN + M4_COUPLING)
     path = spef.write_spef(proof_circuit(), tmp_path / "m4_l160.spef")
     total, _ = spef_nets(path)["victim"]
     assert total == pytest.approx(expected, rel=1e-6)
@@ -75,7 +74,7 @@ def test_aggressor_total_of_proof_net_holds_the_shared_coupling(tmp_path):
     # HAND CALCULATION
     # The aggressor is the other edge line and lists the same coupling caps:
     # 160 um * (0.0384176 / 2 + 0.0826749 / 2 + 0.0929375) fF/um = 24.5574 fF
-    expected = 160 * (M4_GROUND_SHIELDED / 2 + M4_GROUND_ISOLATED / 2 + M4_COUPLING)
+    expected = 160 * (M4_GROUND_NEAR + M4_GROUND_OPEN + M4_COUPLING)
     path = spef.write_spef(proof_circuit(), tmp_path / "m4_l160.spef")
     total, _ = spef_nets(path)["aggressor"]
     assert total == pytest.approx(expected, rel=1e-6)
@@ -118,7 +117,7 @@ def test_receiver_pin_node_holds_wire_capacitance_only(tmp_path):
     # The receiver pin node carries half of the last segment's wire ground:
     # 0.5 * 160 um / 25 * (0.0384176 / 2 + 0.0826749 / 2) fF/um = 0.193748 fF.
     # The DHLx1 D pin (about 0.5 fF in the kit Liberty) is not added.
-    expected = 0.5 * 160 / 25 * (M4_GROUND_SHIELDED / 2 + M4_GROUND_ISOLATED / 2)
+    expected = 0.5 * 160 / 25 * (M4_GROUND_NEAR + M4_GROUND_OPEN)
     path = spef.write_spef(proof_circuit(), tmp_path / "m4_l160.spef")
     caps = spef_nets(path)["victim"][1]["*CAP"]
     grounded = [float(words[2]) for words in caps if len(words) == 3 and words[1] == "receiver_victim:D"]

@@ -30,7 +30,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 
 | Output | Holds |
 |---|---|
-| `build/reports/*.md`, `reports/two_line_tt.md` | layer table with its sources, holding resistances, every figure of both forms with its error, worst figures, the step comparison, run cost |
+| `build/reports/*.md`, `reports/two_line_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, every figure of both forms with its error, worst figures, the step comparison, run cost |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the full form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/runs/` | one folder a run: deck, ngspice log, waveform file |
 
@@ -42,6 +42,7 @@ A net that misses a bound is not written as SPEF; the report and the run's error
 |---|---|
 | `name` | net name, also the SPEF design and Verilog module |
 | `layer` | M2 to M7 |
+| `below`, `above` | the layers routed below and above the net, M1 to M9 or `none`, which pick the extractor's rule table; the adjacent layers by default |
 | `length_um`, `clock_slew_ps` | line length; 10% to 90% slew of the ideal clock at the drivers |
 | `victim` | name of the victim line |
 | `latch` | `closed` (default) or `transparent`: receiver state from just before the measured edge |
@@ -56,8 +57,9 @@ A net that misses a bound is not written as SPEF; the report and the run's error
 |---|---|
 | ngspice 45 with `bsimcmg.osdi` | every simulation, one thread a run |
 | the ASAP7 kit under `$PDK_ROOT/asap7` | model cards and the cells' `.sp` netlists |
-| the asap7 platform under `$FLOW_HOME/platforms/asap7` | `setRC.tcl`, `rcx_patterns.rules`, the technology LEF, the TT Liberty that OpenSTA links |
+| the asap7 platform under `$FLOW_HOME/platforms/asap7` | `rcx_patterns.rules` for wire R and C, read as OpenRCX reads it (`doc/method.rst`), `setRC.tcl` for comparison, the technology LEF, the TT Liberty that OpenSTA links |
 | OpenSTA (`sta`) | reads every written SPEF; any warning or error fails the test |
+| OpenROAD (`openroad`) | OpenRCX extracts test wires on M2 to M7, which our per-um values must match within 0.1% (`tests/test_openrcx.py`) |
 | `signoff` | the project's sign-off |
 | Python 3.11 | numpy, jinja2, joblib and pytest, pinned in `pyproject.toml` |
 
