@@ -159,7 +159,24 @@ Errors and bounds
      - 1
      - our own configuration
 
-The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off. A net that misses any bound is not written as SPEF, and the report names it with its figure.
+The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off.
+
+Listed misses
+-------------
+
+A net whose model misses a bound is named in ``signoff/pending``, one row a net, in the form below. The key names the net and no spec row or figure, so ``pending --check`` still refuses an accuracy row.
+
+.. code-block:: text
+
+   missed_net:NET  FIGURE VALUE over BOUND, measured by RUN: reason
+
+The list is committed, and ``make proof`` and the benches read the same list. A list computed during the run would be wrong, because a planted fault that made every net miss would then leave every net out and the gate would judge nothing.
+
+- A listed net is still run, then left out of the worst figures and of the SPEF set. The bench names it on its error output.
+- Every other net is gated. A bench prints its worst figure over them, so an unlisted net that misses fails the bench's row. ``make proof`` writes its report, writes no SPEF for the net, and exits with an error that names it.
+- A listed net that meets every bound in a run that computed its listed figure is an error, so the row must come off and the net is written again.
+- A run whose nets are all listed is an error, because it has no figure.
+- A row that does not read as above, names a figure with no bound, gives a bound other than the specification's, or gives a value within its bound is an error. ``pending --check`` also refuses a row whose net is in neither net set.
 
 SPEF
 ----

@@ -8,6 +8,8 @@ from pathlib import Path
 from . import kit, measure, nets, proof, report, spef, specification, spice, wires
 
 CONFIG = "signoff/crosstalk.toml"
+PENDING = "signoff/pending"
+DEFAULT_SETS = ("tests/cases/nets_development.toml", "tests/cases/nets_proof.toml")
 FIGURES = {"glitch": ("glitch_error_pct_vdd",), "delay": ("delay_error_ratio", "pushout_error_ratio")}
 STEP_CHECK_PS = 0.5
 
@@ -18,15 +20,6 @@ class RunFailure(Exception):
 
 def bounds(config):
     return {figure: specification.bound(config, figure) for kind in FIGURES.values() for figure in kind}
-
-
-def misses(rows, limits):
-    found = []
-    for row in rows:
-        for figure, bound in limits.items():
-            if figure in row and row[figure] > bound:
-                found.append((row, figure))
-    return found
 
 
 def write_spef_set(net_list, left_out, spef_dir):
@@ -69,10 +62,11 @@ def run(arguments):
     rows = proof.compare(records, chosen.vdd)
 
     limits = bounds(arguments.config)
-    missed = misses(rows, limits)
-    left_out = sorted({row["net"] for row, _ in missed})
+    listed = specification.read_misses(arguments.pending, limits)
+    kept, left_out = proof.gate(rows, listed, limits)
+    missed = proof.misses(kept, limits)
     spef_dir = Path(arguments.spef_dir)
-    written = write_spef_set(every_net, left_out, spef_dir)
+    written = write_spef_set(every_net, set(left_out) | {row["net"] for row, _ in missed}, spef_dir)
 
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = report.two_line_report(
@@ -87,15 +81,24 @@ def run(arguments):
         rows=rows,
         bounds=limits,
         missed=missed,
+        listed={name: listed[name] for name in left_out},
         written=written,
         step_net=step_net,
         step_ps=STEP_CHECK_PS,
     )
     kit.write_atomic(arguments.report, text)
     print(f"report written to {arguments.report}; SPEF of {len(written)} nets in {spef_dir}")
+    for name in left_out:
+        print(f"left out: {listed_text(listed[name], arguments.pending)}", file=sys.stderr)
     for row, figure in missed:
-        print(f"miss: net {row['net']}, {row['scenario']}: {figure} {row[figure]:.3g} over {limits[figure]:g}", file=sys.stderr)
-    return 0
+        print(f"miss: net {row['net']}, {row['scenario']}: {figure} {row[figure]:.3g} over {limits[figure]:g}, "
+              f"and the net is not listed in {arguments.pending}", file=sys.stderr)
+    return 1 if missed else 0
+
+
+def listed_text(miss, pending):
+    return (f"net {miss.net} is listed in {pending}: {miss.figure} {miss.value:g} over {miss.bound:g}, "
+            f"measured by {miss.run}")
 
 
 # BENCH
@@ -108,6 +111,11 @@ def bench(arguments):
     rows = proof.compare(records, chosen.vdd)
     if not rows:
         raise RunFailure(f"bench {arguments.kind}: the net sets give no {arguments.kind} scenario")
+    limits = bounds(arguments.config)
+    listed = specification.read_misses(arguments.pending, limits)
+    rows, left_out = proof.gate(rows, listed, limits)
+    for name in left_out:
+        print(f"left out: {listed_text(listed[name], arguments.pending)}", file=sys.stderr)
 
     figures = FIGURES[arguments.kind]
     for row in rows:
@@ -135,7 +143,13 @@ def pending_list(arguments):
         standing = specification.accuracy_rows(rows, arguments.config)
         for key, reason in standing:
             print(f"error: accuracy row on the pending list: {key}  {reason}", file=sys.stderr)
-        if standing:
+        strangers = []
+        if any(key.startswith(f"{specification.MISSED_NET}:") for key, _ in rows):
+            known = {net.name for path in arguments.nets or DEFAULT_SETS for net in nets.read_net_set(path)}
+            strangers = sorted(set(specification.read_misses(arguments.file, bounds(arguments.config))) - known)
+        for name in strangers:
+            print(f"error: {arguments.file} lists net {name} as a miss, and no net set holds it", file=sys.stderr)
+        if standing or strangers:
             return 1
     return 0
 
@@ -153,6 +167,7 @@ def parser():
     run_parser.add_argument("--step-check", help="net also run at a 0.5 ps step")
     run_parser.add_argument("--command-line", help="the command to name in the report")
     run_parser.add_argument("--config", default=CONFIG)
+    run_parser.add_argument("--pending", default=PENDING)
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a signoff bench: print figures as name = value")
@@ -160,15 +175,18 @@ def parser():
     bench_parser.add_argument("--nets", action="append", required=True)
     bench_parser.add_argument("--corner", default="tt")
     bench_parser.add_argument("--workers", type=int, default=None)
+    bench_parser.add_argument("--config", default=CONFIG)
+    bench_parser.add_argument("--pending", default=PENDING)
     bench_parser.set_defaults(function=bench)
 
     wire_parser = commands.add_parser("wires", help="print the layer table with its sources")
     wire_parser.set_defaults(function=wire_table)
 
     pending_parser = commands.add_parser("pending", help="print the pending list")
-    pending_parser.add_argument("--file", default="signoff/pending")
+    pending_parser.add_argument("--file", default=PENDING)
     pending_parser.add_argument("--config", default=CONFIG)
     pending_parser.add_argument("--check", action="store_true", help="fail if an accuracy figure stands on it")
+    pending_parser.add_argument("--nets", action="append", help="net sets that a listed miss must come from")
     pending_parser.set_defaults(function=pending_list)
     return top
 
@@ -178,7 +196,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
-            spef.SpefError, specification.SpecificationError, RunFailure) as error:
+            spef.SpefError, specification.SpecificationError, proof.GateError, RunFailure) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

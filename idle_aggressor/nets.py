@@ -157,6 +157,8 @@ def read_net_set(path):
     if unknown:
         raise NetError(f"{path}: unknown keys {sorted(unknown)}")
     entries = data.get("net")
+    if isinstance(entries, dict):
+        raise NetError(f"{path}: net is a single [net] table; each net is an array entry [[net]]")
     if not isinstance(entries, list) or not entries:
         raise NetError(f"{path}: holds no [[net]]")
     nets = [read_net(entry, path.name, index) for index, entry in enumerate(entries)]

@@ -103,3 +103,35 @@ def compare(records, vdd):
                 entry["pushout_error_ratio"] = measure.pushout_error_ratio(entry["predicted_pushout_s"], entry["reference_pushout_s"])
             rows.append(entry)
     return rows
+
+
+# LISTED MISSES
+
+class GateError(Exception):
+    pass
+
+
+def misses(rows, limits):
+    found = []
+    for row in rows:
+        for figure, bound in limits.items():
+            if figure in row and row[figure] > bound:
+                found.append((row, figure))
+    return found
+
+
+def gate(rows, listed, limits):
+    # Nets on the committed list are left out, and every other net is gated.
+    # A listed net is still run, so that one meeting every bound again is seen.
+    run = {row["net"] for row in rows}
+    for net in sorted(run & set(listed)):
+        own = [row for row in rows if row["net"] == net]
+        if any(listed[net].figure in row for row in own) and not misses(own, limits):
+            raise GateError(
+                f"net {net} is listed as a miss of {listed[net].figure} in signoff/pending, but meets every bound "
+                f"in this run; take its row off so that the net is gated and written again"
+            )
+    kept = [row for row in rows if row["net"] not in listed]
+    if not kept:
+        raise GateError(f"every net of this run ({', '.join(sorted(run))}) is listed as a miss, so nothing is gated")
+    return kept, sorted(run & set(listed))

@@ -153,8 +153,8 @@ def cost_table(records, every_net):
 
 # REPORT
 
-def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc, records, rows, bounds, missed, written,
-                    step_net, step_ps):
+def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc, records, rows, bounds, missed, listed,
+                    written, step_net, step_ps):
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
     holding_rows = []
@@ -165,10 +165,23 @@ def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc
             f"{second / 1e3:.3f}" if second else "not run",
             f"{(second - ohms) / ohms * 100:+.2f}" if second else "",
         ])
-    left_out = sorted({row["net"] for row, _ in missed})
-    miss_text = "Every net met every bound, so every net was written as SPEF." if not missed else table(
-        ["Net", "Scenario", "Figure", "Measured", "Bound"],
-        [[row["net"], row["scenario"], figure, f"{row[figure]:.4f}", f"{bounds[figure]:g}"] for row, figure in missed],
+    left_out = sorted({row["net"] for row, _ in missed} | set(listed))
+    gated = [row for row in rows if row["net"] not in listed]
+    listed_text = "No net of this run is listed as a miss in signoff/pending." if not listed else (
+        "These nets are listed as misses in signoff/pending. They were run, left out of the worst figures, and not "
+        "written as SPEF.\n\n" + table(
+            ["Net", "Listed figure", "Listed value", "Bound", "Measured by", "This run's worst"],
+            [[miss.net, miss.figure, f"{miss.value:g}", f"{miss.bound:g}", miss.run,
+              f"{measure.worst([row for row in rows if row['net'] == miss.net and miss.figure in row], miss.figure)[miss.figure]:.4f}"
+              if any(row["net"] == miss.net and miss.figure in row for row in rows) else "not run"]
+             for miss in listed.values()],
+        )
+    )
+    miss_text = "Every other net met every bound." if not missed else (
+        "These nets missed a bound and are not listed in signoff/pending, so the run failed.\n\n" + table(
+            ["Net", "Scenario", "Figure", "Measured", "Bound"],
+            [[row["net"], row["scenario"], figure, f"{row[figure]:.4f}", f"{bounds[figure]:g}"] for row, figure in missed],
+        )
     )
     parts = [
         f"# Two-line coupled nets at {corner.corner}",
@@ -214,9 +227,13 @@ def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc
         "",
         "## Worst figures",
         "",
-        worst_table(rows, bounds),
+        "Over every net that is not listed as a miss.",
+        "",
+        worst_table(gated, bounds),
         "",
         "## Nets left out",
+        "",
+        listed_text,
         "",
         miss_text,
         "",

@@ -1,5 +1,6 @@
 import re
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
@@ -72,3 +73,49 @@ def accuracy_rows(rows, config):
         if parts & names:
             standing.append((key, reason))
     return standing
+
+
+# LISTED MISSES
+
+MISSED_NET = "missed_net"
+MISS = re.compile(
+    r"^(?P<figure>[a-z_]+) (?P<value>\S+) over (?P<bound>\S+), measured by (?P<run>[^:]+?)(?:: (?P<reason>\S.*))?$"
+)
+
+
+@dataclass(frozen=True)
+class Miss:
+    net: str
+    figure: str
+    value: float
+    bound: float
+    run: str
+    reason: str
+
+
+def read_misses(path, limits):
+    # A row reads "missed_net:NET  FIGURE VALUE over BOUND, measured by RUN: reason".
+    found = {}
+    for key, text in read_pending(path):
+        prefix, _, net = key.partition(":")
+        if prefix != MISSED_NET:
+            continue
+        where = f"{path}, row {key}"
+        match = MISS.match(text)
+        if not net or ":" in net or not match:
+            raise SpecificationError(f"{where}: a missed net reads '{MISSED_NET}:NET  FIGURE VALUE over BOUND, measured by RUN'")
+        figure = match.group("figure")
+        if figure not in limits:
+            raise SpecificationError(f"{where}: {figure} is not one of the bounded figures {', '.join(sorted(limits))}")
+        try:
+            value, bound = float(match.group("value")), float(match.group("bound"))
+        except ValueError:
+            raise SpecificationError(f"{where}: the measured value and the bound must be numbers") from None
+        if bound != limits[figure]:
+            raise SpecificationError(f"{where}: the bound of {figure} is {limits[figure]:g}, not {bound:g}")
+        if not value > bound:
+            raise SpecificationError(f"{where}: {figure} {value:g} does not miss its bound {bound:g}")
+        if net in found:
+            raise SpecificationError(f"{where}: net {net} is listed twice")
+        found[net] = Miss(net, figure, value, bound, match.group("run").strip(), match.group("reason") or "")
+    return found

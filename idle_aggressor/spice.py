@@ -150,6 +150,20 @@ def timing(net, chosen):
     )
 
 
+def check_level_before(points, level, edge_ps, what):
+    # A clock given as (time, level) points must hold its last level from
+    # before the edge to the end.
+    if points[-1][1] != level:
+        raise SpiceError(f"{what}: the clock ends at level {points[-1][1]}, and the net asks for {level}")
+    reached = points[-1][0]
+    for time_ps, value in reversed(points[:-1]):
+        if value != level:
+            break
+        reached = time_ps
+    if not reached < edge_ps:
+        raise SpiceError(f"{what}: the clock reaches level {level} at {reached:g} ps, not before the measured edge at {edge_ps:g} ps")
+
+
 def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
     net = circuit.net
     plan = timing(net, chosen)
@@ -168,6 +182,8 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
         data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
         transparent = receiver.transparent_clock
         closed_level = 1 - transparent if net.latch == "closed" else transparent
+        latch_points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + ramp, closed_level)]
+        check_level_before(latch_points, closed_level, edge, f"net {net.name}, receiver of line {line.name}")
         first, last = circuit.driver_node(line.name), circuit.receiver_node(line.name)
         lines.append({
             "name": line.name,
@@ -175,7 +191,7 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
             "receiver": line.receiver,
             "clock": clock,
             "data": pwl([(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]),
-            "latch_clock": pwl([(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + ramp, closed_level)]),
+            "latch_clock": pwl(latch_points),
             "driver_nodes": ports(line.driver, {
                 "VSS": "0", "VDD": "vdd", driver.clock: f"clock_{line.name}", driver.data: f"data_{line.name}", driver.output: first,
             }),

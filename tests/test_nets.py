@@ -158,6 +158,8 @@ def test_every_cell_of_both_sets_has_its_role_pins_in_the_kit():
     ("below_not_a_name.toml", "below must be a layer name or 'none', not 3"),
     ("below_pad.toml", "the layer below must be one of M1, .*, not 'Pad'"),
     ("empty.toml", r"holds no \[\[net\]\]"),
+    ("single_net_table.toml", r"net is a single \[net\] table"),
+    ("empty_net_array.toml", r"holds no \[\[net\]\]"),
 ])
 def test_garbled_net_set_raises(case, message):
     with pytest.raises(nets.NetError, match=message):

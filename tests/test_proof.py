@@ -1,6 +1,6 @@
 import pytest
 
-from idle_aggressor import cli, measure, proof, spice
+from idle_aggressor import measure, proof, spice
 
 VDD = 0.7
 STEP = spice.MAX_STEP_PS
@@ -94,14 +94,14 @@ LIMITS = {"glitch_error_pct_vdd": 3.0, "delay_error_ratio": 1.0}
 
 
 def test_figure_at_its_bound_is_no_miss():
-    assert cli.misses([{"glitch_error_pct_vdd": 3.0}], LIMITS) == []
+    assert proof.misses([{"glitch_error_pct_vdd": 3.0}], LIMITS) == []
 
 
 def test_figure_just_past_its_bound_is_a_miss():
     row = {"glitch_error_pct_vdd": 3.0001}
-    assert cli.misses([row], LIMITS) == [(row, "glitch_error_pct_vdd")]
+    assert proof.misses([row], LIMITS) == [(row, "glitch_error_pct_vdd")]
 
 
 def test_each_figure_of_a_row_is_judged():
     row = {"delay_error_ratio": 1.01, "glitch_error_pct_vdd": 0.1}
-    assert cli.misses([row], LIMITS) == [(row, "delay_error_ratio")]
+    assert proof.misses([row], LIMITS) == [(row, "delay_error_ratio")]

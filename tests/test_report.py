@@ -1,6 +1,9 @@
+from datetime import datetime, timezone
 from pathlib import Path
+from types import SimpleNamespace
 
-from idle_aggressor import nets, report, wires
+from idle_aggressor import nets, proof, report, wires
+from idle_aggressor.specification import Miss
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -43,3 +46,117 @@ def test_line_table_against_hand_values():
     assert [cell.strip() for cell in open_net.strip("|").split("|")][3:] == [
         "M4", "no layer below or above", "1", "0.0433", "0.1562", "0.1894",
     ]
+
+
+# WHOLE REPORT
+# One proof net with fixed figures, rendered as make proof renders it. Every
+# value below is worked out in the comments from the records, at VDD 0.7 V.
+
+VDD = 0.7
+CELL = "DFFHQNx1_ASAP7_75t_R"
+PS = 1e-12
+GLITCH = {
+    # scenario: (predicted peak V, reference peak V)
+    "glitch_high_fall": (0.1300, 0.1230),   # |0.0070| / 0.7 = 1.0000% of VDD
+    "glitch_low_rise": (0.0900, 0.0935),    # |-0.0035| / 0.7 = 0.5000% of VDD
+}
+DELAY = {
+    # scenario: (predicted ps, reference ps), the same in both senses
+    "delay_rise_quiet": (204.0, 200.0),     # 4 / max(10, 2) = 0.4000
+    "delay_rise_same": (150.0, 150.0),      # 0; push-out -54 against -50: 4 / max(5, 2) = 0.8000
+    "delay_rise_opposite": (300.0, 298.0),  # 2 / 14.9 = 0.1342; push-out 96 against 98: 2 / 9.8 = 0.2041
+    "delay_fall_quiet": (180.0, 180.0),     # 0
+    "delay_fall_same": (140.0, 141.0),      # 1 / 7.05 = 0.1418; push-out -40 against -39: 1 / 3.9 = 0.2564
+    "delay_fall_opposite": (230.0, 226.0),  # 4 / 11.3 = 0.3540; push-out 50 against 46: 4 / 4.6 = 0.8696
+}
+# CPU seconds: the full form's mean is 10.0 and its largest 11.0; the
+# reference's mean is (7 x 30 + 33) / 8 = 30.375 and its largest 33.0, so the
+# ratio of the means is 3.0375.
+CPU = {"full": [9.0, 11.0] + [10.0] * 6, "reference": [30.0] * 7 + [33.0]}
+# Holding resistance: DC 2.686 kOhm against 2.692 kOhm transient, a difference
+# of (2686 - 2692) / 2692 = -0.2229%.
+HOLDING = {(CELL, 0): 2008.0, (CELL, 1): 2692.0}
+HOLDING_DC = {(CELL, 1): 2686.0}
+
+
+def fixed_records(net):
+    records = []
+    for form in ("full", "reference"):
+        side = 0 if form == "full" else 1
+        for scenario, cpu in zip(nets.scenarios(net), CPU[form]):
+            record = {"net": net.name, "form": form, "scenario": scenario.name, "kind": scenario.kind,
+                      "senses": scenario.senses, "baseline": scenario.baseline, "max_step_ps": 2.0, "cpu_s": cpu}
+            if scenario.kind == "glitch":
+                record.update(peak_v=GLITCH[scenario.name][side], width_s=100 * PS, overshoot_v=0.001)
+            else:
+                record.update(delay_early_s=DELAY[scenario.name][side] * PS, delay_late_s=DELAY[scenario.name][side] * PS)
+            records.append(record)
+    return records
+
+
+def render(listed=None):
+    net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == "m4_l160")
+    records = fixed_records(net)
+    rows = proof.compare(records, VDD)
+    corner = SimpleNamespace(corner="tt", vdd=VDD, header=Path("header_tt.sp"))
+    limits = {"glitch_error_pct_vdd": 3.0, "delay_error_ratio": 1.0, "pushout_error_ratio": 1.0}
+    return report.two_line_report(
+        command="make proof", when=datetime(2026, 1, 1, tzinfo=timezone.utc), corner=corner,
+        net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], holding=HOLDING, holding_dc=HOLDING_DC,
+        records=records, rows=rows, bounds=limits, missed=[], listed=listed or {},
+        written=[] if listed else [net.name], step_net=None, step_ps=0.5,
+    )
+
+
+def row_of(text, *keys):
+    found = [line for line in text.splitlines() if all(f"| {key} |" in line for key in keys)]
+    assert len(found) == 1, found
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def test_report_glitch_errors():
+    text = render()
+    assert row_of(text, "glitch_high_fall")[3:6] == ["130.00", "123.00", "1.0000"]
+    assert row_of(text, "glitch_low_rise")[3:6] == ["90.00", "93.50", "0.5000"]
+
+
+def test_report_delay_and_pushout_errors():
+    text = render()
+    assert row_of(text, "delay_rise_quiet", "late")[4:7] == ["204.00", "200.00", "0.4000"]
+    assert row_of(text, "delay_rise_same")[4:] == ["150.00", "150.00", "0.0000", "-54.00", "-50.00", "0.8000"]
+    assert row_of(text, "delay_rise_opposite")[4:] == ["300.00", "298.00", "0.1342", "96.00", "98.00", "0.2041"]
+    assert row_of(text, "delay_fall_same")[4:] == ["140.00", "141.00", "0.1418", "-40.00", "-39.00", "0.2564"]
+    assert row_of(text, "delay_fall_opposite")[4:] == ["230.00", "226.00", "0.3540", "50.00", "46.00", "0.8696"]
+
+
+def test_report_worst_figures():
+    text = render()
+    assert row_of(text, "glitch_error_pct_vdd")[1:] == ["1.0000", "3", "m4_l160, glitch_high_fall"]
+    assert row_of(text, "delay_error_ratio")[1:3] == ["0.4000", "1"]
+    assert row_of(text, "pushout_error_ratio")[1:] == ["0.8696", "1", "m4_l160, delay_fall_opposite, late"]
+
+
+def test_report_holding_resistance():
+    text = render()
+    assert row_of(text, CELL, "high")[2:] == ["2.692", "2.686", "-0.22"]
+    assert row_of(text, CELL, "low")[2:] == ["2.008", "not run", ""]
+
+
+def test_report_run_cost():
+    text = render()
+    assert row_of(text, "m4_l160", "full", "25")[3:] == ["8", "10.0", "11.0"]
+    assert row_of(text, "m4_l160", "reference", "100")[3:] == ["8", "30.4", "33.0"]
+    assert "Reference against full form, mean CPU per run: 3.04." in text
+
+
+def test_report_wire_and_line_values():
+    text = render()
+    assert row_of(text, "`Metal 4 OVER 3 UNDER 5`")[2:9] == ["18.04", "20.31", "0.0929", "0.0384", "0.0788", "0.2627", "0.1894"]
+    assert row_of(text, "m4_l160", "victim", "M4")[5:] == ["1", "0.1172", "0.2101", "0.1894"]
+
+
+def test_report_names_a_listed_net():
+    miss = Miss("m4_l160", "glitch_error_pct_vdd", 3.41, 3.0, "make proof", "")
+    text = render({"m4_l160": miss})
+    assert row_of(text, "m4_l160", "glitch_error_pct_vdd", "3.41")[3:] == ["3", "make proof", "1.0000"]
+    assert "Written as SPEF: none (left out: m4_l160)." in text

@@ -6,7 +6,7 @@ from idle_aggressor import nets, proof, specification, spice
 
 CASES = Path(__file__).parent / "cases"
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
-DENSE_MISS = "miss:review_late_aggressor_dense"
+DENSE_MISS = "missed_case:review_late_aggressor_dense"
 
 
 @pytest.fixture(scope="module")

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -329,6 +330,48 @@ def test_holding_slope_is_the_voltage_step_over_twice_the_current():
     assert spice.slope_ohms(0.6973, 0.7027, 1e-6, "out") == pytest.approx(2700.0)
 
 
+def test_holding_slope_just_above_zero_is_accepted():
+    assert spice.slope_ohms(0.7, 0.7 + 1e-6, 1e-6, "out") == pytest.approx(0.5)
+
+
+def test_holding_slope_of_zero_raises():
+    with pytest.raises(spice.SpiceError, match="holding resistance 0.0 ohm is not positive"):
+        spice.slope_ohms(0.7, 0.7, 1e-6, "out")
+
+
 def test_holding_slope_that_is_not_positive_raises():
     with pytest.raises(spice.SpiceError, match="not positive"):
         spice.slope_ohms(0.7027, 0.6973, 1e-6, "out")
+
+
+# RECEIVER CLOCK
+
+def test_receiver_clock_that_closes_before_the_edge_passes():
+    spice.check_level_before([(0, 0), (300.0, 0), (325.0, 1)], 1, 345.0, "latch")
+
+
+def test_receiver_clock_still_ramping_at_the_edge_raises():
+    with pytest.raises(spice.SpiceError, match="reaches level 1 at 345 ps, not before the measured edge at 345 ps"):
+        spice.check_level_before([(0, 0), (320.0, 0), (345.0, 1)], 1, 345.0, "latch")
+
+
+def test_receiver_clock_that_ends_at_the_other_level_raises():
+    with pytest.raises(spice.SpiceError, match="ends at level 0, and the net asks for 1"):
+        spice.check_level_before([(0, 1), (300.0, 1), (325.0, 0)], 1, 345.0, "latch")
+
+
+def test_transparent_receiver_clock_holds_from_the_start():
+    spice.check_level_before([(0, 0), (300.0, 0), (325.0, 0)], 0, 345.0, "latch")
+
+
+@pytest.mark.parametrize("latch", ["closed", "transparent"])
+def test_every_receiver_clock_of_the_decks_reaches_its_level_before_the_edge(latch):
+    setting = spice.setting("tt")
+    for net in nets.read_net_set(CASES / "nets_proof.toml"):
+        net = dataclasses.replace(net, latch=latch)
+        plan = spice.timing(net, setting)
+        text = spice.coupled_net_deck(nets.build(net, "full"), nets.scenarios(net)[0], setting)[0]
+        for line in net.lines:
+            source = next(row for row in text.splitlines() if row.startswith(f"vlatch_{line.name} "))
+            times = [float(word.rstrip("p")) for word in source.split("pwl(")[1].split()[0::2]]
+            assert max(times) < plan.measured_edge_ps

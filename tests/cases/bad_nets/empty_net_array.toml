@@ -1,0 +1,2 @@
+# a net set whose array of nets is empty
+net = []

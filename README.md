@@ -34,7 +34,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 | `build/spef/NET.spef`, `build/spef/NET.v` | the full form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/runs/` | one folder a run: deck, ngspice log, waveform file |
 
-A net that misses a bound is not written as SPEF; the report and the run's error output name it with its figure.
+A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists it as a miss (`missed_net:NET` rows, described in `doc/method.rst`), the run fails and names it with its figure.
 
 ## Net sets
 
