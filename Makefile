@@ -26,7 +26,8 @@ run: venv
 
 proof: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \
-		--step-check m4_l160 --report reports/two_line_$(CORNER).md --command-line "make proof"
+		--step-check m4_l160 --section-study nets_development --report reports/coupled_nets_$(CORNER).md \
+		--command-line "make proof"
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -23,13 +23,13 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - 200 um M4 with an opposite aggressor: superposed push-out 71 ps short of the reference. 300 um three-line net with two same-direction aggressors: 4.3% of VDD low
      - every figure comes from one run with all switching aggressors; superposition only chooses the alignment
-     - the glitch and delay benches, which run every scenario in one run of each form. The two-aggressor case waits under ``release1:three_line_nets`` and the alignment under ``release1:glitch_alignment``
+     - the glitch and delay benches, which run every scenario in one run of each form. The two-aggressor case is m4_l230_ava (proof) and m4_l220_ava (development), both aggressors switching in one run of each form; in ``reports/coupled_nets_tt.md`` the reduced form meets the reference within 0.0014% of VDD. The alignment waits under ``release1:glitch_alignment``
    * - 2
      - A quiet aggressor reduced segment by segment behaves as grounded
      - high
      - three-line M4 net: 3.35% of VDD low at 100 um, and the grounded fault then moves the prediction by under 0.4% of VDD
      - the whole quiet line is reduced through its holding resistance, coupling caps kept; a line coupled to a switching aggressor is never reduced
-     - planned: the delay net with a quiet neighbour on the delay bench, an A-Q-V net in the proof set and a hand-value test of the reduced line's y2, under ``release1:quiet_reduction`` and ``release1:fault_quiet_grounded``. The holding resistance it needs is measured now, with a second determination (``tests/test_spice.py``)
+     - ``idle_aggressor/reduce.py``. The nets with a quiet neighbour and a switching victim are m4_l110_avq, which both benches run in CI, and m4_l190_avq, which ``make proof`` runs, with their reduced-form errors in ``reports/coupled_nets_tt.md``. The A-Q-V nets m4_l170_aqv and m4_l120_aqv keep their quiet line whole (``tests/test_reduce.py``). The hand values of y1 and y2 are in ``tests/test_reduce.py``, and the faults ``quiet_grounded_delay`` and ``quiet_grounded_moment`` plant the grounded line
    * - 3
      - A negative pi element that keeps the branch whole hides the sign fault
      - high
@@ -47,7 +47,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - decks started with uic took 68 to 230 s; a 300 um glitch was still above half its peak 550 ps after the edge
      - operating-point start, 2 ps step checked against 0.5 ps, stop time from the net's RC, a run-cost table, CI on a fixed sample
-     - ``reports/two_line_tt.md`` (time step and run-cost sections). Every run fails when a line has not settled at the stop time or a glitch is still above half its peak
+     - ``reports/coupled_nets_tt.md`` (time step and run-cost sections). Every run fails when a line has not settled at the stop time or a glitch is still above half its peak
    * - 6
      - Deviations taken as Gaussian sigma give non-physical geometry
      - medium
@@ -87,7 +87,7 @@ An extraction of straight wires with the platform's own extractor showed that th
      - high
      - 100 um M4 wires with ground plates on M3 and M5: OpenRCX gives 0.1576 (alone), 0.1172 (edge) and 0.0768 (inner) fF/um of ground and 18.04 ohm/um, against our 0.0827, 0.0605, 0.0384 and 20.31
      - resistance from ``RESOVER``, ground once per side with the last row for an open side, one rule table per net context
-     - ``tests/test_openrcx.py`` on every layer M2 to M7 with plates on the adjacent layers and with none, and on M4 in three more contexts, within 0.1%; with the first reading's values in place of ours, all 72 lines of its adjacent and open contexts miss. ``reports/two_line_tt.md`` gives the new figures, and each net set holds a net with nothing below or above
+     - ``tests/test_openrcx.py`` on every layer M2 to M7 with plates on the adjacent layers and with none, and on M4 in three more contexts, within 0.1%; with the first reading's values in place of ours, all 72 lines of its adjacent and open contexts miss. ``reports/coupled_nets_tt.md`` gives the new figures, and each net set holds a net with nothing below or above
 
 Second review
 -------------

@@ -1,7 +1,7 @@
 Method
 ======
 
-This note describes how a net is modelled, simulated and measured. The figures it quotes come from ``make proof``, whose output is ``reports/two_line_tt.md``.
+This note describes how a net is modelled, simulated and measured. The figures it quotes come from ``make proof``, whose output is ``reports/coupled_nets_tt.md``.
 
 Net model
 ---------
@@ -14,14 +14,17 @@ Each line of a net is a chain of identical RC-pi segments, as in the distributed
    * - Form
      - Segments a line
      - Used for
+   * - reduced
+     - 25, and each reducible quiet line in sections
+     - the prediction, SPEF
    * - full
      - 25
-     - the prediction, SPEF
+     - the full net, reported beside the prediction
    * - reference
      - 100
      - the reference run, the settling window
 
-Both forms keep the real drivers and receivers at transistor level. Node 0 of a line is the driver's output pin and the last node the receiver's D pin.
+A net has two or three lines in any order across the channel. The victim is named by the net, and every other line is an aggressor, which switches in the scenarios, or a quiet line, which holds the victim's starting level throughout. Every form keeps the real receivers and the real drivers of the victim and of every aggressor at transistor level. Node 0 of a line is the driver's output pin and the last node the receiver's D pin. Where a net has no reducible quiet line, its reduced form equals its full form, and a run asked for both simulates it once.
 
 Layer values
 ------------
@@ -92,9 +95,23 @@ Each run has its own folder under ``build/runs`` (under ``$SIGNOFF_DIR`` when si
 Holding resistance
 ------------------
 
-Each driver's holding resistance is measured in a transient run, because a static clock leaves one of the flip-flop's latches undetermined. The value is clocked in, then the output is pulled by -10 uA and +10 uA in turn, and the resistance is the slope between the two settled levels. It sets the settling window now, and the quiet-aggressor reduction will use it.
+Each driver's holding resistance is measured in a transient run, because a static clock leaves one of the flip-flop's latches undetermined. The value is clocked in, then the output is pulled by -10 uA and +10 uA in turn, and the resistance is the slope between the two settled levels. It sets the settling window and drives each reduced quiet line.
 
 A DC sweep of +-1 uA at the output gives a second determination where the operating point lands in the held state, which for DFFHQNx1_ASAP7_75t_R is QN high. The report gives both, and a test requires them to agree within 10%.
+
+Quiet-aggressor reduction
+-------------------------
+
+A quiet line is reduced as a whole, never segment by segment, because each segment would then get the whole holding resistance and the line would act as if grounded.
+
+- A quiet line is reducible when none of its neighbours is a switching aggressor. A quiet line between an aggressor and the victim (A-Q-V) carries the aggressor's noise to the victim, so it stays whole in every form.
+- Its driver becomes the holding resistance of the held state, from node 0 to the held rail. It is part of the driver cell, so it is in the deck and never in SPEF.
+- Its 26 nodes merge into k sections in series. Each section takes the ground capacitance of its nodes and the resistance of its segments, and sits at the middle of that resistance. Every coupling cap stays, joined to the section that holds its end.
+- The receiver stays at the far end, half a section's resistance past the last section, so the quiet net keeps its driver and receiver pins in SPEF.
+
+k is chosen on the development nets only. ``make proof`` also runs their reduced form at every count in ``reduce.SECTION_CHOICES`` (1, 2 and 4), and the report gives the worst errors at each. The smallest count whose worst errors on those nets meet every bound is used, which is k = 1, and the report gives the errors that chose it.
+
+With one section, the admittance seen from a victim node through a coupling cap Cc is Y(s) = Cc s - Cc^2 (R_hold + R_line / 2) s^2 + ..., where R_line is the quiet line's resistance. ``tests/test_reduce.py`` checks y1 and y2 against these hand values. A quiet line grounded with no holding resistance has y2 = 0.
 
 Scenarios and measurements
 --------------------------
@@ -161,6 +178,8 @@ Errors and bounds
 
 The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off.
 
+The benches that ``signoff`` runs in CI take a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. Both run m4_l110_avq, the shortest proof net with a quiet neighbour. ``make proof`` runs every net of both sets against the same bounds.
+
 Listed misses
 -------------
 
@@ -181,7 +200,7 @@ The list is committed, and ``make proof`` and the benches read the same list. A 
 SPEF
 ----
 
-The full form of each net is written as SPEF (IEEE 1481) with ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM`` and ``*T_UNIT 1 PS``. Each line is a ``*D_NET``, its coupling caps are listed in both nets, and pin capacitance is left out because STA adds it from Liberty. A Verilog netlist of the same cells goes with each file, and OpenSTA links it against the kit's TT Liberty and reads the SPEF with no warning.
+The reduced form of each net is written as SPEF (IEEE 1481) with ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM`` and ``*T_UNIT 1 PS``. Each line is a ``*D_NET``, a reduced quiet line included, with its driver pin, sections and receiver pin. Coupling caps are listed in both nets, and pin capacitance is left out because STA adds it from Liberty. A Verilog netlist of the same cells goes with each file, and OpenSTA links it against the kit's TT Liberty and reads the SPEF with no warning.
 
 Rules for parts not built yet
 -----------------------------

@@ -5,7 +5,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import kit, measure, nets, proof, report, spef, specification, spice, wires
+from . import kit, measure, nets, proof, reduce, report, spef, specification, spice, wires
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
@@ -48,7 +48,9 @@ def run(arguments):
     holding = {(cell, level): spice.holding_resistance(cell, level, chosen) for cell in drivers for level in (0, 1)}
     holding_dc = {(cell, 1): spice.holding_resistance_dc(cell, 1, chosen) for cell in drivers}
 
-    jobs = proof.jobs_for(every_net, nets.SCENARIO_KINDS)
+    jobs = proof.jobs_for(every_net, nets.SCENARIO_KINDS, (proof.FULL, proof.PREDICTION, proof.REFERENCE))
+    study = section_study(net_sets, arguments.section_study)
+    jobs += study
     step_net = None
     if arguments.step_check:
         step_net = next((net for net in every_net if net.name == arguments.step_check), None)
@@ -60,6 +62,10 @@ def run(arguments):
         ]
     records = proof.simulate(jobs, chosen, arguments.workers)
     rows = proof.compare(records, chosen.vdd)
+    full_rows = proof.compare(records, chosen.vdd, proof.FULL)
+    study_rows = {reduce.QUIET_SECTIONS: [row for row in rows if row["net"] in {job.net.name for job in study}]}
+    for sections in sorted({job.sections for job in study}):
+        study_rows[sections] = proof.compare(records, chosen.vdd, proof.PREDICTION, sections)
 
     limits = bounds(arguments.config)
     listed = specification.read_misses(arguments.pending, limits)
@@ -69,7 +75,7 @@ def run(arguments):
     written = write_spef_set(every_net, set(left_out) | {row["net"] for row, _ in missed}, spef_dir)
 
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
-    text = report.two_line_report(
+    text = report.coupled_net_report(
         command=command,
         when=datetime.now(timezone.utc),
         corner=chosen,
@@ -79,6 +85,8 @@ def run(arguments):
         holding_dc=holding_dc,
         records=records,
         rows=rows,
+        full_rows=full_rows,
+        study_rows=study_rows if study else {},
         bounds=limits,
         missed=missed,
         listed={name: listed[name] for name in left_out},
@@ -96,6 +104,24 @@ def run(arguments):
     return 1 if missed else 0
 
 
+def section_study(net_sets, set_name):
+    # The quiet-line section count is chosen on one set only: the reduced form
+    # is run at every other count of the choices on its nets with a reducible line.
+    if set_name is None:
+        return []
+    chosen = [net_list for name, net_list in net_sets if name == set_name]
+    if not chosen:
+        raise RunFailure(f"--section-study names {set_name}, which is none of the net sets")
+    return [
+        proof.Job(net, proof.PREDICTION, scenario, sections=sections)
+        for net in chosen[0]
+        if any(reduce.reducible(net, name) for name in net.quiet_lines())
+        for scenario in nets.scenarios(net)
+        for sections in reduce.SECTION_CHOICES
+        if sections != reduce.QUIET_SECTIONS
+    ]
+
+
 def listed_text(miss, pending):
     return (f"net {miss.net} is listed in {pending}: {miss.figure} {miss.value:g} over {miss.bound:g}, "
             f"measured by {miss.run}")
@@ -107,6 +133,11 @@ def bench(arguments):
     corner_name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
     chosen = spice.setting(corner_name)
     net_list = [net for path in arguments.nets for net in nets.read_net_set(path)]
+    if arguments.net:
+        strangers = sorted(set(arguments.net) - {net.name for net in net_list})
+        if strangers:
+            raise RunFailure(f"bench {arguments.kind}: no net set holds {', '.join(strangers)}")
+        net_list = [net for net in net_list if net.name in arguments.net]
     records = proof.simulate(proof.jobs_for(net_list, (arguments.kind,)), chosen, arguments.workers)
     rows = proof.compare(records, chosen.vdd)
     if not rows:
@@ -165,6 +196,7 @@ def parser():
     run_parser.add_argument("--report", required=True)
     run_parser.add_argument("--spef-dir", default=str(kit.build_dir() / "spef"))
     run_parser.add_argument("--step-check", help="net also run at a 0.5 ps step")
+    run_parser.add_argument("--section-study", help="net set on which the reduced form is also run at other section counts")
     run_parser.add_argument("--command-line", help="the command to name in the report")
     run_parser.add_argument("--config", default=CONFIG)
     run_parser.add_argument("--pending", default=PENDING)
@@ -173,6 +205,7 @@ def parser():
     bench_parser = commands.add_parser("bench", help="a signoff bench: print figures as name = value")
     bench_parser.add_argument("kind", choices=nets.SCENARIO_KINDS)
     bench_parser.add_argument("--nets", action="append", required=True)
+    bench_parser.add_argument("--net", action="append", help="run only this net of the sets")
     bench_parser.add_argument("--corner", default="tt")
     bench_parser.add_argument("--workers", type=int, default=None)
     bench_parser.add_argument("--config", default=CONFIG)
@@ -196,7 +229,8 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
-            spef.SpefError, specification.SpecificationError, proof.GateError, RunFailure) as error:
+            spef.SpefError, specification.SpecificationError, proof.GateError, reduce.ReductionError,
+            RunFailure) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -4,14 +4,15 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import kit, wires
+from . import kit, reduce, wires
 
-SEGMENTS = {"full": 25, "reference": 100}
+SEGMENTS = {"full": 25, "reduced": 25, "reference": 100}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 NET_KEYS = {"name", "layer", "below", "above", "length_um", "clock_slew_ps", "victim", "latch", "scenarios", "line"}
 NO_LAYER = "none"
 LINE_KEYS = {"name", "driver", "receiver"}
-LINE_OPTIONS = {"clock_offset_ps"}
+LINE_OPTIONS = {"clock_offset_ps", "role"}
+ROLES = ("aggressor", "quiet")
 SCENARIO_KINDS = ("glitch", "delay")
 LATCH_STATES = ("closed", "transparent")
 
@@ -26,6 +27,7 @@ class Line:
     driver: str
     receiver: str
     clock_offset_ps: float = 0.0
+    role: str = "aggressor"
 
 
 @dataclass(frozen=True)
@@ -46,7 +48,15 @@ class Net:
         return next(line for line in self.lines if line.name == name)
 
     def aggressors(self):
-        return [line.name for line in self.lines if line.name != self.victim]
+        return [line.name for line in self.lines if line.name != self.victim and line.role == "aggressor"]
+
+    def quiet_lines(self):
+        return [line.name for line in self.lines if line.name != self.victim and line.role == "quiet"]
+
+    def neighbours(self, name):
+        names = [line.name for line in self.lines]
+        position = names.index(name)
+        return names[max(0, position - 1):position] + names[position + 1:position + 2]
 
 
 # READING
@@ -79,7 +89,10 @@ def read_line(entry, where):
     offset = entry.get("clock_offset_ps", 0.0)
     if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not offset >= 0:
         raise NetError(f"{where}, line {name}: clock_offset_ps must be a number of 0 or more, not {offset!r}")
-    return Line(name, entry["driver"], entry["receiver"], float(offset))
+    role = entry.get("role", "aggressor")
+    if role not in ROLES:
+        raise NetError(f"{where}, line {name}: role must be one of {ROLES}, not {role!r}")
+    return Line(name, entry["driver"], entry["receiver"], float(offset), role)
 
 
 def read_context(entry, where):
@@ -117,19 +130,23 @@ def read_net(entry, source, index):
     if not isinstance(lines, list):
         raise NetError(f"{where}: line must be an array of tables")
     lines = tuple(read_line(line, f"{where}, line {number + 1}") for number, line in enumerate(lines))
-    if len(lines) != 2:
-        raise NetError(f"{where}: has {len(lines)} lines; two-line nets are built so far")
+    if len(lines) not in (2, 3):
+        raise NetError(f"{where}: has {len(lines)} lines; nets of two and three lines are built so far")
     names = [line.name for line in lines]
     if len(set(names)) != len(names):
         raise NetError(f"{where}: line names repeat")
     if entry["victim"] not in names:
         raise NetError(f"{where}: victim {entry['victim']!r} is not one of its lines {names}")
+    if "role" in entry["line"][names.index(entry["victim"])]:
+        raise NetError(f"{where}: the victim line {entry['victim']} takes no role")
     latch = entry.get("latch", "closed")
     if latch not in LATCH_STATES:
         raise NetError(f"{where}: latch must be one of {LATCH_STATES}, not {latch!r}")
     scenarios = entry.get("scenarios", list(SCENARIO_KINDS))
     if not isinstance(scenarios, list) or not scenarios or any(kind not in SCENARIO_KINDS for kind in scenarios):
         raise NetError(f"{where}: scenarios must list some of {SCENARIO_KINDS}, not {scenarios!r}")
+    if "glitch" in scenarios and not any(line.role == "aggressor" for line in lines if line.name != entry["victim"]):
+        raise NetError(f"{where}: a glitch scenario needs a switching aggressor, and every other line is quiet")
     return Net(
         name=name,
         layer=entry["layer"],
@@ -187,25 +204,33 @@ class Circuit:
     resistors: list = field(default_factory=list)
     ground: list = field(default_factory=list)
     coupling: list = field(default_factory=list)
+    reduced: dict = field(default_factory=dict)
 
     def node(self, line, index):
         return f"{line}_{index}"
+
+    def last_index(self, line):
+        # A reduced quiet line ends after its sections, at its receiver pin.
+        return self.reduced[line] + 1 if line in self.reduced else self.segments
+
+    def nodes(self, line):
+        return [self.node(line, index) for index in range(self.last_index(line) + 1)]
 
     def driver_node(self, line):
         return self.node(line, 0)
 
     def receiver_node(self, line):
-        return self.node(line, self.segments)
+        return self.node(line, self.last_index(line))
 
     def totals(self, line):
-        nodes = {self.node(line, index) for index in range(self.segments + 1)}
+        nodes = set(self.nodes(line))
         resistance = sum(ohms for _, a, b, ohms in self.resistors if a in nodes)
         ground = sum(femtofarads for _, node, femtofarads in self.ground if node in nodes)
         coupling = sum(femtofarads for _, a, b, femtofarads in self.coupling if a in nodes or b in nodes)
         return resistance, ground, coupling
 
 
-def build(net, form):
+def build(net, form, sections=None):
     if form not in SEGMENTS:
         raise NetError(f"unknown form {form!r}; forms: {', '.join(SEGMENTS)}")
     line_wire = wire(net)
@@ -229,12 +254,16 @@ def build(net, form):
         for index in range(segments + 1):
             share = 0.5 if index in (0, segments) else 1.0
             circuit.coupling.append((f"cc_{first}_{second}_{index}", circuit.node(first, index), circuit.node(second, index), coupling * share))
+    if form == "reduced":
+        for name in net.quiet_lines():
+            if reduce.reducible(net, name):
+                reduce.reduce_quiet_line(circuit, name, reduce.QUIET_SECTIONS if sections is None else sections)
     return circuit
 
 
 def elmore_ps(circuit, line, driver_ohms=0.0):
     # Coupling counts twice, as when the neighbour switches the other way.
-    capacitance = {circuit.node(line, index): 0.0 for index in range(circuit.segments + 1)}
+    capacitance = {node: 0.0 for node in circuit.nodes(line)}
     for _, node, femtofarads in circuit.ground:
         if node in capacitance:
             capacitance[node] += femtofarads
@@ -245,7 +274,7 @@ def elmore_ps(circuit, line, driver_ohms=0.0):
     series = {a: ohms for _, a, b, ohms in circuit.resistors}
     upstream = driver_ohms
     delay = upstream * capacitance[circuit.node(line, 0)]
-    for index in range(1, circuit.segments + 1):
+    for index in range(1, circuit.last_index(line) + 1):
         upstream += series[circuit.node(line, index - 1)]
         delay += upstream * capacitance[circuit.node(line, index)]
     return delay * 1e-3
@@ -271,7 +300,9 @@ def scenarios(net):
     found = []
 
     def levels(victim_levels, other_levels):
-        return tuple([(victim, victim_levels)] + [(name, other_levels) for name in others])
+        # A quiet line holds the victim's starting level throughout.
+        quiet = [(name, (victim_levels[0], victim_levels[0])) for name in net.quiet_lines()]
+        return tuple([(victim, victim_levels)] + [(name, other_levels) for name in others] + quiet)
 
     if "glitch" in net.scenarios:
         found.append(Scenario("glitch_high_fall", "glitch", levels((1, 1), (1, 0)), ()))
@@ -281,6 +312,7 @@ def scenarios(net):
             quiet = f"delay_{edge}_quiet"
             # A quiet neighbour is held at the victim's starting level.
             found.append(Scenario(quiet, "delay", levels((start, end), (start, start)), ("late", "early")))
-            found.append(Scenario(f"delay_{edge}_same", "delay", levels((start, end), (start, end)), ("early",), quiet))
-            found.append(Scenario(f"delay_{edge}_opposite", "delay", levels((start, end), (end, start)), ("late",), quiet))
+            if others:
+                found.append(Scenario(f"delay_{edge}_same", "delay", levels((start, end), (start, end)), ("early",), quiet))
+                found.append(Scenario(f"delay_{edge}_opposite", "delay", levels((start, end), (end, start)), ("late",), quiet))
     return found

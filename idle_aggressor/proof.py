@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 from . import measure, nets, spice
 
-PREDICTION = "full"
+PREDICTION = "reduced"
+FULL = "full"
 REFERENCE = "reference"
 
 
@@ -12,10 +13,15 @@ class Job:
     form: str
     scenario: nets.Scenario
     max_step_ps: float = spice.MAX_STEP_PS
+    sections: int | None = None
 
     def folder(self, chosen):
         step = "" if self.max_step_ps == spice.MAX_STEP_PS else f"_step{self.max_step_ps:g}ps"
-        return spice.runs_dir() / chosen.corner / self.net.name / self.form / f"{self.scenario.name}{step}"
+        form = self.form if self.sections is None else f"{self.form}_{self.sections}_sections"
+        return spice.runs_dir() / chosen.corner / self.net.name / form / f"{self.scenario.name}{step}"
+
+    def key(self):
+        return (self.net.name, self.form, self.scenario.name, self.max_step_ps, self.sections)
 
 
 def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
@@ -31,13 +37,24 @@ def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
 # SIMULATION
 
 def simulate(jobs, chosen, workers=None):
-    prepared = []
+    # A net with no reducible quiet line has a reduced form equal to its full
+    # form, so the full run serves for both where both are asked for.
+    keys = {job.key() for job in jobs}
+    prepared, runs, copies = [], [], []
     for job in jobs:
-        circuit = nets.build(job.net, job.form)
+        circuit = nets.build(job.net, job.form, job.sections)
+        twin = Job(job.net, FULL, job.scenario, job.max_step_ps)
+        if job.form == PREDICTION and not circuit.reduced and twin.key() in keys:
+            copies.append((job, twin))
+            continue
         text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, chosen, job.max_step_ps)
         prepared.append((spice.run_deck, (job.folder(chosen), text, measures, vectors)))
+        runs.append(job)
     results = spice.run_parallel(prepared, workers)
-    return [figures(job, result, chosen) for job, result in zip(jobs, results)]
+    found = {job.key(): figures(job, result, chosen) for job, result in zip(runs, results)}
+    for job, twin in copies:
+        found[job.key()] = dict(found[twin.key()], form=job.form, same_as=FULL)
+    return [found[job.key()] for job in jobs]
 
 
 def figures(job, result, chosen):
@@ -53,7 +70,7 @@ def figures(job, result, chosen):
     time, clock = waves["time"], waves[f"v(clock_{net.victim})"]
     edge_after = spice.timing(net, chosen).measured_edge_ps * 1e-12
     record = {"net": net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
-              "senses": scenario.senses, "baseline": scenario.baseline,
+              "senses": scenario.senses, "baseline": scenario.baseline, "sections": job.sections,
               "max_step_ps": job.max_step_ps, "cpu_s": result.cpu_seconds}
     start, end = scenario.level(net.victim)
     if scenario.kind == "glitch":
@@ -67,16 +84,19 @@ def figures(job, result, chosen):
 
 # COMPARISON
 
-def compare(records, vdd):
-    table = {(record["net"], record["form"], record["scenario"], record["max_step_ps"]): record for record in records}
+def compare(records, vdd, form=PREDICTION, sections=None):
+    table = {
+        (record["net"], record["form"], record["scenario"], record["max_step_ps"]): record
+        for record in records if record.get("sections") == sections or record["form"] == REFERENCE
+    }
     rows = []
-    for (net, form, scenario_name, step), predicted in table.items():
-        if form != PREDICTION or step != spice.MAX_STEP_PS:
+    for (net, record_form, scenario_name, step), predicted in table.items():
+        if record_form != form or step != spice.MAX_STEP_PS:
             continue
         reference = table.get((net, REFERENCE, scenario_name, step))
         if reference is None:
             raise measure.MeasureError(f"net {net}, {scenario_name}: no reference run to compare with")
-        row = {"net": net, "scenario": scenario_name, "kind": predicted["kind"]}
+        row = {"net": net, "form": form, "scenario": scenario_name, "kind": predicted["kind"]}
         if predicted["kind"] == "glitch":
             row.update({
                 "predicted_peak_v": predicted["peak_v"],
@@ -96,7 +116,7 @@ def compare(records, vdd):
             entry["delay_error_ratio"] = measure.delay_error_ratio(entry["predicted_delay_s"], entry["reference_delay_s"])
             baseline = predicted["baseline"]
             if baseline:
-                quiet_predicted = table[(net, PREDICTION, baseline, step)]
+                quiet_predicted = table[(net, form, baseline, step)]
                 quiet_reference = table[(net, REFERENCE, baseline, step)]
                 entry["predicted_pushout_s"] = measure.push_out(entry["predicted_delay_s"], quiet_predicted[f"delay_{sense}_s"])
                 entry["reference_pushout_s"] = measure.push_out(entry["reference_delay_s"], quiet_reference[f"delay_{sense}_s"])

@@ -1,6 +1,6 @@
 from collections import defaultdict
 
-from . import measure, nets, proof, spice
+from . import measure, nets, proof, reduce, spice
 
 
 def table(header, rows):
@@ -67,44 +67,67 @@ def line_table(net_sets):
 
 # FIGURES
 
-def glitch_table(rows, set_of):
+def key_of(row):
+    return (row["net"], row["scenario"], row.get("sense"))
+
+
+def glitch_table(rows, full_rows, set_of):
+    full = {key_of(row): row for row in full_rows}
     body = []
     for row in rows:
         if row["kind"] != "glitch":
             continue
+        other = full[key_of(row)]
         body.append([
             set_of[row["net"]], row["net"], row["scenario"],
-            millivolts(row["predicted_peak_v"]), millivolts(row["reference_peak_v"]),
-            f"{row['glitch_error_pct_vdd']:.4f}",
+            millivolts(row["predicted_peak_v"]), millivolts(other["predicted_peak_v"]), millivolts(row["reference_peak_v"]),
+            f"{row['glitch_error_pct_vdd']:.4f}", f"{other['glitch_error_pct_vdd']:.4f}",
             picoseconds(row["predicted_width_s"]), picoseconds(row["reference_width_s"]),
             millivolts(row["predicted_overshoot_v"]), millivolts(row["reference_overshoot_v"]),
         ])
     return table(
-        ["Set", "Net", "Scenario", "Peak, full (mV)", "Peak, reference (mV)", "Error (% VDD)",
-         "Width, full (ps)", "Width, reference (ps)", "Overshoot, full (mV)", "Overshoot, reference (mV)"],
+        ["Set", "Net", "Scenario", "Peak, reduced (mV)", "Peak, full (mV)", "Peak, reference (mV)",
+         "Error, reduced (% VDD)", "Error, full (% VDD)", "Width, reduced (ps)", "Width, reference (ps)",
+         "Overshoot, reduced (mV)", "Overshoot, reference (mV)"],
         body,
     )
 
 
-def delay_table(rows, set_of):
+def delay_table(rows, full_rows, set_of):
+    full = {key_of(row): row for row in full_rows}
     body = []
     for row in rows:
         if row["kind"] != "delay":
             continue
+        other = full[key_of(row)]
         pushout = "pushout_error_ratio" in row
         body.append([
             set_of[row["net"]], row["net"], row["scenario"], row["sense"],
-            picoseconds(row["predicted_delay_s"]), picoseconds(row["reference_delay_s"]),
-            f"{row['delay_error_ratio']:.4f}",
+            picoseconds(row["predicted_delay_s"]), picoseconds(other["predicted_delay_s"]),
+            picoseconds(row["reference_delay_s"]),
+            f"{row['delay_error_ratio']:.4f}", f"{other['delay_error_ratio']:.4f}",
             picoseconds(row["predicted_pushout_s"]) if pushout else "",
             picoseconds(row["reference_pushout_s"]) if pushout else "",
             f"{row['pushout_error_ratio']:.4f}" if pushout else "",
+            f"{other['pushout_error_ratio']:.4f}" if pushout else "",
         ])
     return table(
-        ["Set", "Net", "Scenario", "Crossing", "Delay, full (ps)", "Delay, reference (ps)", "Delay error ratio",
-         "Push-out, full (ps)", "Push-out, reference (ps)", "Push-out error ratio"],
+        ["Set", "Net", "Scenario", "Crossing", "Delay, reduced (ps)", "Delay, full (ps)", "Delay, reference (ps)",
+         "Delay error ratio, reduced", "Delay error ratio, full", "Push-out, reduced (ps)", "Push-out, reference (ps)",
+         "Push-out error ratio, reduced", "Push-out error ratio, full"],
         body,
     )
+
+
+def section_table(study_rows, bounds):
+    body = []
+    for sections, rows in sorted(study_rows.items()):
+        cells = [sections, ", ".join(sorted({row["net"] for row in rows}))]
+        for figure in bounds:
+            candidates = [row for row in rows if figure in row]
+            cells.append(f"{measure.worst(candidates, figure)[figure]:.4f}" if candidates else "")
+        body.append(cells)
+    return table(["Sections", "Nets"] + [f"Worst {figure}" for figure in bounds], body)
 
 
 def worst_table(rows, bounds):
@@ -122,7 +145,7 @@ def worst_table(rows, bounds):
 def step_table(records, step_net, step_ps):
     if step_net is None:
         return "No net was run at a second step."
-    index = {(r["net"], r["form"], r["scenario"], r["max_step_ps"]): r for r in records}
+    index = {(r["net"], r["form"], r["scenario"], r["max_step_ps"]): r for r in records if r.get("sections") is None}
     body = []
     for scenario in nets.scenarios(step_net):
         coarse = index[(step_net.name, proof.PREDICTION, scenario.name, spice.MAX_STEP_PS)]
@@ -137,24 +160,30 @@ def step_table(records, step_net, step_ps):
 
 
 def cost_table(records, every_net):
-    longest = max(every_net, key=lambda net: net.length_um)
+    # The longest net with a reduced quiet line, where the reduced form differs
+    # from the full one; the longest net where no net has one.
+    reduced = {record["net"] for record in records if record["form"] == proof.PREDICTION and "same_as" not in record}
+    longest = max([net for net in every_net if net.name in reduced] or every_net, key=lambda net: net.length_um)
     seconds = defaultdict(list)
     for record in records:
-        if record["net"] == longest.name and record["max_step_ps"] == spice.MAX_STEP_PS:
+        if (record["net"] == longest.name and record["max_step_ps"] == spice.MAX_STEP_PS
+                and record.get("sections") is None and "same_as" not in record):
             seconds[record["form"]].append(record["cpu_s"])
-    body = []
-    for form in (proof.PREDICTION, proof.REFERENCE):
-        values = seconds[form]
-        body.append([longest.name, form, nets.SEGMENTS[form], len(values), f"{sum(values) / len(values):.1f}", f"{max(values):.1f}"])
-    ratio = (sum(seconds[proof.REFERENCE]) / len(seconds[proof.REFERENCE])) / (sum(seconds[proof.PREDICTION]) / len(seconds[proof.PREDICTION]))
+    forms = [form for form in (proof.PREDICTION, proof.FULL, proof.REFERENCE) if seconds[form]]
+    mean = {form: sum(seconds[form]) / len(seconds[form]) for form in forms}
+    body = [[longest.name, form, nets.SEGMENTS[form], len(seconds[form]), f"{mean[form]:.1f}", f"{max(seconds[form]):.1f}"]
+            for form in forms]
     text = table(["Net", "Form", "Segments", "Runs", "Mean CPU (s)", "Largest CPU (s)"], body)
-    return text + f"\n\nReference against full form, mean CPU per run: {ratio:.2f}."
+    ratios = [f"{first} against {second}, mean CPU per run: {mean[first] / mean[second]:.2f}."
+              for first, second in ((proof.REFERENCE, proof.PREDICTION), (proof.FULL, proof.PREDICTION))
+              if first in mean and second in mean]
+    return text + "\n\n" + " ".join(ratios)
 
 
 # REPORT
 
-def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc, records, rows, bounds, missed, listed,
-                    written, step_net, step_ps):
+def coupled_net_report(command, when, corner, net_sets, layers, holding, holding_dc, records, rows, full_rows, study_rows,
+                    bounds, missed, listed, written, step_net, step_ps):
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
     holding_rows = []
@@ -184,15 +213,18 @@ def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc
         )
     )
     parts = [
-        f"# Two-line coupled nets at {corner.corner}",
+        f"# Coupled nets at {corner.corner}",
         "",
         f"This file is generated by `idle_aggressor.report`. It was written by `{command}` on "
         f"{when:%Y-%m-%d at %H:%M} UTC, and every figure in it comes from that run.",
         "",
-        f"Corner {corner.corner}: VDD {corner.vdd:g} V, header `{corner.header.name}`. Each net was run in its full form "
-        f"({nets.SEGMENTS['full']} segments a line, the prediction) and its reference form "
-        f"({nets.SEGMENTS['reference']} segments a line), both with the kit's transistor netlists of every driver "
-        f"and receiver, at a {spice.MAX_STEP_PS:g} ps maximum step. Nets: "
+        f"Corner {corner.corner}: VDD {corner.vdd:g} V, header `{corner.header.name}`. Each net was run in its reduced "
+        f"form (the prediction: {nets.SEGMENTS['reduced']} segments a line, each reducible quiet line in "
+        f"{reduce.QUIET_SECTIONS} section through its driver's holding resistance), its full form "
+        f"({nets.SEGMENTS['full']} segments a line) and its reference form ({nets.SEGMENTS['reference']} segments a "
+        f"line), with the kit's transistor netlists of every other driver and every receiver, at a "
+        f"{spice.MAX_STEP_PS:g} ps maximum step. Where a net has no reducible quiet line, its reduced form is its "
+        f"full form and was run once. Nets: "
         + ", ".join(f"{net.name} ({set_of[net.name]}, {net.layer}, {net.length_um:g} um, clock slew {net.clock_slew_ps:g} ps)" for net in every_net)
         + ".",
         "",
@@ -217,17 +249,17 @@ def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc
         "",
         "## Glitch",
         "",
-        glitch_table(rows, set_of),
+        glitch_table(rows, full_rows, set_of),
         "",
         "## Delay and push-out",
         "",
         "The crossing is the victim D pin's first (early) or last (late) 50% crossing after the clock edge.",
         "",
-        delay_table(rows, set_of),
+        delay_table(rows, full_rows, set_of),
         "",
         "## Worst figures",
         "",
-        "Over every net that is not listed as a miss.",
+        "Reduced form, over every net that is not listed as a miss.",
         "",
         worst_table(gated, bounds),
         "",
@@ -242,16 +274,26 @@ def two_line_report(command, when, corner, net_sets, layers, holding, holding_dc
         "",
         "## Time step",
         "",
-        (f"Net {step_net.name}, full form, at the {spice.MAX_STEP_PS:g} ps maximum step and at {step_ps:g} ps."
+        (f"Net {step_net.name}, reduced form, at the {spice.MAX_STEP_PS:g} ps maximum step and at {step_ps:g} ps."
          if step_net else ""),
         "",
         step_table(records, step_net, step_ps),
         "",
         "## Run cost",
         "",
-        "CPU seconds of each ngspice run (one thread) on the longest net.",
+        "CPU seconds of each ngspice run (one thread) on the longest net with a reduced quiet line.",
         "",
         cost_table(records, every_net),
         "",
     ]
+    if study_rows:
+        parts[parts.index("## Worst figures"):parts.index("## Worst figures")] = [
+            "## Quiet-line sections",
+            "",
+            f"The reduced form of the nets below was also run with its quiet line in other section counts, and "
+            f"{reduce.QUIET_SECTIONS} was chosen on these nets. Worst errors against the reference form:",
+            "",
+            section_table(study_rows, bounds),
+            "",
+        ]
     return "\n".join(parts)

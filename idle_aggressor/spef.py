@@ -41,10 +41,11 @@ def node_names(circuit):
     for line in circuit.net.lines:
         driver = kit.driver(line.driver)
         receiver = kit.receiver(line.receiver)
-        for index in range(circuit.segments + 1):
+        last = circuit.last_index(line.name)
+        for index in range(last + 1):
             if index == 0:
                 spef_name = f"driver_{line.name}:{driver.output}"
-            elif index == circuit.segments:
+            elif index == last:
                 spef_name = f"receiver_{line.name}:{receiver.data}"
             else:
                 spef_name = f"{line.name}:{index}"
@@ -86,7 +87,8 @@ def spef_text(circuit):
         "*R_UNIT 1 KOHM",
         "*L_UNIT 1 HENRY",
         "",
-        f"// net {net.name} on {net.layer}, {net.length_um:g} um, {circuit.form} form, {circuit.segments} segments a line",
+        f"// net {net.name} on {net.layer}, {net.length_um:g} um, {circuit.form} form, {circuit.segments} segments a line"
+        + "".join(f", line {line} in {sections} sections" for line, sections in circuit.reduced.items()),
         "",
     ]
     for line in net.lines:

@@ -177,8 +177,11 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
         ])
         driver = kit.driver(line.driver)
         receiver = kit.receiver(line.receiver)
-        cells.update((line.driver, line.receiver))
         start, end = scenario.level(line.name)
+        held = line.name in circuit.reduced
+        if held and start != end:
+            raise SpiceError(f"net {net.name}, {scenario.name}: reduced line {line.name} must hold its level")
+        cells.update((line.receiver,) if held else (line.driver, line.receiver))
         data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
         transparent = receiver.transparent_clock
         closed_level = 1 - transparent if net.latch == "closed" else transparent
@@ -187,6 +190,9 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
         first, last = circuit.driver_node(line.name), circuit.receiver_node(line.name)
         lines.append({
             "name": line.name,
+            # A reduced quiet line's driver is its holding resistance to the held rail.
+            "holding": (f"rhold_{line.name} {first} {'vdd' if start else '0'} "
+                        f"{holding_resistance(line.driver, start, chosen):.6g}") if held else "",
             "driver": line.driver,
             "receiver": line.receiver,
             "clock": clock,

@@ -152,3 +152,19 @@ def test_pending_check_refuses_a_net_of_no_set(capsys):
 
 def test_pending_check_accepts_a_listed_proof_net(capsys):
     assert cli.main(["pending", "--check", "--file", str(MISSES / "one_net")]) == 0
+
+
+# SAMPLE
+
+def test_bench_runs_only_the_named_nets(bench_rows, monkeypatch, capsys):
+    asked = []
+    monkeypatch.setattr(proof, "jobs_for", lambda net_list, kinds: asked.extend(net.name for net in net_list) or [])
+    bench_rows += glitch_rows({"m4_l190_avq": 0.5})
+    status = cli.main(["bench", "glitch", "--nets", str(PROOF), "--net", "m4_l190_avq", "--pending", str(MISSES / "stranger")])
+    assert status == 0 and asked == ["m4_l190_avq"]
+
+
+def test_bench_naming_a_net_of_no_set_fails(bench_rows, capsys):
+    status = cli.main(["bench", "glitch", "--nets", str(PROOF), "--net", "m4_l999"])
+    assert status == 1
+    assert "no net set holds m4_l999" in capsys.readouterr().err

@@ -24,10 +24,11 @@ def layer_of(net):
     return wires.read_layer(net.layer, (net.below, net.above))
 
 
-def segment_values(circuit):
+def segment_values(circuit, line):
+    # ground of one segment of the line, and its coupling to one neighbour
     layer = layer_of(circuit.net)
     length = circuit.net.length_um / circuit.segments
-    return length * edge_ground_ff_per_um(layer), length * layer.coupling_ff_per_um
+    return length * layer.ground_ff_per_um(len(circuit.net.neighbours(line))), length * layer.coupling_ff_per_um
 
 
 def end_and_inner(circuit, line):
@@ -46,20 +47,23 @@ def test_line_resistance_is_length_times_per_um():
             assert resistance == pytest.approx(circuit.net.length_um * layer.resistance_kohm_per_um * 1000.0, rel=1e-9)
 
 
-def test_line_ground_is_length_times_edge_line_per_um():
+def test_two_line_ground_is_length_times_edge_line_per_um():
     for circuit in circuits():
+        if len(circuit.net.lines) != 2:
+            continue
         layer = layer_of(circuit.net)
         for line in circuit.net.lines:
             _, ground, _ = circuit.totals(line.name)
             assert ground == pytest.approx(circuit.net.length_um * edge_ground_ff_per_um(layer), rel=1e-9)
 
 
-def test_line_coupling_is_length_times_per_um():
+def test_line_coupling_is_length_times_per_um_for_each_neighbour():
     for circuit in circuits():
         layer = layer_of(circuit.net)
         for line in circuit.net.lines:
             _, _, coupling = circuit.totals(line.name)
-            assert coupling == pytest.approx(circuit.net.length_um * layer.coupling_ff_per_um, rel=1e-9)
+            neighbours = len(circuit.net.neighbours(line.name))
+            assert coupling == pytest.approx(circuit.net.length_um * neighbours * layer.coupling_ff_per_um, rel=1e-9)
 
 
 def test_forms_have_25_and_100_segments():
@@ -70,8 +74,8 @@ def test_forms_have_25_and_100_segments():
 
 def test_end_nodes_get_half_a_segment_ground():
     for circuit in circuits():
-        ground, _ = segment_values(circuit)
         for line in circuit.net.lines:
+            ground, _ = segment_values(circuit, line.name)
             ends, _ = end_and_inner(circuit, line.name)
             found = [farads for _, node, farads in circuit.ground if node in ends]
             assert found == pytest.approx([ground / 2] * 2, rel=1e-9)
@@ -79,8 +83,8 @@ def test_end_nodes_get_half_a_segment_ground():
 
 def test_inner_nodes_get_a_whole_segment_ground():
     for circuit in circuits():
-        ground, _ = segment_values(circuit)
         for line in circuit.net.lines:
+            ground, _ = segment_values(circuit, line.name)
             _, inner = end_and_inner(circuit, line.name)
             found = [farads for _, node, farads in circuit.ground if node in inner]
             assert found == pytest.approx([ground] * (circuit.segments - 1), rel=1e-9)
@@ -88,27 +92,31 @@ def test_inner_nodes_get_a_whole_segment_ground():
 
 def test_end_nodes_get_half_a_segment_coupling():
     for circuit in circuits():
-        _, coupling = segment_values(circuit)
         victim = circuit.net.victim
+        _, coupling = segment_values(circuit, victim)
         ends, _ = end_and_inner(circuit, victim)
         found = [farads for _, a, b, farads in circuit.coupling if a in ends or b in ends]
-        assert found == pytest.approx([coupling / 2] * 2, rel=1e-9)
+        assert found == pytest.approx([coupling / 2] * 2 * len(circuit.net.neighbours(victim)), rel=1e-9)
 
 
 def test_inner_nodes_get_a_whole_segment_coupling():
     for circuit in circuits():
-        _, coupling = segment_values(circuit)
         victim = circuit.net.victim
+        _, coupling = segment_values(circuit, victim)
         _, inner = end_and_inner(circuit, victim)
         found = [farads for _, a, b, farads in circuit.coupling if a in inner or b in inner]
-        assert found == pytest.approx([coupling] * (circuit.segments - 1), rel=1e-9)
+        assert found == pytest.approx([coupling] * (circuit.segments - 1) * len(circuit.net.neighbours(victim)), rel=1e-9)
 
 
-def test_coupling_joins_same_index_nodes():
+def test_coupling_joins_same_index_nodes_of_neighbouring_lines():
     for circuit in circuits():
-        first, second = (line.name for line in circuit.net.lines)
+        names = [line.name for line in circuit.net.lines]
         pairs = {frozenset((a, b)) for _, a, b, _ in circuit.coupling}
-        wanted = {frozenset((circuit.node(first, index), circuit.node(second, index))) for index in range(circuit.segments + 1)}
+        wanted = {
+            frozenset((circuit.node(first, index), circuit.node(second, index)))
+            for first, second in zip(names, names[1:])
+            for index in range(circuit.segments + 1)
+        }
         assert pairs == wanted
 
 
@@ -116,7 +124,8 @@ def test_every_segment_resistor_is_an_equal_share():
     for circuit in circuits():
         layer = layer_of(circuit.net)
         share = circuit.net.length_um / circuit.segments * layer.resistance_kohm_per_um * 1000.0
-        assert [ohms for _, _, _, ohms in circuit.resistors] == pytest.approx([share] * 2 * circuit.segments, rel=1e-9)
+        count = len(circuit.net.lines) * circuit.segments
+        assert [ohms for _, _, _, ohms in circuit.resistors] == pytest.approx([share] * count, rel=1e-9)
 
 
 # NET SETS
@@ -152,7 +161,10 @@ def test_every_cell_of_both_sets_has_its_role_pins_in_the_kit():
     ("unknown_cell.toml", "line victim: cell 'nokit' is not in the kit netlist"),
     ("victim_not_a_line.toml", "victim 'bystander' is not one of its lines"),
     ("repeated_line_names.toml", "line names repeat"),
-    ("three_lines.toml", "has 3 lines; two-line nets are built so far"),
+    ("four_lines.toml", "has 4 lines; nets of two and three lines are built so far"),
+    ("victim_with_role.toml", "the victim line victim takes no role"),
+    ("unknown_role.toml", "line other: role must be one of .*, not 'idle'"),
+    ("glitch_without_aggressor.toml", "a glitch scenario needs a switching aggressor"),
     ("layer_m1.toml", "layer 'M1' is not one of M2"),
     ("above_below_the_layer.toml", "net garbled: M3 is not above M4"),
     ("below_not_a_name.toml", "below must be a layer name or 'none', not 3"),
@@ -185,6 +197,49 @@ def test_context_none_takes_the_open_table():
 def test_both_sets_hold_a_net_with_nothing_around():
     for path in (DEVELOPMENT, PROOF):
         assert any((net.below, net.above) == (None, None) for net in nets.read_net_set(path))
+
+
+def net_named(name):
+    return next(net for path in (DEVELOPMENT, PROOF) for net in nets.read_net_set(path) if net.name == name)
+
+
+def test_three_line_orders_of_both_sets():
+    orders = {}
+    for path in (DEVELOPMENT, PROOF):
+        for net in nets.read_net_set(path):
+            if len(net.lines) == 3:
+                roles = {name: "A" for name in net.aggressors()} | {name: "Q" for name in net.quiet_lines()}
+                orders.setdefault("-".join(roles.get(line.name, "V") for line in net.lines), []).append(path.stem)
+    assert {"A-V-Q", "A-Q-V", "A-V-A"} <= set(orders)
+    for order in ("A-V-Q", "A-Q-V", "A-V-A"):
+        assert set(orders[order]) == {"nets_development", "nets_proof"}
+
+
+def test_inner_line_of_three_has_two_neighbours():
+    net = net_named("m4_l230_ava")
+    assert net.neighbours("victim") == ["first", "second"] and net.neighbours("first") == ["victim"]
+    _, ground, coupling = nets.build(net, "full").totals("victim")
+    # "Metal 4 OVER 3 UNDER 5": 2 x 0.0384176 ground and 2 x 0.0929375 coupling per um
+    assert ground == pytest.approx(230 * 2 * 0.0384176, rel=1e-9)
+    assert coupling == pytest.approx(230 * 2 * 0.0929375, rel=1e-9)
+
+
+def test_quiet_lines_hold_the_victims_starting_level():
+    net = net_named("m4_l190_avq")
+    for scenario in nets.scenarios(net):
+        start = scenario.level("victim")[0]
+        assert scenario.level("quiet") == (start, start)
+
+
+def test_aggressors_switch_and_quiet_lines_do_not():
+    net = net_named("m4_l190_avq")
+    assert net.aggressors() == ["aggressor"] and net.quiet_lines() == ["quiet"]
+    glitch = next(item for item in nets.scenarios(net) if item.name == "glitch_high_fall")
+    assert glitch.level("aggressor") == (1, 0) and glitch.level("victim") == (1, 1)
+
+
+def test_net_of_quiet_neighbours_has_quiet_delay_scenarios_only():
+    assert [item.name for item in nets.scenarios(net_named("m4_l180_qvq"))] == ["delay_rise_quiet", "delay_fall_quiet"]
 
 
 def test_missing_net_set_raises(tmp_path):

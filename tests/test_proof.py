@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from idle_aggressor import measure, proof, spice
+from idle_aggressor import measure, nets, proof, spice
 
 VDD = 0.7
 STEP = spice.MAX_STEP_PS
@@ -30,11 +32,11 @@ def delay(early_ps, late_ps):
 @pytest.fixture
 def delay_rows():
     records = [
-        record("full", "delay_rise_quiet", **delay(100, 101)),
+        record(proof.PREDICTION, "delay_rise_quiet", **delay(100, 101)),
         record("reference", "delay_rise_quiet", **delay(100, 102)),
-        record("full", "delay_rise_opposite", **delay(90, 150)),
+        record(proof.PREDICTION, "delay_rise_opposite", **delay(90, 150)),
         record("reference", "delay_rise_opposite", **delay(90, 160)),
-        record("full", "delay_rise_same", **delay(70, 70)),
+        record(proof.PREDICTION, "delay_rise_same", **delay(70, 70)),
         record("reference", "delay_rise_same", **delay(72, 72)),
     ]
     return {(row["scenario"], row["sense"]): row for row in proof.compare(records, VDD)}
@@ -44,7 +46,7 @@ def delay_rows():
 
 def test_glitch_error_compares_prediction_with_reference():
     records = [
-        record("full", "glitch_high_fall", peak_v=0.200, width_s=1e-10, overshoot_v=0.0),
+        record(proof.PREDICTION, "glitch_high_fall", peak_v=0.200, width_s=1e-10, overshoot_v=0.0),
         record("reference", "glitch_high_fall", peak_v=0.193, width_s=1e-10, overshoot_v=0.0),
     ]
     (row,) = proof.compare(records, VDD)
@@ -54,7 +56,7 @@ def test_glitch_error_compares_prediction_with_reference():
 
 def test_opposite_push_out_uses_the_late_quiet_delay(delay_rows):
     row = delay_rows[("delay_rise_opposite", "late")]
-    # full 150 - 101 = 49 ps, reference 160 - 102 = 58 ps; allowed max(5.8, 2) ps
+    # prediction 150 - 101 = 49 ps, reference 160 - 102 = 58 ps; allowed max(5.8, 2) ps
     assert row["predicted_pushout_s"] == pytest.approx(49e-12)
     assert row["reference_pushout_s"] == pytest.approx(58e-12)
     assert row["pushout_error_ratio"] == pytest.approx(9 / 5.8)
@@ -62,7 +64,7 @@ def test_opposite_push_out_uses_the_late_quiet_delay(delay_rows):
 
 def test_same_direction_speed_up_uses_the_early_quiet_delay(delay_rows):
     row = delay_rows[("delay_rise_same", "early")]
-    # full 70 - 100 = -30 ps, reference 72 - 100 = -28 ps; allowed max(2.8, 2) ps
+    # prediction 70 - 100 = -30 ps, reference 72 - 100 = -28 ps; allowed max(2.8, 2) ps
     assert row["predicted_pushout_s"] == pytest.approx(-30e-12)
     assert row["pushout_error_ratio"] == pytest.approx(2 / 2.8)
 
@@ -76,16 +78,39 @@ def test_quiet_delay_is_compared_in_both_senses(delay_rows):
 
 def test_second_step_runs_are_not_compared():
     records = [
-        record("full", "glitch_high_fall", peak_v=0.2, width_s=1e-10, overshoot_v=0.0),
+        record(proof.PREDICTION, "glitch_high_fall", peak_v=0.2, width_s=1e-10, overshoot_v=0.0),
         record("reference", "glitch_high_fall", peak_v=0.2, width_s=1e-10, overshoot_v=0.0),
-        dict(record("full", "glitch_high_fall", peak_v=0.1, width_s=1e-10, overshoot_v=0.0), max_step_ps=0.5),
+        dict(record(proof.PREDICTION, "glitch_high_fall", peak_v=0.1, width_s=1e-10, overshoot_v=0.0), max_step_ps=0.5),
     ]
     assert len(proof.compare(records, VDD)) == 1
 
 
+def test_full_form_rows_are_kept_apart_from_the_prediction():
+    records = [
+        record(proof.PREDICTION, "glitch_high_fall", peak_v=0.200, width_s=1e-10, overshoot_v=0.0),
+        record(proof.FULL, "glitch_high_fall", peak_v=0.1965, width_s=1e-10, overshoot_v=0.0),
+        record("reference", "glitch_high_fall", peak_v=0.193, width_s=1e-10, overshoot_v=0.0),
+    ]
+    (reduced,) = proof.compare(records, VDD)
+    (full,) = proof.compare(records, VDD, proof.FULL)
+    # 7 and 3.5 mV of 700 mV
+    assert (reduced["form"], reduced["glitch_error_pct_vdd"]) == ("reduced", pytest.approx(1.0))
+    assert (full["form"], full["glitch_error_pct_vdd"]) == ("full", pytest.approx(0.5))
+
+
+def test_section_study_rows_are_kept_apart():
+    records = [
+        dict(record(proof.PREDICTION, "glitch_high_fall", peak_v=0.200, width_s=1e-10, overshoot_v=0.0), sections=None),
+        dict(record(proof.PREDICTION, "glitch_high_fall", peak_v=0.214, width_s=1e-10, overshoot_v=0.0), sections=2),
+        record("reference", "glitch_high_fall", peak_v=0.193, width_s=1e-10, overshoot_v=0.0),
+    ]
+    assert proof.compare(records, VDD)[0]["glitch_error_pct_vdd"] == pytest.approx(1.0)
+    assert proof.compare(records, VDD, proof.PREDICTION, 2)[0]["glitch_error_pct_vdd"] == pytest.approx(3.0)
+
+
 def test_missing_reference_run_raises():
     with pytest.raises(measure.MeasureError, match="no reference run"):
-        proof.compare([record("full", "glitch_low_rise", peak_v=0.1, width_s=1e-10, overshoot_v=0.0)], VDD)
+        proof.compare([record(proof.PREDICTION, "glitch_low_rise", peak_v=0.1, width_s=1e-10, overshoot_v=0.0)], VDD)
 
 
 # MISSES
@@ -105,3 +130,21 @@ def test_figure_just_past_its_bound_is_a_miss():
 def test_each_figure_of_a_row_is_judged():
     row = {"delay_error_ratio": 1.01, "glitch_error_pct_vdd": 0.1}
     assert proof.misses([row], LIMITS) == [(row, "delay_error_ratio")]
+
+
+# SIMULATION
+
+def test_reduced_form_equal_to_the_full_one_is_run_once(monkeypatch):
+    cases = Path(__file__).resolve().parent / "cases"
+    run = []
+    monkeypatch.setattr(spice, "coupled_net_deck", lambda circuit, scenario, chosen, step: (circuit.form, [], [], None))
+    monkeypatch.setattr(spice, "run_parallel", lambda prepared, workers: [arguments[1] for _, arguments in prepared])
+    monkeypatch.setattr(proof, "figures", lambda job, result, chosen: run.append(result) or {"form": job.form, "deck": result})
+    net_list = [net for net in nets.read_net_set(cases / "nets_proof.toml") if net.name in ("m4_l160", "m4_l190_avq")]
+    jobs = [job for job in proof.jobs_for(net_list, ("glitch",), (proof.FULL, proof.PREDICTION, proof.REFERENCE))]
+    records = proof.simulate(jobs, spice.setting("tt"))
+    # two glitch scenarios a net: m4_l160 runs its full and reference forms,
+    # m4_l190_avq all three
+    assert sorted(run) == ["full"] * 4 + ["reduced"] * 2 + ["reference"] * 4
+    copied = [record for record in records if "same_as" in record]
+    assert [(record["form"], record["deck"]) for record in copied] == [("reduced", "full")] * 2

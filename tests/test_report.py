@@ -55,24 +55,25 @@ def test_line_table_against_hand_values():
 VDD = 0.7
 CELL = "DFFHQNx1_ASAP7_75t_R"
 PS = 1e-12
+FORMS = ("reduced", "full", "reference")
 GLITCH = {
-    # scenario: (predicted peak V, reference peak V)
-    "glitch_high_fall": (0.1300, 0.1230),   # |0.0070| / 0.7 = 1.0000% of VDD
-    "glitch_low_rise": (0.0900, 0.0935),    # |-0.0035| / 0.7 = 0.5000% of VDD
+    # scenario: peak V of the reduced, full and reference forms
+    "glitch_high_fall": (0.1300, 0.1251, 0.1230),   # reduced |0.0070| / 0.7 = 1.0000%, full 0.0021 / 0.7 = 0.3000%
+    "glitch_low_rise": (0.0900, 0.0928, 0.0935),    # reduced 0.5000%, full 0.1000%
 }
 DELAY = {
-    # scenario: (predicted ps, reference ps), the same in both senses
-    "delay_rise_quiet": (204.0, 200.0),     # 4 / max(10, 2) = 0.4000
-    "delay_rise_same": (150.0, 150.0),      # 0; push-out -54 against -50: 4 / max(5, 2) = 0.8000
-    "delay_rise_opposite": (300.0, 298.0),  # 2 / 14.9 = 0.1342; push-out 96 against 98: 2 / 9.8 = 0.2041
-    "delay_fall_quiet": (180.0, 180.0),     # 0
-    "delay_fall_same": (140.0, 141.0),      # 1 / 7.05 = 0.1418; push-out -40 against -39: 1 / 3.9 = 0.2564
-    "delay_fall_opposite": (230.0, 226.0),  # 4 / 11.3 = 0.3540; push-out 50 against 46: 4 / 4.6 = 0.8696
+    # scenario: ps of the reduced, full and reference forms, the same in both senses
+    "delay_rise_quiet": (204.0, 201.0, 200.0),      # reduced 4 / max(10, 2) = 0.4000, full 0.1000
+    "delay_rise_same": (150.0, 150.0, 150.0),       # push-out -54 and -51 against -50: 4 / 5 = 0.8000, 1 / 5 = 0.2000
+    "delay_rise_opposite": (300.0, 298.0, 298.0),   # 2 / 14.9 = 0.1342; push-out 96 and 97 against 98: 0.2041, 0.1020
+    "delay_fall_quiet": (180.0, 180.0, 180.0),      # 0
+    "delay_fall_same": (140.0, 141.0, 141.0),       # 1 / 7.05 = 0.1418; push-out -40 against -39: 1 / 3.9 = 0.2564
+    "delay_fall_opposite": (230.0, 226.0, 226.0),   # 4 / 11.3 = 0.3540; push-out 50 against 46: 4 / 4.6 = 0.8696
 }
-# CPU seconds: the full form's mean is 10.0 and its largest 11.0; the
-# reference's mean is (7 x 30 + 33) / 8 = 30.375 and its largest 33.0, so the
-# ratio of the means is 3.0375.
-CPU = {"full": [9.0, 11.0] + [10.0] * 6, "reference": [30.0] * 7 + [33.0]}
+# CPU seconds: the reduced form's mean is 10.0 and its largest 11.0, the full
+# form's mean 20.0; the reference's mean is (7 x 30 + 33) / 8 = 30.375 and its
+# largest 33.0. The ratios of the means are 3.0375 and 2.00.
+CPU = {"reduced": [9.0, 11.0] + [10.0] * 6, "full": [20.0] * 8, "reference": [30.0] * 7 + [33.0]}
 # Holding resistance: DC 2.686 kOhm against 2.692 kOhm transient, a difference
 # of (2686 - 2692) / 2692 = -0.2229%.
 HOLDING = {(CELL, 0): 2008.0, (CELL, 1): 2692.0}
@@ -81,11 +82,11 @@ HOLDING_DC = {(CELL, 1): 2686.0}
 
 def fixed_records(net):
     records = []
-    for form in ("full", "reference"):
-        side = 0 if form == "full" else 1
+    for side, form in enumerate(FORMS):
         for scenario, cpu in zip(nets.scenarios(net), CPU[form]):
             record = {"net": net.name, "form": form, "scenario": scenario.name, "kind": scenario.kind,
-                      "senses": scenario.senses, "baseline": scenario.baseline, "max_step_ps": 2.0, "cpu_s": cpu}
+                      "senses": scenario.senses, "baseline": scenario.baseline, "sections": None,
+                      "max_step_ps": 2.0, "cpu_s": cpu}
             if scenario.kind == "glitch":
                 record.update(peak_v=GLITCH[scenario.name][side], width_s=100 * PS, overshoot_v=0.001)
             else:
@@ -97,13 +98,13 @@ def fixed_records(net):
 def render(listed=None):
     net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == "m4_l160")
     records = fixed_records(net)
-    rows = proof.compare(records, VDD)
     corner = SimpleNamespace(corner="tt", vdd=VDD, header=Path("header_tt.sp"))
     limits = {"glitch_error_pct_vdd": 3.0, "delay_error_ratio": 1.0, "pushout_error_ratio": 1.0}
-    return report.two_line_report(
+    return report.coupled_net_report(
         command="make proof", when=datetime(2026, 1, 1, tzinfo=timezone.utc), corner=corner,
         net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], holding=HOLDING, holding_dc=HOLDING_DC,
-        records=records, rows=rows, bounds=limits, missed=[], listed=listed or {},
+        records=records, rows=proof.compare(records, VDD), full_rows=proof.compare(records, VDD, proof.FULL),
+        study_rows={}, bounds=limits, missed=[], listed=listed or {},
         written=[] if listed else [net.name], step_net=None, step_ps=0.5,
     )
 
@@ -116,17 +117,21 @@ def row_of(text, *keys):
 
 def test_report_glitch_errors():
     text = render()
-    assert row_of(text, "glitch_high_fall")[3:6] == ["130.00", "123.00", "1.0000"]
-    assert row_of(text, "glitch_low_rise")[3:6] == ["90.00", "93.50", "0.5000"]
+    assert row_of(text, "glitch_high_fall")[3:8] == ["130.00", "125.10", "123.00", "1.0000", "0.3000"]
+    assert row_of(text, "glitch_low_rise")[3:8] == ["90.00", "92.80", "93.50", "0.5000", "0.1000"]
 
 
 def test_report_delay_and_pushout_errors():
     text = render()
-    assert row_of(text, "delay_rise_quiet", "late")[4:7] == ["204.00", "200.00", "0.4000"]
-    assert row_of(text, "delay_rise_same")[4:] == ["150.00", "150.00", "0.0000", "-54.00", "-50.00", "0.8000"]
-    assert row_of(text, "delay_rise_opposite")[4:] == ["300.00", "298.00", "0.1342", "96.00", "98.00", "0.2041"]
-    assert row_of(text, "delay_fall_same")[4:] == ["140.00", "141.00", "0.1418", "-40.00", "-39.00", "0.2564"]
-    assert row_of(text, "delay_fall_opposite")[4:] == ["230.00", "226.00", "0.3540", "50.00", "46.00", "0.8696"]
+    assert row_of(text, "delay_rise_quiet", "late")[4:9] == ["204.00", "201.00", "200.00", "0.4000", "0.1000"]
+    assert row_of(text, "delay_rise_same")[4:] == [
+        "150.00", "150.00", "150.00", "0.0000", "0.0000", "-54.00", "-50.00", "0.8000", "0.2000"]
+    assert row_of(text, "delay_rise_opposite")[4:] == [
+        "300.00", "298.00", "298.00", "0.1342", "0.0000", "96.00", "98.00", "0.2041", "0.1020"]
+    assert row_of(text, "delay_fall_same")[4:] == [
+        "140.00", "141.00", "141.00", "0.1418", "0.0000", "-40.00", "-39.00", "0.2564", "0.0000"]
+    assert row_of(text, "delay_fall_opposite")[4:] == [
+        "230.00", "226.00", "226.00", "0.3540", "0.0000", "50.00", "46.00", "0.8696", "0.0000"]
 
 
 def test_report_worst_figures():
@@ -144,9 +149,10 @@ def test_report_holding_resistance():
 
 def test_report_run_cost():
     text = render()
-    assert row_of(text, "m4_l160", "full", "25")[3:] == ["8", "10.0", "11.0"]
+    assert row_of(text, "m4_l160", "reduced", "25")[3:] == ["8", "10.0", "11.0"]
+    assert row_of(text, "m4_l160", "full", "25")[3:] == ["8", "20.0", "20.0"]
     assert row_of(text, "m4_l160", "reference", "100")[3:] == ["8", "30.4", "33.0"]
-    assert "Reference against full form, mean CPU per run: 3.04." in text
+    assert "reference against reduced, mean CPU per run: 3.04. full against reduced, mean CPU per run: 2.00." in text
 
 
 def test_report_wire_and_line_values():

@@ -115,7 +115,7 @@ def test_verilog_pins_on_each_line_are_its_conn_pins(tmp_path):
 def test_receiver_pin_node_holds_wire_capacitance_only(tmp_path):
     # HAND CALCULATION
     # The receiver pin node carries half of the last segment's wire ground:
-    # 0.5 * 160 um / 25 * (0.0384176 / 2 + 0.0826749 / 2) fF/um = 0.193748 fF.
+    # 0.5 * 160 um / 25 * (0.0384176 + 0.0787823) fF/um = 0.375040 fF.
     # The DHLx1 D pin (about 0.5 fF in the kit Liberty) is not added.
     expected = 0.5 * 160 / 25 * (M4_GROUND_NEAR + M4_GROUND_OPEN)
     path = spef.write_spef(proof_circuit(), tmp_path / "m4_l160.spef")
@@ -124,9 +124,31 @@ def test_receiver_pin_node_holds_wire_capacitance_only(tmp_path):
     assert grounded == [pytest.approx(expected, rel=1e-6)]
 
 
+# REDUCED QUIET NET
+# m4_l190_avq: the quiet line in one section holds the whole line's ground,
+# 190 um x (0.0384176 + 0.0787823) fF/um = 22.267981 fF, at one node between
+# two halves of its 190 um x 18.0365 ohm/um = 3.426935 kOhm, and keeps all 26
+# coupling caps to the victim.
+
+def test_reduced_quiet_net_is_a_net_of_its_own(tmp_path):
+    circuit = nets.build(net_named("nets_proof.toml", "m4_l190_avq"), "reduced")
+    written = spef_nets(spef.write_spef(circuit, tmp_path / "m4_l190_avq.spef"))
+    total, sections = written["quiet"]
+    assert {words[1] for words in sections["*CONN"]} == {"driver_quiet:QN", "receiver_quiet:D"}
+    grounded = [words for words in sections["*CAP"] if len(words) == 3]
+    coupled = [words for words in sections["*CAP"] if len(words) == 4]
+    assert [(words[1], float(words[2])) for words in grounded] == [("quiet:1", pytest.approx(22.267981, rel=1e-6))]
+    assert len(coupled) == 26 and {words[1] for words in coupled} == {"quiet:1"}
+    assert [(words[1], words[2], float(words[3])) for words in sections["*RES"]] == [
+        ("driver_quiet:QN", "quiet:1", pytest.approx(3.426935 / 2, rel=1e-6)),
+        ("quiet:1", "receiver_quiet:D", pytest.approx(3.426935 / 2, rel=1e-6)),
+    ]
+    assert float(total) == pytest.approx(22.267981 + 190 * 0.0929375, rel=1e-6)
+
+
 # OPENSTA
 
-@pytest.mark.parametrize("form", ["full", "reference"])
+@pytest.mark.parametrize("form", ["full", "reduced", "reference"])
 @pytest.mark.parametrize("set_name, name", EVERY_NET)
 def test_opensta_annotates_every_line(tmp_path, set_name, name, form):
     circuit = nets.build(net_named(set_name, name), form)

@@ -3,17 +3,23 @@
 {% for path in cell_files %}
 .include {{ path }}
 {% endfor %}
-.option klu noinit
+* A deck of three flip-flops failed its operating point at the default
+* iteration limits, and converges with these.
+.option klu noinit itl1=1000 itl2=1000
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
 * DRIVERS AND RECEIVERS
 {% for line in lines %}
+{% if line.holding %}
+{{ line.holding }}
+{% else %}
 vclock_{{ line.name }} clock_{{ line.name }} 0 pwl({{ line.clock }})
 vdata_{{ line.name }} data_{{ line.name }} 0 pwl({{ line.data }})
-vlatch_{{ line.name }} latch_clock_{{ line.name }} 0 pwl({{ line.latch_clock }})
 x_driver_{{ line.name }} {{ line.driver_nodes }} {{ line.driver }}
+{% endif %}
+vlatch_{{ line.name }} latch_clock_{{ line.name }} 0 pwl({{ line.latch_clock }})
 x_receiver_{{ line.name }} {{ line.receiver_nodes }} {{ line.receiver }}
 {% endfor %}
 

@@ -54,3 +54,102 @@ receiver = "DHLx1_ASAP7_75t_R"
 name = "aggressor"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
+
+# Three lines: the quiet line beside the victim is reduced through its holding resistance.
+[[net]]
+name = "m4_l140_avq"
+layer = "M4"
+length_um = 140
+clock_slew_ps = 20
+victim = "victim"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"
+
+# The quiet line sits between the aggressor and the victim, so it stays whole.
+[[net]]
+name = "m4_l120_aqv"
+layer = "M4"
+length_um = 120
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Two aggressors switch the same way on either side of a held victim.
+[[net]]
+name = "m4_l220_ava"
+layer = "M4"
+length_um = 220
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A switching victim between two quiet lines, both reduced.
+[[net]]
+name = "m4_l180_qvq"
+layer = "M4"
+length_um = 180
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "below"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "above"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"

@@ -54,3 +54,100 @@ receiver = "DHLx1_ASAP7_75t_R"
 name = "aggressor"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
+
+# A switching victim with a quiet neighbour, which the reduction replaces.
+[[net]]
+name = "m4_l190_avq"
+layer = "M4"
+length_um = 190
+clock_slew_ps = 40
+victim = "victim"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"
+
+# The quiet line sits between the aggressor and the victim, so it stays whole.
+[[net]]
+name = "m4_l170_aqv"
+layer = "M4"
+length_um = 170
+clock_slew_ps = 40
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Two aggressors switch the same way on either side of a held victim.
+[[net]]
+name = "m4_l230_ava"
+layer = "M4"
+length_um = 230
+clock_slew_ps = 40
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# The shortest net with a quiet neighbour, which the benches run in CI.
+[[net]]
+name = "m4_l110_avq"
+layer = "M4"
+length_um = 110
+clock_slew_ps = 40
+victim = "victim"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"

@@ -1,4 +1,4 @@
-# a three-line net, which is not built yet
+# a four-line net, which is not built yet
 [[net]]
 name = "garbled"
 layer = "M4"
@@ -18,5 +18,10 @@ receiver = "DHLx1_ASAP7_75t_R"
 
 [[net.line]]
 name = "neighbour"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "fourth"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
