@@ -65,6 +65,8 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `signoff` | the project's sign-off |
 | Python 3.11 | numpy, jinja2, joblib and pytest, pinned in `pyproject.toml` |
 
-`signoff run signoff/crosstalk.toml` judges the benches `glitch` and `delay` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own push-out row. The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores: both run m4_l110_avq, the shortest proof net with a quiet neighbour. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
+`signoff run signoff/crosstalk.toml` judges the benches `glitch` and `delay` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own push-out row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
+
+The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores: both run m4_l110_avq, the shortest proof net with a quiet neighbour. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
 
 The other Python packages of the project's plan (scipy, pandas, matplotlib, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
