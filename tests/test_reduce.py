@@ -125,3 +125,12 @@ def test_reduced_line_is_held_through_its_holding_resistance(scenario_name, rail
     assert f"rhold_quiet quiet_0 {rail} {ohms:.6g}" in text.splitlines()
     assert "x_driver_quiet" not in text and "x_receiver_quiet" in text
     assert "x_driver_aggressor" in text and "x_driver_victim" in text
+
+
+def test_reduced_line_that_switches_is_refused():
+    net = net_named("m4_l190_avq")
+    scenario = nets.Scenario("quiet_switching", "glitch", (("aggressor", (1, 0)), ("victim", (1, 1)), ("quiet", (1, 0))), ())
+    with pytest.raises(spice.SpiceError, match="reduced line quiet must hold its level"):
+        spice.coupled_net_deck(nets.build(net, "reduced"), scenario, spice.setting("tt"))
+    # The same levels on the full form, where the line keeps its driver, give a deck.
+    assert "x_driver_quiet" in spice.coupled_net_deck(nets.build(net, "full"), scenario, spice.setting("tt"))[0]
