@@ -37,10 +37,15 @@ def spec_rows(config):
 
 
 def bound(config, figure):
-    found = [row["max"] for row in spec_rows(config) if row["figure"].split(".", 1)[-1] == figure]
-    if len(found) != 1:
-        raise SpecificationError(f"{config}: expected one spec row on {figure}, found {len(found)}")
-    return float(found[0])
+    # Benches may each have a row on the same figure. make proof gates every
+    # net by one bound, so their rows must agree.
+    found = {row["figure"]: float(row["max"]) for row in spec_rows(config) if row["figure"].split(".", 1)[-1] == figure}
+    if not found:
+        raise SpecificationError(f"{config}: no spec row on {figure}")
+    if len(set(found.values())) != 1:
+        rows = ", ".join(f"{name} at most {value:g}" for name, value in sorted(found.items()))
+        raise SpecificationError(f"{config}: the spec rows on {figure} disagree ({rows})")
+    return next(iter(found.values()))
 
 
 # PENDING LIST

@@ -24,8 +24,27 @@ def test_bound_from_the_configuration_itself():
 
 
 def test_bound_of_an_unknown_figure_raises():
-    with pytest.raises(SpecificationError, match="expected one spec row"):
+    with pytest.raises(SpecificationError, match="no spec row on delay_error_ratio"):
         specification.bound(CONFIG, "delay_error_ratio")
+
+
+def spec_file(tmp_path, first, second):
+    config = tmp_path / "config.toml"
+    config.write_text(
+        f'[[spec]]\nname = "a"\nfigure = "glitch.glitch_error_pct_vdd"\nmax = {first}\n'
+        f'[[spec]]\nname = "b"\nfigure = "branch.glitch_error_pct_vdd"\nmax = {second}\n'
+    )
+    return config
+
+
+def test_rows_of_two_benches_on_one_figure_give_their_bound(tmp_path):
+    assert specification.bound(spec_file(tmp_path, 3, 3), "glitch_error_pct_vdd") == 3.0
+
+
+@pytest.mark.parametrize("first, second", [(3, 2.5), (2.5, 3)])
+def test_rows_of_two_benches_that_disagree_raise(tmp_path, first, second):
+    with pytest.raises(SpecificationError, match="disagree"):
+        specification.bound(spec_file(tmp_path, first, second), "glitch_error_pct_vdd")
 
 
 def test_project_configuration_bounds():
