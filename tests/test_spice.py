@@ -261,15 +261,6 @@ def test_render_keeps_titled_deck(local_templates):
 
 # HOLDING RESISTANCE AND TIMING
 
-@pytest.fixture(scope="module")
-def setting(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path_factory.mktemp("build")))
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
-            patch.delenv(name, raising=False)
-        yield spice.setting("tt")
-
-
 def test_holding_resistance_high_is_plausible(setting):
     assert 2000.0 <= spice.holding_resistance(DRIVER, 1, setting) <= 3500.0
 
