@@ -35,7 +35,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - 20 um branch: any single sign flip gives a negative element, the branch is kept whole, and every check compares exact with exact
      - a negative element is an error; moments checked against hand values; stub admittance against an AC run near 1/(2 pi R C_far)
-     - planned: the moment test against hand values on a single RC and a two-segment ladder, which the sign fault must fail by assertion, and the AC comparison of stub and branch, under ``release1:branch_reduction`` and ``release1:fault_branch_sign``
+     - ``idle_aggressor/moments.py``, where a negative element raises ``MomentError``. ``tests/test_moments.py`` checks the moments against hand values on a single RC and a two-segment ladder, and against the conductance matrix on a branched tree. The fault ``branch_sign`` flips the sign of the cross term in the recursion, and that test fails by assertion. On our 30 um development branch the fault also turns y3 negative, and building the stub then raises. ``tests/test_branches.py`` runs the AC comparison of stub and whole branch on every branch of both sets, and shows that a doubled R or swapped C_near and C_far misses its 2% bound. ``reports/coupled_nets_tt.md`` gives every branch's AC error
    * - 4
      - The Release 3 proof has no power at 2% of VDD
      - high
@@ -65,7 +65,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - minor
      - 20 um branch: 1.325 fF becomes 1.88 fF
      - C_far excludes the pin capacitance in SPEF and in the reduced deck
-     - planned: total capacitance of reduced and full branch forms compared, under ``release1:branch_reduction``. The written SPEF has no pin capacitance now (``tests/test_spef.py``)
+     - ``tests/test_branches.py`` requires the reduced branch with its pin to hold y1, the full branch's capacitance plus the pin, and shows that a pin counted twice moves the total by the pin. ``tests/test_spef.py`` requires the victim's SPEF total of the reduced form to equal the full form's. The report gives both totals for every branch
 
 Found at the first review, later
 --------------------------------
@@ -110,9 +110,9 @@ The second review read the plan and the specification and simulated nothing. Eve
      - ``tests/test_review_cases.py`` (the run), ``tests/test_measure.py`` (the rule) and the fault ``first_crossing``
    * - 2
      - Glitch and delay are never measured at the D pins of side branches
-     - The rule is written into the method note's rules for parts not built yet
-     - not built yet
-     - ``release1:branch_pins``
+     - Every figure is measured at the victim's receiver pin and at each branch receiver pin on the victim, in the prediction and in the reference, each as a row of its own
+     - fixed for glitch and delay. The capture margin at each pin waits under ``release2:capture_threshold``
+     - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of both sets in ``reports/coupled_nets_tt.md``
    * - 3
      - Prediction and reference can both miss the worst delay alignment
      - The rule is written into the method note's rules for parts not built yet

@@ -24,7 +24,7 @@ Each line of a net is a chain of identical RC-pi segments, as in the distributed
      - 100
      - the reference run, the settling window
 
-A net has two or three lines in any order across the channel. The victim is named by the net, and every other line is an aggressor, which switches in the scenarios, or a quiet line, which holds the victim's starting level throughout. Every form keeps the real receivers and the real drivers of the victim and of every aggressor at transistor level. Node 0 of a line is the driver's output pin and the last node the receiver's D pin. Where a net has no reducible quiet line, its reduced form equals its full form, and a run asked for both simulates it once.
+A net has two or three lines in any order across the channel. The victim is named by the net, and every other line is an aggressor, which switches in the scenarios, or a quiet line, which holds the victim's starting level throughout. Every form keeps the real receivers and the real drivers of the victim and of every aggressor at transistor level. Node 0 of a line is the driver's output pin and the last node the receiver's D pin. A line may also carry side branches, each an RC line from one of its inner nodes to a receiver of its own. Where a net has no reducible quiet line and no branch, its reduced form equals its full form, and a run asked for both simulates it once.
 
 Layer values
 ------------
@@ -113,6 +113,29 @@ k is chosen on the development nets only. ``make proof`` also runs their reduced
 
 With one section, the admittance seen from a victim node through a coupling cap Cc is Y(s) = Cc s - Cc^2 (R_hold + R_line / 2) s^2 + ..., where R_line is the quiet line's resistance. ``tests/test_reduce.py`` checks y1 and y2 against these hand values. A quiet line grounded with no holding resistance has y2 = 0.
 
+Tree-branch reduction
+---------------------
+
+A branch is named by its line, its point ``at_um`` from the driver pin, its length and its receiver. The point must be an inner node of the 25-segment form, so that every form has it. The branch leaves the channel, so it has no coupling and takes the ground capacitance of a lone wire in the net's context (M4 between M3 and M5: 0.1576 fF/um). It is built in as many segments as its line, 25 in the full form and 100 in the reference form, and its far node is its receiver's D pin.
+
+In the reduced form each branch becomes a pi stub at its point, after O'Brien and Savarino.
+
+- The moments y1, y2 and y3 of the branch's driving-point admittance, Y(s) = y1 s + y2 s^2 + y3 s^3 + ..., come from the usual recursion from the leaves to the point. A subtree of moments a1, a2, a3 seen through a series R gives a1, a2 - R a1^2 and a3 - 2 R a1 a2 + R^2 a1^3, and the moments of a node's subtrees add to its own capacitance. The far node carries the receiver's D-pin capacitance.
+- C_far = y2^2 / y3, C_near = y1 - C_far and R = -y3^2 / y2^3. C_near sits at the point, R runs from the point to the receiver pin, and C_far sits at the pin.
+- The receiver adds its own pin capacitance at the pin, so C_far is written less the pin. The pin is counted once, and the reduced branch with its pin holds y1, the full branch's capacitance plus the pin.
+- An RC tree gives positive elements, so a negative element is an error that names the moments. It is never a reason to keep the branch whole, because a wrong moment would then pass unseen.
+- A branch whose C_far is below its pin capacitance is kept whole, and the report names it. For a chain with its pin at the far end C_far is never below the pin, so no branch of our net sets is kept whole.
+- A quiet line that carries a branch is not reduced, because its sections would have no node for the branch point.
+
+The recursion is checked against hand values on a single RC (y1 = C, y2 = -R C^2, y3 = R^2 C^3) and on a two-segment ladder, where a flipped sign in the cross term shows. The stub is checked against an ngspice AC run of the whole branch at 1/(2 pi R C_far), where the y2 term shows in the real part of Y. At low frequency it would not: the imaginary part y1 w dominates. The bound is 2% of the whole branch's abs(Y), and a stub with R doubled, or with C_near and C_far swapped, misses it. The report gives each branch's moments, stub, AC error and totals.
+
+Receiver D-pin capacitance
+--------------------------
+
+The D-pin capacitance of each receiver on a branch is measured in our own transient run. A source drives the pin over a full swing in 20 ps (16 ps from 10% to 90%), and the capacitance is the charge it delivers over a window around the ramp, divided by VDD. The receiver is closed and holds the level the pin had before the swing, as in the nets. The run first stores a low level and measures the rise, then opens the receiver to store the high level, closes it again and measures the fall. The same deck with an ideal capacitor in place of the receiver must read its value within 1% on both edges.
+
+The branch moments take the average of the rise and fall values. The report gives both edges and their ratio.
+
 Scenarios and measurements
 --------------------------
 
@@ -151,6 +174,8 @@ Scenarios and measurements
    * - push-out
      - stage delay with the aggressor switching less stage delay with it quiet, positive when slower
 
+Every figure is measured at the victim's own receiver pin and at the receiver pin of each branch on the victim, in the prediction and in the reference. Each pin is a row of its own, and the benches and ``make proof`` take the worst over all pins.
+
 A late opposing aggressor can pull a rising victim back across 50% after its first crossing, and the data is valid only from the last one. The stage delay therefore ends at the last crossing (late sense) for opposite aggressors and at the first (early sense) for same-direction aggressors, where the speed-up matters for hold. Quiet runs are measured in both senses, and each push-out subtracts the quiet delay of the same sense. A glitch whose excursion is still above half its peak at either end of the window has no width, and the run fails.
 
 Errors and bounds
@@ -175,10 +200,18 @@ Errors and bounds
      - pushout_error_ratio, the error over the larger of 10% of the reference push-out and 2 ps
      - 1
      - our own configuration
+   * - branch_glitch_error
+     - glitch_error_pct_vdd of the branch bench
+     - 3% of VDD
+     - our own configuration, at the specification's bound
+   * - branch_delay_error
+     - delay_error_ratio of the branch bench
+     - 1
+     - our own configuration, at the specification's bound
 
-The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off.
+The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off. ``make proof`` gates every net by one bound a figure, so the rows of two benches on the same figure must agree, and a configuration where they differ is refused.
 
-The benches that ``signoff`` runs in CI take a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. Both run m4_l110_avq, the shortest proof net with a quiet neighbour. ``make proof`` runs every net of both sets against the same bounds.
+The benches that ``signoff`` runs in CI take a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour. The branch bench runs both kinds of scenario on m4_l135_vbr, whose victim has a branch near its receiver. ``make proof`` runs every net of both sets against the same bounds.
 
 Listed misses
 -------------
@@ -200,13 +233,12 @@ The list is committed, and ``make proof`` and the benches read the same list. A 
 SPEF
 ----
 
-The reduced form of each net is written as SPEF (IEEE 1481) with ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM`` and ``*T_UNIT 1 PS``. Each line is a ``*D_NET``, a reduced quiet line included, with its driver pin, sections and receiver pin. Coupling caps are listed in both nets, and pin capacitance is left out because STA adds it from Liberty. A Verilog netlist of the same cells goes with each file, and OpenSTA links it against the kit's TT Liberty and reads the SPEF with no warning.
+The reduced form of each net is written as SPEF (IEEE 1481) with ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM`` and ``*T_UNIT 1 PS``. Each line is a ``*D_NET``, a reduced quiet line included, with its driver pin, sections and receiver pin. A branch adds its receiver pin to its line's ``*CONN``, and its stub adds one resistor to that pin and C_far less the pin there. Its inner nodes, in a branch kept whole, are numbered on from the line's. Coupling caps are listed in both nets, and pin capacitance is left out because STA adds it from Liberty. A Verilog netlist of the same cells goes with each file, and OpenSTA links it against the kit's TT Liberty and reads the SPEF with no warning.
 
 Rules for parts not built yet
 -----------------------------
 
 - Alignment of delay scenarios refines the shift around the worst sampled point with a fixed number of steps on the reduced net, and the reference gets its own shifts around the victim's 50% crossing, spaced finely enough to resolve the delay bound.
 - The worst delay alignment is the smallest stage delay for same-direction aggressors and the largest for opposite ones. With aggressors in both directions both extremes are reported.
-- Glitch, delay and capture margin are measured at every victim D pin, branch pins included, in the prediction and the reference, and a branch whose stub misses a bound is kept whole.
 
 Each stands in ``signoff/pending`` until it is built.

@@ -5,12 +5,15 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import kit, measure, nets, proof, reduce, report, spef, specification, spice, wires
+from . import kit, measure, moments, nets, proof, receivers, reduce, report, spef, specification, spice, wires
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
 DEFAULT_SETS = ("tests/cases/nets_development.toml", "tests/cases/nets_proof.toml")
 FIGURES = {"glitch": ("glitch_error_pct_vdd",), "delay": ("delay_error_ratio", "pushout_error_ratio")}
+# The branch bench runs both kinds of scenario on the nets with branches.
+BENCH_KINDS = {"glitch": ("glitch",), "delay": ("delay",), "branch": nets.SCENARIO_KINDS}
+BENCH_FIGURES = dict(FIGURES, branch=("glitch_error_pct_vdd", "delay_error_ratio"))
 STEP_CHECK_PS = 0.5
 
 
@@ -22,7 +25,7 @@ def bounds(config):
     return {figure: specification.bound(config, figure) for kind in FIGURES.values() for figure in kind}
 
 
-def write_spef_set(net_list, left_out, spef_dir):
+def write_spef_set(net_list, left_out, spef_dir, pin_ff):
     written = []
     for net in net_list:
         if net.name in left_out:
@@ -30,7 +33,7 @@ def write_spef_set(net_list, left_out, spef_dir):
             for suffix in (".spef", ".v"):
                 (spef_dir / f"{net.name}{suffix}").unlink(missing_ok=True)
             continue
-        circuit = nets.build(net, proof.PREDICTION)
+        circuit = nets.build(net, proof.PREDICTION, pin_ff=pin_ff)
         spef.write_spef(circuit, spef_dir / f"{net.name}.spef")
         spef.write_verilog(circuit, spef_dir / f"{net.name}.v")
         written.append(net.name)
@@ -47,6 +50,16 @@ def run(arguments):
     drivers = sorted({line.driver for net in every_net for line in net.lines})
     holding = {(cell, level): spice.holding_resistance(cell, level, chosen) for cell in drivers for level in (0, 1)}
     holding_dc = {(cell, 1): spice.holding_resistance_dc(cell, 1, chosen) for cell in drivers}
+    branch_cells = sorted({branch.receiver for net in every_net for branch in net.branches})
+    pin_capacitance = {cell: receivers.pin_capacitance(cell, chosen) for cell in branch_cells}
+    pin_ff = {cell: value.average_ff for cell, value in pin_capacitance.items()}
+    stub_checks = [
+        proof.stub_check(net, branch.name, pin_ff, chosen)
+        for net in every_net
+        for branch in net.branches
+        if branch.name in nets.build(net, proof.PREDICTION, pin_ff=pin_ff).stubs
+    ]
+    stub_misses = [check for check in stub_checks if check["error_share"] > proof.STUB_AC_SHARE]
 
     jobs = proof.jobs_for(every_net, nets.SCENARIO_KINDS, (proof.FULL, proof.PREDICTION, proof.REFERENCE))
     study = section_study(net_sets, arguments.section_study)
@@ -72,7 +85,8 @@ def run(arguments):
     kept, left_out = proof.gate(rows, listed, limits)
     missed = proof.misses(kept, limits)
     spef_dir = Path(arguments.spef_dir)
-    written = write_spef_set(every_net, set(left_out) | {row["net"] for row, _ in missed}, spef_dir)
+    failed = set(left_out) | {row["net"] for row, _ in missed} | {check["net"] for check in stub_misses}
+    written = write_spef_set(every_net, failed, spef_dir, pin_ff)
 
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = report.coupled_net_report(
@@ -93,6 +107,9 @@ def run(arguments):
         written=written,
         step_net=step_net,
         step_ps=STEP_CHECK_PS,
+        pin_capacitance=pin_capacitance,
+        stub_checks=stub_checks,
+        stub_misses=stub_misses,
     )
     kit.write_atomic(arguments.report, text)
     print(f"report written to {arguments.report}; SPEF of {len(written)} nets in {spef_dir}")
@@ -101,7 +118,11 @@ def run(arguments):
     for row, figure in missed:
         print(f"miss: net {row['net']}, {row['scenario']}: {figure} {row[figure]:.3g} over {limits[figure]:g}, "
               f"and the net is not listed in {arguments.pending}", file=sys.stderr)
-    return 1 if missed else 0
+    for check in stub_misses:
+        print(f"miss: net {check['net']}, branch {check['branch']}: the pi stub differs from the whole branch by "
+              f"{check['error_share'] * 100:.3f}% of abs(Y) at {check['frequency_hz'] / 1e9:.1f} GHz, over "
+              f"{proof.STUB_AC_SHARE * 100:g}%", file=sys.stderr)
+    return 1 if missed or stub_misses else 0
 
 
 def section_study(net_sets, set_name):
@@ -138,7 +159,12 @@ def bench(arguments):
         if strangers:
             raise RunFailure(f"bench {arguments.kind}: no net set holds {', '.join(strangers)}")
         net_list = [net for net in net_list if net.name in arguments.net]
-    records = proof.simulate(proof.jobs_for(net_list, (arguments.kind,)), chosen, arguments.workers)
+    if arguments.kind == "branch":
+        plain = sorted(net.name for net in net_list if not net.branches)
+        if arguments.net and plain:
+            raise RunFailure(f"bench branch: {', '.join(plain)} carry no branch")
+        net_list = [net for net in net_list if net.branches]
+    records = proof.simulate(proof.jobs_for(net_list, BENCH_KINDS[arguments.kind]), chosen, arguments.workers)
     rows = proof.compare(records, chosen.vdd)
     if not rows:
         raise RunFailure(f"bench {arguments.kind}: the net sets give no {arguments.kind} scenario")
@@ -148,14 +174,18 @@ def bench(arguments):
     for name in left_out:
         print(f"left out: {listed_text(listed[name], arguments.pending)}", file=sys.stderr)
 
-    figures = FIGURES[arguments.kind]
+    figures = BENCH_FIGURES[arguments.kind]
     for row in rows:
-        stem = f"{row['net']}_{row['scenario']}" + (f"_{row['sense']}" if "sense" in row else "")
+        stem = f"{row['net']}_{row['scenario']}"
+        stem += f"_{row['pin']}" if row["pin"] != proof.RECEIVER_PIN else ""
+        stem += f"_{row['sense']}" if "sense" in row else ""
         for figure in figures:
             if figure in row:
                 print(f"{stem}_{figure} = {row[figure]:.6g}")
     for figure in figures:
         candidates = [row for row in rows if figure in row]
+        if not candidates:
+            raise RunFailure(f"bench {arguments.kind}: no row gives {figure}")
         print(f"{figure} = {measure.worst(candidates, figure)[figure]:.6g}")
     return 0
 
@@ -203,7 +233,7 @@ def parser():
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a signoff bench: print figures as name = value")
-    bench_parser.add_argument("kind", choices=nets.SCENARIO_KINDS)
+    bench_parser.add_argument("kind", choices=tuple(BENCH_KINDS))
     bench_parser.add_argument("--nets", action="append", required=True)
     bench_parser.add_argument("--net", action="append", help="run only this net of the sets")
     bench_parser.add_argument("--corner", default="tt")
@@ -230,7 +260,7 @@ def main(argv=None):
         return arguments.function(arguments)
     except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
             spef.SpefError, specification.SpecificationError, proof.GateError, reduce.ReductionError,
-            RunFailure) as error:
+            moments.MomentError, RunFailure) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

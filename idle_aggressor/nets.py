@@ -8,10 +8,14 @@ from . import kit, reduce, wires
 
 SEGMENTS = {"full": 25, "reduced": 25, "reference": 100}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-NET_KEYS = {"name", "layer", "below", "above", "length_um", "clock_slew_ps", "victim", "latch", "scenarios", "line"}
+NET_KEYS = {"name", "layer", "below", "above", "length_um", "clock_slew_ps", "victim", "latch", "scenarios", "line", "branch"}
 NO_LAYER = "none"
 LINE_KEYS = {"name", "driver", "receiver"}
 LINE_OPTIONS = {"clock_offset_ps", "role"}
+BRANCH_KEYS = {"name", "line", "at_um", "length_um", "receiver"}
+# A branch point is an inner node of a line of this many segments, which every
+# form's line count is a multiple of.
+BRANCH_GRID = 25
 ROLES = ("aggressor", "quiet")
 SCENARIO_KINDS = ("glitch", "delay")
 LATCH_STATES = ("closed", "transparent")
@@ -31,6 +35,15 @@ class Line:
 
 
 @dataclass(frozen=True)
+class Branch:
+    name: str
+    line: str
+    at_um: float
+    length_um: float
+    receiver: str
+
+
+@dataclass(frozen=True)
 class Net:
     name: str
     layer: str
@@ -43,6 +56,7 @@ class Net:
     latch: str
     scenarios: tuple
     source: str
+    branches: tuple = ()
 
     def line(self, name):
         return next(line for line in self.lines if line.name == name)
@@ -57,6 +71,9 @@ class Net:
         names = [line.name for line in self.lines]
         position = names.index(name)
         return names[max(0, position - 1):position] + names[position + 1:position + 2]
+
+    def branches_of(self, line):
+        return [branch for branch in self.branches if branch.line == line]
 
 
 # READING
@@ -93,6 +110,30 @@ def read_line(entry, where):
     if role not in ROLES:
         raise NetError(f"{where}, line {name}: role must be one of {ROLES}, not {role!r}")
     return Line(name, entry["driver"], entry["receiver"], float(offset), role)
+
+
+def read_branch(entry, where, net_length, line_names):
+    if not isinstance(entry, dict):
+        raise NetError(f"{where}: a branch is a table")
+    unknown = set(entry) - BRANCH_KEYS
+    missing = BRANCH_KEYS - set(entry)
+    if unknown or missing:
+        raise NetError(f"{where}: branch keys {sorted(unknown)} are unknown, {sorted(missing)} are missing")
+    name = identifier(entry["name"], "branch name", where)
+    where = f"{where} ({name})"
+    if entry["line"] not in line_names:
+        raise NetError(f"{where}: line {entry['line']!r} is not one of the net's lines {line_names}")
+    try:
+        kit.receiver(entry["receiver"])
+    except kit.KitError as error:
+        raise NetError(f"{where}: {error}") from None
+    at = positive(entry["at_um"], "at_um", where)
+    position = at * BRANCH_GRID / net_length
+    if not 1 <= round(position) < BRANCH_GRID or abs(position - round(position)) > 1e-6:
+        step = net_length / BRANCH_GRID
+        raise NetError(f"{where}: at_um {at:g} is not an inner segment node of the line; "
+                       f"those lie at multiples of {step:g} um from {step:g} to {net_length - step:g}")
+    return Branch(name, entry["line"], at, positive(entry["length_um"], "length_um", where), entry["receiver"])
 
 
 def read_context(entry, where):
@@ -135,6 +176,15 @@ def read_net(entry, source, index):
     names = [line.name for line in lines]
     if len(set(names)) != len(names):
         raise NetError(f"{where}: line names repeat")
+    length = positive(entry["length_um"], "length_um", where)
+    branches = entry.get("branch", [])
+    if not isinstance(branches, list):
+        raise NetError(f"{where}: branch must be an array of tables")
+    branches = tuple(read_branch(branch, f"{where}, branch {number + 1}", length, names)
+                     for number, branch in enumerate(branches))
+    every_name = names + [branch.name for branch in branches]
+    if len(set(every_name)) != len(every_name):
+        raise NetError(f"{where}: line and branch names repeat")
     if entry["victim"] not in names:
         raise NetError(f"{where}: victim {entry['victim']!r} is not one of its lines {names}")
     if "role" in entry["line"][names.index(entry["victim"])]:
@@ -152,13 +202,14 @@ def read_net(entry, source, index):
         layer=entry["layer"],
         below=below,
         above=above,
-        length_um=positive(entry["length_um"], "length_um", where),
+        length_um=length,
         clock_slew_ps=positive(entry["clock_slew_ps"], "clock_slew_ps", where),
         lines=lines,
         victim=entry["victim"],
         latch=latch,
         scenarios=tuple(scenarios),
         source=str(source),
+        branches=branches,
     )
 
 
@@ -205,12 +256,23 @@ class Circuit:
     ground: list = field(default_factory=list)
     coupling: list = field(default_factory=list)
     reduced: dict = field(default_factory=dict)
+    # Each branch's point on its line, and the index of its receiver pin.
+    branches: dict = field(default_factory=dict)
+    stubs: dict = field(default_factory=dict)
+    whole_branches: list = field(default_factory=list)
+    # The line or branch that each resistor and ground capacitor belongs to.
+    owner: dict = field(default_factory=dict)
 
     def node(self, line, index):
+        # A branch's node 0 is its point on the line.
+        if line in self.branches and index == 0:
+            return self.branches[line][0]
         return f"{line}_{index}"
 
     def last_index(self, line):
         # A reduced quiet line ends after its sections, at its receiver pin.
+        if line in self.branches:
+            return self.branches[line][1]
         return self.reduced[line] + 1 if line in self.reduced else self.segments
 
     def nodes(self, line):
@@ -222,15 +284,31 @@ class Circuit:
     def receiver_node(self, line):
         return self.node(line, self.last_index(line))
 
+    def add_resistor(self, owner, name, a, b, ohms):
+        self.resistors.append((name, a, b, ohms))
+        self.owner[name] = owner
+
+    def add_ground(self, owner, name, node, femtofarads):
+        self.ground.append((name, node, femtofarads))
+        self.owner[name] = owner
+
     def totals(self, line):
+        # A line's own elements, without its branches.
         nodes = set(self.nodes(line))
-        resistance = sum(ohms for _, a, b, ohms in self.resistors if a in nodes)
-        ground = sum(femtofarads for _, node, femtofarads in self.ground if node in nodes)
+        resistance = sum(ohms for name, _, _, ohms in self.resistors if self.owner[name] == line)
+        ground = sum(femtofarads for name, _, femtofarads in self.ground if self.owner[name] == line)
         coupling = sum(femtofarads for _, a, b, femtofarads in self.coupling if a in nodes or b in nodes)
         return resistance, ground, coupling
 
+    def tree(self, line):
+        # The line and its branches as (parent, child, ohms) from the driver pin.
+        owners = {line} | {branch.name for branch in self.net.branches_of(line)}
+        return [(a, b, ohms) for name, a, b, ohms in self.resistors if self.owner[name] in owners]
 
-def build(net, form, sections=None):
+
+def build(net, form, sections=None, pin_ff=None):
+    # pin_ff gives each receiver's D-pin capacitance in fF, which the reduced
+    # form of a net with branches needs for its pi stubs.
     if form not in SEGMENTS:
         raise NetError(f"unknown form {form!r}; forms: {', '.join(SEGMENTS)}")
     line_wire = wire(net)
@@ -238,32 +316,59 @@ def build(net, form, sections=None):
     circuit = Circuit(net, form, segments)
     length = net.length_um / segments
     names = [line.name for line in net.lines]
+    resistance = line_wire.resistance_kohm_per_um * 1000.0
 
     for position, name in enumerate(names):
         neighbours = (position > 0) + (position < len(names) - 1)
-        resistance = line_wire.resistance_kohm_per_um * 1000.0 * length
         ground = line_wire.ground_ff_per_um(neighbours) * length
         for index in range(segments):
-            circuit.resistors.append((f"r_{name}_{index}", circuit.node(name, index), circuit.node(name, index + 1), resistance))
+            circuit.add_resistor(name, f"r_{name}_{index}", circuit.node(name, index), circuit.node(name, index + 1),
+                                 resistance * length)
         for index in range(segments + 1):
             share = 0.5 if index in (0, segments) else 1.0
-            circuit.ground.append((f"cg_{name}_{index}", circuit.node(name, index), ground * share))
+            circuit.add_ground(name, f"cg_{name}_{index}", circuit.node(name, index), ground * share)
 
     coupling = line_wire.coupling_ff_per_um * length
     for first, second in zip(names, names[1:]):
         for index in range(segments + 1):
             share = 0.5 if index in (0, segments) else 1.0
             circuit.coupling.append((f"cc_{first}_{second}_{index}", circuit.node(first, index), circuit.node(second, index), coupling * share))
+
+    # A branch leaves the channel, so it has no neighbour on either side.
+    for branch in net.branches:
+        position = branch.at_um / length
+        if abs(position - round(position)) > 1e-6:
+            raise NetError(f"net {net.name}: branch {branch.name} at {branch.at_um:g} um is on no node of the "
+                           f"{segments}-segment {form} form")
+        point = circuit.node(branch.line, round(position))
+        circuit.branches[branch.name] = (point, segments)
+        step = branch.length_um / segments
+        for index in range(segments):
+            circuit.add_resistor(branch.name, f"r_{branch.name}_{index}", circuit.node(branch.name, index),
+                                 circuit.node(branch.name, index + 1), resistance * step)
+        for index in range(segments + 1):
+            share = 0.5 if index in (0, segments) else 1.0
+            circuit.add_ground(branch.name, f"cg_{branch.name}_{index}", circuit.node(branch.name, index),
+                               line_wire.ground_ff_per_um(0) * step * share)
+
     if form == "reduced":
         for name in net.quiet_lines():
             if reduce.reducible(net, name):
                 reduce.reduce_quiet_line(circuit, name, reduce.QUIET_SECTIONS if sections is None else sections)
+        for branch in net.branches:
+            if pin_ff is None or branch.receiver not in pin_ff:
+                raise NetError(f"net {net.name}: the reduced form needs the D-pin capacitance of {branch.receiver}")
+            reduce.reduce_branch(circuit, branch.name, pin_ff[branch.receiver])
     return circuit
 
 
 def elmore_ps(circuit, line, driver_ohms=0.0):
-    # Coupling counts twice, as when the neighbour switches the other way.
-    capacitance = {node: 0.0 for node in circuit.nodes(line)}
+    # The slowest pin of the line and its branches. Coupling counts twice, as
+    # when the neighbour switches the other way.
+    edges = circuit.tree(line)
+    root = circuit.driver_node(line)
+    nodes = {root} | {a for a, _, _ in edges} | {b for _, b, _ in edges}
+    capacitance = dict.fromkeys(nodes, 0.0)
     for _, node, femtofarads in circuit.ground:
         if node in capacitance:
             capacitance[node] += femtofarads
@@ -271,13 +376,23 @@ def elmore_ps(circuit, line, driver_ohms=0.0):
         for node in (a, b):
             if node in capacitance:
                 capacitance[node] += 2 * femtofarads
-    series = {a: ohms for _, a, b, ohms in circuit.resistors}
-    upstream = driver_ohms
-    delay = upstream * capacitance[circuit.node(line, 0)]
-    for index in range(1, circuit.last_index(line) + 1):
-        upstream += series[circuit.node(line, index - 1)]
-        delay += upstream * capacitance[circuit.node(line, index)]
-    return delay * 1e-3
+    children = {}
+    for a, b, ohms in edges:
+        children.setdefault(a, []).append((b, ohms))
+    order, stack = [], [root]
+    while stack:
+        node = stack.pop()
+        order.append(node)
+        stack.extend(child for child, _ in children.get(node, []))
+    downstream = dict(capacitance)
+    for node in reversed(order):
+        for child, _ in children.get(node, []):
+            downstream[node] += downstream[child]
+    delay = {root: driver_ohms * downstream[root]}
+    for node in order:
+        for child, ohms in children.get(node, []):
+            delay[child] = delay[node] + ohms * downstream[child]
+    return max(delay.values()) * 1e-3
 
 
 # SCENARIOS

@@ -1,6 +1,7 @@
+import math
 from dataclasses import dataclass
 
-from . import measure, nets, spice
+from . import measure, nets, receivers, spice
 
 PREDICTION = "reduced"
 FULL = "full"
@@ -36,53 +37,124 @@ def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
 
 # SIMULATION
 
+def pin_capacitances(net_list, chosen):
+    # Only the reduced form of a net with branches needs them.
+    cells = sorted({branch.receiver for net in net_list for branch in net.branches})
+    return {cell: receivers.pin_capacitance(cell, chosen).average_ff for cell in cells}
+
+
 def simulate(jobs, chosen, workers=None):
-    # A net with no reducible quiet line has a reduced form equal to its full
-    # form, so the full run serves for both where both are asked for.
+    # A net with no reducible quiet line and no branch has a reduced form equal
+    # to its full form, so the full run serves for both where both are asked for.
     keys = {job.key() for job in jobs}
+    pin_ff = pin_capacitances({job.net for job in jobs}, chosen)
     prepared, runs, copies = [], [], []
     for job in jobs:
-        circuit = nets.build(job.net, job.form, job.sections)
+        circuit = nets.build(job.net, job.form, job.sections, pin_ff)
         twin = Job(job.net, FULL, job.scenario, job.max_step_ps)
-        if job.form == PREDICTION and not circuit.reduced and twin.key() in keys:
+        if job.form == PREDICTION and not circuit.reduced and not job.net.branches and twin.key() in keys:
             copies.append((job, twin))
             continue
         text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, chosen, job.max_step_ps)
         prepared.append((spice.run_deck, (job.folder(chosen), text, measures, vectors)))
-        runs.append(job)
+        runs.append((job, circuit))
     results = spice.run_parallel(prepared, workers)
-    found = {job.key(): figures(job, result, chosen) for job, result in zip(runs, results)}
+    found = {job.key(): figures(job, circuit, result, chosen) for (job, circuit), result in zip(runs, results)}
     for job, twin in copies:
         found[job.key()] = dict(found[twin.key()], form=job.form, same_as=FULL)
     return [found[job.key()] for job in jobs]
 
 
-def figures(job, result, chosen):
+def pin_figures(scenario, levels, time, clock, pin, vdd, edge_after, where):
+    start, end = levels
+    if scenario.kind == "glitch":
+        edge = measure.clock_edge(time, clock, vdd, edge_after, where)
+        return measure.glitch(time, pin, start, vdd, edge, where)
+    return {
+        f"delay_{sense}_s": measure.stage_delay(time, clock, pin, end > start, vdd, edge_after, sense, where)
+        for sense in ("early", "late")
+    }
+
+
+def figures(job, circuit, result, chosen):
     net, scenario, vdd = job.net, job.scenario, chosen.vdd
-    segments = nets.SEGMENTS[job.form]
     waves = result.waveforms
     where = str(result.folder)
     for line in net.lines:
         start, end = scenario.level(line.name)
-        measure.check_start(result.measures[f"level_{line.name}_edge"], start, vdd, f"{where}, line {line.name}")
-        measure.check_settled(result.measures[f"level_{line.name}_end"], end, vdd, f"{where}, line {line.name}")
-    victim = waves[f"v({net.victim}_{segments})"]
+        for name in [line.name] + [branch.name for branch in net.branches_of(line.name)]:
+            measure.check_start(result.measures[f"level_{name}_edge"], start, vdd, f"{where}, pin of {name}")
+            measure.check_settled(result.measures[f"level_{name}_end"], end, vdd, f"{where}, pin of {name}")
     time, clock = waves["time"], waves[f"v(clock_{net.victim})"]
     edge_after = spice.timing(net, chosen).measured_edge_ps * 1e-12
     record = {"net": net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
               "senses": scenario.senses, "baseline": scenario.baseline, "sections": job.sections,
               "max_step_ps": job.max_step_ps, "cpu_s": result.cpu_seconds}
-    start, end = scenario.level(net.victim)
-    if scenario.kind == "glitch":
-        edge = measure.clock_edge(time, clock, vdd, edge_after, where)
-        record.update(measure.glitch(time, victim, start, vdd, edge, where))
-    else:
-        for sense in ("early", "late"):
-            record[f"delay_{sense}_s"] = measure.stage_delay(time, clock, victim, end > start, vdd, edge_after, sense, where)
+    victim = waves[f"v({circuit.receiver_node(net.victim)})"]
+    levels = scenario.level(net.victim)
+    record.update(pin_figures(scenario, levels, time, clock, victim, vdd, edge_after, where))
+    record["branch_pins"] = {
+        branch.name: pin_figures(scenario, levels, time, clock, waves[f"v({circuit.receiver_node(branch.name)})"], vdd,
+                                 edge_after, f"{where}, branch {branch.name}")
+        for branch in net.branches_of(net.victim)
+    }
     return record
 
 
+# PI STUB AGAINST THE WHOLE BRANCH
+
+# At 1/(2 pi R C_far) the stub's y2 term shows in the real part of Y, which a
+# low-frequency run cannot see.
+STUB_AC_SHARE = 0.02
+STUB_AC_MEASURES = ("whole_real", "whole_imag", "stub_real", "stub_imag")
+
+
+def branch_elements(circuit, branch):
+    return {
+        "resistors": [item for item in circuit.resistors if circuit.owner[item[0]] == branch],
+        "ground": [item for item in circuit.ground if circuit.owner[item[0]] == branch],
+        "pin": circuit.receiver_node(branch),
+    }
+
+
+def stub_check(net, branch, pin_ff, chosen):
+    reduced = nets.build(net, PREDICTION, pin_ff=pin_ff)
+    if branch not in reduced.stubs:
+        raise measure.MeasureError(f"net {net.name}: branch {branch} is kept whole, so it has no stub to check")
+    stub = reduced.stubs[branch]
+    frequency = 1 / (2 * math.pi * stub.ohms * stub.far_ff * 1e-15)
+    full = nets.build(net, FULL)
+    cell = next(item.receiver for item in net.branches if item.name == branch)
+    text = spice.render(
+        "branch_ac.sp.j2",
+        title=f"idle-aggressor branch {branch} of net {net.name}, whole against pi stub",
+        point=full.node(branch, 0),
+        frequency=f"{frequency:.9g}",
+        whole=branch_elements(full, branch),
+        stub=branch_elements(reduced, branch),
+        pin_ff=pin_ff[cell],
+    )
+    folder = spice.runs_dir() / chosen.corner / net.name / "branch_ac" / branch
+    values = spice.run_deck(folder, text, STUB_AC_MEASURES).measures
+    whole_admittance = complex(values["whole_real"], values["whole_imag"])
+    stub_admittance = complex(values["stub_real"], values["stub_imag"])
+    if not abs(whole_admittance) > 0:
+        raise measure.MeasureError(f"{folder}: the whole branch draws no current")
+    return {"net": net.name, "branch": branch, "frequency_hz": frequency, "whole_s": whole_admittance,
+            "stub_s": stub_admittance, "error_share": abs(stub_admittance - whole_admittance) / abs(whole_admittance),
+            "stub": stub}
+
+
 # COMPARISON
+
+# The victim's own receiver is pin "receiver", and a receiver on one of its
+# branches is named by the branch.
+RECEIVER_PIN = "receiver"
+
+
+def pins(record):
+    return {RECEIVER_PIN: record, **record.get("branch_pins", {})}
+
 
 def compare(records, vdd, form=PREDICTION, sections=None):
     table = {
@@ -96,32 +168,48 @@ def compare(records, vdd, form=PREDICTION, sections=None):
         reference = table.get((net, REFERENCE, scenario_name, step))
         if reference is None:
             raise measure.MeasureError(f"net {net}, {scenario_name}: no reference run to compare with")
-        row = {"net": net, "form": form, "scenario": scenario_name, "kind": predicted["kind"]}
-        if predicted["kind"] == "glitch":
-            row.update({
-                "predicted_peak_v": predicted["peak_v"],
-                "reference_peak_v": reference["peak_v"],
-                "predicted_width_s": predicted["width_s"],
-                "reference_width_s": reference["width_s"],
-                "predicted_overshoot_v": predicted["overshoot_v"],
-                "reference_overshoot_v": reference["overshoot_v"],
-                "glitch_error_pct_vdd": measure.glitch_error_pct_vdd(predicted["peak_v"], reference["peak_v"], vdd),
-            })
-            rows.append(row)
-            continue
-        for sense in predicted["senses"]:
-            entry = dict(row, sense=sense)
-            entry["predicted_delay_s"] = predicted[f"delay_{sense}_s"]
-            entry["reference_delay_s"] = reference[f"delay_{sense}_s"]
-            entry["delay_error_ratio"] = measure.delay_error_ratio(entry["predicted_delay_s"], entry["reference_delay_s"])
-            baseline = predicted["baseline"]
-            if baseline:
-                quiet_predicted = table[(net, form, baseline, step)]
-                quiet_reference = table[(net, REFERENCE, baseline, step)]
-                entry["predicted_pushout_s"] = measure.push_out(entry["predicted_delay_s"], quiet_predicted[f"delay_{sense}_s"])
-                entry["reference_pushout_s"] = measure.push_out(entry["reference_delay_s"], quiet_reference[f"delay_{sense}_s"])
-                entry["pushout_error_ratio"] = measure.pushout_error_ratio(entry["predicted_pushout_s"], entry["reference_pushout_s"])
-            rows.append(entry)
+        if set(pins(predicted)) != set(pins(reference)):
+            raise measure.MeasureError(f"net {net}, {scenario_name}: the {form} run measured pins "
+                                       f"{sorted(pins(predicted))}, the reference run {sorted(pins(reference))}")
+        baseline = None
+        if predicted["baseline"]:
+            baseline = (table[(net, form, predicted["baseline"], step)], table[(net, REFERENCE, predicted["baseline"], step)])
+            for record in baseline:
+                if set(pins(record)) != set(pins(predicted)):
+                    raise measure.MeasureError(
+                        f"net {net}, {scenario_name}: its {record['form']} baseline {record['scenario']} measured pins "
+                        f"{sorted(pins(record))}, the scenario {sorted(pins(predicted))}")
+        for pin in pins(predicted):
+            row = {"net": net, "form": form, "scenario": scenario_name, "kind": predicted["kind"], "pin": pin}
+            rows.extend(pin_rows(row, predicted["senses"], pins(predicted)[pin], pins(reference)[pin], vdd,
+                                 baseline and (pins(baseline[0])[pin], pins(baseline[1])[pin])))
+    return rows
+
+
+def pin_rows(row, senses, own, other, vdd, baseline):
+    if row["kind"] == "glitch":
+        row.update({
+            "predicted_peak_v": own["peak_v"],
+            "reference_peak_v": other["peak_v"],
+            "predicted_width_s": own["width_s"],
+            "reference_width_s": other["width_s"],
+            "predicted_overshoot_v": own["overshoot_v"],
+            "reference_overshoot_v": other["overshoot_v"],
+            "glitch_error_pct_vdd": measure.glitch_error_pct_vdd(own["peak_v"], other["peak_v"], vdd),
+        })
+        return [row]
+    rows = []
+    for sense in senses:
+        entry = dict(row, sense=sense)
+        entry["predicted_delay_s"] = own[f"delay_{sense}_s"]
+        entry["reference_delay_s"] = other[f"delay_{sense}_s"]
+        entry["delay_error_ratio"] = measure.delay_error_ratio(entry["predicted_delay_s"], entry["reference_delay_s"])
+        if baseline:
+            quiet_predicted, quiet_reference = baseline
+            entry["predicted_pushout_s"] = measure.push_out(entry["predicted_delay_s"], quiet_predicted[f"delay_{sense}_s"])
+            entry["reference_pushout_s"] = measure.push_out(entry["reference_delay_s"], quiet_reference[f"delay_{sense}_s"])
+            entry["pushout_error_ratio"] = measure.pushout_error_ratio(entry["predicted_pushout_s"], entry["reference_pushout_s"])
+        rows.append(entry)
     return rows
 
 

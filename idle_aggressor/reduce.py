@@ -1,5 +1,7 @@
 import numpy as np
 
+from . import moments
+
 QUIET_SECTIONS = 1
 SECTION_CHOICES = (1, 2, 4)
 
@@ -12,9 +14,11 @@ class ReductionError(Exception):
 
 def reducible(net, name):
     # A quiet line beside a switching aggressor carries that aggressor's noise
-    # to the victim, so it stays whole.
+    # to the victim, so it stays whole. A quiet line with a branch stays whole
+    # too, because its sections would have no node for the branch point.
     aggressors = set(net.aggressors())
-    return name in net.quiet_lines() and not aggressors & set(net.neighbours(name))
+    return (name in net.quiet_lines() and not aggressors & set(net.neighbours(name))
+            and not net.branches_of(name))
 
 
 def section_of(index, count, sections):
@@ -30,35 +34,82 @@ def reduce_quiet_line(circuit, line, sections):
         raise ReductionError(f"line {line} is reduced already")
     if not 1 <= sections <= circuit.segments:
         raise ReductionError(f"a line of {circuit.segments} segments cannot make {sections} sections")
+    if circuit.net.branches_of(line):
+        raise ReductionError(f"line {line} carries a branch, so it cannot be reduced")
     old = {circuit.node(line, index): index for index in range(circuit.segments + 1)}
 
     def merged(node):
         return circuit.node(line, section_of(old[node], circuit.segments + 1, sections))
 
     section_ohms = [0.0] * (sections + 1)
-    for _, a, b, ohms in circuit.resistors:
-        if a in old:
+    for name, a, b, ohms in circuit.resistors:
+        if circuit.owner[name] == line:
             section_ohms[section_of(old[a], circuit.segments, sections)] += ohms
     chain = [section_ohms[1] / 2]
     chain += [(section_ohms[index] + section_ohms[index + 1]) / 2 for index in range(1, sections)]
     chain += [section_ohms[sections] / 2]
-    resistors = [item for item in circuit.resistors if item[1] not in old]
-    for index, ohms in enumerate(chain):
-        resistors.append((f"r_{line}_{index}", circuit.node(line, index), circuit.node(line, index + 1), ohms))
-
-    ground = [item for item in circuit.ground if item[1] not in old]
     totals = [0.0] * (sections + 1)
-    for _, node, femtofarads in circuit.ground:
-        if node in old:
+    for name, node, femtofarads in circuit.ground:
+        if circuit.owner[name] == line:
             totals[section_of(old[node], circuit.segments + 1, sections)] += femtofarads
-    ground += [(f"cg_{line}_{index}", circuit.node(line, index), totals[index]) for index in range(1, sections + 1)]
-
     coupling = []
     for name, a, b, femtofarads in circuit.coupling:
         coupling.append((name, merged(a) if a in old else a, merged(b) if b in old else b, femtofarads))
 
-    circuit.resistors, circuit.ground, circuit.coupling = resistors, ground, coupling
+    remove(circuit, line)
+    for index, ohms in enumerate(chain):
+        circuit.add_resistor(line, f"r_{line}_{index}", circuit.node(line, index), circuit.node(line, index + 1), ohms)
+    for index in range(1, sections + 1):
+        circuit.add_ground(line, f"cg_{line}_{index}", circuit.node(line, index), totals[index])
+    circuit.coupling = coupling
     circuit.reduced[line] = sections
+    return circuit
+
+
+def remove(circuit, owner):
+    circuit.resistors = [item for item in circuit.resistors if circuit.owner[item[0]] != owner]
+    circuit.ground = [item for item in circuit.ground if circuit.owner[item[0]] != owner]
+    circuit.owner = {name: held for name, held in circuit.owner.items() if held != owner}
+
+
+# TREE BRANCH
+
+def branch_moments(circuit, branch, pin_ff):
+    # The branch seen from its point on the line, its far end loaded by the
+    # receiver's D pin.
+    point = circuit.node(branch, 0)
+    edges = [(a, b, ohms) for name, a, b, ohms in circuit.resistors if circuit.owner[name] == branch]
+    capacitance = {}
+    for name, node, femtofarads in circuit.ground:
+        if circuit.owner[name] == branch:
+            capacitance[node] = capacitance.get(node, 0.0) + femtofarads
+    far = circuit.receiver_node(branch)
+    capacitance[far] = capacitance.get(far, 0.0) + pin_ff
+    return moments.tree_moments(point, edges, capacitance)
+
+
+def reduce_branch(circuit, branch, pin_ff):
+    # The pi stub's far node is the receiver pin, and the receiver adds its own
+    # pin capacitance there, so C_far is written less the pin. A branch whose
+    # C_far is smaller than the pin is kept whole.
+    if branch in circuit.stubs or branch in circuit.whole_branches:
+        raise ReductionError(f"branch {branch} is reduced already")
+    if not pin_ff > 0:
+        raise ReductionError(f"branch {branch}: pin capacitance {pin_ff!r} fF is not positive")
+    stub = moments.pi_stub(*branch_moments(circuit, branch, pin_ff))
+    if stub.far_ff < pin_ff:
+        circuit.whole_branches.append(branch)
+        return circuit
+    point, _ = circuit.branches[branch]
+    remove(circuit, branch)
+    circuit.branches[branch] = (point, 1)
+    far = circuit.receiver_node(branch)
+    if stub.near_ff > 0:
+        circuit.add_ground(branch, f"cg_{branch}_0", point, stub.near_ff)
+    circuit.add_resistor(branch, f"r_{branch}_0", point, far, stub.ohms)
+    if stub.far_ff > pin_ff:
+        circuit.add_ground(branch, f"cg_{branch}_1", far, stub.far_ff - pin_ff)
+    circuit.stubs[branch] = stub
     return circuit
 
 

@@ -1,6 +1,6 @@
 from collections import defaultdict
 
-from . import measure, nets, proof, reduce, spice
+from . import measure, nets, proof, receivers, reduce, spice
 
 
 def table(header, rows):
@@ -68,7 +68,7 @@ def line_table(net_sets):
 # FIGURES
 
 def key_of(row):
-    return (row["net"], row["scenario"], row.get("sense"))
+    return (row["net"], row["scenario"], row.get("pin"), row.get("sense"))
 
 
 def glitch_table(rows, full_rows, set_of):
@@ -79,14 +79,14 @@ def glitch_table(rows, full_rows, set_of):
             continue
         other = full[key_of(row)]
         body.append([
-            set_of[row["net"]], row["net"], row["scenario"],
+            set_of[row["net"]], row["net"], row["scenario"], row["pin"],
             millivolts(row["predicted_peak_v"]), millivolts(other["predicted_peak_v"]), millivolts(row["reference_peak_v"]),
             f"{row['glitch_error_pct_vdd']:.4f}", f"{other['glitch_error_pct_vdd']:.4f}",
             picoseconds(row["predicted_width_s"]), picoseconds(row["reference_width_s"]),
             millivolts(row["predicted_overshoot_v"]), millivolts(row["reference_overshoot_v"]),
         ])
     return table(
-        ["Set", "Net", "Scenario", "Peak, reduced (mV)", "Peak, full (mV)", "Peak, reference (mV)",
+        ["Set", "Net", "Scenario", "Pin", "Peak, reduced (mV)", "Peak, full (mV)", "Peak, reference (mV)",
          "Error, reduced (% VDD)", "Error, full (% VDD)", "Width, reduced (ps)", "Width, reference (ps)",
          "Overshoot, reduced (mV)", "Overshoot, reference (mV)"],
         body,
@@ -102,7 +102,7 @@ def delay_table(rows, full_rows, set_of):
         other = full[key_of(row)]
         pushout = "pushout_error_ratio" in row
         body.append([
-            set_of[row["net"]], row["net"], row["scenario"], row["sense"],
+            set_of[row["net"]], row["net"], row["scenario"], row["pin"], row["sense"],
             picoseconds(row["predicted_delay_s"]), picoseconds(other["predicted_delay_s"]),
             picoseconds(row["reference_delay_s"]),
             f"{row['delay_error_ratio']:.4f}", f"{other['delay_error_ratio']:.4f}",
@@ -112,7 +112,7 @@ def delay_table(rows, full_rows, set_of):
             f"{other['pushout_error_ratio']:.4f}" if pushout else "",
         ])
     return table(
-        ["Set", "Net", "Scenario", "Crossing", "Delay, reduced (ps)", "Delay, full (ps)", "Delay, reference (ps)",
+        ["Set", "Net", "Scenario", "Pin", "Crossing", "Delay, reduced (ps)", "Delay, full (ps)", "Delay, reference (ps)",
          "Delay error ratio, reduced", "Delay error ratio, full", "Push-out, reduced (ps)", "Push-out, reference (ps)",
          "Push-out error ratio, reduced", "Push-out error ratio, full"],
         body,
@@ -137,7 +137,7 @@ def worst_table(rows, bounds):
         if not candidates:
             continue
         row = measure.worst(candidates, figure)
-        where = f"{row['net']}, {row['scenario']}" + (f", {row['sense']}" if "sense" in row else "")
+        where = f"{row['net']}, {row['scenario']}, pin {row['pin']}" + (f", {row['sense']}" if "sense" in row else "")
         body.append([figure, f"{row[figure]:.4f}", f"{bound:g}", where])
     return table(["Figure", "Worst", "Bound", "Net and scenario"], body)
 
@@ -180,10 +180,54 @@ def cost_table(records, every_net):
     return text + "\n\n" + " ".join(ratios)
 
 
+# BRANCHES
+
+def pin_table(pin_capacitance):
+    body = [[cell, f"{value.rise_ff:.4f}", f"{value.fall_ff:.4f}", f"{value.average_ff:.4f}",
+             f"{value.fall_ff / value.rise_ff:.3f}"]
+            for cell, value in sorted(pin_capacitance.items())]
+    return table(["Receiver", "D pin, rise (fF)", "D pin, fall (fF)", "Average (fF)", "Fall over rise"], body)
+
+
+def branch_table(net_sets, pin_ff, stub_checks):
+    body = []
+    checks = {(check["net"], check["branch"]): check for check in stub_checks}
+    for set_name, net_list in net_sets:
+        for net in net_list:
+            if not net.branches:
+                continue
+            full = nets.build(net, proof.FULL)
+            reduced = nets.build(net, proof.PREDICTION, pin_ff=pin_ff)
+            for branch in net.branches:
+                pin = pin_ff[branch.receiver]
+                y1, y2, y3 = reduce.branch_moments(full, branch.name, pin)
+                whole = sum(value for name, _, value in full.ground if full.owner[name] == branch.name)
+                kept = sum(value for name, _, value in reduced.ground if reduced.owner[name] == branch.name)
+                if branch.name in reduced.stubs:
+                    stub = reduced.stubs[branch.name]
+                    check = checks[(net.name, branch.name)]
+                    elements = [f"{stub.near_ff:.4f}", f"{stub.ohms:.2f}", f"{stub.far_ff - pin:.4f}",
+                                f"{check['frequency_hz'] / 1e9:.1f}", f"{check['error_share'] * 100:.3f}"]
+                else:
+                    elements = ["kept whole"] + [""] * 4
+                body.append([
+                    set_name, net.name, branch.name, branch.line, f"{branch.at_um:g}", f"{branch.length_um:g}",
+                    branch.receiver, f"{y1:.4f}", f"{y2:.5g}", f"{y3:.5g}", *elements,
+                    f"{whole + pin:.4f}", f"{kept + pin:.4f}",
+                ])
+    return table(
+        ["Set", "Net", "Branch", "Line", "Point (um)", "Length (um)", "Receiver", "y1 (fF)", "y2 (ohm fF^2)",
+         "y3 (ohm^2 fF^3)", "C_near (fF)", "R (ohm)", "C_far less pin (fF)", "AC check at (GHz)",
+         "AC error (% of abs(Y))", "Total with pin, full (fF)", "Total with pin, reduced (fF)"],
+        body,
+    )
+
+
 # REPORT
 
 def coupled_net_report(command, when, corner, net_sets, layers, holding, holding_dc, records, rows, full_rows, study_rows,
-                    bounds, missed, listed, written, step_net, step_ps):
+                       bounds, missed, listed, written, step_net, step_ps, pin_capacitance=None, stub_checks=(),
+                       stub_misses=()):
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
     holding_rows = []
@@ -208,8 +252,9 @@ def coupled_net_report(command, when, corner, net_sets, layers, holding, holding
     )
     miss_text = "Every other net met every bound." if not missed else (
         "These nets missed a bound and are not listed in signoff/pending, so the run failed.\n\n" + table(
-            ["Net", "Scenario", "Figure", "Measured", "Bound"],
-            [[row["net"], row["scenario"], figure, f"{row[figure]:.4f}", f"{bounds[figure]:g}"] for row, figure in missed],
+            ["Net", "Scenario", "Pin", "Figure", "Measured", "Bound"],
+            [[row["net"], row["scenario"], row["pin"], figure, f"{row[figure]:.4f}", f"{bounds[figure]:g}"]
+             for row, figure in missed],
         )
     )
     parts = [
@@ -220,11 +265,12 @@ def coupled_net_report(command, when, corner, net_sets, layers, holding, holding
         "",
         f"Corner {corner.corner}: VDD {corner.vdd:g} V, header `{corner.header.name}`. Each net was run in its reduced "
         f"form (the prediction: {nets.SEGMENTS['reduced']} segments a line, each reducible quiet line in "
-        f"{reduce.QUIET_SECTIONS} section through its driver's holding resistance), its full form "
+        f"{reduce.QUIET_SECTIONS} section through its driver's holding resistance, each side branch as a pi stub), its full form "
         f"({nets.SEGMENTS['full']} segments a line) and its reference form ({nets.SEGMENTS['reference']} segments a "
         f"line), with the kit's transistor netlists of every other driver and every receiver, at a "
-        f"{spice.MAX_STEP_PS:g} ps maximum step. Where a net has no reducible quiet line, its reduced form is its "
-        f"full form and was run once. Nets: "
+        f"{spice.MAX_STEP_PS:g} ps maximum step. Where a net has no reducible quiet line and no branch, its reduced "
+        f"form is its full form and was run once. Figures are measured at every D pin on the victim, branch pins "
+        f"included. Nets: "
         + ", ".join(f"{net.name} ({set_of[net.name]}, {net.layer}, {net.length_um:g} um, clock slew {net.clock_slew_ps:g} ps)" for net in every_net)
         + ".",
         "",
@@ -247,6 +293,37 @@ def coupled_net_report(command, when, corner, net_sets, layers, holding, holding
         "",
         table(["Driver", "Output held", "Transient (kOhm)", "DC sweep (kOhm)", "Difference (%)"], holding_rows),
         "",
+    ]
+    if pin_capacitance:
+        pin_ff = {cell: value.average_ff for cell, value in pin_capacitance.items()}
+        parts += [
+            "## Receiver D pins",
+            "",
+            f"Each value is the charge that a source delivers to the D pin over a full swing in "
+            f"{receivers.PIN_RAMP_PS:g} ps, divided by VDD, from our own runs with the receiver closed on the level "
+            f"the pin had before the swing. The branch moments take the average of the two edges.",
+            "",
+            pin_table(pin_capacitance),
+            "",
+            "## Branches",
+            "",
+            "Each branch's admittance moments at its point on the line, with its receiver's D pin at the far end, "
+            "and the pi stub of the reduced form. The stub's far node is the receiver pin, so C_far is written less "
+            "the pin, which the receiver adds. The AC check runs the whole branch and the stub, each with the pin as "
+            f"an ideal capacitor, at 1/(2 pi R C_far), and bounds the difference by {proof.STUB_AC_SHARE * 100:g}% of "
+            "the whole branch's abs(Y). The totals include the pin once.",
+            "",
+            branch_table(net_sets, pin_ff, stub_checks),
+            "",
+        ]
+        if stub_misses:
+            parts += [
+                "These stubs missed the AC bound, so their nets were not written as SPEF and the run failed: "
+                + ", ".join(f"{check['net']} branch {check['branch']} ({check['error_share'] * 100:.3f}%)"
+                            for check in stub_misses) + ".",
+                "",
+            ]
+    parts += [
         "## Glitch",
         "",
         glitch_table(rows, full_rows, set_of),

@@ -50,6 +50,19 @@ def node_names(circuit):
             else:
                 spef_name = f"{line.name}:{index}"
             names[circuit.node(line.name, index)] = (line.name, spef_name)
+        # A branch's inner nodes are numbered on from the line's last node,
+        # and its far node is its receiver's D pin.
+        number = circuit.last_index(line.name)
+        for branch in circuit.net.branches_of(line.name):
+            pin = kit.receiver(branch.receiver)
+            last = circuit.last_index(branch.name)
+            for index in range(1, last + 1):
+                if index == last:
+                    spef_name = f"branch_{branch.name}:{pin.data}"
+                else:
+                    number += 1
+                    spef_name = f"{line.name}:{number}"
+                names[circuit.node(branch.name, index)] = (line.name, spef_name)
     return names
 
 
@@ -88,7 +101,9 @@ def spef_text(circuit):
         "*L_UNIT 1 HENRY",
         "",
         f"// net {net.name} on {net.layer}, {net.length_um:g} um, {circuit.form} form, {circuit.segments} segments a line"
-        + "".join(f", line {line} in {sections} sections" for line, sections in circuit.reduced.items()),
+        + "".join(f", line {line} in {sections} sections" for line, sections in circuit.reduced.items())
+        + "".join(f", branch {branch} as a pi stub" for branch in circuit.stubs)
+        + "".join(f", branch {branch} kept whole" for branch in circuit.whole_branches),
         "",
     ]
     for line in net.lines:
@@ -116,8 +131,12 @@ def spef_text(circuit):
             "*CONN",
             f"*I driver_{line.name}:{driver.output} O *D {line.driver}",
             f"*I receiver_{line.name}:{receiver.data} I *D {line.receiver}",
-            "*CAP",
         ]
+        text += [
+            f"*I branch_{branch.name}:{kit.receiver(branch.receiver).data} I *D {branch.receiver}"
+            for branch in net.branches_of(line.name)
+        ]
+        text += ["*CAP"]
         entries = [f"{node} {number(femtofarads)}" for node, femtofarads in ground]
         entries += [f"{node} {other} {number(femtofarads)}" for node, other, femtofarads in coupling]
         text += [f"{index} {entry}" for index, entry in enumerate(entries, 1)]
@@ -140,6 +159,9 @@ def verilog_text(circuit):
     for line in net.lines:
         inputs += [f"latch_clock_{line.name}", f"data_{line.name}"]
         outputs.append(f"q_{line.name}")
+    for branch in net.branches:
+        inputs.append(f"latch_clock_{branch.name}")
+        outputs.append(f"q_{branch.name}")
 
     text = [
         f"// net {net.name}: the drivers and receivers of its {circuit.form} form SPEF",
@@ -160,6 +182,12 @@ def verilog_text(circuit):
             f"  {line.receiver} receiver_{line.name} "
             f"(.{receiver.clock}(latch_clock_{line.name}), .{receiver.data}({line.name}), .{receiver.output}(q_{line.name}));"
         )
+        for branch in net.branches_of(line.name):
+            pin = kit.receiver(branch.receiver)
+            text.append(
+                f"  {branch.receiver} branch_{branch.name} "
+                f"(.{pin.clock}(latch_clock_{branch.name}), .{pin.data}({line.name}), .{pin.output}(q_{branch.name}));"
+            )
     text += ["endmodule", ""]
     return "\n".join(text)
 

@@ -164,6 +164,29 @@ def check_level_before(points, level, edge_ps, what):
         raise SpiceError(f"{what}: the clock reaches level {level} at {reached:g} ps, not before the measured edge at {edge_ps:g} ps")
 
 
+def receiver_entry(circuit, plan, kind, name, cell):
+    # Each receiver has its own latch clock, so that a branch's receiver may
+    # be transparent on the other clock level from the line's.
+    net = circuit.net
+    receiver = kit.receiver(cell)
+    transparent = receiver.transparent_clock
+    closed_level = 1 - transparent if net.latch == "closed" else transparent
+    points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + plan.ramp_ps, closed_level)]
+    check_level_before(points, closed_level, plan.measured_edge_ps, f"net {net.name}, {kind} {name}")
+    pin = circuit.receiver_node(name)
+    return {
+        "kind": kind,
+        "name": name,
+        "cell": cell,
+        "pin": pin,
+        "latch_clock": pwl(points),
+        "nodes": ports(cell, {
+            "VSS": "0", "VDD": "vdd", receiver.clock: f"latch_clock_{name}", receiver.data: pin,
+            receiver.output: f"q_{name}",
+        }),
+    }
+
+
 def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
     net = circuit.net
     plan = timing(net, chosen)
@@ -176,40 +199,39 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
             (edge + line.clock_offset_ps + ramp, 1),
         ])
         driver = kit.driver(line.driver)
-        receiver = kit.receiver(line.receiver)
         start, end = scenario.level(line.name)
         held = line.name in circuit.reduced
         if held and start != end:
             raise SpiceError(f"net {net.name}, {scenario.name}: reduced line {line.name} must hold its level")
-        cells.update((line.receiver,) if held else (line.driver, line.receiver))
+        if not held:
+            cells.add(line.driver)
         data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
-        transparent = receiver.transparent_clock
-        closed_level = 1 - transparent if net.latch == "closed" else transparent
-        latch_points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + ramp, closed_level)]
-        check_level_before(latch_points, closed_level, edge, f"net {net.name}, receiver of line {line.name}")
-        first, last = circuit.driver_node(line.name), circuit.receiver_node(line.name)
+        first = circuit.driver_node(line.name)
+        receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver)]
+        receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver)
+                      for branch in net.branches_of(line.name)]
+        cells.update(entry["cell"] for entry in receivers)
         lines.append({
             "name": line.name,
             # A reduced quiet line's driver is its holding resistance to the held rail.
             "holding": (f"rhold_{line.name} {first} {'vdd' if start else '0'} "
                         f"{holding_resistance(line.driver, start, chosen):.6g}") if held else "",
             "driver": line.driver,
-            "receiver": line.receiver,
             "clock": clock,
             "data": pwl([(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]),
-            "latch_clock": pwl(latch_points),
             "driver_nodes": ports(line.driver, {
                 "VSS": "0", "VDD": "vdd", driver.clock: f"clock_{line.name}", driver.data: f"data_{line.name}", driver.output: first,
             }),
-            "receiver_nodes": ports(line.receiver, {
-                "VSS": "0", "VDD": "vdd", receiver.clock: f"latch_clock_{line.name}", receiver.data: last,
-                receiver.output: f"q_{line.name}",
-            }),
+            "receivers": receivers,
         })
         nodesets.append((first, start * chosen.vdd))
-        levels.append((f"level_{line.name}_edge", last, edge))
-        levels.append((f"level_{line.name}_end", last, stop))
-        vectors.extend([f"v({first})", f"v({last})"])
+        vectors.append(f"v({first})")
+        for entry in receivers:
+            levels.append((f"level_{entry['name']}_edge", entry["pin"], edge))
+            levels.append((f"level_{entry['name']}_end", entry["pin"], stop))
+            # Every D pin on the victim is measured, and each other line's end is kept.
+            if entry["kind"] == "receiver" or line.name == net.victim:
+                vectors.append(f"v({entry['pin']})")
     text = render(
         "coupled_net.sp.j2",
         title=f"idle-aggressor net {net.name}, {circuit.form} form, {scenario.name} at {chosen.corner}",

@@ -48,7 +48,7 @@ def test_garbled_miss_row_raises(case, message):
 # GATE
 
 def glitch_rows(errors):
-    return [{"net": net, "scenario": "glitch_high_fall", "kind": "glitch", "glitch_error_pct_vdd": error}
+    return [{"net": net, "scenario": "glitch_high_fall", "kind": "glitch", "pin": "receiver", "glitch_error_pct_vdd": error}
             for net, error in errors.items()]
 
 

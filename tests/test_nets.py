@@ -86,7 +86,7 @@ def test_inner_nodes_get_a_whole_segment_ground():
         for line in circuit.net.lines:
             ground, _ = segment_values(circuit, line.name)
             _, inner = end_and_inner(circuit, line.name)
-            found = [farads for _, node, farads in circuit.ground if node in inner]
+            found = [farads for name, node, farads in circuit.ground if node in inner and circuit.owner[name] == line.name]
             assert found == pytest.approx([ground] * (circuit.segments - 1), rel=1e-9)
 
 
@@ -125,7 +125,9 @@ def test_every_segment_resistor_is_an_equal_share():
         layer = layer_of(circuit.net)
         share = circuit.net.length_um / circuit.segments * layer.resistance_kohm_per_um * 1000.0
         count = len(circuit.net.lines) * circuit.segments
-        assert [ohms for _, _, _, ohms in circuit.resistors] == pytest.approx([share] * count, rel=1e-9)
+        lines = {line.name for line in circuit.net.lines}
+        found = [ohms for name, _, _, ohms in circuit.resistors if circuit.owner[name] in lines]
+        assert found == pytest.approx([share] * count, rel=1e-9)
 
 
 # NET SETS

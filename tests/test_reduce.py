@@ -78,7 +78,8 @@ def test_switching_lines_are_never_reducible():
 
 @pytest.mark.parametrize("net", EVERY_NET, ids=lambda net: net.name)
 def test_reduced_and_full_totals_agree(net):
-    full, reduced = nets.build(net, "full"), nets.build(net, "reduced")
+    # A made-up pin capacitance: a line's own totals do not take it.
+    full, reduced = nets.build(net, "full"), nets.build(net, "reduced", pin_ff={"DHLx1_ASAP7_75t_R": 0.5})
     for line in net.lines:
         assert reduced.totals(line.name) == pytest.approx(full.totals(line.name), rel=1e-12)
 

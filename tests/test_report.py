@@ -2,7 +2,9 @@ from datetime import datetime, timezone
 from pathlib import Path
 from types import SimpleNamespace
 
-from idle_aggressor import nets, proof, report, wires
+import pytest
+
+from idle_aggressor import nets, proof, receivers, report, wires
 from idle_aggressor.specification import Miss
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -117,28 +119,28 @@ def row_of(text, *keys):
 
 def test_report_glitch_errors():
     text = render()
-    assert row_of(text, "glitch_high_fall")[3:8] == ["130.00", "125.10", "123.00", "1.0000", "0.3000"]
-    assert row_of(text, "glitch_low_rise")[3:8] == ["90.00", "92.80", "93.50", "0.5000", "0.1000"]
+    assert row_of(text, "glitch_high_fall")[4:9] == ["130.00", "125.10", "123.00", "1.0000", "0.3000"]
+    assert row_of(text, "glitch_low_rise")[4:9] == ["90.00", "92.80", "93.50", "0.5000", "0.1000"]
 
 
 def test_report_delay_and_pushout_errors():
     text = render()
-    assert row_of(text, "delay_rise_quiet", "late")[4:9] == ["204.00", "201.00", "200.00", "0.4000", "0.1000"]
-    assert row_of(text, "delay_rise_same")[4:] == [
+    assert row_of(text, "delay_rise_quiet", "late")[5:10] == ["204.00", "201.00", "200.00", "0.4000", "0.1000"]
+    assert row_of(text, "delay_rise_same")[5:] == [
         "150.00", "150.00", "150.00", "0.0000", "0.0000", "-54.00", "-50.00", "0.8000", "0.2000"]
-    assert row_of(text, "delay_rise_opposite")[4:] == [
+    assert row_of(text, "delay_rise_opposite")[5:] == [
         "300.00", "298.00", "298.00", "0.1342", "0.0000", "96.00", "98.00", "0.2041", "0.1020"]
-    assert row_of(text, "delay_fall_same")[4:] == [
+    assert row_of(text, "delay_fall_same")[5:] == [
         "140.00", "141.00", "141.00", "0.1418", "0.0000", "-40.00", "-39.00", "0.2564", "0.0000"]
-    assert row_of(text, "delay_fall_opposite")[4:] == [
+    assert row_of(text, "delay_fall_opposite")[5:] == [
         "230.00", "226.00", "226.00", "0.3540", "0.0000", "50.00", "46.00", "0.8696", "0.0000"]
 
 
 def test_report_worst_figures():
     text = render()
-    assert row_of(text, "glitch_error_pct_vdd")[1:] == ["1.0000", "3", "m4_l160, glitch_high_fall"]
+    assert row_of(text, "glitch_error_pct_vdd")[1:] == ["1.0000", "3", "m4_l160, glitch_high_fall, pin receiver"]
     assert row_of(text, "delay_error_ratio")[1:3] == ["0.4000", "1"]
-    assert row_of(text, "pushout_error_ratio")[1:] == ["0.8696", "1", "m4_l160, delay_fall_opposite, late"]
+    assert row_of(text, "pushout_error_ratio")[1:] == ["0.8696", "1", "m4_l160, delay_fall_opposite, pin receiver, late"]
 
 
 def test_report_holding_resistance():
@@ -166,3 +168,76 @@ def test_report_names_a_listed_net():
     text = render({"m4_l160": miss})
     assert row_of(text, "m4_l160", "glitch_error_pct_vdd", "3.41")[3:] == ["3", "make proof", "1.0000"]
     assert "Written as SPEF: none (left out: m4_l160)." in text
+
+
+# BRANCHES
+# m4_l135_vbr with fixed figures: the branch pin's reduced peak 104 mV
+# against a reference 100 mV, an error of 4 / 700 = 0.5714% of VDD; the
+# victim receiver's 103 mV against 100 mV, 0.4286%. Pin capacitance 0.50 fF
+# on the rise and 0.46 fF on the fall: average 0.48, fall over rise 0.920.
+
+BRANCH_PEAKS = {"reduced": (0.103, 0.104), "full": (0.1005, 0.1006), "reference": (0.100, 0.100)}
+PIN = {"DHLx1_ASAP7_75t_R": receivers.PinCapacitance(0.50, 0.46)}
+
+
+def branch_records(net):
+    records = []
+    for form in FORMS:
+        for scenario in nets.scenarios(net):
+            record = {"net": net.name, "form": form, "scenario": scenario.name, "kind": scenario.kind,
+                      "senses": scenario.senses, "baseline": scenario.baseline, "sections": None,
+                      "max_step_ps": 2.0, "cpu_s": 1.0}
+            if scenario.kind == "glitch":
+                receiver, side = BRANCH_PEAKS[form]
+                record.update(peak_v=receiver, width_s=100 * PS, overshoot_v=0.001)
+                record["branch_pins"] = {"side": {"peak_v": side, "width_s": 90 * PS, "overshoot_v": 0.002}}
+            else:
+                record.update(delay_early_s=200 * PS, delay_late_s=200 * PS)
+                record["branch_pins"] = {"side": {"delay_early_s": 210 * PS, "delay_late_s": 210 * PS}}
+            records.append(record)
+    return records
+
+
+def render_branch(stub_error=0.005):
+    net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == "m4_l135_vbr")
+    records = branch_records(net)
+    corner = SimpleNamespace(corner="tt", vdd=VDD, header=Path("header_tt.sp"))
+    limits = {"glitch_error_pct_vdd": 3.0, "delay_error_ratio": 1.0, "pushout_error_ratio": 1.0}
+    check = {"net": net.name, "branch": "side", "frequency_hz": 60.7e9, "error_share": stub_error}
+    return report.coupled_net_report(
+        command="make proof", when=datetime(2026, 1, 1, tzinfo=timezone.utc), corner=corner,
+        net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], holding=HOLDING, holding_dc=HOLDING_DC,
+        records=records, rows=proof.compare(records, VDD), full_rows=proof.compare(records, VDD, proof.FULL),
+        study_rows={}, bounds=limits, missed=[], listed={}, written=[net.name], step_net=None, step_ps=0.5,
+        pin_capacitance=PIN, stub_checks=[check], stub_misses=[check] if stub_error > proof.STUB_AC_SHARE else [],
+    )
+
+
+def test_report_gives_every_victim_pin_its_row():
+    text = render_branch()
+    assert row_of(text, "glitch_high_fall", "receiver")[4:9] == ["103.00", "100.50", "100.00", "0.4286", "0.0714"]
+    assert row_of(text, "glitch_high_fall", "side")[4:9] == ["104.00", "100.60", "100.00", "0.5714", "0.0857"]
+    assert row_of(text, "delay_rise_quiet", "side", "late")[5:8] == ["210.00", "210.00", "210.00"]
+
+
+def test_report_worst_names_the_branch_pin():
+    assert row_of(render_branch(), "glitch_error_pct_vdd")[1:] == ["0.5714", "3", "m4_l135_vbr, glitch_high_fall, pin side"]
+
+
+def test_report_pin_capacitance():
+    assert row_of(render_branch(), "DHLx1_ASAP7_75t_R", "0.5000")[1:] == ["0.5000", "0.4600", "0.4800", "0.920"]
+
+
+def test_report_branch_stub_and_totals():
+    row = row_of(render_branch(), "m4_l135_vbr", "side", "victim")
+    near, ohms, far_less_pin = row[10:13]
+    assert row[13:15] == ["60.7", "0.500"]
+    # The reduced total with the pin once equals the full one with the pin once.
+    assert row[15] == row[16]
+    assert float(near) + float(far_less_pin) + 0.48 == pytest.approx(float(row[7]), abs=2e-4)
+    assert float(ohms) > 0
+
+
+def test_report_names_a_stub_over_the_ac_bound():
+    text = render_branch(stub_error=0.03)
+    assert "m4_l135_vbr branch side (3.000%)" in text

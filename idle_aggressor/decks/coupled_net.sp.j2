@@ -19,8 +19,10 @@ vclock_{{ line.name }} clock_{{ line.name }} 0 pwl({{ line.clock }})
 vdata_{{ line.name }} data_{{ line.name }} 0 pwl({{ line.data }})
 x_driver_{{ line.name }} {{ line.driver_nodes }} {{ line.driver }}
 {% endif %}
-vlatch_{{ line.name }} latch_clock_{{ line.name }} 0 pwl({{ line.latch_clock }})
-x_receiver_{{ line.name }} {{ line.receiver_nodes }} {{ line.receiver }}
+{% for receiver in line.receivers %}
+vlatch_{{ receiver.name }} latch_clock_{{ receiver.name }} 0 pwl({{ receiver.latch_clock }})
+x_{{ receiver.kind }}_{{ receiver.name }} {{ receiver.nodes }} {{ receiver.cell }}
+{% endfor %}
 {% endfor %}
 
 * WIRES

@@ -153,3 +153,78 @@ name = "above"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 role = "quiet"
+
+# A branch of the victim near its driver, two segments of 25 from the driver pin.
+[[net]]
+name = "m4_l150_vbd"
+layer = "M4"
+length_um = 150
+clock_slew_ps = 20
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "victim"
+at_um = 12
+length_um = 30
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A branch of the victim near its receiver, two segments of 25 before the receiver pin.
+[[net]]
+name = "m4_l210_vbr"
+layer = "M4"
+length_um = 210
+clock_slew_ps = 20
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "victim"
+at_um = 193.2
+length_um = 40
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A branch of the aggressor at the middle of the net.
+[[net]]
+name = "m4_l80_ab"
+layer = "M4"
+length_um = 80
+clock_slew_ps = 20
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "aggressor"
+at_um = 38.4
+length_um = 50
+receiver = "DHLx1_ASAP7_75t_R"

@@ -151,3 +151,78 @@ name = "quiet"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 role = "quiet"
+
+# A branch of the victim near its driver, two segments of 25 from the driver pin.
+[[net]]
+name = "m4_l175_vbd"
+layer = "M4"
+length_um = 175
+clock_slew_ps = 40
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "victim"
+at_um = 14
+length_um = 35
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A branch of the victim near its receiver, two segments of 25 before the receiver pin. The branch bench runs it in CI.
+[[net]]
+name = "m4_l135_vbr"
+layer = "M4"
+length_um = 135
+clock_slew_ps = 40
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "victim"
+at_um = 124.2
+length_um = 45
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A branch of the aggressor at the middle of the net.
+[[net]]
+name = "m4_l90_ab"
+layer = "M4"
+length_um = 90
+clock_slew_ps = 40
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "aggressor"
+at_um = 43.2
+length_um = 30
+receiver = "DHLx1_ASAP7_75t_R"

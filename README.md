@@ -2,7 +2,7 @@
 
 idle-aggressor tells a reliability engineer whether a glitch on a long coupled ASAP7 net reaches a latch or flip-flop D pin, and how far the net's delay moves when its neighbours switch. It builds coupled RC models of a net, predicts peak glitch, glitch width, stage delay and push-out, writes the net as SPEF with a matching Verilog netlist, and proves every figure against ngspice runs of the kit's own transistor netlists.
 
-This release covers two and three parallel lines on one layer, each driven by DFFHQNx1_ASAP7_75t_R (QN) and received by DHLx1_ASAP7_75t_R (D), at the tt corner. A quiet neighbour of the victim is reduced through its driver's holding resistance. What is not built yet stands in `signoff/pending`.
+This release covers two and three parallel lines on one layer, each driven by DFFHQNx1_ASAP7_75t_R (QN) and received by DHLx1_ASAP7_75t_R (D), with side branches to further DHLx1_ASAP7_75t_R receivers, at the tt corner. A quiet neighbour of the victim is reduced through its driver's holding resistance, and each side branch becomes a pi stub. What is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -16,7 +16,7 @@ Each target first installs what it needs into `build/venv`, so on a fresh machin
 
 ## What a run computes
 
-A net is read from a TOML net set and built in three forms. The reduced form is our prediction: 25 RC-pi segments a line, and each quiet line that no aggressor touches merged into one section behind its driver's holding resistance. The full form has 25 segments on every line, and the reference form 100. Every form runs in ngspice with the transistor netlists of every receiver and of every driver that it keeps, in these scenarios:
+A net is read from a TOML net set and built in three forms. The reduced form is our prediction: 25 RC-pi segments a line, each quiet line that no aggressor touches merged into one section behind its driver's holding resistance, and each side branch as a pi stub from its admittance moments. The full form has 25 segments on every line and branch, and the reference form 100. Every form runs in ngspice with the transistor netlists of every receiver and of every driver that it keeps, in these scenarios:
 
 | Scenario | Victim | Aggressor | Figures |
 |---|---|---|---|
@@ -26,13 +26,13 @@ A net is read from a TOML net set and built in three forms. The reduced form is 
 | `delay_{rise,fall}_same` | rises or falls | switches the same way | stage delay, speed-up |
 | `delay_{rise,fall}_opposite` | rises or falls | switches the other way | stage delay, push-out |
 
-A quiet line holds the victim's starting level in every scenario, and a net whose other lines are all quiet has the two quiet delay scenarios only.
+A quiet line holds the victim's starting level in every scenario, and a net whose other lines are all quiet has the two quiet delay scenarios only. Figures are measured at every D pin on the victim, its branches' receivers included.
 
 The method, its timeline and its measurements are described in `doc/method.rst`. A run writes:
 
 | Output | Holds |
 |---|---|
-| `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, every figure of both forms with its error, worst figures, the step comparison, run cost |
+| `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each branch's moments, stub and AC check, every figure of both forms at every victim pin with its error, worst figures, the step comparison, run cost |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/runs/` | one folder a run: deck, ngspice log, waveform file |
 
@@ -50,6 +50,7 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `latch` | `closed` (default) or `transparent`: receiver state from just before the measured edge |
 | `scenarios` | `glitch`, `delay` or both (default) |
 | `[[net.line]]` | `name`, `driver`, `receiver`, in their order across the channel, two or three lines; `role` on a line other than the victim: `aggressor` (default) or `quiet`; `clock_offset_ps` delays a line's clock |
+| `[[net.branch]]` | `name`, `line`, `at_um` (an inner node of the 25-segment line, from the driver pin), `length_um`, `receiver` |
 
 `tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set.
 
@@ -65,8 +66,8 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `signoff` | the project's sign-off |
 | Python 3.11 | numpy, jinja2, joblib and pytest, pinned in `pyproject.toml` |
 
-`signoff run signoff/crosstalk.toml` judges the benches `glitch` and `delay` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own push-out row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
+`signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay` and `branch` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file), our own push-out row and the branch bench's two rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
 
-The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores: both run m4_l110_avq, the shortest proof net with a quiet neighbour. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
+The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and the branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
 
 The other Python packages of the project's plan (scipy, pandas, matplotlib, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
