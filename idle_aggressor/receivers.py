@@ -95,7 +95,7 @@ def receiver_deck(cell, chosen):
         "nodes": spice.ports(cell, {"VSS": "0", "VDD": "vdd", role.clock: "clock", role.data: "pin", role.output: "out"}),
     }
     title = f"idle-aggressor {role.data} pin capacitance of {cell}, closed, at {chosen.corner}"
-    text = pin_deck(chosen, title, receiver, None, spice.cell_files([cell], chosen), levels)
+    text = pin_deck(chosen, title, receiver, None, spice.cell_files([cell], chosen, bench_cell=False), levels)
     return text, [name for name, _ in levels]
 
 

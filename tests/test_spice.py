@@ -366,3 +366,36 @@ def test_every_receiver_clock_of_the_decks_reaches_its_level_before_the_edge(lat
             source = next(row for row in text.splitlines() if row.startswith(f"vlatch_{line.name} "))
             times = [float(word.rstrip("p")) for word in source.split("pwl(")[1].split()[0::2]]
             assert max(times) < plan.measured_edge_ps
+
+
+# CELL FILES UNDER SIGNOFF
+
+def signoff_setting(setting, tmp_path, text):
+    netlist = tmp_path / "signoff_cells.sp"
+    netlist.write_text(text)
+    return dataclasses.replace(setting, signoff_netlist=netlist)
+
+
+def test_signoff_netlist_serves_the_cell_it_defines(setting, tmp_path):
+    chosen = signoff_setting(setting, tmp_path, f".subckt {DRIVER} VSS VDD CLK D QN\n.ends\n")
+    files = spice.cell_files([DRIVER, "DHLx1_ASAP7_75t_R"], chosen)
+    assert files[0] == chosen.signoff_netlist
+    assert [path.name for path in files[1:]] == ["DHLx1_ASAP7_75t_R.sp"]
+
+
+def test_deck_without_the_bench_cell_is_refused(setting, tmp_path):
+    chosen = signoff_setting(setting, tmp_path, f".subckt {DRIVER} VSS VDD CLK D QN\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="defines none of the cells"):
+        spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen)
+
+
+def test_deck_that_need_not_hold_the_bench_cell_takes_our_own(setting, tmp_path):
+    chosen = signoff_setting(setting, tmp_path, f".subckt {DRIVER} VSS VDD CLK D QN\n.ends\n")
+    files = spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen, bench_cell=False)
+    assert [path.name for path in files] == ["DHLx1_ASAP7_75t_R.sp"]
+
+
+def test_missing_signoff_netlist_is_refused(setting, tmp_path):
+    chosen = dataclasses.replace(setting, signoff_netlist=tmp_path / "absent.sp")
+    with pytest.raises(spice.SpiceError, match="does not exist"):
+        spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen, bench_cell=False)
