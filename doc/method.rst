@@ -61,6 +61,53 @@ With nothing below or above, an M4 edge line takes 0.0433 fF/um of ground and 0.
 
 The report prints every layer's values for each context used, with the file and line each came from, and each line's total capacitance per um beside ``setRC.tcl``'s. ``setRC.tcl`` gives one R and one C per layer for routing estimates (M4: 20.31 ohm/um and 0.189 fF/um). It is reported beside ours and enters no net.
 
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Role
+     - Pins used
+     - Held and switching
+   * - DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R
+     - driver, QN
+     - CLK, D, QN
+     - the value is clocked in at the first edge and shown at the measured edge
+   * - ICGx2_ASAP7_75t_R
+     - driver, GCLK
+     - CLK, ENA, GCLK, SE tied low
+     - a switching gate is enabled and GCLK follows CLK; a quiet gate is gated (ENA low) and holds GCLK low
+   * - DHLx1_ASAP7_75t_R
+     - receiver, D
+     - CLK, D, Q
+     - a latch, transparent while CLK is high, closed with CLK low
+   * - DLLx1_ASAP7_75t_R
+     - receiver, D
+     - CLK, D, Q
+     - a latch, transparent while CLK is low, closed with CLK high
+   * - SDFHx2_ASAP7_75t_R
+     - receiver, D
+     - CLK, D, QN, SE and SI tied low
+     - a flip-flop, CLK held low through the run
+
+A cell's role names each of its pins once, and every pin of the kit netlist must have a role or a tie. A role that names a pin the cell lacks, or leaves one unconnected, is an error. Instances take their nodes in the netlist's pin order.
+
+A clock gate's GCLK is CLK and the enable latched while CLK is low, so GCLK can stay high only while CLK is high. Its clock therefore follows the level it must show.
+
+- A gate whose GCLK rises at the measured edge is enabled, and its CLK stays low until that edge.
+- A gate whose GCLK falls there is enabled, its CLK rises at the first edge and falls at the measured edge. A clock-gate victim that falls is timed from that falling edge.
+- A quiet gate, and a gate beside a quiet-delay victim, is gated and holds GCLK low whatever the victim holds.
+- A victim gate held high would need its CLK high past its own clock edge, so a net with a clock-gate victim and glitch scenarios is refused.
+
+A flip-flop receiver is never transparent, so a net that keeps its receivers transparent cannot have one.
+
+Characterisation
+----------------
+
+Each run first measures every cell it uses once, in runs of their own, and keeps the figures in a small table, ``cells/CORNER.json`` in the build folder. Net building, the timeline and the reductions take their values from that table, and rendering a deck runs no simulation.
+
 Run timeline
 ------------
 
@@ -72,13 +119,13 @@ A deck is rendered from ``idle_aggressor/decks/coupled_net.sp.j2``. Every line h
    * - Time
      - Event
    * - 0
-     - operating point: drivers' clocks low, receivers transparent
+     - operating point: drivers' clocks low, latches transparent
    * - 20 ps
-     - first rising edge, which clocks each driver's starting value in
+     - first rising edge, which clocks each flip-flop driver's starting value in and raises the clock of a gate that starts high
    * - 120 ps
      - data inputs move to the final values
    * - measured edge less a ramp and 20 ps
-     - each receiver closes, unless the net keeps it transparent
+     - each latch closes, unless the net keeps it transparent
    * - 20 ps plus the settling window
      - measured edge at the victim's driver, and at each other driver after its clock offset
    * - measured edge, latest offset and settling window
@@ -97,7 +144,7 @@ Holding resistance
 
 Each driver's holding resistance is measured in a transient run, because a static clock leaves one of the flip-flop's latches undetermined. The value is clocked in, then the output is pulled by -10 uA and +10 uA in turn, and the resistance is the slope between the two settled levels. It sets the settling window and drives each reduced quiet line.
 
-A DC sweep of +-1 uA at the output gives a second determination where the operating point lands in the held state, which for DFFHQNx1_ASAP7_75t_R is QN high. The report gives both, and a test requires them to agree within 10%.
+A DC sweep of +-1 uA at the output gives a second determination at the one held state where the operating point lands the driver in it. For the flip-flops that is QN high, and for the clock gate GCLK low, which a gated gate holds whatever its clock does. The report gives both, and a test requires them to agree within 10%.
 
 Quiet-aggressor reduction
 -------------------------
@@ -132,9 +179,14 @@ The recursion is checked against hand values on a single RC (y1 = C, y2 = -R C^2
 Receiver D-pin capacitance
 --------------------------
 
-The D-pin capacitance of each receiver on a branch is measured in our own transient run. A source drives the pin over a full swing in 20 ps (16 ps from 10% to 90%), and the capacitance is the charge it delivers over a window around the ramp, divided by VDD. The receiver is closed and holds the level the pin had before the swing, as in the nets. The run first stores a low level and measures the rise, then opens the receiver to store the high level, closes it again and measures the fall. The same deck with an ideal capacitor in place of the receiver must read its value within 1% on both edges.
+The D-pin capacitance of each receiver is measured in our own transient run. A source drives the pin over a full swing in 20 ps (16 ps from 10% to 90%), and the capacitance is the charge it delivers over a window around the ramp, divided by VDD. A latch is closed and holds the level the pin had before the swing, as in the nets. Its run first stores a low level and measures the rise, then opens the latch to store the high level, closes it again and measures the fall. A flip-flop's clock stays low, and its output must not move in either window. The same deck with an ideal capacitor in place of the receiver must read its value within 1% on both edges.
 
-The branch moments take the average of the rise and fall values. The report gives both edges and their ratio.
+A branch's pi stub in a run takes the pin capacitance of the edge that the scenario drives at its pin. That is the line's own edge where it switches, and the edge away from its rail where it is held. The stub in SPEF takes the average of the two, because SPEF holds one stub a branch and STA adds the pin from Liberty. The report gives both edges and their ratio.
+
+Driver loads
+------------
+
+Each line's load on its driver is its full form's wire and branch capacitance, coupling counted to ground, and its receivers' average D-pin capacitance. The report compares it with max_capacitance of the driver's output, read from the kit's Liberty at each run, and flags a load over it. A flagged net is still run and proved.
 
 Scenarios and measurements
 --------------------------

@@ -5,7 +5,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import kit, measure, moments, nets, proof, receivers, reduce, report, spef, specification, spice, wires
+from . import cells, kit, measure, moments, nets, proof, reduce, report, spef, specification, spice, wires
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
@@ -25,7 +25,7 @@ def bounds(config):
     return {figure: specification.bound(config, figure) for kind in FIGURES.values() for figure in kind}
 
 
-def write_spef_set(net_list, left_out, spef_dir, pin_ff):
+def write_spef_set(net_list, left_out, spef_dir, table):
     written = []
     for net in net_list:
         if net.name in left_out:
@@ -33,7 +33,7 @@ def write_spef_set(net_list, left_out, spef_dir, pin_ff):
             for suffix in (".spef", ".v"):
                 (spef_dir / f"{net.name}{suffix}").unlink(missing_ok=True)
             continue
-        circuit = nets.build(net, proof.PREDICTION, pin_ff=pin_ff)
+        circuit = nets.build(net, proof.PREDICTION, pin_ff=proof.average_pin_ff(net, table))
         spef.write_spef(circuit, spef_dir / f"{net.name}.spef")
         spef.write_verilog(circuit, spef_dir / f"{net.name}.v")
         written.append(net.name)
@@ -42,22 +42,43 @@ def write_spef_set(net_list, left_out, spef_dir, pin_ff):
 
 # RUN
 
+def characterise(net_list, chosen, workers):
+    drivers = {line.driver for net in net_list for line in net.lines}
+    receiver_cells = {line.receiver for net in net_list for line in net.lines}
+    receiver_cells |= {branch.receiver for net in net_list for branch in net.branches}
+    return cells.characterise(drivers, receiver_cells, chosen, workers)
+
+
+def driver_loads(net_list, table, liberty):
+    loads = []
+    for net in net_list:
+        circuit = nets.build(net, proof.FULL)
+        for line in net.lines:
+            owners = {line.name} | {branch.name for branch in net.branches_of(line.name)}
+            nodes = {node for owner in owners for node in circuit.nodes(owner)}
+            wire = sum(value for name, _, value in circuit.ground if circuit.owner[name] in owners)
+            wire += sum(value for _, a, b, value in circuit.coupling if a in nodes or b in nodes)
+            receivers = [line.receiver] + [branch.receiver for branch in net.branches_of(line.name)]
+            role = kit.driver(line.driver)
+            loads.append({
+                "net": net.name, "line": line.name, "driver": line.driver, "wire_ff": wire,
+                "pins_ff": sum(table.pin(cell).average_ff for cell in receivers),
+                "max_ff": kit.max_capacitance(liberty, line.driver, role.output),
+            })
+    return loads
+
+
 def run(arguments):
     chosen = spice.setting(arguments.corner)
     net_sets = [(Path(path).stem, nets.read_net_set(path)) for path in arguments.nets]
     every_net = [net for _, net_list in net_sets for net in net_list]
     layers = list({nets.wire(net).table: nets.wire(net) for net in every_net}.values())
-    drivers = sorted({line.driver for net in every_net for line in net.lines})
-    holding = {(cell, level): spice.holding_resistance(cell, level, chosen) for cell in drivers for level in (0, 1)}
-    holding_dc = {(cell, 1): spice.holding_resistance_dc(cell, 1, chosen) for cell in drivers}
-    branch_cells = sorted({branch.receiver for net in every_net for branch in net.branches})
-    pin_capacitance = {cell: receivers.pin_capacitance(cell, chosen) for cell in branch_cells}
-    pin_ff = {cell: value.average_ff for cell, value in pin_capacitance.items()}
+    table = characterise(every_net, chosen, arguments.workers)
     stub_checks = [
-        proof.stub_check(net, branch.name, pin_ff, chosen)
+        proof.stub_check(net, branch.name, proof.average_pin_ff(net, table), chosen)
         for net in every_net
         for branch in net.branches
-        if branch.name in nets.build(net, proof.PREDICTION, pin_ff=pin_ff).stubs
+        if branch.name in nets.build(net, proof.PREDICTION, pin_ff=proof.average_pin_ff(net, table)).stubs
     ]
     stub_misses = [check for check in stub_checks if check["error_share"] > proof.STUB_AC_SHARE]
 
@@ -73,7 +94,7 @@ def run(arguments):
             proof.Job(step_net, proof.PREDICTION, scenario, STEP_CHECK_PS)
             for scenario in nets.scenarios(step_net)
         ]
-    records = proof.simulate(jobs, chosen, arguments.workers)
+    records = proof.simulate(jobs, chosen, table, arguments.workers)
     rows = proof.compare(records, chosen.vdd)
     full_rows = proof.compare(records, chosen.vdd, proof.FULL)
     study_rows = {reduce.QUIET_SECTIONS: [row for row in rows if row["net"] in {job.net.name for job in study}]}
@@ -86,7 +107,7 @@ def run(arguments):
     missed = proof.misses(kept, limits)
     spef_dir = Path(arguments.spef_dir)
     failed = set(left_out) | {row["net"] for row, _ in missed} | {check["net"] for check in stub_misses}
-    written = write_spef_set(every_net, failed, spef_dir, pin_ff)
+    written = write_spef_set(every_net, failed, spef_dir, table)
 
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = report.coupled_net_report(
@@ -95,8 +116,7 @@ def run(arguments):
         corner=chosen,
         net_sets=net_sets,
         layers=layers,
-        holding=holding,
-        holding_dc=holding_dc,
+        cell_table=table,
         records=records,
         rows=rows,
         full_rows=full_rows,
@@ -107,7 +127,7 @@ def run(arguments):
         written=written,
         step_net=step_net,
         step_ps=STEP_CHECK_PS,
-        pin_capacitance=pin_capacitance,
+        loads=driver_loads(every_net, table, spef.kit_liberty(chosen.corner)),
         stub_checks=stub_checks,
         stub_misses=stub_misses,
     )
@@ -164,7 +184,8 @@ def bench(arguments):
         if arguments.net and plain:
             raise RunFailure(f"bench branch: {', '.join(plain)} carry no branch")
         net_list = [net for net in net_list if net.branches]
-    records = proof.simulate(proof.jobs_for(net_list, BENCH_KINDS[arguments.kind]), chosen, arguments.workers)
+    table = characterise(net_list, chosen, arguments.workers)
+    records = proof.simulate(proof.jobs_for(net_list, BENCH_KINDS[arguments.kind]), chosen, table, arguments.workers)
     rows = proof.compare(records, chosen.vdd)
     if not rows:
         raise RunFailure(f"bench {arguments.kind}: the net sets give no {arguments.kind} scenario")
@@ -260,7 +281,7 @@ def main(argv=None):
         return arguments.function(arguments)
     except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
             spef.SpefError, specification.SpecificationError, proof.GateError, reduce.ReductionError,
-            moments.MomentError, RunFailure) as error:
+            moments.MomentError, cells.CellError, RunFailure) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tempfile
@@ -128,14 +129,6 @@ def pins(cell, flavour="R"):
     return blocks[cell][0]
 
 
-def check_pins(cell, wanted, flavour="R"):
-    ports = pins(cell, flavour)
-    missing = [pin for pin in wanted if pin not in ports]
-    if missing:
-        raise KitError(f"cell {cell} has no pin {', '.join(missing)}; its pins are {' '.join(ports)}")
-    return ports
-
-
 def called_subcircuits(body):
     names = []
     for line in body:
@@ -201,6 +194,10 @@ def corner_header(corner_name):
 
 # CELL ROLES
 
+SUPPLY_PINS = {"VSS": "0", "VDD": "vdd"}
+RAILS = {0: "0", 1: "vdd"}
+
+
 @dataclass(frozen=True)
 class Driver:
     cell: str
@@ -208,6 +205,14 @@ class Driver:
     data: str
     output: str
     inverting: bool
+    # A clock gate's output is its clock and the enable on its data pin,
+    # latched while the clock is low.
+    gate: bool = False
+    # Pins tied to a rail for the whole run, as (pin, level).
+    held: tuple = ()
+
+    def connections(self, clock, data, output):
+        return role_connections(self, {self.clock: clock, self.data: data, self.output: output})
 
 
 @dataclass(frozen=True)
@@ -216,31 +221,134 @@ class Receiver:
     clock: str
     data: str
     output: str
-    transparent_clock: int
+    # The clock level at which a latch is transparent; None for a flip-flop,
+    # which is never transparent and holds its clock low.
+    transparent_clock: int | None
+    held: tuple = ()
+
+    def connections(self, clock, data, output):
+        return role_connections(self, {self.clock: clock, self.data: data, self.output: output})
+
+
+def role_connections(role, signals):
+    found = dict(SUPPLY_PINS)
+    found.update({pin: RAILS[level] for pin, level in role.held})
+    found.update(signals)
+    return found
 
 
 DRIVERS = {
     "DFFHQNx1_ASAP7_75t_R": Driver("DFFHQNx1_ASAP7_75t_R", "CLK", "D", "QN", True),
+    "DFFHQNx3_ASAP7_75t_R": Driver("DFFHQNx3_ASAP7_75t_R", "CLK", "D", "QN", True),
+    "ICGx2_ASAP7_75t_R": Driver("ICGx2_ASAP7_75t_R", "CLK", "ENA", "GCLK", False, gate=True, held=(("SE", 0),)),
 }
 
 RECEIVERS = {
     "DHLx1_ASAP7_75t_R": Receiver("DHLx1_ASAP7_75t_R", "CLK", "D", "Q", 1),
+    "DLLx1_ASAP7_75t_R": Receiver("DLLx1_ASAP7_75t_R", "CLK", "D", "Q", 0),
+    "SDFHx2_ASAP7_75t_R": Receiver("SDFHx2_ASAP7_75t_R", "CLK", "D", "QN", None, held=(("SE", 0), ("SI", 0))),
 }
+
+
+def check_role(role):
+    # A role connects every pin of its cell, each once, and no other.
+    named = ["VSS", "VDD", role.clock, role.data, role.output] + [pin for pin, _ in role.held]
+    repeated = sorted({pin for pin in named if named.count(pin) > 1})
+    if repeated:
+        raise KitError(f"the role of {role.cell} names pin {', '.join(repeated)} twice")
+    if any(isinstance(level, bool) or level not in RAILS for _, level in role.held):
+        raise KitError(f"the role of {role.cell} ties a pin to a level other than 0 or 1: {role.held}")
+    ports = pins(role.cell)
+    unknown = [pin for pin in named if pin not in ports]
+    if unknown:
+        raise KitError(f"cell {role.cell} has no pin {', '.join(unknown)}; its pins are {' '.join(ports)}")
+    loose = [pin for pin in ports if pin not in named]
+    if loose:
+        raise KitError(f"the role of {role.cell} leaves pin {', '.join(loose)} unconnected")
+    return role
 
 
 def driver(cell):
     if cell not in DRIVERS:
         pins(cell)
         raise KitError(f"{cell} is not a driver we model yet; drivers: {', '.join(DRIVERS)}")
-    role = DRIVERS[cell]
-    check_pins(cell, ["VSS", "VDD", role.clock, role.data, role.output])
-    return role
+    return check_role(DRIVERS[cell])
 
 
 def receiver(cell):
     if cell not in RECEIVERS:
         pins(cell)
         raise KitError(f"{cell} is not a receiver we model yet; receivers: {', '.join(RECEIVERS)}")
-    role = RECEIVERS[cell]
-    check_pins(cell, ["VSS", "VDD", role.clock, role.data, role.output])
-    return role
+    return check_role(RECEIVERS[cell])
+
+
+# KIT LIBERTY
+
+LIBERTY_COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
+LIBERTY_TOKEN = re.compile(r"\b(\w+)\s*\(([^(){}]*)\)\s*\{|\{|\}")
+LIBERTY_MAX_CAPACITANCE = re.compile(r"\bmax_capacitance\s*:\s*([^;]*);")
+
+
+def top_groups(text, where):
+    # The groups at the top level of text, as (kind, name, body, own text),
+    # where the own text leaves out the body's nested groups.
+    found, depth, current = [], 0, None
+    for token in LIBERTY_TOKEN.finditer(text):
+        if token.group(0) == "}":
+            depth -= 1
+            if depth < 0:
+                raise KitError(f"{where}: a brace closes no group")
+            if depth == 0:
+                kind, name, start, own = current
+                own.append(text[own.pop():token.start()])
+                found.append((kind, name.strip().strip('"'), text[start:token.start()], "".join(own)))
+            elif depth == 1:
+                current[3].append(token.end())
+            continue
+        depth += 1
+        if depth == 1:
+            if token.group(1) is None:
+                raise KitError(f"{where}: a brace opens no group")
+            current = (token.group(1), token.group(2), token.end(), [token.end()])
+        elif depth == 2:
+            own = current[3]
+            own.append(text[own.pop():token.start()])
+    if depth:
+        raise KitError(f"{where}: {current[0]} ({current[1]}) is never closed")
+    return found
+
+
+def liberty_group(text, kind, name, where):
+    found = [group for group in top_groups(text, where) if group[0] == kind and (name is None or group[1] == name)]
+    if len(found) != 1:
+        raise KitError(f"{where}: expected one {kind} ({name or 'any'}), found {len(found)}")
+    return found[0]
+
+
+@lru_cache(maxsize=4)
+def liberty_cells(path, modified):
+    text = LIBERTY_COMMENT.sub(" ", Path(path).read_text())
+    library = liberty_group(text, "library", None, Path(path).name)[2]
+    return top_groups(library, Path(path).name)
+
+
+def max_capacitance(liberty, cell, pin):
+    # Read from the kit's Liberty at each run, never copied into a table.
+    path = Path(liberty)
+    if not path.is_file():
+        raise KitError(f"kit Liberty {path} is missing")
+    where = f"{path.name}, cell {cell}"
+    cells = [group for group in liberty_cells(str(path), path.stat().st_mtime_ns) if group[:2] == ("cell", cell)]
+    if len(cells) != 1:
+        raise KitError(f"{path.name}: expected one cell ({cell}), found {len(cells)}")
+    own = liberty_group(cells[0][2], "pin", pin, where)[3]
+    values = LIBERTY_MAX_CAPACITANCE.findall(own)
+    if len(values) != 1:
+        raise KitError(f"{where}, pin {pin}: expected one max_capacitance, found {len(values)}")
+    try:
+        value = float(values[0].strip())
+    except ValueError:
+        raise KitError(f"{where}, pin {pin}: max_capacitance {values[0].strip()!r} is not a number") from None
+    if not math.isfinite(value) or not value > 0:
+        raise KitError(f"{where}, pin {pin}: max_capacitance {value} is not finite and positive")
+    return value

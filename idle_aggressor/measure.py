@@ -95,20 +95,20 @@ def glitch(time, value, held, vdd, start, what="glitch"):
 
 # DELAY
 
-def clock_edge(time, clock, vdd, after, what="clock"):
-    edges = crossings(time, clock, vdd / 2, True, what)
+def clock_edge(time, clock, vdd, after, what="clock", clock_rising=True):
+    edges = crossings(time, clock, vdd / 2, clock_rising, what)
     edges = edges[edges >= after]
     if len(edges) == 0:
-        raise MeasureError(f"{what}: no rising clock edge after {after:g} s")
+        raise MeasureError(f"{what}: no {'rising' if clock_rising else 'falling'} clock edge after {after:g} s")
     return float(edges[0])
 
 
-def stage_delay(time, clock, value, rising, vdd, after, sense, what="delay"):
+def stage_delay(time, clock, value, rising, vdd, after, sense, what="delay", clock_rising=True):
     """From the clock's 50% crossing to the first (early) or last (late) 50% crossing
     of the line in its final direction."""
     if sense not in ("early", "late"):
         raise MeasureError(f"{what}: sense is early or late, not {sense!r}")
-    edge = clock_edge(time, clock, vdd, after, what)
+    edge = clock_edge(time, clock, vdd, after, what, clock_rising)
     found = crossings(time, value, vdd / 2, rising, what)
     found = found[found >= edge]
     if len(found) == 0:

@@ -197,7 +197,12 @@ def read_net(entry, source, index):
         raise NetError(f"{where}: scenarios must list some of {SCENARIO_KINDS}, not {scenarios!r}")
     if "glitch" in scenarios and not any(line.role == "aggressor" for line in lines if line.name != entry["victim"]):
         raise NetError(f"{where}: a glitch scenario needs a switching aggressor, and every other line is quiet")
-    return Net(
+    if latch == "transparent":
+        flops = sorted({cell for cell in [line.receiver for line in lines] + [branch.receiver for branch in branches]
+                        if kit.receiver(cell).transparent_clock is None})
+        if flops:
+            raise NetError(f"{where}: latch is transparent, but the flip-flop {', '.join(flops)} is never transparent")
+    net = Net(
         name=name,
         layer=entry["layer"],
         below=below,
@@ -211,6 +216,19 @@ def read_net(entry, source, index):
         source=str(source),
         branches=branches,
     )
+    check_gates(net, where)
+    return net
+
+
+def check_gates(net, where):
+    # A clock gate holds its output high only while its clock is high, and a
+    # victim's clock must rise at the measured edge to start the measurement.
+    role = kit.driver(net.line(net.victim).driver)
+    for scenario in scenarios(net):
+        if role.gate and scenario.level(net.victim) == (1, 1):
+            raise NetError(f"{where}: scenario {scenario.name} holds the victim's {role.output} high, which needs "
+                           f"the clock of {role.cell} high past the victim's clock edge; leave glitch out of the "
+                           f"net's scenarios")
 
 
 def read_net_set(path):
@@ -307,8 +325,8 @@ class Circuit:
 
 
 def build(net, form, sections=None, pin_ff=None):
-    # pin_ff gives each receiver's D-pin capacitance in fF, which the reduced
-    # form of a net with branches needs for its pi stubs.
+    # pin_ff gives the D-pin capacitance in fF of each branch's receiver,
+    # which the reduced form of a net with branches needs for its pi stubs.
     if form not in SEGMENTS:
         raise NetError(f"unknown form {form!r}; forms: {', '.join(SEGMENTS)}")
     line_wire = wire(net)
@@ -356,9 +374,9 @@ def build(net, form, sections=None, pin_ff=None):
             if reduce.reducible(net, name):
                 reduce.reduce_quiet_line(circuit, name, reduce.QUIET_SECTIONS if sections is None else sections)
         for branch in net.branches:
-            if pin_ff is None or branch.receiver not in pin_ff:
-                raise NetError(f"net {net.name}: the reduced form needs the D-pin capacitance of {branch.receiver}")
-            reduce.reduce_branch(circuit, branch.name, pin_ff[branch.receiver])
+            if pin_ff is None or branch.name not in pin_ff:
+                raise NetError(f"net {net.name}: the reduced form needs the D-pin capacitance of branch {branch.name}")
+            reduce.reduce_branch(circuit, branch.name, pin_ff[branch.name])
     return circuit
 
 
@@ -414,10 +432,16 @@ def scenarios(net):
     others = net.aggressors()
     found = []
 
+    def held(name, level):
+        # A quiet clock gate is gated, so it holds its output low.
+        return (0, 0) if kit.driver(net.line(name).driver).gate else (level, level)
+
     def levels(victim_levels, other_levels):
         # A quiet line holds the victim's starting level throughout.
-        quiet = [(name, (victim_levels[0], victim_levels[0])) for name in net.quiet_lines()]
-        return tuple([(victim, victim_levels)] + [(name, other_levels) for name in others] + quiet)
+        quiet = [(name, held(name, victim_levels[0])) for name in net.quiet_lines()]
+        switching = [(name, other_levels if other_levels[0] != other_levels[1] else held(name, other_levels[0]))
+                     for name in others]
+        return tuple([(victim, victim_levels)] + switching + quiet)
 
     if "glitch" in net.scenarios:
         found.append(Scenario("glitch_high_fall", "glitch", levels((1, 1), (1, 0)), ()))

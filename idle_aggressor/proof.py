@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from . import measure, nets, receivers, spice
+from . import kit, measure, nets, spice
 
 PREDICTION = "reduced"
 FULL = "full"
@@ -37,46 +37,59 @@ def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
 
 # SIMULATION
 
-def pin_capacitances(net_list, chosen):
-    # Only the reduced form of a net with branches needs them.
-    cells = sorted({branch.receiver for net in net_list for branch in net.branches})
-    return {cell: receivers.pin_capacitance(cell, chosen).average_ff for cell in cells}
+def excursion(levels):
+    # The edge that a scenario drives at a line's pins: its own transition, or,
+    # for a held line, away from the rail it holds.
+    start, end = levels
+    if start != end:
+        return "rise" if end > start else "fall"
+    return "fall" if start else "rise"
 
 
-def simulate(jobs, chosen, workers=None):
+def branch_pin_ff(net, scenario, table):
+    return {branch.name: table.pin_ff(branch.receiver, excursion(scenario.level(branch.line)))
+            for branch in net.branches}
+
+
+def average_pin_ff(net, table):
+    # SPEF holds one stub a branch, so it takes the average of the two edges.
+    return {branch.name: table.pin(branch.receiver).average_ff for branch in net.branches}
+
+
+def simulate(jobs, chosen, table, workers=None):
     # A net with no reducible quiet line and no branch has a reduced form equal
     # to its full form, so the full run serves for both where both are asked for.
     keys = {job.key() for job in jobs}
-    pin_ff = pin_capacitances({job.net for job in jobs}, chosen)
     prepared, runs, copies = [], [], []
     for job in jobs:
-        circuit = nets.build(job.net, job.form, job.sections, pin_ff)
+        circuit = nets.build(job.net, job.form, job.sections, branch_pin_ff(job.net, job.scenario, table))
         twin = Job(job.net, FULL, job.scenario, job.max_step_ps)
         if job.form == PREDICTION and not circuit.reduced and not job.net.branches and twin.key() in keys:
             copies.append((job, twin))
             continue
-        text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, chosen, job.max_step_ps)
+        text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, chosen, table, job.max_step_ps)
         prepared.append((spice.run_deck, (job.folder(chosen), text, measures, vectors)))
         runs.append((job, circuit))
     results = spice.run_parallel(prepared, workers)
-    found = {job.key(): figures(job, circuit, result, chosen) for (job, circuit), result in zip(runs, results)}
+    found = {job.key(): figures(job, circuit, result, chosen, table) for (job, circuit), result in zip(runs, results)}
     for job, twin in copies:
         found[job.key()] = dict(found[twin.key()], form=job.form, same_as=FULL)
     return [found[job.key()] for job in jobs]
 
 
-def pin_figures(scenario, levels, time, clock, pin, vdd, edge_after, where):
+def pin_figures(scenario, levels, clock_rising, time, clock, pin, vdd, edge_after, where):
     start, end = levels
     if scenario.kind == "glitch":
-        edge = measure.clock_edge(time, clock, vdd, edge_after, where)
+        edge = measure.clock_edge(time, clock, vdd, edge_after, where, clock_rising)
         return measure.glitch(time, pin, start, vdd, edge, where)
     return {
-        f"delay_{sense}_s": measure.stage_delay(time, clock, pin, end > start, vdd, edge_after, sense, where)
+        f"delay_{sense}_s": measure.stage_delay(time, clock, pin, end > start, vdd, edge_after, sense, where,
+                                                clock_rising)
         for sense in ("early", "late")
     }
 
 
-def figures(job, circuit, result, chosen):
+def figures(job, circuit, result, chosen, table):
     net, scenario, vdd = job.net, job.scenario, chosen.vdd
     waves = result.waveforms
     where = str(result.folder)
@@ -86,15 +99,16 @@ def figures(job, circuit, result, chosen):
             measure.check_start(result.measures[f"level_{name}_edge"], start, vdd, f"{where}, pin of {name}")
             measure.check_settled(result.measures[f"level_{name}_end"], end, vdd, f"{where}, pin of {name}")
     time, clock = waves["time"], waves[f"v(clock_{net.victim})"]
-    edge_after = spice.timing(net, chosen).measured_edge_ps * 1e-12
+    edge_after = spice.timing(net, table).measured_edge_ps * 1e-12
     record = {"net": net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
               "senses": scenario.senses, "baseline": scenario.baseline, "sections": job.sections,
               "max_step_ps": job.max_step_ps, "cpu_s": result.cpu_seconds}
     victim = waves[f"v({circuit.receiver_node(net.victim)})"]
     levels = scenario.level(net.victim)
-    record.update(pin_figures(scenario, levels, time, clock, victim, vdd, edge_after, where))
+    rising = spice.clock_rises(kit.driver(net.line(net.victim).driver), levels[0])
+    record.update(pin_figures(scenario, levels, rising, time, clock, victim, vdd, edge_after, where))
     record["branch_pins"] = {
-        branch.name: pin_figures(scenario, levels, time, clock, waves[f"v({circuit.receiver_node(branch.name)})"], vdd,
+        branch.name: pin_figures(scenario, levels, rising, time, clock, waves[f"v({circuit.receiver_node(branch.name)})"], vdd,
                                  edge_after, f"{where}, branch {branch.name}")
         for branch in net.branches_of(net.victim)
     }
@@ -118,13 +132,13 @@ def branch_elements(circuit, branch):
 
 
 def stub_check(net, branch, pin_ff, chosen):
+    # pin_ff gives each branch's D-pin capacitance, as for nets.build.
     reduced = nets.build(net, PREDICTION, pin_ff=pin_ff)
     if branch not in reduced.stubs:
         raise measure.MeasureError(f"net {net.name}: branch {branch} is kept whole, so it has no stub to check")
     stub = reduced.stubs[branch]
     frequency = 1 / (2 * math.pi * stub.ohms * stub.far_ff * 1e-15)
     full = nets.build(net, FULL)
-    cell = next(item.receiver for item in net.branches if item.name == branch)
     text = spice.render(
         "branch_ac.sp.j2",
         title=f"idle-aggressor branch {branch} of net {net.name}, whole against pi stub",
@@ -132,7 +146,7 @@ def stub_check(net, branch, pin_ff, chosen):
         frequency=f"{frequency:.9g}",
         whole=branch_elements(full, branch),
         stub=branch_elements(reduced, branch),
-        pin_ff=pin_ff[cell],
+        pin_ff=pin_ff[branch],
     )
     folder = spice.runs_dir() / chosen.corner / net.name / "branch_ac" / branch
     values = spice.run_deck(folder, text, STUB_AC_MEASURES).measures

@@ -18,8 +18,6 @@ PIN_CLOCK_GAP_PS = 30.0
 PIN_EDGES = (("rise", 0, 1), ("fall", 1, 0))
 PIN_WINDOWS_PS = {"rise": (100.0, 300.0), "fall": (500.0, 700.0)}
 
-PIN_CAPACITANCE = {}
-
 
 @dataclass(frozen=True)
 class PinCapacitance:
@@ -85,16 +83,19 @@ def pin_deck(chosen, title, receiver, capacitor_ff, cell_files, levels):
 
 
 def receiver_deck(cell, chosen):
+    # A flip-flop's clock stays low, as in the nets.
     role = kit.receiver(cell)
     levels = []
     for edge, _, _ in PIN_EDGES:
         levels.extend((name, f"{time_ps:g}") for name, time_ps in zip(level_names(edge), PIN_WINDOWS_PS[edge]))
+    flop = role.transparent_clock is None
     receiver = {
         "cell": cell,
-        "clock": spice.pwl(clock_points(role.transparent_clock)),
-        "nodes": spice.ports(cell, {"VSS": "0", "VDD": "vdd", role.clock: "clock", role.data: "pin", role.output: "out"}),
+        "clock": spice.pwl([(0, 0)] if flop else clock_points(role.transparent_clock)),
+        "nodes": spice.ports(cell, role.connections("clock", "pin", "out")),
     }
-    title = f"idle-aggressor {role.data} pin capacitance of {cell}, closed, at {chosen.corner}"
+    state = "clock low" if flop else "closed"
+    title = f"idle-aggressor {role.data} pin capacitance of {cell}, {state}, at {chosen.corner}"
     text = pin_deck(chosen, title, receiver, None, spice.cell_files([cell], chosen, bench_cell=False), levels)
     return text, [name for name, _ in levels]
 
@@ -128,9 +129,10 @@ def pin_capacitance_from(measures, vdd, what):
 
 # STORED STATE
 
-def check_stored(measures, vdd, what):
-    # The output must sit at one rail through each window, and at different
-    # rails for the two edges, or the receiver followed its pin or stored nothing.
+def check_stored(measures, vdd, what, latch=True):
+    # The output must sit at one rail through each window. A latch must sit at
+    # different rails for the two edges, or it followed its pin or stored
+    # nothing; a flip-flop with its clock low keeps whatever it holds.
     rails = {}
     for edge, _, _ in PIN_EDGES:
         start, end = (measures[name] for name in level_names(edge))
@@ -141,23 +143,19 @@ def check_stored(measures, vdd, what):
                     f"{what}: output at {volts:.4f} V at the {moment} of the {edge} window, "
                     f"not within {measure.START_SHARE:.0%} of VDD of {rails[edge] * vdd:g} V"
                 )
-    if len(set(rails.values())) != len(PIN_EDGES):
+    if latch and len(set(rails.values())) != len(PIN_EDGES):
         raise spice.SpiceError(f"{what}: the output holds rails {rails} in the windows, so the receiver did not store the pin's level")
 
 
 # MEASUREMENT
 
 def pin_capacitance(cell, chosen):
-    key = (cell, chosen)
-    if key in PIN_CAPACITANCE:
-        return PIN_CAPACITANCE[key]
     text, levels = receiver_deck(cell, chosen)
     charges = [charge_name(edge) for edge, _, _ in PIN_EDGES]
     folder = spice.runs_dir() / "pin_capacitance" / chosen.corner / cell
     measures = spice.run_deck(folder, text, charges + levels).measures
-    check_stored(measures, chosen.vdd, f"{folder}: {cell}")
-    PIN_CAPACITANCE[key] = pin_capacitance_from(measures, chosen.vdd, folder)
-    return PIN_CAPACITANCE[key]
+    check_stored(measures, chosen.vdd, f"{folder}: {cell}", kit.receiver(cell).transparent_clock is not None)
+    return pin_capacitance_from(measures, chosen.vdd, folder)
 
 
 def capacitor_capacitance(capacitor_ff, chosen):

@@ -189,7 +189,7 @@ def pin_table(pin_capacitance):
     return table(["Receiver", "D pin, rise (fF)", "D pin, fall (fF)", "Average (fF)", "Fall over rise"], body)
 
 
-def branch_table(net_sets, pin_ff, stub_checks):
+def branch_table(net_sets, cell_table, stub_checks):
     body = []
     checks = {(check["net"], check["branch"]): check for check in stub_checks}
     for set_name, net_list in net_sets:
@@ -197,9 +197,10 @@ def branch_table(net_sets, pin_ff, stub_checks):
             if not net.branches:
                 continue
             full = nets.build(net, proof.FULL)
+            pin_ff = proof.average_pin_ff(net, cell_table)
             reduced = nets.build(net, proof.PREDICTION, pin_ff=pin_ff)
             for branch in net.branches:
-                pin = pin_ff[branch.receiver]
+                pin = pin_ff[branch.name]
                 y1, y2, y3 = reduce.branch_moments(full, branch.name, pin)
                 whole = sum(value for name, _, value in full.ground if full.owner[name] == branch.name)
                 kept = sum(value for name, _, value in reduced.ground if reduced.owner[name] == branch.name)
@@ -225,14 +226,43 @@ def branch_table(net_sets, pin_ff, stub_checks):
 
 # REPORT
 
-def coupled_net_report(command, when, corner, net_sets, layers, holding, holding_dc, records, rows, full_rows, study_rows,
-                       bounds, missed, listed, written, step_net, step_ps, pin_capacitance=None, stub_checks=(),
-                       stub_misses=()):
+def load_table(loads):
+    body = [[load["net"], load["line"], load["driver"], f"{load['wire_ff']:.2f}", f"{load['pins_ff']:.2f}",
+             f"{load['wire_ff'] + load['pins_ff']:.2f}", f"{load['max_ff']:g}",
+             "over" if load["wire_ff"] + load["pins_ff"] > load["max_ff"] else ""]
+            for load in loads]
+    return table(["Net", "Line", "Driver", "Wire and branches (fF)", "Receiver pins (fF)", "Load (fF)",
+                  "max_capacitance (fF)", "Flag"], body)
+
+
+def cell_worst_table(rows, net_sets, bounds):
+    # Proof nets only: a cell's worst error over the proof nets that use it.
+    body = []
+    for set_name, net_list in net_sets:
+        if set_name != "nets_proof":
+            continue
+        used = {}
+        for net in net_list:
+            for cell in ([line.driver for line in net.lines] + [line.receiver for line in net.lines]
+                         + [branch.receiver for branch in net.branches]):
+                used.setdefault(cell, set()).add(net.name)
+        for cell, names in sorted(used.items()):
+            own = [row for row in rows if row["net"] in names]
+            cells = [cell, ", ".join(sorted(names))]
+            for figure in bounds:
+                candidates = [row for row in own if figure in row]
+                cells.append(f"{measure.worst(candidates, figure)[figure]:.4f}" if candidates else "")
+            body.append(cells)
+    return table(["Cell", "Proof nets"] + [f"Worst {figure}" for figure in bounds], body)
+
+
+def coupled_net_report(command, when, corner, net_sets, layers, cell_table, records, rows, full_rows, study_rows,
+                       bounds, missed, listed, written, step_net, step_ps, stub_checks=(), stub_misses=(), loads=()):
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
     holding_rows = []
-    for (cell, level), ohms in sorted(holding.items()):
-        second = holding_dc.get((cell, level))
+    for (cell, level), ohms in sorted(cell_table.holding.items()):
+        second = cell_table.holding_dc.get((cell, level))
         holding_rows.append([
             cell, "high" if level else "low", f"{ohms / 1e3:.3f}",
             f"{second / 1e3:.3f}" if second else "not run",
@@ -286,25 +316,35 @@ def coupled_net_report(command, when, corner, net_sets, layers, holding, holding
         "",
         line_table(net_sets),
         "",
-        "## Holding resistance",
+        "## Cells",
         "",
-        "From our own transient runs of each driver with its value clocked in and a current step at the output. "
-        "The DC sweep is a second determination, made only where the operating point lands in the held state.",
+        "Every figure of this section comes from the run's own characterisation step, which measured each driver "
+        "and receiver once before any net was built.",
+        "",
+        "Holding resistance comes from a transient run of each driver with its value clocked in and a current step "
+        "at the output. The DC sweep is a second determination, made at the one held state where the operating "
+        "point lands the driver in it.",
         "",
         table(["Driver", "Output held", "Transient (kOhm)", "DC sweep (kOhm)", "Difference (%)"], holding_rows),
         "",
+        f"D-pin capacitance is the charge that a source delivers to the D pin over a full swing in "
+        f"{receivers.PIN_RAMP_PS:g} ps, divided by VDD, with a latch closed on the level the pin had before the swing "
+        f"and a flip-flop's clock held low. A branch's pi stub in a run takes the value of the edge that the scenario "
+        f"drives at its pin, and its stub in SPEF the average of the two.",
+        "",
+        pin_table(cell_table.pins),
+        "",
+        "## Driver loads",
+        "",
+        "Each line's load on its driver: the full form's wire and branch capacitance, coupling counted to ground, "
+        "and its receivers' average D-pin capacitance, against max_capacitance of the driver's output in the kit's "
+        "Liberty. A load over it is flagged.",
+        "",
+        load_table(loads),
+        "",
     ]
-    if pin_capacitance:
-        pin_ff = {cell: value.average_ff for cell, value in pin_capacitance.items()}
+    if any(net.branches for _, net_list in net_sets for net in net_list):
         parts += [
-            "## Receiver D pins",
-            "",
-            f"Each value is the charge that a source delivers to the D pin over a full swing in "
-            f"{receivers.PIN_RAMP_PS:g} ps, divided by VDD, from our own runs with the receiver closed on the level "
-            f"the pin had before the swing. The branch moments take the average of the two edges.",
-            "",
-            pin_table(pin_capacitance),
-            "",
             "## Branches",
             "",
             "Each branch's admittance moments at its point on the line, with its receiver's D pin at the far end, "
@@ -313,7 +353,7 @@ def coupled_net_report(command, when, corner, net_sets, layers, holding, holding
             f"an ideal capacitor, at 1/(2 pi R C_far), and bounds the difference by {proof.STUB_AC_SHARE * 100:g}% of "
             "the whole branch's abs(Y). The totals include the pin once.",
             "",
-            branch_table(net_sets, pin_ff, stub_checks),
+            branch_table(net_sets, cell_table, stub_checks),
             "",
         ]
         if stub_misses:
@@ -339,6 +379,10 @@ def coupled_net_report(command, when, corner, net_sets, layers, holding, holding
         "Reduced form, over every net that is not listed as a miss.",
         "",
         worst_table(gated, bounds),
+        "",
+        "Reduced form, by cell, over the proof nets that use each cell and are not listed as misses.",
+        "",
+        cell_worst_table(gated, net_sets, bounds),
         "",
         "## Nets left out",
         "",

@@ -162,6 +162,9 @@ def verilog_text(circuit):
     for branch in net.branches:
         inputs.append(f"latch_clock_{branch.name}")
         outputs.append(f"q_{branch.name}")
+    roles = [kit.driver(line.driver) for line in net.lines] + [kit.receiver(line.receiver) for line in net.lines]
+    roles += [kit.receiver(branch.receiver) for branch in net.branches]
+    inputs += [TIES[level] for level in sorted({level for role in roles for _, level in role.held})]
 
     text = [
         f"// net {net.name}: the drivers and receivers of its {circuit.form} form SPEF",
@@ -174,22 +177,24 @@ def verilog_text(circuit):
     for line in net.lines:
         driver = kit.driver(line.driver)
         receiver = kit.receiver(line.receiver)
-        text.append(
-            f"  {line.driver} driver_{line.name} "
-            f"(.{driver.clock}(clock), .{driver.data}(data_{line.name}), .{driver.output}({line.name}));"
-        )
-        text.append(
-            f"  {line.receiver} receiver_{line.name} "
-            f"(.{receiver.clock}(latch_clock_{line.name}), .{receiver.data}({line.name}), .{receiver.output}(q_{line.name}));"
-        )
+        text.append(instance(driver, f"driver_{line.name}", "clock", f"data_{line.name}", line.name))
+        text.append(instance(receiver, f"receiver_{line.name}", f"latch_clock_{line.name}", line.name, f"q_{line.name}"))
         for branch in net.branches_of(line.name):
-            pin = kit.receiver(branch.receiver)
-            text.append(
-                f"  {branch.receiver} branch_{branch.name} "
-                f"(.{pin.clock}(latch_clock_{branch.name}), .{pin.data}({line.name}), .{pin.output}(q_{branch.name}));"
-            )
+            text.append(instance(kit.receiver(branch.receiver), f"branch_{branch.name}", f"latch_clock_{branch.name}",
+                                 line.name, f"q_{branch.name}"))
     text += ["endmodule", ""]
     return "\n".join(text)
+
+
+TIES = {0: "tie_low", 1: "tie_high"}
+
+
+def instance(role, name, clock, data, output):
+    # A tied pin goes to a port of its own. A constant would make OpenSTA
+    # build an internal net with no driver, whose annotation cannot be checked.
+    pins = [(role.clock, clock), (role.data, data), (role.output, output)]
+    pins += [(pin, TIES[level]) for pin, level in role.held]
+    return f"  {role.cell} {name} ({', '.join(f'.{pin}({wire})' for pin, wire in pins)});"
 
 
 def write_verilog(circuit, path):

@@ -130,7 +130,7 @@ class Timing:
     stop_ps: float
 
 
-def timing(net, chosen):
+def timing(net, table):
     # The operating point lands the flops in whatever state gmin stepping finds,
     # whatever the nodesets say, so the first clock edge gets a whole settling
     # window before the measured edge, as long as the window after it.
@@ -138,7 +138,7 @@ def timing(net, chosen):
     ramp = net.clock_slew_ps / SLEW_SHARE
     slowest = 0.0
     for line in net.lines:
-        resistance = max(holding_resistance(line.driver, level, chosen) for level in (0, 1))
+        resistance = max(table.holding_ohms(line.driver, level) for level in (0, 1))
         slowest = max(slowest, nets.elmore_ps(circuit, line.name, resistance))
     settle = 10.0 * math.ceil((ramp + DRIVER_ALLOWANCE_PS + 3 * slowest) / 10.0)
     measured = FIRST_EDGE_PS + settle
@@ -168,13 +168,18 @@ def check_level_before(points, level, edge_ps, what):
 
 
 def receiver_entry(circuit, plan, kind, name, cell):
-    # Each receiver has its own latch clock, so that a branch's receiver may
-    # be transparent on the other clock level from the line's.
+    # Each receiver has its own clock, so that a branch's receiver may be
+    # transparent on the other clock level from the line's. A flip-flop's
+    # clock stays low.
     net = circuit.net
     receiver = kit.receiver(cell)
     transparent = receiver.transparent_clock
-    closed_level = 1 - transparent if net.latch == "closed" else transparent
-    points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + plan.ramp_ps, closed_level)]
+    if transparent is None:
+        points = [(0, 0)]
+        closed_level = 0
+    else:
+        closed_level = 1 - transparent if net.latch == "closed" else transparent
+        points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + plan.ramp_ps, closed_level)]
     check_level_before(points, closed_level, plan.measured_edge_ps, f"net {net.name}, {kind} {name}")
     pin = circuit.receiver_node(name)
     return {
@@ -183,24 +188,46 @@ def receiver_entry(circuit, plan, kind, name, cell):
         "cell": cell,
         "pin": pin,
         "latch_clock": pwl(points),
-        "nodes": ports(cell, {
-            "VSS": "0", "VDD": "vdd", receiver.clock: f"latch_clock_{name}", receiver.data: pin,
-            receiver.output: f"q_{name}",
-        }),
+        "nodes": ports(cell, receiver.connections(f"latch_clock_{name}", pin, f"q_{name}")),
     }
 
 
-def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
+def clock_rises(driver, start):
+    # A clock gate whose output starts high falls with its clock.
+    return not (driver.gate and start == 1)
+
+
+def driver_waves(driver, levels, plan, offset_ps, what):
+    # Clock and data points of one driver. A flip-flop takes its final value
+    # in after the first edge and shows it at the measured edge. A clock gate
+    # follows its clock while enabled, so its clock falls at the measured edge
+    # when the output starts high, and its enable is low only when the output
+    # stays low.
+    start, end = levels
+    ramp, edge = plan.ramp_ps, plan.measured_edge_ps + offset_ps
+    if not driver.gate:
+        clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (FIRST_EDGE_PS + HALF_PERIOD_PS, 1),
+                 (FIRST_EDGE_PS + HALF_PERIOD_PS + ramp, 0), (edge, 0), (edge + ramp, 1)]
+        data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
+        data = [(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]
+        return clock, data
+    if start == 1 and end == 1:
+        raise SpiceError(f"{what}: {driver.cell} can hold {driver.output} high only while its clock is high, "
+                         f"across the whole measurement")
+    if start == 1:
+        clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (edge, 1), (edge + ramp, 0)]
+    else:
+        clock = [(0, 0), (edge, 0), (edge + ramp, 1)]
+    enable = 1 if start or end else 0
+    return clock, [(0, enable), (plan.stop_ps, enable)]
+
+
+def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS):
     net = circuit.net
-    plan = timing(net, chosen)
-    ramp, stop, edge = plan.ramp_ps, plan.stop_ps, plan.measured_edge_ps
+    plan = timing(net, table)
+    stop, edge = plan.stop_ps, plan.measured_edge_ps
     lines, nodesets, levels, vectors, cells = [], [], [], [f"v(clock_{net.victim})"], set()
     for line in net.lines:
-        clock = pwl([
-            (0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (FIRST_EDGE_PS + HALF_PERIOD_PS, 1),
-            (FIRST_EDGE_PS + HALF_PERIOD_PS + ramp, 0), (edge + line.clock_offset_ps, 0),
-            (edge + line.clock_offset_ps + ramp, 1),
-        ])
         driver = kit.driver(line.driver)
         start, end = scenario.level(line.name)
         held = line.name in circuit.reduced
@@ -208,7 +235,8 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
             raise SpiceError(f"net {net.name}, {scenario.name}: reduced line {line.name} must hold its level")
         if not held:
             cells.add(line.driver)
-        data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
+        clock, data = driver_waves(driver, (start, end), plan, line.clock_offset_ps,
+                                   f"net {net.name}, {scenario.name}, line {line.name}")
         first = circuit.driver_node(line.name)
         receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver)]
         receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver)
@@ -218,13 +246,11 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
             "name": line.name,
             # A reduced quiet line's driver is its holding resistance to the held rail.
             "holding": (f"rhold_{line.name} {first} {'vdd' if start else '0'} "
-                        f"{holding_resistance(line.driver, start, chosen):.6g}") if held else "",
+                        f"{table.holding_ohms(line.driver, start):.6g}") if held else "",
             "driver": line.driver,
-            "clock": clock,
-            "data": pwl([(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]),
-            "driver_nodes": ports(line.driver, {
-                "VSS": "0", "VDD": "vdd", driver.clock: f"clock_{line.name}", driver.data: f"data_{line.name}", driver.output: first,
-            }),
+            "clock": pwl(clock),
+            "data": pwl(data),
+            "driver_nodes": ports(line.driver, driver.connections(f"clock_{line.name}", f"data_{line.name}", first)),
             "receivers": receivers,
         })
         nodesets.append((first, start * chosen.vdd))
@@ -258,7 +284,6 @@ def coupled_net_deck(circuit, scenario, chosen, max_step_ps=MAX_STEP_PS):
 # the holding resistance is the slope between the two settled levels.
 HOLDING_PROBE_AMPS = 10e-6
 HOLDING_WINDOWS_PS = (("level_zero", 250, 300), ("level_minus", 550, 600), ("level_plus", 850, 900))
-HOLDING = {}
 
 # The flip-flop's operating point holds whatever state gmin stepping finds, so
 # the DC sweep serves as a second determination only where that state is the one wanted.
@@ -276,7 +301,7 @@ def holding_deck(template, cell, level, chosen, **context):
         header=chosen.header,
         cell_files=cell_files([cell], chosen),
         data_level=1 - level if driver.inverting else level,
-        nodes=ports(cell, {"VSS": "0", "VDD": "vdd", driver.clock: "clock", driver.data: "data", driver.output: "out"}),
+        nodes=ports(cell, driver.connections("clock", "data", "out")),
         held_volts=level * chosen.vdd,
         **context,
     )
@@ -292,9 +317,6 @@ def slope_ohms(minus, plus, current, what):
 
 
 def holding_resistance(cell, level, chosen):
-    key = (cell, level, chosen)
-    if key in HOLDING:
-        return HOLDING[key]
     current = HOLDING_PROBE_AMPS
     text, name, what = holding_deck(
         "holding.sp.j2", cell, level, chosen,
@@ -307,8 +329,7 @@ def holding_resistance(cell, level, chosen):
     folder = runs_dir() / "holding" / chosen.corner / name
     measures = run_deck(folder, text, [window for window, _, _ in HOLDING_WINDOWS_PS]).measures
     measure.check_start(measures["level_zero"], level, chosen.vdd, f"{folder}: {what}")
-    HOLDING[key] = slope_ohms(measures["level_minus"], measures["level_plus"], current, folder)
-    return HOLDING[key]
+    return slope_ohms(measures["level_minus"], measures["level_plus"], current, folder)
 
 
 def holding_resistance_dc(cell, level, chosen):

@@ -1,6 +1,19 @@
-import pytest
+from pathlib import Path
 
-from idle_aggressor import spice
+import pytest
+from joblib.externals.loky import get_reusable_executor
+
+from idle_aggressor import cells, kit, nets, receivers, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+NET_SETS = ("nets_development.toml", "nets_proof.toml")
+
+
+def stop_workers():
+    # Loky's workers keep the environment they were started with, and a
+    # characterisation run finds its folder in the worker, so they are stopped
+    # whenever the build folder changes.
+    get_reusable_executor().shutdown(wait=True)
 
 
 @pytest.fixture(scope="module")
@@ -10,4 +23,32 @@ def setting(tmp_path_factory):
         patch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path_factory.mktemp("build")))
         for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
             patch.delenv(name, raising=False)
+        stop_workers()
         yield spice.setting("tt")
+    stop_workers()
+
+
+# CELL TABLES
+
+@pytest.fixture(scope="module")
+def cell_table(setting):
+    # Every driver and receiver of both net sets, from the module's own runs.
+    every_net = [net for name in NET_SETS for net in nets.read_net_set(CASES / name)]
+    drivers = {line.driver for net in every_net for line in net.lines}
+    receiver_cells = {line.receiver for net in every_net for line in net.lines}
+    receiver_cells |= {branch.receiver for net in every_net for branch in net.branches}
+    return cells.characterise(drivers, receiver_cells, setting)
+
+
+@pytest.fixture(scope="session")
+def made_up_table():
+    # Made-up values and no ngspice run, for tests that check where a value
+    # goes rather than the value. Each cell, level and edge has a value of its
+    # own, so that a swapped one shows.
+    drivers, receiver_cells = sorted(kit.DRIVERS), sorted(kit.RECEIVERS)
+    holding = {(cell, level): 2000.0 + 300.0 * index + 700.0 * level
+               for index, cell in enumerate(drivers) for level in cells.LEVELS}
+    holding_dc = {(cell, cells.DC_LEVEL[cell]): holding[(cell, cells.DC_LEVEL[cell])] - 10.0 for cell in drivers}
+    pins = {cell: receivers.PinCapacitance(0.41 + 0.1 * index, 0.47 + 0.1 * index)
+            for index, cell in enumerate(receiver_cells)}
+    return cells.CellTable("tt", holding, holding_dc, pins)

@@ -16,7 +16,8 @@ EVERY_NET = [net for path in NET_SETS for net in nets.read_net_set(path)]
 BRANCH_NETS = [net for net in EVERY_NET if net.branches]
 RECEIVER = "DHLx1_ASAP7_75t_R"
 PIN_FF = 0.4773
-PIN = {RECEIVER: PIN_FF}
+# Every branch of the net sets and of the cases below is named side.
+PIN = {"side": PIN_FF}
 FORMS = ("full", "reference")
 
 
@@ -230,18 +231,18 @@ def test_reduced_line_totals_do_not_change_with_a_branch():
 
 @pytest.mark.parametrize("pin_ff", [None, {}])
 def test_reduced_form_without_pin_capacitance_is_refused(pin_ff):
-    with pytest.raises(nets.NetError, match=f"net m4_l150_vbd: the reduced form needs the D-pin capacitance of {RECEIVER}"):
+    with pytest.raises(nets.NetError, match="net m4_l150_vbd: the reduced form needs the D-pin capacitance of branch side"):
         nets.build(net_named("m4_l150_vbd"), "reduced", pin_ff=pin_ff)
 
 
 @pytest.mark.parametrize("pin_ff", [0.0, -PIN_FF, math.nan])
 def test_pin_capacitance_that_is_not_positive_is_refused(pin_ff):
     with pytest.raises(ReductionError, match="branch side: pin capacitance .* fF is not positive"):
-        nets.build(net_named("m4_l150_vbd"), "reduced", pin_ff={RECEIVER: pin_ff})
+        nets.build(net_named("m4_l150_vbd"), "reduced", pin_ff={"side": pin_ff})
 
 
 def test_pin_capacitance_just_above_zero_gives_a_stub():
-    assert "side" in nets.build(net_named("m4_l150_vbd"), "reduced", pin_ff={RECEIVER: 1e-9}).stubs
+    assert "side" in nets.build(net_named("m4_l150_vbd"), "reduced", pin_ff={"side": 1e-9}).stubs
 
 
 def test_full_and_reference_forms_need_no_pin_capacitance():
@@ -398,9 +399,9 @@ def test_branch_of_the_victim_does_not_load_the_aggressor(four_segments):
 
 # DECK
 
-def deck(net, form, setting):
+def deck(net, form, setting, table):
     circuit = nets.build(net, form, pin_ff=PIN)
-    text, measures, vectors, plan = spice.coupled_net_deck(circuit, nets.scenarios(net)[0], setting)
+    text, measures, vectors, plan = spice.coupled_net_deck(circuit, nets.scenarios(net)[0], setting, table)
     return circuit, text.splitlines(), measures, vectors, plan
 
 
@@ -409,8 +410,8 @@ def rows_starting(rows, prefix):
 
 
 @pytest.mark.parametrize("name, form", [("m4_l150_vbd", "full"), ("m4_l150_vbd", "reduced"), ("m4_l80_ab", "full")])
-def test_deck_holds_one_branch_receiver_with_its_own_latch_clock(setting, name, form):
-    circuit, rows, _, _, _ = deck(net_named(name), form, setting)
+def test_deck_holds_one_branch_receiver_with_its_own_latch_clock(setting, made_up_table, name, form):
+    circuit, rows, _, _, _ = deck(net_named(name), form, setting, made_up_table)
     pin = circuit.receiver_node("side")
     (receiver,) = rows_starting(rows, "x_branch_")
     assert receiver.split()[0] == "x_branch_side" and receiver.split()[-1] == RECEIVER
@@ -421,8 +422,8 @@ def test_deck_holds_one_branch_receiver_with_its_own_latch_clock(setting, name, 
 
 
 @pytest.mark.parametrize("name, form", [("m4_l150_vbd", "full"), ("m4_l150_vbd", "reduced"), ("m4_l80_ab", "full")])
-def test_deck_measures_the_branch_pin_at_the_edge_and_the_end(setting, name, form):
-    circuit, rows, measures, _, plan = deck(net_named(name), form, setting)
+def test_deck_measures_the_branch_pin_at_the_edge_and_the_end(setting, made_up_table, name, form):
+    circuit, rows, measures, _, plan = deck(net_named(name), form, setting, made_up_table)
     pin = circuit.receiver_node("side")
     assert {"level_side_edge", "level_side_end"} <= set(measures)
     assert f".meas tran level_side_edge find v({pin}) at={plan.measured_edge_ps}p" in rows
@@ -434,8 +435,8 @@ def test_deck_measures_the_branch_pin_at_the_edge_and_the_end(setting, name, for
     ("m4_l150_vbd", "reduced", True),
     ("m4_l80_ab", "full", False),
 ])
-def test_deck_writes_the_branch_pin_only_on_the_victim(setting, name, form, written):
-    circuit, rows, _, vectors, _ = deck(net_named(name), form, setting)
+def test_deck_writes_the_branch_pin_only_on_the_victim(setting, made_up_table, name, form, written):
+    circuit, rows, _, vectors, _ = deck(net_named(name), form, setting, made_up_table)
     wave = f"v({circuit.receiver_node('side')})"
     (write,) = rows_starting(rows, "wrdata ")
     assert (wave in vectors) == written
@@ -446,9 +447,9 @@ def test_deck_writes_the_branch_pin_only_on_the_victim(setting, name, form, writ
 # AC CHECK
 
 @pytest.fixture(scope="module")
-def stub_checks(setting):
-    pin_ff = proof.pin_capacitances(BRANCH_NETS, setting)
-    return [proof.stub_check(net, branch.name, pin_ff, setting) for net in BRANCH_NETS for branch in net.branches]
+def stub_checks(setting, cell_table):
+    return [proof.stub_check(net, branch.name, proof.average_pin_ff(net, cell_table), setting)
+            for net in BRANCH_NETS for branch in net.branches]
 
 
 def test_every_branch_of_both_sets_is_checked(stub_checks):
@@ -481,12 +482,12 @@ def wrong_stubs(stub, pin_ff):
     }
 
 
-def test_check_fails_a_wrong_stub_at_the_same_frequency(setting, stub_checks):
+def test_check_fails_a_wrong_stub_at_the_same_frequency(cell_table, stub_checks):
     # Each wrong stub's admittance is worked out by moments.stub_admittance and
     # set against the same AC run's whole branch; no deck is run for it.
-    pin_ff = proof.pin_capacitances(BRANCH_NETS, setting)[RECEIVER]
     for check in stub_checks:
         whole = check["whole_s"]
+        pin_ff = proof.average_pin_ff(net_named(check["net"]), cell_table)[check["branch"]]
         for wrong, stub in wrong_stubs(check["stub"], pin_ff).items():
             share = abs(moments.stub_admittance(stub, check["frequency_hz"]) - whole) / abs(whole)
             print(f"{check['net']} {check['branch']}, {wrong}: {share * 100:.2f}%")

@@ -39,12 +39,11 @@ def test_pending_check_passes_on_rows_of_unbuilt_parts(capsys):
     assert "release1:quiet_reduction" in capsys.readouterr().out
 
 
-def test_a_left_out_net_loses_its_earlier_spef(tmp_path):
+def test_a_left_out_net_loses_its_earlier_spef(tmp_path, made_up_table):
+    # Only the file names matter here, so the cell table's values are made up.
     net_list = nets.read_net_set(CASES / "nets_proof.toml")
-    # A made-up pin capacitance: only the file names matter here.
-    pin_ff = {"DHLx1_ASAP7_75t_R": 0.5}
-    cli.write_spef_set(net_list, [], tmp_path, pin_ff)
-    written = cli.write_spef_set(net_list, [net_list[0].name], tmp_path, pin_ff)
+    cli.write_spef_set(net_list, [], tmp_path, made_up_table)
+    written = cli.write_spef_set(net_list, [net_list[0].name], tmp_path, made_up_table)
     assert written == [net.name for net in net_list[1:]]
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
         f"{net.name}{suffix}" for net in net_list[1:] for suffix in (".spef", ".v")

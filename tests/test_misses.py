@@ -93,9 +93,11 @@ def test_a_run_whose_nets_are_all_listed_raises():
 # BENCH
 
 @pytest.fixture
-def bench_rows(monkeypatch):
+def bench_rows(monkeypatch, made_up_table):
+    # No ngspice run: the cell table is made up and the comparison rows are set by each test.
     rows = []
-    monkeypatch.setattr(proof, "simulate", lambda jobs, chosen, workers=None: [])
+    monkeypatch.setattr(cli, "characterise", lambda net_list, chosen, workers: made_up_table)
+    monkeypatch.setattr(proof, "simulate", lambda jobs, chosen, table, workers=None: [])
     monkeypatch.setattr(proof, "compare", lambda records, vdd: rows)
     return rows
 

@@ -1,9 +1,10 @@
+import json
 import math
 
 import numpy as np
 import pytest
 
-from idle_aggressor import kit, receivers, spice
+from idle_aggressor import cells, kit, receivers, spice
 
 RECEIVER = "DHLx1_ASAP7_75t_R"
 DRIVER = "DFFHQNx1_ASAP7_75t_R"
@@ -54,8 +55,22 @@ def test_receiver_runs_stay_in_the_build_folder(setting):
     assert (kit.build_dir() / "runs" / "pin_capacitance" / "tt" / RECEIVER / "deck.sp").is_file()
 
 
-def test_receiver_result_is_cached(setting):
-    assert receivers.pin_capacitance(RECEIVER, setting) is receivers.pin_capacitance(RECEIVER, setting)
+def test_characterisation_runs_each_pin_once_and_holds_it(setting, monkeypatch):
+    # One worker keeps the runs in this process, where they are counted.
+    measured = []
+    pin_capacitance = receivers.pin_capacitance
+
+    def counted(cell, chosen):
+        measured.append(cell)
+        return pin_capacitance(cell, chosen)
+
+    monkeypatch.setattr(receivers, "pin_capacitance", counted)
+    table = cells.characterise([], [RECEIVER, RECEIVER], setting, workers=1)
+    assert measured == [RECEIVER]
+    found = pin_capacitance(RECEIVER, setting)
+    assert (table.pin_ff(RECEIVER, "rise"), table.pin_ff(RECEIVER, "fall")) == (found.rise_ff, found.fall_ff)
+    written = json.loads(cells.table_path(setting).read_text())
+    assert written["pin_ff"] == [[RECEIVER, found.rise_ff, found.fall_ff]]
 
 
 def test_cell_that_is_not_a_receiver_raises(setting):

@@ -79,7 +79,7 @@ def test_switching_lines_are_never_reducible():
 @pytest.mark.parametrize("net", EVERY_NET, ids=lambda net: net.name)
 def test_reduced_and_full_totals_agree(net):
     # A made-up pin capacitance: a line's own totals do not take it.
-    full, reduced = nets.build(net, "full"), nets.build(net, "reduced", pin_ff={"DHLx1_ASAP7_75t_R": 0.5})
+    full, reduced = nets.build(net, "full"), nets.build(net, "reduced", pin_ff={branch.name: 0.5 for branch in net.branches})
     for line in net.lines:
         assert reduced.totals(line.name) == pytest.approx(full.totals(line.name), rel=1e-12)
 
@@ -117,21 +117,21 @@ def test_a_line_is_reduced_once():
 # DECK
 
 @pytest.mark.parametrize("scenario_name, rail, level", [("glitch_high_fall", "vdd", 1), ("glitch_low_rise", "0", 0)])
-def test_reduced_line_is_held_through_its_holding_resistance(scenario_name, rail, level):
+def test_reduced_line_is_held_through_its_holding_resistance(setting, made_up_table, scenario_name, rail, level):
     net = net_named("m4_l190_avq")
-    setting = spice.setting("tt")
     scenario = next(item for item in nets.scenarios(net) if item.name == scenario_name)
-    text = spice.coupled_net_deck(nets.build(net, "reduced"), scenario, setting)[0]
-    ohms = spice.holding_resistance("DFFHQNx1_ASAP7_75t_R", level, setting)
+    text = spice.coupled_net_deck(nets.build(net, "reduced"), scenario, setting, made_up_table)[0]
+    ohms = made_up_table.holding_ohms(net.line("quiet").driver, level)
+    assert ohms != made_up_table.holding_ohms(net.line("quiet").driver, 1 - level)
     assert f"rhold_quiet quiet_0 {rail} {ohms:.6g}" in text.splitlines()
     assert "x_driver_quiet" not in text and "x_receiver_quiet" in text
     assert "x_driver_aggressor" in text and "x_driver_victim" in text
 
 
-def test_reduced_line_that_switches_is_refused():
+def test_reduced_line_that_switches_is_refused(setting, made_up_table):
     net = net_named("m4_l190_avq")
     scenario = nets.Scenario("quiet_switching", "glitch", (("aggressor", (1, 0)), ("victim", (1, 1)), ("quiet", (1, 0))), ())
     with pytest.raises(spice.SpiceError, match="reduced line quiet must hold its level"):
-        spice.coupled_net_deck(nets.build(net, "reduced"), scenario, spice.setting("tt"))
+        spice.coupled_net_deck(nets.build(net, "reduced"), scenario, setting, made_up_table)
     # The same levels on the full form, where the line keeps its driver, give a deck.
-    assert "x_driver_quiet" in spice.coupled_net_deck(nets.build(net, "full"), scenario, spice.setting("tt"))[0]
+    assert "x_driver_quiet" in spice.coupled_net_deck(nets.build(net, "full"), scenario, setting, made_up_table)[0]

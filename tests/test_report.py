@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from idle_aggressor import nets, proof, receivers, report, wires
+from idle_aggressor.cells import CellTable
 from idle_aggressor.specification import Miss
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -80,6 +81,10 @@ CPU = {"reduced": [9.0, 11.0] + [10.0] * 6, "full": [20.0] * 8, "reference": [30
 # of (2686 - 2692) / 2692 = -0.2229%.
 HOLDING = {(CELL, 0): 2008.0, (CELL, 1): 2692.0}
 HOLDING_DC = {(CELL, 1): 2686.0}
+# Pin capacitance 0.50 fF on the rise and 0.46 fF on the fall: average 0.48,
+# fall over rise 0.920.
+PIN = {"DHLx1_ASAP7_75t_R": receivers.PinCapacitance(0.50, 0.46)}
+CELL_TABLE = CellTable("tt", HOLDING, HOLDING_DC, PIN)
 
 
 def fixed_records(net):
@@ -104,7 +109,7 @@ def render(listed=None):
     limits = {"glitch_error_pct_vdd": 3.0, "delay_error_ratio": 1.0, "pushout_error_ratio": 1.0}
     return report.coupled_net_report(
         command="make proof", when=datetime(2026, 1, 1, tzinfo=timezone.utc), corner=corner,
-        net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], holding=HOLDING, holding_dc=HOLDING_DC,
+        net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], cell_table=CELL_TABLE,
         records=records, rows=proof.compare(records, VDD), full_rows=proof.compare(records, VDD, proof.FULL),
         study_rows={}, bounds=limits, missed=[], listed=listed or {},
         written=[] if listed else [net.name], step_net=None, step_ps=0.5,
@@ -173,11 +178,10 @@ def test_report_names_a_listed_net():
 # BRANCHES
 # m4_l135_vbr with fixed figures: the branch pin's reduced peak 104 mV
 # against a reference 100 mV, an error of 4 / 700 = 0.5714% of VDD; the
-# victim receiver's 103 mV against 100 mV, 0.4286%. Pin capacitance 0.50 fF
-# on the rise and 0.46 fF on the fall: average 0.48, fall over rise 0.920.
+# victim receiver's 103 mV against 100 mV, 0.4286%. The pin capacitance is
+# that of CELL_TABLE.
 
 BRANCH_PEAKS = {"reduced": (0.103, 0.104), "full": (0.1005, 0.1006), "reference": (0.100, 0.100)}
-PIN = {"DHLx1_ASAP7_75t_R": receivers.PinCapacitance(0.50, 0.46)}
 
 
 def branch_records(net):
@@ -206,10 +210,10 @@ def render_branch(stub_error=0.005):
     check = {"net": net.name, "branch": "side", "frequency_hz": 60.7e9, "error_share": stub_error}
     return report.coupled_net_report(
         command="make proof", when=datetime(2026, 1, 1, tzinfo=timezone.utc), corner=corner,
-        net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], holding=HOLDING, holding_dc=HOLDING_DC,
+        net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], cell_table=CELL_TABLE,
         records=records, rows=proof.compare(records, VDD), full_rows=proof.compare(records, VDD, proof.FULL),
         study_rows={}, bounds=limits, missed=[], listed={}, written=[net.name], step_net=None, step_ps=0.5,
-        pin_capacitance=PIN, stub_checks=[check], stub_misses=[check] if stub_error > proof.STUB_AC_SHARE else [],
+        stub_checks=[check], stub_misses=[check] if stub_error > proof.STUB_AC_SHARE else [],
     )
 
 

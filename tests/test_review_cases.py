@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from idle_aggressor import nets, proof, specification, spice
+from idle_aggressor import cells, nets, proof, specification
 
 CASES = Path(__file__).parent / "cases"
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
@@ -10,16 +10,17 @@ DENSE_MISS = "missed_case:review_late_aggressor_dense"
 
 
 @pytest.fixture(scope="module")
-def late_aggressor(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("IDLE_AGGRESSOR_BUILD", str(build))
-        chosen = spice.setting("tt")
-        jobs = []
-        for net in nets.read_net_set(CASES / "nets_review.toml"):
-            scenario = next(item for item in nets.scenarios(net) if item.name == "delay_rise_opposite")
-            jobs.append(proof.Job(net, proof.PREDICTION, scenario))
-        return {record["net"]: record for record in proof.simulate(jobs, chosen, workers=2)}
+def late_aggressor(setting):
+    net_list = nets.read_net_set(CASES / "nets_review.toml")
+    drivers = {line.driver for net in net_list for line in net.lines}
+    receiver_cells = {line.receiver for net in net_list for line in net.lines}
+    receiver_cells |= {branch.receiver for net in net_list for branch in net.branches}
+    table = cells.characterise(drivers, receiver_cells, setting, workers=2)
+    jobs = []
+    for net in net_list:
+        scenario = next(item for item in nets.scenarios(net) if item.name == "delay_rise_opposite")
+        jobs.append(proof.Job(net, proof.PREDICTION, scenario))
+    return {record["net"]: record for record in proof.simulate(jobs, setting, table, workers=2)}
 
 
 def crossing_gap(record):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from idle_aggressor import nets, spef
+from idle_aggressor import kit, nets, spef
 from idle_aggressor.spef import SpefError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,12 +17,17 @@ M4_GROUND_NEAR = 0.0384176
 M4_GROUND_OPEN = 0.0787823
 M4_COUPLING = 0.0929375
 M4_RESISTANCE = 0.0180365
-# A made-up D-pin capacitance: these tests check the writing, not the value.
-PIN_FF = {"DHLx1_ASAP7_75t_R": 0.5}
+# A made-up D-pin capacitance for every branch: these tests check the writing,
+# not the value.
+PIN_FF = 0.5
 
 
 def net_named(set_name, name):
     return next(net for net in nets.read_net_set(CASES / set_name) if net.name == name)
+
+
+def branch_pin_ff(net):
+    return {branch.name: PIN_FF for branch in net.branches}
 
 
 def proof_circuit(form="full"):
@@ -152,26 +157,28 @@ def test_reduced_quiet_net_is_a_net_of_its_own(tmp_path):
 # m4_l135_vbr: a 45 um branch from victim node 23 of 25 to a DHLx1 D pin.
 
 def test_branch_pin_is_in_its_line_connections(tmp_path):
-    circuit = nets.build(net_named("nets_proof.toml", "m4_l135_vbr"), "reduced", pin_ff=PIN_FF)
+    net = net_named("nets_proof.toml", "m4_l135_vbr")
+    circuit = nets.build(net, "reduced", pin_ff=branch_pin_ff(net))
     found = spef_nets(spef.write_spef(circuit, tmp_path / "branch.spef"))
     assert "*I branch_side:D I *D DHLx1_ASAP7_75t_R".split() in found["victim"][1]["*CONN"]
     assert not any("branch_side:D" in words for words in found["aggressor"][1]["*CONN"])
 
 
 def test_branch_stub_is_one_resistor_to_the_pin(tmp_path):
-    circuit = nets.build(net_named("nets_proof.toml", "m4_l135_vbr"), "reduced", pin_ff=PIN_FF)
+    net = net_named("nets_proof.toml", "m4_l135_vbr")
+    circuit = nets.build(net, "reduced", pin_ff=branch_pin_ff(net))
     stub = circuit.stubs["side"]
     total, sections = spef_nets(spef.write_spef(circuit, tmp_path / "branch.spef"))["victim"]
     branch_resistors = [words for words in sections["*RES"] if "branch_side:D" in words]
     assert [(words[1], words[2], float(words[3])) for words in branch_resistors] == [
         ("victim:23", "branch_side:D", pytest.approx(stub.ohms / 1000, rel=1e-9))]
     pin_caps = [float(words[2]) for words in sections["*CAP"] if words[1] == "branch_side:D"]
-    assert pin_caps == [pytest.approx(stub.far_ff - PIN_FF["DHLx1_ASAP7_75t_R"], rel=1e-9)]
+    assert pin_caps == [pytest.approx(stub.far_ff - PIN_FF, rel=1e-9)]
 
 
 def test_branch_total_leaves_the_pin_out(tmp_path):
     net = net_named("nets_proof.toml", "m4_l135_vbr")
-    reduced = nets.build(net, "reduced", pin_ff=PIN_FF)
+    reduced = nets.build(net, "reduced", pin_ff=branch_pin_ff(net))
     full = nets.build(net, "full")
     reduced_total = float(spef_nets(spef.write_spef(reduced, tmp_path / "reduced.spef"))["victim"][0])
     full_total = float(spef_nets(spef.write_spef(full, tmp_path / "full.spef"))["victim"][0])
@@ -183,10 +190,11 @@ def test_branch_total_leaves_the_pin_out(tmp_path):
 @pytest.mark.parametrize("form", ["full", "reduced", "reference"])
 @pytest.mark.parametrize("set_name, name", EVERY_NET)
 def test_opensta_annotates_every_line(tmp_path, set_name, name, form):
-    circuit = nets.build(net_named(set_name, name), form, pin_ff=PIN_FF)
+    net = net_named(set_name, name)
+    circuit = nets.build(net, form, pin_ff=branch_pin_ff(net))
     output = read(circuit, tmp_path)
     for line in circuit.net.lines:
-        assert f"internal net {line.name} driven by driver_{line.name}/QN" in output
+        assert f"internal net {line.name} driven by driver_{line.name}/{kit.driver(line.driver).output}" in output
 
 
 def test_garbled_spef_fails(tmp_path):

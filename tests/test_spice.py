@@ -294,26 +294,26 @@ def proof_nets():
     return found
 
 
-def test_measured_edge_follows_first_edge_and_settle_window(setting):
+def test_measured_edge_follows_first_edge_and_settle_window(cell_table):
     for net in proof_nets():
-        plan = spice.timing(net, setting)
+        plan = spice.timing(net, cell_table)
         assert plan.measured_edge_ps >= spice.FIRST_EDGE_PS + plan.settle_ps
 
 
-def test_stop_follows_measured_edge_and_settle_window(setting):
+def test_stop_follows_measured_edge_and_settle_window(cell_table):
     for net in proof_nets():
-        plan = spice.timing(net, setting)
+        plan = spice.timing(net, cell_table)
         assert plan.stop_ps >= plan.measured_edge_ps + plan.settle_ps
 
 
-def test_settle_window_covers_three_elmore_delays(setting):
+def test_settle_window_covers_three_elmore_delays(cell_table):
     for net in proof_nets():
         circuit = nets.build(net, "full")
         slowest = 0.0
         for line in net.lines:
-            resistance = max(spice.holding_resistance(line.driver, level, setting) for level in (0, 1))
+            resistance = max(cell_table.holding_ohms(line.driver, level) for level in (0, 1))
             slowest = max(slowest, nets.elmore_ps(circuit, line.name, resistance))
-        assert spice.timing(net, setting).settle_ps >= 3 * slowest
+        assert spice.timing(net, cell_table).settle_ps >= 3 * slowest
 
 
 def test_holding_slope_is_the_voltage_step_over_twice_the_current():
@@ -355,13 +355,20 @@ def test_transparent_receiver_clock_holds_from_the_start():
     spice.check_level_before([(0, 0), (300.0, 0), (325.0, 0)], 0, 345.0, "latch")
 
 
+def transparent_allowed(net):
+    cells = [line.receiver for line in net.lines] + [branch.receiver for branch in net.branches]
+    return all(kit.receiver(cell).transparent_clock is not None for cell in cells)
+
+
 @pytest.mark.parametrize("latch", ["closed", "transparent"])
-def test_every_receiver_clock_of_the_decks_reaches_its_level_before_the_edge(latch):
-    setting = spice.setting("tt")
-    for net in nets.read_net_set(CASES / "nets_proof.toml"):
+def test_every_receiver_clock_of_the_decks_reaches_its_level_before_the_edge(setting, cell_table, latch):
+    # read_net refuses a transparent net with a flip-flop receiver, so such a net is tried closed only.
+    found = [net for net in proof_nets() if latch == "closed" or transparent_allowed(net)]
+    assert found
+    for net in found:
         net = dataclasses.replace(net, latch=latch)
-        plan = spice.timing(net, setting)
-        text = spice.coupled_net_deck(nets.build(net, "full"), nets.scenarios(net)[0], setting)[0]
+        plan = spice.timing(net, cell_table)
+        text = spice.coupled_net_deck(nets.build(net, "full"), nets.scenarios(net)[0], setting, cell_table)[0]
         for line in net.lines:
             source = next(row for row in text.splitlines() if row.startswith(f"vlatch_{line.name} "))
             times = [float(word.rstrip("p")) for word in source.split("pwl(")[1].split()[0::2]]

@@ -228,3 +228,64 @@ line = "aggressor"
 at_um = 38.4
 length_um = 50
 receiver = "DHLx1_ASAP7_75t_R"
+
+# A DFFHQNx3 victim beside a clock gate that switches, received by a DLLx1 and an SDFHx2.
+[[net]]
+name = "m4_l125_icg"
+layer = "M4"
+length_um = 125
+clock_slew_ps = 20
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "ICGx2_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+# Three lines with the new cells, the quiet line reduced.
+[[net]]
+name = "m4_l185_sdf"
+layer = "M4"
+length_um = 185
+clock_slew_ps = 20
+victim = "victim"
+
+[[net.line]]
+name = "aggressor"
+driver = "ICGx2_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+role = "quiet"
+
+# A clock gate as the victim. Its output can stay high only while its clock is high, so the net has delay scenarios only, and the falling victim is timed from its clock's falling edge.
+[[net]]
+name = "m4_l95_gv"
+layer = "M4"
+length_um = 95
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "victim"
+driver = "ICGx2_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"

@@ -1,0 +1,9 @@
+/* one output pin with its max_capacitance */
+library (own_cases) {
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    pin (QN) {
+      direction : output;
+      max_capacitance : 46.08;
+    }
+  }
+}

@@ -1,0 +1,6 @@
+/* the pin group and everything around it are never closed */
+library (own_cases) {
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    pin (QN) {
+      direction : output;
+      max_capacitance : 46.08;

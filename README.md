@@ -2,7 +2,16 @@
 
 idle-aggressor tells a reliability engineer whether a glitch on a long coupled ASAP7 net reaches a latch or flip-flop D pin, and how far the net's delay moves when its neighbours switch. It builds coupled RC models of a net, predicts peak glitch, glitch width, stage delay and push-out, writes the net as SPEF with a matching Verilog netlist, and proves every figure against ngspice runs of the kit's own transistor netlists.
 
-This release covers two and three parallel lines on one layer, each driven by DFFHQNx1_ASAP7_75t_R (QN) and received by DHLx1_ASAP7_75t_R (D), with side branches to further DHLx1_ASAP7_75t_R receivers, at the tt corner. A quiet neighbour of the victim is reduced through its driver's holding resistance, and each side branch becomes a pi stub. What is not built yet stands in `signoff/pending`.
+This release covers two and three parallel lines on one layer with side branches, at the tt corner, and these cells of the kit:
+
+| Cell | Role | Pins |
+|---|---|---|
+| DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R | driver | CLK, D, QN |
+| ICGx2_ASAP7_75t_R | driver, a clock gate | CLK, ENA, GCLK, SE tied low |
+| DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R | receiver, a latch | CLK, D, Q |
+| SDFHx2_ASAP7_75t_R | receiver, a flip-flop | CLK, D, QN, SE and SI tied low |
+
+A quiet neighbour of the victim is reduced through its driver's holding resistance, and each side branch becomes a pi stub. What is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -32,8 +41,9 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 
 | Output | Holds |
 |---|---|
-| `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each branch's moments, stub and AC check, every figure of both forms at every victim pin with its error, worst figures, the step comparison, run cost |
+| `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of both forms at every victim pin with its error, worst figures, the step comparison, run cost |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
+| `build/cells/CORNER.json` | the characterisation step's holding resistances and D-pin capacitances of the run |
 | `build/runs/` | one folder a run: deck, ngspice log, waveform file |
 
 A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists it as a miss (`missed_net:NET` rows, described in `doc/method.rst`), the run fails and names it with its figure.
@@ -68,6 +78,6 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 
 `signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay` and `branch` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file), our own push-out row and the branch bench's two rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
 
-The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and the branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
+The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg, a DFFHQNx3_ASAP7_75t_R victim beside a clock gate with DLLx1_ASAP7_75t_R and SDFHx2_ASAP7_75t_R receivers. The branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
 
 The other Python packages of the project's plan (scipy, pandas, matplotlib, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
