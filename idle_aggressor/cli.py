@@ -184,6 +184,11 @@ def bench(arguments):
         if arguments.net and plain:
             raise RunFailure(f"bench branch: {', '.join(plain)} carry no branch")
         net_list = [net for net in net_list if net.branches]
+    # A bench whose nets use none of signoff's cells would prove nothing of them.
+    defined = spice.signoff_cells(chosen)
+    used = {line.driver for net in net_list for line in net.lines} | {line.receiver for net in net_list for line in net.lines}
+    if chosen.signoff_netlist is not None and not defined & used:
+        raise RunFailure(f"bench {arguments.kind}: SIGNOFF_NETLIST defines none of the cells its nets use, {sorted(used)}")
     table = characterise(net_list, chosen, arguments.workers)
     records = proof.simulate(proof.jobs_for(net_list, BENCH_KINDS[arguments.kind]), chosen, table, arguments.workers)
     rows = proof.compare(records, chosen.vdd)

@@ -96,7 +96,7 @@ def receiver_deck(cell, chosen):
     }
     state = "clock low" if flop else "closed"
     title = f"idle-aggressor {role.data} pin capacitance of {cell}, {state}, at {chosen.corner}"
-    text = pin_deck(chosen, title, receiver, None, spice.cell_files([cell], chosen, bench_cell=False), levels)
+    text = pin_deck(chosen, title, receiver, None, spice.cell_files([cell], chosen), levels)
     return text, [name for name, _ in levels]
 
 

@@ -81,20 +81,22 @@ def runs_dir():
     return kit.build_dir() / "runs"
 
 
-def cell_files(cells, chosen, bench_cell=True):
+def signoff_cells(chosen):
+    if chosen.signoff_netlist is None:
+        return set()
+    if not chosen.signoff_netlist.is_file():
+        raise SpiceError(f"SIGNOFF_NETLIST {chosen.signoff_netlist} does not exist")
+    text = chosen.signoff_netlist.read_text()
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+
+
+def cell_files(cells, chosen):
     # Signoff's netlist holds the bench's own cell; every other cell comes from
-    # our preparation. A deck that need not hold the bench's cell, such as a
-    # receiver's pin run, passes bench_cell=False.
-    files, covered = [], set()
-    if chosen.signoff_netlist is not None:
-        if not chosen.signoff_netlist.is_file():
-            raise SpiceError(f"SIGNOFF_NETLIST {chosen.signoff_netlist} does not exist")
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", chosen.signoff_netlist.read_text(), re.IGNORECASE | re.MULTILINE))
-        covered = defined & set(cells)
-        if not covered and bench_cell:
-            raise SpiceError(f"SIGNOFF_NETLIST defines none of the cells {sorted(cells)}")
-        if covered:
-            files.append(chosen.signoff_netlist)
+    # our preparation.
+    files = []
+    covered = signoff_cells(chosen) & set(cells)
+    if covered:
+        files.append(chosen.signoff_netlist)
     files.extend(kit.prepare_cell(cell) for cell in sorted(set(cells) - covered))
     return files
 

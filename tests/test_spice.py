@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from idle_aggressor import kit, measure, nets, spice
+from idle_aggressor import cli, kit, measure, nets, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 DECKS = CASES / "decks"
@@ -390,19 +390,27 @@ def test_signoff_netlist_serves_the_cell_it_defines(setting, tmp_path):
     assert [path.name for path in files[1:]] == ["DHLx1_ASAP7_75t_R.sp"]
 
 
-def test_deck_without_the_bench_cell_is_refused(setting, tmp_path):
+def test_deck_without_a_cell_of_signoff_takes_our_own(setting, tmp_path):
     chosen = signoff_setting(setting, tmp_path, f".subckt {DRIVER} VSS VDD CLK D QN\n.ends\n")
-    with pytest.raises(spice.SpiceError, match="defines none of the cells"):
-        spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen)
-
-
-def test_deck_that_need_not_hold_the_bench_cell_takes_our_own(setting, tmp_path):
-    chosen = signoff_setting(setting, tmp_path, f".subckt {DRIVER} VSS VDD CLK D QN\n.ends\n")
-    files = spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen, bench_cell=False)
+    files = spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen)
     assert [path.name for path in files] == ["DHLx1_ASAP7_75t_R.sp"]
 
 
 def test_missing_signoff_netlist_is_refused(setting, tmp_path):
     chosen = dataclasses.replace(setting, signoff_netlist=tmp_path / "absent.sp")
     with pytest.raises(spice.SpiceError, match="does not exist"):
-        spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen, bench_cell=False)
+        spice.cell_files(["DHLx1_ASAP7_75t_R"], chosen)
+
+
+def test_bench_whose_nets_use_no_cell_of_signoff_is_refused(setting, tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "signoff_cells.sp"
+    netlist.write_text(".subckt nokit_cell A Y\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(setting.header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", f"{setting.vdd:g}")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    status = cli.main(["bench", "glitch", "--nets", str(CASES / "nets_proof.toml"), "--net", "m4_l145_icg"])
+    assert status == 1
+    assert "SIGNOFF_NETLIST defines none of the cells its nets use" in capsys.readouterr().err
+    assert not (tmp_path / "signoff" / "runs").exists()
