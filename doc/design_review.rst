@@ -29,7 +29,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - three-line M4 net: 3.35% of VDD low at 100 um, and the grounded fault then moves the prediction by under 0.4% of VDD
      - the whole quiet line is reduced through its holding resistance, coupling caps kept; a line coupled to a switching aggressor is never reduced
-     - ``idle_aggressor/reduce.py``. The nets with a quiet neighbour and a switching victim are m4_l110_avq, which both benches run in CI, and m4_l190_avq, which ``make proof`` runs, with their reduced-form errors in ``reports/coupled_nets_tt.md``. The A-Q-V nets m4_l170_aqv and m4_l120_aqv keep their quiet line whole (``tests/test_reduce.py``). The hand values of y1 and y2 are in ``tests/test_reduce.py``, and the faults ``quiet_grounded_delay`` and ``quiet_grounded_moment`` plant the grounded line
+     - ``idle_aggressor/reduce.py``. The nets with a quiet neighbour and a switching victim are m4_l110_avq, which both benches run in CI, and m4_l190_avq, which ``make proof`` runs, with their reduced-form errors in ``reports/coupled_nets_tt.md``. m4_l205_sdf (proof) and m4_l185_sdf (development) reduce a quiet line beside a DFFHQNx3 victim and a clock-gate aggressor. The A-Q-V nets m4_l170_aqv and m4_l120_aqv keep their quiet line whole (``tests/test_reduce.py``). The hand values of y1 and y2 are in ``tests/test_reduce.py``, and the faults ``quiet_grounded_delay`` and ``quiet_grounded_moment`` plant the grounded line
    * - 3
      - A negative pi element that keeps the branch whole hides the sign fault
      - high

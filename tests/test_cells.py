@@ -102,7 +102,7 @@ def test_clock_gate_nodes_follow_the_kit_pin_order():
 
 
 # LIBERTY
-# The kit Liberty's values are read here by hand as a check of the reader.
+# The kit Liberty's values appear here only as the reader's expected result.
 
 @pytest.mark.parametrize("cell, pin, value", [
     (SMALL_FLOP, "QN", 46.08),
