@@ -56,7 +56,7 @@ def driver_loads(net_list, table, liberty):
         for line in net.lines:
             owners = {line.name} | {branch.name for branch in net.branches_of(line.name)}
             nodes = {node for owner in owners for node in circuit.nodes(owner)}
-            wire = sum(value for name, _, value in circuit.ground if circuit.owner[name] in owners)
+            wire = sum(value for _, _, value in circuit.owned(*owners)[1])
             wire += sum(value for _, a, b, value in circuit.coupling if a in nodes or b in nodes)
             receivers = [line.receiver] + [branch.receiver for branch in net.branches_of(line.name)]
             role = kit.driver(line.driver)
@@ -80,7 +80,7 @@ def run(arguments):
         for branch in net.branches
         if branch.name in nets.build(net, proof.PREDICTION, pin_ff=proof.average_pin_ff(net, table)).stubs
     ]
-    stub_misses = [check for check in stub_checks if check["error_share"] > proof.STUB_AC_SHARE]
+    stub_misses = proof.stub_misses(stub_checks)
 
     jobs = proof.jobs_for(every_net, nets.SCENARIO_KINDS, (proof.FULL, proof.PREDICTION, proof.REFERENCE))
     study = section_study(net_sets, arguments.section_study)

@@ -310,18 +310,24 @@ class Circuit:
         self.ground.append((name, node, femtofarads))
         self.owner[name] = owner
 
+    def owned(self, *owners):
+        # The resistors and ground capacitors of the named lines and branches.
+        return ([item for item in self.resistors if self.owner[item[0]] in owners],
+                [item for item in self.ground if self.owner[item[0]] in owners])
+
     def totals(self, line):
         # A line's own elements, without its branches.
         nodes = set(self.nodes(line))
-        resistance = sum(ohms for name, _, _, ohms in self.resistors if self.owner[name] == line)
-        ground = sum(femtofarads for name, _, femtofarads in self.ground if self.owner[name] == line)
+        resistors, grounds = self.owned(line)
+        resistance = sum(ohms for _, _, _, ohms in resistors)
+        ground = sum(femtofarads for _, _, femtofarads in grounds)
         coupling = sum(femtofarads for _, a, b, femtofarads in self.coupling if a in nodes or b in nodes)
         return resistance, ground, coupling
 
     def tree(self, line):
         # The line and its branches as (parent, child, ohms) from the driver pin.
-        owners = {line} | {branch.name for branch in self.net.branches_of(line)}
-        return [(a, b, ohms) for name, a, b, ohms in self.resistors if self.owner[name] in owners]
+        resistors, _ = self.owned(line, *[branch.name for branch in self.net.branches_of(line)])
+        return [(a, b, ohms) for _, a, b, ohms in resistors]
 
 
 def build(net, form, sections=None, pin_ff=None):

@@ -124,11 +124,8 @@ STUB_AC_MEASURES = ("whole_real", "whole_imag", "stub_real", "stub_imag")
 
 
 def branch_elements(circuit, branch):
-    return {
-        "resistors": [item for item in circuit.resistors if circuit.owner[item[0]] == branch],
-        "ground": [item for item in circuit.ground if circuit.owner[item[0]] == branch],
-        "pin": circuit.receiver_node(branch),
-    }
+    resistors, ground = circuit.owned(branch)
+    return {"resistors": resistors, "ground": ground, "pin": circuit.receiver_node(branch)}
 
 
 def stub_check(net, branch, pin_ff, chosen):
@@ -157,6 +154,10 @@ def stub_check(net, branch, pin_ff, chosen):
     return {"net": net.name, "branch": branch, "frequency_hz": frequency, "whole_s": whole_admittance,
             "stub_s": stub_admittance, "error_share": abs(stub_admittance - whole_admittance) / abs(whole_admittance),
             "stub": stub}
+
+
+def stub_misses(checks):
+    return [check for check in checks if not check["error_share"] <= STUB_AC_SHARE]
 
 
 # COMPARISON

@@ -78,11 +78,11 @@ def branch_moments(circuit, branch, pin_ff):
     # The branch seen from its point on the line, its far end loaded by the
     # receiver's D pin.
     point = circuit.node(branch, 0)
-    edges = [(a, b, ohms) for name, a, b, ohms in circuit.resistors if circuit.owner[name] == branch]
+    resistors, grounds = circuit.owned(branch)
+    edges = [(a, b, ohms) for _, a, b, ohms in resistors]
     capacitance = {}
-    for name, node, femtofarads in circuit.ground:
-        if circuit.owner[name] == branch:
-            capacitance[node] = capacitance.get(node, 0.0) + femtofarads
+    for _, node, femtofarads in grounds:
+        capacitance[node] = capacitance.get(node, 0.0) + femtofarads
     far = circuit.receiver_node(branch)
     capacitance[far] = capacitance.get(far, 0.0) + pin_ff
     return moments.tree_moments(point, edges, capacitance)

@@ -202,8 +202,8 @@ def branch_table(net_sets, cell_table, stub_checks):
             for branch in net.branches:
                 pin = pin_ff[branch.name]
                 y1, y2, y3 = reduce.branch_moments(full, branch.name, pin)
-                whole = sum(value for name, _, value in full.ground if full.owner[name] == branch.name)
-                kept = sum(value for name, _, value in reduced.ground if reduced.owner[name] == branch.name)
+                whole = sum(value for _, _, value in full.owned(branch.name)[1])
+                kept = sum(value for _, _, value in reduced.owned(branch.name)[1])
                 if branch.name in reduced.stubs:
                     stub = reduced.stubs[branch.name]
                     check = checks[(net.name, branch.name)]

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 from joblib.externals.loky import get_reusable_executor
 
-from idle_aggressor import cells, kit, nets, receivers, spice
+from idle_aggressor import cells, cli, kit, nets, receivers, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 NET_SETS = ("nets_development.toml", "nets_proof.toml")
@@ -34,10 +34,7 @@ def setting(tmp_path_factory):
 def cell_table(setting):
     # Every driver and receiver of both net sets, from the module's own runs.
     every_net = [net for name in NET_SETS for net in nets.read_net_set(CASES / name)]
-    drivers = {line.driver for net in every_net for line in net.lines}
-    receiver_cells = {line.receiver for net in every_net for line in net.lines}
-    receiver_cells |= {branch.receiver for net in every_net for branch in net.branches}
-    return cells.characterise(drivers, receiver_cells, setting)
+    return cli.characterise(every_net, setting, None)
 
 
 @pytest.fixture(scope="session")

@@ -576,3 +576,13 @@ def test_baseline_that_measured_other_pins_raises(quiet_first):
     records = quiet + opposite if quiet_first else opposite + quiet
     with pytest.raises(measure.MeasureError, match="delay_rise_opposite: its reduced baseline delay_rise_quiet measured pins"):
         proof.compare(records, VDD)
+
+
+@pytest.mark.parametrize("share, missed", [
+    (proof.STUB_AC_SHARE * 0.999, False), (proof.STUB_AC_SHARE, False), (proof.STUB_AC_SHARE * 1.001, True),
+    (math.nan, True),
+])
+def test_stub_just_past_the_ac_bound_is_a_miss(share, missed):
+    checks = [{"net": "net", "branch": "side", "error_share": share},
+              {"net": "net", "branch": "other", "error_share": 0.0}]
+    assert [check["branch"] for check in proof.stub_misses(checks)] == (["side"] if missed else [])
