@@ -124,18 +124,20 @@ A deck is rendered from ``idle_aggressor/decks/coupled_net.sp.j2``. Every line h
      - first rising edge, which clocks each flip-flop driver's starting value in and raises the clock of a gate that starts high
    * - 120 ps
      - data inputs move to the final values
-   * - measured edge less a ramp and 20 ps
+   * - first switching less a ramp and 20 ps
      - each latch closes, unless the net keeps it transparent
    * - 20 ps plus the settling window
-     - measured edge at the victim's driver, and at each other driver after its clock offset
-   * - measured edge, latest offset and settling window
+     - first switching, the earliest clock edge that any line's window allows
+   * - first switching and the earliest window bound before the edge
+     - measured edge at the victim's driver, and at each other driver after its shift
+   * - measured edge, latest window bound and settling window
      - stop
 
-The settling window is the ramp, 100 ps for the driver's clock to output delay, and three times the slowest line's Elmore delay. That Elmore delay is taken on the reference form, from the larger of the driver's two holding resistances, with coupling counted twice. Both forms of a net share the timeline.
+The settling window is the ramp, 100 ps for the driver's clock to output delay, and three times the slowest line's Elmore delay. That Elmore delay is taken on the reference form, from the larger of the driver's two holding resistances, with coupling counted twice. Both forms of a net and every alignment of it share the timeline. A line switches at most one settling window before or after the victim's edge, and a window reaching farther is an error.
 
 The operating point needs gmin stepping in every deck, and gmin stepping lands the flip-flops in whatever state it finds, ignoring the ``.nodeset`` on their outputs. The first clock edge therefore gets a whole settling window before the measured edge. This doubles the simulated time, which the run-cost table shows.
 
-Every run checks that each line's D pin sits within 5% of VDD of its starting rail at the measured edge, and within 10% of VDD of its final rail at the stop time. A run that fails either check, exits non-zero, prints an ngspice error line or lacks a measurement raises an error naming its deck. No figure is ever defaulted.
+Every run checks that each line's D pin sits within 5% of VDD of its starting rail at the first switching, and within 10% of VDD of its final rail at the stop time. A run that fails either check, exits non-zero, prints an ngspice error line or lacks a measurement raises an error naming its deck. No figure is ever defaulted.
 
 Each run has its own folder under ``build/runs`` (under ``$SIGNOFF_DIR`` when signoff runs the bench), a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets one thread, and the KLU solver. The maximum time step is 2 ps. One net is also run at 0.5 ps and the difference is reported.
 
@@ -210,6 +212,8 @@ Scenarios and measurements
      - rises or falls
      - the other way
 
+An opposed aggressor switches against the net's other aggressors in every scenario, so a glitch scenario holds the victim between a rising and a falling aggressor, and each delay scenario with it has aggressors in both directions.
+
 .. list-table::
    :header-rows: 1
 
@@ -229,6 +233,21 @@ Scenarios and measurements
 Every figure is measured at the victim's own receiver pin and at the receiver pin of each branch on the victim, in the prediction and in the reference. Each pin is a row of its own, and the benches and ``make proof`` take the worst over all pins.
 
 A late opposing aggressor can pull a rising victim back across 50% after its first crossing, and the data is valid only from the last one. The stage delay therefore ends at the last crossing (late sense) for opposite aggressors and at the first (early sense) for same-direction aggressors, where the speed-up matters for hold. Quiet runs are measured in both senses, and each push-out subtracts the quiet delay of the same sense. A glitch whose excursion is still above half its peak at either end of the window has no width, and the run fails.
+
+Timing windows and alignment
+----------------------------
+
+An aggressor line may carry a timing window, its earliest and latest clock edge in ps relative to the victim's clock edge. A line without one switches at its clock offset, zero by default. A scenario whose switching aggressors all have windows of zero width runs once, as above. Any other scenario is aligned: each form runs it at the alignment it finds worst, and its figures are those of that run. A line that is held in a run keeps the shift nearest zero inside its window.
+
+A glitch is aligned by superposition on the reduced form, following the crosstalk evaluation paper of Liu and others (section 5). We run the scenario once with every aggressor held, and once with each switching aggressor alone. Each lone run's excursion at the victim's receiver pin, less the held run's, is its response. The responses are signed in the victim's held direction, so same-direction glitches add and opposite ones subtract. On a common grid of 0.5 ps we try 41 evenly spaced shifts in each window, which is 41 sums for one window and 1681 for two, and keep the shifts whose sum has the largest peak. The figure is then one run of the reduced form with every aggressor at those shifts, since superposition of transistor drivers is not accurate enough for a figure. The full form is run at the same shifts.
+
+The reference runs the glitch at every combination of the window ends, at the reduced form's choice and at the peak-aligned point, where every response's largest excursion falls at one instant, as near the windows' middles as they allow. Its figure is the run with the largest peak.
+
+A delay is aligned by sampling. The worst is the largest stage delay in the late sense and the smallest in the early sense, so a same-direction scenario takes the smallest delay, an opposite one the largest, and a scenario with aggressors in both directions reports both. The reduced form runs each window's ends and middle, then refines around the worst in two steps. A step tries one step either side of the worst in each window, and halves the step, which starts at a quarter of the window. That is 3 runs for one window and at most 4 more for the refinement in each sense. The full form is run at each sense's choice.
+
+The reference runs its own grid across each window, 2.5 ps apart, with the reduced form's choice, and takes the worst in each sense over all of them. A scenario whose grid exceeds 25 alignments is refused. Between neighbouring grid shifts the reference stage delay must move by less than a quarter of the delay bound, and a run where it moves more fails. The report's alignment table gives the largest move of every aligned scenario as its reference step.
+
+The alignment is chosen for the victim's own receiver pin, and every pin is reported at that alignment.
 
 Errors and bounds
 -----------------
@@ -260,10 +279,14 @@ Errors and bounds
      - delay_error_ratio of the branch bench
      - 1
      - our own configuration, at the specification's bound
+   * - pair_glitch_error
+     - glitch_error_pct_vdd of the pair bench
+     - 3% of VDD
+     - our own configuration, at the specification's bound
 
 The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off. ``make proof`` gates every net by one bound a figure, so the rows of two benches on the same figure must agree, and a configuration where they differ is refused.
 
-The benches that ``signoff`` runs in CI take a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour. The branch bench runs both kinds of scenario on m4_l135_vbr, whose victim has a branch near its receiver. ``make proof`` runs every net of both sets against the same bounds.
+The benches that ``signoff`` runs in CI take a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg. The branch bench runs both kinds of scenario on m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs the glitches of m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. ``make proof`` runs every net of both sets against the same bounds.
 
 Listed misses
 -------------
@@ -287,10 +310,3 @@ SPEF
 
 The reduced form of each net is written as SPEF (IEEE 1481) with ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM`` and ``*T_UNIT 1 PS``. Each line is a ``*D_NET``, a reduced quiet line included, with its driver pin, sections and receiver pin. A branch adds its receiver pin to its line's ``*CONN``, and its stub adds one resistor to that pin and C_far less the pin there. Its inner nodes, in a branch kept whole, are numbered on from the line's. Coupling caps are listed in both nets, and pin capacitance is left out because STA adds it from Liberty. A Verilog netlist of the same cells goes with each file, and OpenSTA links it against the kit's TT Liberty and reads the SPEF with no warning.
 
-Rules for parts not built yet
------------------------------
-
-- Alignment of delay scenarios refines the shift around the worst sampled point with a fixed number of steps on the reduced net, and the reference gets its own shifts around the victim's 50% crossing, spaced finely enough to resolve the delay bound.
-- The worst delay alignment is the smallest stage delay for same-direction aggressors and the largest for opposite ones. With aggressors in both directions both extremes are reported.
-
-Each stands in ``signoff/pending`` until it is built.

@@ -11,9 +11,14 @@ CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
 DEFAULT_SETS = ("tests/cases/nets_development.toml", "tests/cases/nets_proof.toml")
 FIGURES = {"glitch": ("glitch_error_pct_vdd",), "delay": ("delay_error_ratio", "pushout_error_ratio")}
-# The branch bench runs both kinds of scenario on the nets with branches.
-BENCH_KINDS = {"glitch": ("glitch",), "delay": ("delay",), "branch": nets.SCENARIO_KINDS}
-BENCH_FIGURES = dict(FIGURES, branch=("glitch_error_pct_vdd", "delay_error_ratio"))
+# The branch bench runs both kinds of scenario on the nets with branches, and
+# the pair bench the glitches of nets with an opposed aggressor.
+BENCH_KINDS = {"glitch": ("glitch",), "delay": ("delay",), "branch": nets.SCENARIO_KINDS, "pair": ("glitch",)}
+BENCH_FIGURES = dict(FIGURES, branch=("glitch_error_pct_vdd", "delay_error_ratio"), pair=("glitch_error_pct_vdd",))
+BENCH_NETS = {
+    "branch": ("carry no branch", lambda net: bool(net.branches)),
+    "pair": ("have no opposed aggressor", lambda net: any(line.opposed for line in net.lines)),
+}
 STEP_CHECK_PS = 0.5
 
 
@@ -147,7 +152,8 @@ def run(arguments):
 
 def section_study(net_sets, set_name):
     # The quiet-line section count is chosen on one set only: the reduced form
-    # is run at every other count of the choices on its nets with a reducible line.
+    # is run at every other count of the choices on its nets with a reducible
+    # line, in the scenarios that need no alignment.
     if set_name is None:
         return []
     chosen = [net_list for name, net_list in net_sets if name == set_name]
@@ -158,6 +164,7 @@ def section_study(net_sets, set_name):
         for net in chosen[0]
         if any(reduce.reducible(net, name) for name in net.quiet_lines())
         for scenario in nets.scenarios(net)
+        if not nets.windowed(net, scenario)
         for sections in reduce.SECTION_CHOICES
         if sections != reduce.QUIET_SECTIONS
     ]
@@ -179,11 +186,12 @@ def bench(arguments):
         if strangers:
             raise RunFailure(f"bench {arguments.kind}: no net set holds {', '.join(strangers)}")
         net_list = [net for net in net_list if net.name in arguments.net]
-    if arguments.kind == "branch":
-        plain = sorted(net.name for net in net_list if not net.branches)
+    if arguments.kind in BENCH_NETS:
+        lacking, fits = BENCH_NETS[arguments.kind]
+        plain = sorted(net.name for net in net_list if not fits(net))
         if arguments.net and plain:
-            raise RunFailure(f"bench branch: {', '.join(plain)} carry no branch")
-        net_list = [net for net in net_list if net.branches]
+            raise RunFailure(f"bench {arguments.kind}: {', '.join(plain)} {lacking}")
+        net_list = [net for net in net_list if fits(net)]
     # A bench whose nets use none of signoff's cells would prove nothing of them.
     defined = spice.signoff_cells(chosen)
     used = {line.driver for net in net_list for line in net.lines} | {line.receiver for net in net_list for line in net.lines}

@@ -127,9 +127,12 @@ def glitch_error_pct_vdd(predicted_v, reference_v, vdd):
     return abs(predicted_v - reference_v) / vdd * 100.0
 
 
+def delay_bound_s(reference_s):
+    return max(DELAY_SHARE * abs(reference_s), DELAY_FLOOR_PS * 1e-12)
+
+
 def delay_error_ratio(predicted_s, reference_s):
-    allowed = max(DELAY_SHARE * abs(reference_s), DELAY_FLOOR_PS * 1e-12)
-    return abs(predicted_s - reference_s) / allowed
+    return abs(predicted_s - reference_s) / delay_bound_s(reference_s)
 
 
 def pushout_error_ratio(predicted_s, reference_s):

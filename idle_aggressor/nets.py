@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -11,7 +12,7 @@ NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 NET_KEYS = {"name", "layer", "below", "above", "length_um", "clock_slew_ps", "victim", "latch", "scenarios", "line", "branch"}
 NO_LAYER = "none"
 LINE_KEYS = {"name", "driver", "receiver"}
-LINE_OPTIONS = {"clock_offset_ps", "role"}
+LINE_OPTIONS = {"clock_offset_ps", "role", "window_ps", "opposed"}
 BRANCH_KEYS = {"name", "line", "at_um", "length_um", "receiver"}
 # A branch point is an inner node of a line of this many segments, which every
 # form's line count is a multiple of.
@@ -32,6 +33,20 @@ class Line:
     receiver: str
     clock_offset_ps: float = 0.0
     role: str = "aggressor"
+    # Earliest and latest switching time relative to the victim's clock edge.
+    window_ps: tuple | None = None
+    # An opposed aggressor switches against the net's other aggressors.
+    opposed: bool = False
+
+    def nominal_ps(self):
+        # The shift of a line that the alignment does not move.
+        if self.window_ps is None:
+            return self.clock_offset_ps
+        early, late = self.window_ps
+        return min(max(0.0, early), late)
+
+    def window(self):
+        return self.window_ps if self.window_ps is not None else (self.nominal_ps(), self.nominal_ps())
 
 
 @dataclass(frozen=True)
@@ -109,7 +124,29 @@ def read_line(entry, where):
     role = entry.get("role", "aggressor")
     if role not in ROLES:
         raise NetError(f"{where}, line {name}: role must be one of {ROLES}, not {role!r}")
-    return Line(name, entry["driver"], entry["receiver"], float(offset), role)
+    window = read_window(entry, f"{where}, line {name}")
+    opposed = entry.get("opposed", False)
+    if not isinstance(opposed, bool):
+        raise NetError(f"{where}, line {name}: opposed must be true or false, not {opposed!r}")
+    if (window is not None or opposed) and role != "aggressor":
+        raise NetError(f"{where}, line {name}: a quiet line takes no window_ps and is never opposed")
+    return Line(name, entry["driver"], entry["receiver"], float(offset), role, window, opposed)
+
+
+def read_window(entry, where):
+    if "window_ps" not in entry:
+        return None
+    if "clock_offset_ps" in entry:
+        raise NetError(f"{where}: give window_ps or clock_offset_ps, not both")
+    window = entry["window_ps"]
+    if (not isinstance(window, list) or len(window) != 2
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                   for value in window)):
+        raise NetError(f"{where}: window_ps must be two numbers [earliest, latest] in ps, not {window!r}")
+    early, late = (float(value) for value in window)
+    if early > late:
+        raise NetError(f"{where}: window_ps starts at {early:g} ps, after its end at {late:g} ps")
+    return early, late
 
 
 def read_branch(entry, where, net_length, line_names):
@@ -187,8 +224,9 @@ def read_net(entry, source, index):
         raise NetError(f"{where}: line and branch names repeat")
     if entry["victim"] not in names:
         raise NetError(f"{where}: victim {entry['victim']!r} is not one of its lines {names}")
-    if "role" in entry["line"][names.index(entry["victim"])]:
-        raise NetError(f"{where}: the victim line {entry['victim']} takes no role")
+    for key in ("role", "window_ps", "opposed"):
+        if key in entry["line"][names.index(entry["victim"])]:
+            raise NetError(f"{where}: the victim line {entry['victim']} takes no {key}")
     latch = entry.get("latch", "closed")
     if latch not in LATCH_STATES:
         raise NetError(f"{where}: latch must be one of {LATCH_STATES}, not {latch!r}")
@@ -197,6 +235,9 @@ def read_net(entry, source, index):
         raise NetError(f"{where}: scenarios must list some of {SCENARIO_KINDS}, not {scenarios!r}")
     if "glitch" in scenarios and not any(line.role == "aggressor" for line in lines if line.name != entry["victim"]):
         raise NetError(f"{where}: a glitch scenario needs a switching aggressor, and every other line is quiet")
+    if any(line.opposed for line in lines) and all(line.opposed for line in lines
+                                                   if line.name != entry["victim"] and line.role == "aggressor"):
+        raise NetError(f"{where}: every aggressor is opposed; an opposed line switches against another aggressor")
     if latch == "transparent":
         flops = sorted({cell for cell in [line.receiver for line in lines] + [branch.receiver for branch in branches]
                         if kit.receiver(cell).transparent_clock is None})
@@ -433,31 +474,52 @@ class Scenario:
         return dict(self.levels)[line]
 
 
+def held(net, name, level):
+    # A quiet clock gate is gated, so it holds its output low.
+    return (0, 0) if kit.driver(net.line(name).driver).gate else (level, level)
+
+
 def scenarios(net):
     victim = net.victim
     others = net.aggressors()
+    opposed = any(net.line(name).opposed for name in others)
     found = []
-
-    def held(name, level):
-        # A quiet clock gate is gated, so it holds its output low.
-        return (0, 0) if kit.driver(net.line(name).driver).gate else (level, level)
 
     def levels(victim_levels, other_levels):
         # A quiet line holds the victim's starting level throughout.
-        quiet = [(name, held(name, victim_levels[0])) for name in net.quiet_lines()]
-        switching = [(name, other_levels if other_levels[0] != other_levels[1] else held(name, other_levels[0]))
-                     for name in others]
+        quiet = [(name, held(net, name, victim_levels[0])) for name in net.quiet_lines()]
+        switching = []
+        for name in others:
+            own = other_levels[::-1] if net.line(name).opposed else other_levels
+            switching.append((name, own if own[0] != own[1] else held(net, name, own[0])))
         return tuple([(victim, victim_levels)] + switching + quiet)
 
     if "glitch" in net.scenarios:
         found.append(Scenario("glitch_high_fall", "glitch", levels((1, 1), (1, 0)), ()))
         found.append(Scenario("glitch_low_rise", "glitch", levels((0, 0), (0, 1)), ()))
     if "delay" in net.scenarios:
+        # With aggressors in both directions a run both speeds the victim up
+        # and slows it down, so both senses are measured.
+        both = ("early", "late")
         for edge, (start, end) in (("rise", (0, 1)), ("fall", (1, 0))):
             quiet = f"delay_{edge}_quiet"
             # A quiet neighbour is held at the victim's starting level.
             found.append(Scenario(quiet, "delay", levels((start, end), (start, start)), ("late", "early")))
             if others:
-                found.append(Scenario(f"delay_{edge}_same", "delay", levels((start, end), (start, end)), ("early",), quiet))
-                found.append(Scenario(f"delay_{edge}_opposite", "delay", levels((start, end), (end, start)), ("late",), quiet))
+                found.append(Scenario(f"delay_{edge}_same", "delay", levels((start, end), (start, end)),
+                                      both if opposed else ("early",), quiet))
+                found.append(Scenario(f"delay_{edge}_opposite", "delay", levels((start, end), (end, start)),
+                                      both if opposed else ("late",), quiet))
     return found
+
+
+def switching(net, scenario):
+    # The lines other than the victim that change level in the scenario.
+    return [line.name for line in net.lines
+            if line.name != net.victim and scenario.level(line.name)[0] != scenario.level(line.name)[1]]
+
+
+def windowed(net, scenario):
+    # The switching lines whose window leaves the alignment a choice.
+    return [name for name in switching(net, scenario)
+            if net.line(name).window()[0] < net.line(name).window()[1]]

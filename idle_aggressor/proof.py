@@ -1,7 +1,9 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-from . import kit, measure, nets, spice
+import numpy as np
+
+from . import align, kit, measure, nets, reduce, spice
 
 PREDICTION = "reduced"
 FULL = "full"
@@ -15,14 +17,20 @@ class Job:
     scenario: nets.Scenario
     max_step_ps: float = spice.MAX_STEP_PS
     sections: int | None = None
+    # Clock shifts in ps of the lines that the alignment moves, as sorted pairs.
+    shifts: tuple = ()
+    # A run that only feeds the glitch search keeps the victim's excursion
+    # and measures nothing, since a lone opposed aggressor gives no glitch.
+    trace_only: bool = False
 
     def folder(self, chosen):
         step = "" if self.max_step_ps == spice.MAX_STEP_PS else f"_step{self.max_step_ps:g}ps"
         form = self.form if self.sections is None else f"{self.form}_{self.sections}_sections"
-        return spice.runs_dir() / chosen.corner / self.net.name / form / f"{self.scenario.name}{step}"
+        shifted = "".join(f"_{line}_{shift:g}ps" for line, shift in self.shifts)
+        return spice.runs_dir() / chosen.corner / self.net.name / form / f"{self.scenario.name}{shifted}{step}"
 
     def key(self):
-        return (self.net.name, self.form, self.scenario.name, self.max_step_ps, self.sections)
+        return (self.net.name, self.form, self.scenario.name, self.max_step_ps, self.sections, self.shifts)
 
 
 def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
@@ -56,32 +64,235 @@ def average_pin_ff(net, table):
     return {branch.name: table.pin(branch.receiver).average_ff for branch in net.branches}
 
 
+def same_as_full(net):
+    return not net.branches and not any(reduce.reducible(net, name) for name in net.quiet_lines())
+
+
+class Runner:
+    """Runs jobs in parallel batches and keeps every record by its job's key."""
+
+    def __init__(self, chosen, table, workers):
+        self.chosen, self.table, self.workers = chosen, table, workers
+        self.done = {}
+
+    def run(self, jobs):
+        # A net with no reducible quiet line and no branch has a reduced form
+        # equal to its full form, so the full run serves for both.
+        wanted, copies = {}, []
+        for job in jobs:
+            if job.key() in self.done:
+                continue
+            if job.form == PREDICTION and job.sections is None and same_as_full(job.net):
+                twin = replace(job, form=FULL)
+                copies.append((job, twin))
+                job = twin
+                if job.key() in self.done:
+                    continue
+            wanted.setdefault(job.key(), job)
+        prepared, runs = [], []
+        for job in wanted.values():
+            circuit = nets.build(job.net, job.form, job.sections, branch_pin_ff(job.net, job.scenario, self.table))
+            text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, self.chosen, self.table,
+                                                                job.max_step_ps, dict(job.shifts))
+            prepared.append((spice.run_deck, (job.folder(self.chosen), text, measures, vectors)))
+            runs.append((job, circuit))
+        results = spice.run_parallel(prepared, self.workers)
+        for (job, circuit), result in zip(runs, results):
+            self.done[job.key()] = figures(job, circuit, result, self.chosen, self.table)
+        for job, twin in copies:
+            self.done.setdefault(job.key(), dict(self.done[twin.key()], form=job.form, same_as=FULL))
+        return self.done
+
+    def record(self, job):
+        return self.done[job.key()]
+
+
 def simulate(jobs, chosen, table, workers=None):
-    # A net with no reducible quiet line and no branch has a reduced form equal
-    # to its full form, so the full run serves for both where both are asked for.
-    keys = {job.key() for job in jobs}
-    prepared, runs, copies = [], [], []
+    # A scenario whose switching lines have windows is aligned: its jobs ask
+    # for one record a form, and the search runs whatever it needs in rounds
+    # shared with every other job.
+    runner = Runner(chosen, table, workers)
+    searches, plain = {}, []
     for job in jobs:
-        circuit = nets.build(job.net, job.form, job.sections, branch_pin_ff(job.net, job.scenario, table))
-        twin = Job(job.net, FULL, job.scenario, job.max_step_ps)
-        if job.form == PREDICTION and not circuit.reduced and not job.net.branches and twin.key() in keys:
-            copies.append((job, twin))
-            continue
-        text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, chosen, table, job.max_step_ps)
-        prepared.append((spice.run_deck, (job.folder(chosen), text, measures, vectors)))
-        runs.append((job, circuit))
-    results = spice.run_parallel(prepared, workers)
-    found = {job.key(): figures(job, circuit, result, chosen, table) for (job, circuit), result in zip(runs, results)}
-    for job, twin in copies:
-        found[job.key()] = dict(found[twin.key()], form=job.form, same_as=FULL)
-    return [found[job.key()] for job in jobs]
+        if job.shifts or job.sections is not None or not nets.windowed(job.net, job.scenario):
+            plain.append(job)
+        else:
+            searches.setdefault((job.net.name, job.scenario.name, job.max_step_ps), []).append(job)
+    plans = {
+        key: (glitch_alignment if group[0].scenario.kind == "glitch" else delay_alignment)(
+            group[0].net, group[0].scenario, {job.form for job in group}, group[0].max_step_ps, runner)
+        for key, group in searches.items()
+    }
+    asked = {key: next(plan) for key, plan in plans.items()}
+    runner.run(plain + [job for batch in asked.values() for job in batch])
+    aligned = {}
+    while asked:
+        following = {}
+        for key in asked:
+            try:
+                following[key] = next(plans[key])
+            except StopIteration as stop:
+                aligned[key] = stop.value
+        asked = following
+        if asked:
+            runner.run([job for batch in asked.values() for job in batch])
+    found = []
+    for job in jobs:
+        key = (job.net.name, job.scenario.name, job.max_step_ps)
+        aligned_job = key in aligned and not job.shifts and job.sections is None
+        found.append(aligned[key][job.form] if aligned_job else runner.record(job))
+    return found
 
 
-def pin_figures(scenario, levels, clock_rising, time, clock, pin, vdd, edge_after, where):
+# ALIGNMENT
+
+def variant(net, scenario, suffix, moving):
+    # The scenario with only the lines in moving switching, every other line
+    # but the victim held at its starting level.
+    levels = []
+    for name, (start, end) in scenario.levels:
+        if name != net.victim and name not in moving and start != end:
+            levels.append((name, nets.held(net, name, start)))
+        else:
+            levels.append((name, (start, end)))
+    return nets.Scenario(f"{scenario.name}_{suffix}", scenario.kind, tuple(levels), scenario.senses, scenario.baseline)
+
+
+def summary(record, scenario, shifts, records, chosen_by):
+    # The record that stands for an aligned scenario in one form.
+    return dict(record, scenario=scenario.name, shifts=shifts, chosen_by=chosen_by,
+                alignment_runs=len(records), alignment_cpu_s=sum(item["cpu_s"] for item in records))
+
+
+def victim_trace(record, grid):
+    time, excursion = record["trace"]
+    return np.interp(grid, time, excursion)
+
+
+def glitch_alignment(net, scenario, forms, step, runner):
+    windows = {name: net.line(name).window() for name in nets.switching(net, scenario)}
+    moving = nets.windowed(net, scenario)
+    still = Job(net, PREDICTION, variant(net, scenario, "still", ()), step, trace_only=True)
+    alone = {name: Job(net, PREDICTION, variant(net, scenario, f"alone_{name}", (name,)), step, trace_only=True)
+             for name in windows}
+    ends = align.combinations({name: sorted(set(windows[name])) for name in moving})
+    reference = [Job(net, REFERENCE, scenario, step, shifts=align.frozen(shifts)) for shifts in ends] if REFERENCE in forms else []
+    yield [still, *alone.values(), *reference]
+
+    # Search on a common grid from the earliest switching to the stop.
+    plan = spice.timing(net, runner.table)
+    grid = np.arange(plan.first_switch_ps, plan.stop_ps, align.GRID_PS) * 1e-12
+    quiet = victim_trace(runner.record(still), grid)
+    nominal = spice.line_shifts(net)
+    responses = {name: (nominal[name], victim_trace(runner.record(job), grid) - quiet) for name, job in alone.items()}
+    chosen, _ = align.glitch_search(grid, quiet, responses, windows)
+    chosen = {name: chosen[name] for name in moving}
+    predicted = {form: Job(net, form, scenario, step, shifts=align.frozen(chosen)) for form in forms if form != REFERENCE}
+    if REFERENCE in forms:
+        for shifts in (chosen, {name: value for name, value in align.peak_aligned(grid, responses, windows).items()
+                                if name in moving}):
+            if align.frozen(shifts) not in {job.shifts for job in reference}:
+                reference.append(Job(net, REFERENCE, scenario, step, shifts=align.frozen(shifts)))
+    yield [*predicted.values(), *reference]
+
+    found = {}
+    search_runs = [runner.record(still)] + [runner.record(job) for job in alone.values()]
+    for form, job in predicted.items():
+        record = runner.record(job)
+        found[form] = summary(record, scenario, chosen, search_runs + [record] if form == PREDICTION else [record],
+                              "search")
+    if reference:
+        records = [runner.record(job) for job in reference]
+        worst = max(records, key=lambda record: record["peak_v"])
+        found[REFERENCE] = summary(worst, scenario, dict(worst_shifts(reference, records, worst)), records, "worst")
+    return found
+
+
+def worst_shifts(jobs, records, chosen):
+    return next(job.shifts for job, record in zip(jobs, records) if record is chosen)
+
+
+def delay_alignment(net, scenario, forms, step, runner):
+    windows = {name: net.line(name).window() for name in nets.windowed(net, scenario)}
+    senses = scenario.senses
+    evaluated = {}
+
+    def asked(shift_list, form=PREDICTION):
+        return [Job(net, form, scenario, step, shifts=align.frozen(shifts)) for shifts in shift_list]
+
+    samples = asked(align.delay_samples(windows))
+    grid = asked(align.reference_grid(windows), REFERENCE) if REFERENCE in forms else []
+    yield samples + grid
+    for job in samples:
+        evaluated[job.shifts] = runner.record(job)
+
+    def best(sense):
+        pairs = [(dict(shifts), record[f"delay_{sense}_s"]) for shifts, record in evaluated.items()]
+        return align.worst(pairs, sense)[0]
+
+    steps = align.first_steps(windows)
+    for _ in range(align.REFINE_STEPS):
+        candidates = [job for sense in senses for job in asked(align.refinements(best(sense), windows, steps))
+                      if job.shifts not in evaluated]
+        if candidates:
+            yield candidates
+            for job in candidates:
+                evaluated[job.shifts] = runner.record(job)
+        steps = {name: value / 2 for name, value in steps.items()}
+
+    choices = {sense: best(sense) for sense in senses}
+    final = []
+    if FULL in forms:
+        final += [job for sense in senses for job in asked([choices[sense]], FULL)]
+    if REFERENCE in forms:
+        final += [job for sense in senses for job in asked([choices[sense]], REFERENCE)
+                  if job.shifts not in {item.shifts for item in grid}]
+    if final:
+        yield final
+
+    found = {}
+    prediction_runs = list(evaluated.values())
+    if PREDICTION in forms:
+        found[PREDICTION] = combined(scenario, senses, {sense: (choices[sense], evaluated[align.frozen(choices[sense])])
+                                                        for sense in senses}, prediction_runs, "search")
+    if FULL in forms:
+        picked = {sense: (choices[sense], runner.record(asked([choices[sense]], FULL)[0])) for sense in senses}
+        found[FULL] = combined(scenario, senses, picked, [record for _, record in picked.values()], "search")
+    if REFERENCE in forms:
+        jobs = grid + [job for job in final if job.form == REFERENCE]
+        records = {job.shifts: runner.record(job) for job in jobs}
+        spacing = max(align.check_spacing([(dict(job.shifts), runner.record(job)[f"delay_{sense}_s"]) for job in grid],
+                                          windows, f"net {net.name}, {scenario.name}, reference, {sense}")
+                      for sense in senses)
+        picked = {}
+        for sense in senses:
+            shifts, _ = align.worst([(dict(key), record[f"delay_{sense}_s"]) for key, record in records.items()], sense)
+            picked[sense] = (shifts, records[align.frozen(shifts)])
+        found[REFERENCE] = dict(combined(scenario, senses, picked, list(records.values()), "worst"),
+                                spacing_share=spacing)
+    return found
+
+
+def combined(scenario, senses, picked, records, chosen_by):
+    # One record of an aligned delay scenario: each sense's figures at every
+    # pin come from the run at that sense's own worst alignment.
+    first = picked[senses[0]][1]
+    record = summary(first, scenario, {sense: shifts for sense, (shifts, _) in picked.items()}, records, chosen_by)
+    record["branch_pins"] = {name: dict(pin) for name, pin in first.get("branch_pins", {}).items()}
+    for sense, (_, run) in picked.items():
+        record[f"delay_{sense}_s"] = run[f"delay_{sense}_s"]
+        for name, pin in run.get("branch_pins", {}).items():
+            record["branch_pins"][name][f"delay_{sense}_s"] = pin[f"delay_{sense}_s"]
+    return record
+
+
+def pin_figures(scenario, levels, clock_rising, time, clock, pin, vdd, edge_after, where, lead_s=0.0):
+    # A glitch is looked for from the victim's clock edge less lead_s, when
+    # the earliest aggressor window opens.
     start, end = levels
     if scenario.kind == "glitch":
         edge = measure.clock_edge(time, clock, vdd, edge_after, where, clock_rising)
-        return measure.glitch(time, pin, start, vdd, edge, where)
+        return measure.glitch(time, pin, start, vdd, edge - lead_s, where)
     return {
         f"delay_{sense}_s": measure.stage_delay(time, clock, pin, end > start, vdd, edge_after, sense, where,
                                                 clock_rising)
@@ -99,17 +310,24 @@ def figures(job, circuit, result, chosen, table):
             measure.check_start(result.measures[f"level_{name}_edge"], start, vdd, f"{where}, pin of {name}")
             measure.check_settled(result.measures[f"level_{name}_end"], end, vdd, f"{where}, pin of {name}")
     time, clock = waves["time"], waves[f"v(clock_{net.victim})"]
-    edge_after = spice.timing(net, table).measured_edge_ps * 1e-12
+    plan = spice.timing(net, table)
+    edge_after = plan.measured_edge_ps * 1e-12
+    lead = (plan.measured_edge_ps - plan.first_switch_ps) * 1e-12
     record = {"net": net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
               "senses": scenario.senses, "baseline": scenario.baseline, "sections": job.sections,
               "max_step_ps": job.max_step_ps, "cpu_s": result.cpu_seconds}
     victim = waves[f"v({circuit.receiver_node(net.victim)})"]
     levels = scenario.level(net.victim)
     rising = spice.clock_rises(kit.driver(net.line(net.victim).driver), levels[0])
-    record.update(pin_figures(scenario, levels, rising, time, clock, victim, vdd, edge_after, where))
+    if scenario.kind == "glitch":
+        # The excursion toward the other rail, which the alignment search sums.
+        record["trace"] = (time, vdd - victim if levels[0] else victim)
+        if job.trace_only:
+            return record
+    record.update(pin_figures(scenario, levels, rising, time, clock, victim, vdd, edge_after, where, lead))
     record["branch_pins"] = {
         branch.name: pin_figures(scenario, levels, rising, time, clock, waves[f"v({circuit.receiver_node(branch.name)})"], vdd,
-                                 edge_after, f"{where}, branch {branch.name}")
+                                 edge_after, f"{where}, branch {branch.name}", lead)
         for branch in net.branches_of(net.victim)
     }
     return record

@@ -119,6 +119,47 @@ def delay_table(rows, full_rows, set_of):
     )
 
 
+# ALIGNMENT
+
+def shift_text(shifts):
+    return ", ".join(f"{line} {value:+g}" for line, value in sorted(shifts.items()))
+
+
+def window_text(net):
+    return ", ".join(f"{line.name} {line.window()[0]:g} to {line.window()[1]:g}"
+                     + (" (opposed)" if line.opposed else "") for line in net.lines if line.window_ps is not None)
+
+
+def alignment_table(records, rows, every_net):
+    # The prediction's and the reference's alignment of each aligned scenario
+    # at the victim's own receiver pin.
+    aligned = {(record["net"], record["scenario"], record["form"]): record for record in records
+               if "chosen_by" in record and record["max_step_ps"] == spice.MAX_STEP_PS}
+    windows = {net.name: window_text(net) for net in every_net}
+    body = []
+    for row in rows:
+        key = (row["net"], row["scenario"])
+        if row["pin"] != proof.RECEIVER_PIN or (*key, proof.PREDICTION) not in aligned:
+            continue
+        predicted, reference = aligned[(*key, proof.PREDICTION)], aligned[(*key, proof.REFERENCE)]
+        if row["kind"] == "glitch":
+            sense, figure = "", f"{row['glitch_error_pct_vdd']:.4f} % VDD"
+            values = millivolts(row["predicted_peak_v"]) + " mV", millivolts(row["reference_peak_v"]) + " mV"
+            shifts = predicted["shifts"], reference["shifts"]
+        else:
+            sense, figure = row["sense"], f"{row['delay_error_ratio']:.4f}"
+            values = picoseconds(row["predicted_delay_s"]) + " ps", picoseconds(row["reference_delay_s"]) + " ps"
+            shifts = predicted["shifts"][sense], reference["shifts"][sense]
+        body.append([row["net"], windows[row["net"]], row["scenario"], sense, shift_text(shifts[0]),
+                     shift_text(shifts[1]), values[0], values[1], figure,
+                     predicted["alignment_runs"], f"{predicted['alignment_cpu_s']:.0f}",
+                     reference["alignment_runs"], f"{reference['alignment_cpu_s']:.0f}",
+                     f"{reference['spacing_share']:.3f}" if "spacing_share" in reference else ""])
+    return table(["Net", "Windows (ps)", "Scenario", "Crossing", "Reduced choice (ps)", "Reference worst (ps)",
+                  "Reduced", "Reference", "Error", "Reduced runs", "Reduced CPU (s)", "Reference runs",
+                  "Reference CPU (s)", "Reference step (share of the delay bound)"], body)
+
+
 def section_table(study_rows, bounds):
     body = []
     for sections, rows in sorted(study_rows.items()):
@@ -374,6 +415,21 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         "",
         delay_table(rows, full_rows, set_of),
         "",
+    ]
+    if any(line.window_ps is not None for net in every_net for line in net.lines):
+        parts += [
+            "## Alignment",
+            "",
+            "Aggressors with a timing window switch at the alignment that each form finds worst. The reduced form "
+            "sums the single-aggressor glitches to choose the glitch alignment and searches the delay alignment with "
+            "its own runs, and the full form is run at the reduced form's choice. The reference's worst is taken "
+            "over its own alignments, which include the reduced form's choice. Shifts are each line's clock edge "
+            "after the victim's, and the runs and CPU seconds are those of the whole alignment.",
+            "",
+            alignment_table(records, rows, every_net),
+            "",
+        ]
+    parts += [
         "## Worst figures",
         "",
         "Reduced form, over every net that is not listed as a miss.",

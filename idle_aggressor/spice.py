@@ -130,6 +130,8 @@ class Timing:
     latch_close_ps: float
     measured_edge_ps: float
     stop_ps: float
+    # The victim's clock edge less the earliest aggressor window.
+    first_switch_ps: float
 
 
 def timing(net, table):
@@ -143,15 +145,26 @@ def timing(net, table):
         resistance = max(table.holding_ohms(line.driver, level) for level in (0, 1))
         slowest = max(slowest, nets.elmore_ps(circuit, line.name, resistance))
     settle = 10.0 * math.ceil((ramp + DRIVER_ALLOWANCE_PS + 3 * slowest) / 10.0)
-    measured = FIRST_EDGE_PS + settle
-    latest = max(line.clock_offset_ps for line in net.lines)
+
+    # The run holds one settling window before the earliest switching and one
+    # after the latest, so a line may switch at most that far from the edge.
+    earliest = min([0.0] + [line.window()[0] for line in net.lines])
+    latest = max([0.0] + [line.window()[1] for line in net.lines])
+    for line in net.lines:
+        early, late = line.window()
+        if -early > settle or late > settle:
+            raise SpiceError(f"net {net.name}, line {line.name}: switching from {early:g} to {late:g} ps about the "
+                             f"victim's clock edge does not fit the run, which holds {settle:g} ps on either side")
+    measured = FIRST_EDGE_PS + settle - earliest
+    first = measured + earliest
     return Timing(
         ramp_ps=ramp,
         settle_ps=settle,
         data_change_ps=FIRST_EDGE_PS + HALF_PERIOD_PS,
-        latch_close_ps=measured - ramp - LATCH_LEAD_PS,
+        latch_close_ps=first - ramp - LATCH_LEAD_PS,
         measured_edge_ps=measured,
         stop_ps=measured + latest + settle,
+        first_switch_ps=first,
     )
 
 
@@ -182,7 +195,7 @@ def receiver_entry(circuit, plan, kind, name, cell):
     else:
         closed_level = 1 - transparent if net.latch == "closed" else transparent
         points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + plan.ramp_ps, closed_level)]
-    check_level_before(points, closed_level, plan.measured_edge_ps, f"net {net.name}, {kind} {name}")
+    check_level_before(points, closed_level, plan.first_switch_ps, f"net {net.name}, {kind} {name}")
     pin = circuit.receiver_node(name)
     return {
         "kind": kind,
@@ -224,10 +237,28 @@ def driver_waves(driver, levels, plan, offset_ps, what):
     return clock, [(0, enable), (plan.stop_ps, enable)]
 
 
-def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS):
+def line_shifts(net, shifts=None):
+    # Each line's clock edge after the victim's, in ps.
+    shifts = dict(shifts or {})
+    strangers = sorted(set(shifts) - {line.name for line in net.lines})
+    if strangers:
+        raise SpiceError(f"net {net.name}: shifts name {', '.join(strangers)}, which are not its lines")
+    found = {}
+    for line in net.lines:
+        early, late = line.window()
+        shift = float(shifts.get(line.name, line.nominal_ps()))
+        if not early - 1e-9 <= shift <= late + 1e-9:
+            raise SpiceError(f"net {net.name}, line {line.name}: shift {shift:g} ps lies outside its window "
+                             f"{early:g} to {late:g} ps")
+        found[line.name] = shift
+    return found
+
+
+def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, shifts=None):
     net = circuit.net
     plan = timing(net, table)
-    stop, edge = plan.stop_ps, plan.measured_edge_ps
+    stop, edge = plan.stop_ps, plan.first_switch_ps
+    shifts = line_shifts(net, shifts)
     lines, nodesets, levels, vectors, cells = [], [], [], [f"v(clock_{net.victim})"], set()
     for line in net.lines:
         driver = kit.driver(line.driver)
@@ -237,7 +268,7 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS):
             raise SpiceError(f"net {net.name}, {scenario.name}: reduced line {line.name} must hold its level")
         if not held:
             cells.add(line.driver)
-        clock, data = driver_waves(driver, (start, end), plan, line.clock_offset_ps,
+        clock, data = driver_waves(driver, (start, end), plan, shifts[line.name],
                                    f"net {net.name}, {scenario.name}, line {line.name}")
         first = circuit.driver_node(line.name)
         receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver)]

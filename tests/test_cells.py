@@ -33,9 +33,10 @@ MADE_UP = cells.CellTable(
 SWAPPED = dataclasses.replace(MADE_UP, pins={HIGH_LATCH: receivers.PinCapacitance(0.6, 0.4)})
 
 # A made-up plan: ramp 25 ps, data change at 200 ps, latches closing at
-# 300 ps, the measured edge at 400 ps and the stop at 800 ps.
+# 300 ps, the measured edge and the first switching at 400 ps and the stop at
+# 800 ps.
 PLAN = spice.Timing(ramp_ps=25.0, settle_ps=300.0, data_change_ps=200.0, latch_close_ps=300.0,
-                    measured_edge_ps=400.0, stop_ps=800.0)
+                    measured_edge_ps=400.0, stop_ps=800.0, first_switch_ps=400.0)
 
 
 def net_named(path, name):

@@ -174,6 +174,16 @@ def test_every_cell_of_both_sets_has_its_role_pins_in_the_kit():
     ("empty.toml", r"holds no \[\[net\]\]"),
     ("single_net_table.toml", r"net is a single \[net\] table"),
     ("empty_net_array.toml", r"holds no \[\[net\]\]"),
+    ("window_backwards.toml", "line other: window_ps starts at 10 ps, after its end at -10 ps"),
+    ("window_one_number.toml", r"window_ps must be two numbers \[earliest, latest\] in ps, not \[10\]"),
+    ("window_text.toml", r"window_ps must be two numbers .*, not \[-10, 'late'\]"),
+    ("window_infinite.toml", r"window_ps must be two numbers .*, not \[-inf, 10\]"),
+    ("window_with_offset.toml", "line other: give window_ps or clock_offset_ps, not both"),
+    ("window_on_victim.toml", "the victim line victim takes no window_ps"),
+    ("window_on_quiet.toml", "line other: a quiet line takes no window_ps and is never opposed"),
+    ("opposed_on_quiet.toml", "line other: a quiet line takes no window_ps and is never opposed"),
+    ("opposed_not_bool.toml", "line other: opposed must be true or false, not 'yes'"),
+    ("every_aggressor_opposed.toml", "every aggressor is opposed"),
 ])
 def test_garbled_net_set_raises(case, message):
     with pytest.raises(nets.NetError, match=message):
@@ -249,6 +259,28 @@ def test_missing_net_set_raises(tmp_path):
         nets.read_net_set(tmp_path / "nets_missing.toml")
 
 
+def line_entry(**options):
+    return {"name": "aggressor", "driver": "DFFHQNx1_ASAP7_75t_R", "receiver": "DHLx1_ASAP7_75t_R", **options}
+
+
+def test_window_of_one_instant_is_accepted():
+    line = nets.read_line(line_entry(window_ps=[5, 5]), "net")
+    assert line.window() == (5.0, 5.0) and line.nominal_ps() == 5.0
+
+
+@pytest.mark.parametrize("options, nominal", [
+    ({"window_ps": [5, 10]}, 5.0),
+    ({"window_ps": [-10, -5]}, -5.0),
+    ({"window_ps": [-10, 10]}, 0.0),
+    ({"clock_offset_ps": 7}, 7.0),
+])
+def test_nominal_shift_is_zero_clamped_into_the_window(options, nominal):
+    line = nets.read_line(line_entry(**options), "net")
+    assert line.nominal_ps() == nominal
+    if "window_ps" not in options:
+        assert line.window() == (nominal, nominal)
+
+
 # SCENARIOS
 
 DELAY_LEVELS = [
@@ -322,6 +354,30 @@ def test_push_out_baseline_names_the_quiet_scenario(net, name, baseline):
 def test_glitch_only_net_has_glitch_scenarios_only(net):
     names = [scenario.name for scenario in nets.scenarios(dataclasses.replace(net, scenarios=("glitch",)))]
     assert sorted(names) == ["glitch_high_fall", "glitch_low_rise"]
+
+
+@pytest.mark.parametrize("name, victim, first, second", [
+    ("glitch_high_fall", (1, 1), (1, 0), (0, 1)),
+    ("glitch_low_rise", (0, 0), (0, 1), (1, 0)),
+])
+def test_opposed_aggressor_switches_against_the_other(name, victim, first, second):
+    net = net_named("m4_l120_pair")
+    scenario = by_name(net)[name]
+    assert (scenario.level("victim"), scenario.level("first"), scenario.level("second")) == (victim, first, second)
+    assert nets.windowed(net, scenario) == ["first", "second"]
+
+
+def test_opposed_aggressor_measures_both_senses_of_same_and_opposite():
+    net = dataclasses.replace(net_named("m4_l120_pair"), scenarios=("delay",))
+    senses = {scenario.name: scenario.senses for scenario in nets.scenarios(net)}
+    assert senses == {
+        "delay_rise_quiet": ("late", "early"),
+        "delay_rise_same": ("early", "late"),
+        "delay_rise_opposite": ("early", "late"),
+        "delay_fall_quiet": ("late", "early"),
+        "delay_fall_same": ("early", "late"),
+        "delay_fall_opposite": ("early", "late"),
+    }
 
 
 # ELMORE DELAY

@@ -335,6 +335,86 @@ def test_holding_slope_that_is_not_positive_raises():
         spice.slope_ohms(0.7027, 0.6973, 1e-6, "out")
 
 
+def windows_net():
+    # The aggressor switches from 30 ps before the victim's clock edge to 10 ps after it.
+    return nets.read_net_set(CASES / "nets_windows.toml")[0]
+
+
+def with_window(net, window):
+    lines = tuple(dataclasses.replace(line, window_ps=window) if line.name == "aggressor" else line for line in net.lines)
+    return dataclasses.replace(net, lines=lines)
+
+
+def test_window_as_wide_as_the_settle_window_fits(made_up_table):
+    settle = spice.timing(with_window(windows_net(), None), made_up_table).settle_ps
+    assert spice.timing(with_window(windows_net(), (-settle, settle)), made_up_table).settle_ps == settle
+
+
+@pytest.mark.parametrize("early, late", [(-1.0, 0.0), (0.0, 1.0)])
+def test_window_one_ps_past_the_settle_window_raises(made_up_table, early, late):
+    settle = spice.timing(with_window(windows_net(), None), made_up_table).settle_ps
+    with pytest.raises(spice.SpiceError, match="line aggressor: switching from .* does not fit the run"):
+        spice.timing(with_window(windows_net(), (early - settle, late + settle)), made_up_table)
+
+
+def test_early_window_moves_the_measured_edge_and_the_stop(made_up_table):
+    plain = spice.timing(with_window(windows_net(), None), made_up_table)
+    plan = spice.timing(windows_net(), made_up_table)
+    assert plan.settle_ps == plain.settle_ps
+    assert plan.measured_edge_ps == plain.measured_edge_ps + 30
+    assert plan.first_switch_ps == plain.measured_edge_ps
+    assert plan.stop_ps == plain.stop_ps + 30 + 10
+    assert plan.latch_close_ps + plan.ramp_ps < plan.first_switch_ps
+
+
+@pytest.mark.parametrize("shift", [-31.0, 11.0])
+def test_line_shift_past_its_window_raises(shift):
+    with pytest.raises(spice.SpiceError, match=f"line aggressor: shift {shift:g} ps lies outside its window -30 to 10 ps"):
+        spice.line_shifts(windows_net(), {"aggressor": shift})
+
+
+@pytest.mark.parametrize("shift", [-30.0, 10.0])
+def test_line_shift_at_either_end_of_its_window_is_kept(shift):
+    assert spice.line_shifts(windows_net(), {"aggressor": shift}) == {"victim": 0.0, "aggressor": shift}
+
+
+def test_line_shift_of_a_name_that_is_not_a_line_raises():
+    with pytest.raises(spice.SpiceError, match="shifts name bystander, which are not its lines"):
+        spice.line_shifts(windows_net(), {"bystander": 0.0})
+
+
+def test_line_shift_not_given_is_the_nominal_one():
+    assert spice.line_shifts(with_window(windows_net(), (5.0, 10.0))) == {"victim": 0.0, "aggressor": 5.0}
+
+
+def clock_edges(text, net):
+    # The last clock edge of each driver, where its PWL starts its final ramp.
+    edges = {}
+    for line in net.lines:
+        source = next(row for row in text.splitlines() if row.startswith(f"vclock_{line.name} "))
+        edges[line.name] = float(source.split("pwl(")[1].split()[0::2][-2].rstrip("p"))
+    return edges
+
+
+@pytest.mark.parametrize("shift", [-30.0, 10.0])
+def test_aggressor_clock_rises_at_the_measured_edge_plus_its_shift(setting, made_up_table, shift):
+    net = windows_net()
+    text, _, _, plan = spice.coupled_net_deck(nets.build(net, "full"), nets.scenarios(net)[0], setting, made_up_table,
+                                              shifts={"aggressor": shift})
+    edges = clock_edges(text, net)
+    assert edges["victim"] == pytest.approx(plan.measured_edge_ps)
+    assert edges["aggressor"] == pytest.approx(plan.measured_edge_ps + shift)
+
+
+def test_levels_at_the_edge_are_measured_at_the_first_switch(setting, made_up_table):
+    net = windows_net()
+    text, _, _, plan = spice.coupled_net_deck(nets.build(net, "full"), nets.scenarios(net)[0], setting, made_up_table)
+    found = re.findall(r"^\.meas tran (level_\w+_edge) find v\(\S+\) at=(\S+)p$", text, re.MULTILINE)
+    assert sorted(name for name, _ in found) == ["level_aggressor_edge", "level_victim_edge"]
+    assert [float(time) for _, time in found] == [plan.first_switch_ps] * 2
+    assert plan.first_switch_ps == plan.measured_edge_ps - 30
+
+
 # RECEIVER CLOCK
 
 def test_receiver_clock_that_closes_before_the_edge_passes():

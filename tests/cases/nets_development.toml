@@ -289,3 +289,76 @@ receiver = "DLLx1_ASAP7_75t_R"
 name = "aggressor"
 driver = "DFFHQNx3_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
+
+# An aggressor that may switch anywhere in its window, so each delay scenario is aligned.
+[[net]]
+name = "m4_l115_dw"
+layer = "M4"
+length_um = 115
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-30, 20]
+
+# A held victim between a rising and a falling aggressor in overlapping windows.
+[[net]]
+name = "m4_l120_pair"
+layer = "M4"
+length_um = 120
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-30, 30]
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-30, 30]
+opposed = true
+
+# Aggressors in both directions around a switching victim, so each delay scenario reports both crossings at their own worst alignments.
+[[net]]
+name = "m4_l75_mix"
+layer = "M4"
+length_um = 75
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-10, 10]
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+opposed = true

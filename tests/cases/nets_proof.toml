@@ -17,6 +17,7 @@ name = "aggressor"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 
+# The longest net. Its aggressor has a window, so the run cost of the alignment is measured on it.
 [[net]]
 name = "m4_l400"
 layer = "M4"
@@ -28,6 +29,7 @@ victim = "victim"
 name = "aggressor"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-20, 20]
 
 [[net.line]]
 name = "victim"
@@ -287,3 +289,50 @@ receiver = "DLLx1_ASAP7_75t_R"
 name = "aggressor"
 driver = "DFFHQNx3_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
+
+# An aggressor that may switch anywhere in its window, so each delay scenario is aligned.
+[[net]]
+name = "m4_l165_dw"
+layer = "M4"
+length_um = 165
+clock_slew_ps = 40
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+window_ps = [-20, 20]
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A held victim between a rising and a falling aggressor in overlapping windows. The pair bench runs it in CI.
+[[net]]
+name = "m4_l85_pair"
+layer = "M4"
+length_um = 85
+clock_slew_ps = 40
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-25, 15]
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-10, 30]
+opposed = true

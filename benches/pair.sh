@@ -1,0 +1,3 @@
+#!/bin/sh
+# CI gates a fixed sample of the proof set, and make proof gates all of it.
+exec build/venv/bin/python -m idle_aggressor.cli bench pair --nets tests/cases/nets_proof.toml --net m4_l85_pair

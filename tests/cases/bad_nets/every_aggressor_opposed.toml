@@ -1,0 +1,24 @@
+# a victim between two aggressors that are both opposed
+[[net]]
+name = "garbled"
+layer = "M4"
+length_um = 120
+clock_slew_ps = 30
+victim = "victim"
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+opposed = true
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+opposed = true

@@ -1,0 +1,18 @@
+# an opposed flag that is not true or false
+[[net]]
+name = "garbled"
+layer = "M4"
+length_um = 120
+clock_slew_ps = 30
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "other"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+opposed = "yes"

@@ -35,13 +35,15 @@ A net is read from a TOML net set and built in three forms. The reduced form is 
 | `delay_{rise,fall}_same` | rises or falls | switches the same way | stage delay, speed-up |
 | `delay_{rise,fall}_opposite` | rises or falls | switches the other way | stage delay, push-out |
 
-A quiet line holds the victim's starting level in every scenario, and a net whose other lines are all quiet has the two quiet delay scenarios only. Figures are measured at every D pin on the victim, its branches' receivers included.
+A quiet line holds the victim's starting level in every scenario, and a net whose other lines are all quiet has the two quiet delay scenarios only. An opposed aggressor switches against the others. Figures are measured at every D pin on the victim, its branches' receivers included.
+
+An aggressor with a timing window may switch anywhere in it, and each form then reports the scenario at the alignment it finds worst. The reduced form chooses a glitch alignment from the single-aggressor glitches and a delay alignment from its own sampled runs, and the reference takes its worst over its own set of alignments, as `doc/method.rst` describes.
 
 The method, its timeline and its measurements are described in `doc/method.rst`. A run writes:
 
 | Output | Holds |
 |---|---|
-| `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of both forms at every victim pin with its error, worst figures, the step comparison, run cost |
+| `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of both forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, worst figures, the step comparison, run cost |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/cells/CORNER.json` | the characterisation step's holding resistances and D-pin capacitances of the run |
 | `build/runs/` | one folder a run: deck, ngspice log, waveform file |
@@ -59,7 +61,7 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `victim` | name of the victim line |
 | `latch` | `closed` (default) or `transparent`: receiver state from just before the measured edge |
 | `scenarios` | `glitch`, `delay` or both (default) |
-| `[[net.line]]` | `name`, `driver`, `receiver`, in their order across the channel, two or three lines; `role` on a line other than the victim: `aggressor` (default) or `quiet`; `clock_offset_ps` delays a line's clock |
+| `[[net.line]]` | `name`, `driver`, `receiver`, in their order across the channel, two or three lines; `role` on a line other than the victim: `aggressor` (default) or `quiet`; `clock_offset_ps` delays a line's clock; on an aggressor, `window_ps = [earliest, latest]` gives its timing window about the victim's clock edge and `opposed = true` makes it switch against the other aggressors |
 | `[[net.branch]]` | `name`, `line`, `at_um` (an inner node of the 25-segment line, from the driver pin), `length_um`, `receiver` |
 
 `tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set.
@@ -76,8 +78,8 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `signoff` | the project's sign-off |
 | Python 3.11 | numpy, jinja2, joblib and pytest, pinned in `pyproject.toml` |
 
-`signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay` and `branch` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file), our own push-out row and the branch bench's two rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
+`signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay`, `branch` and `pair` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file), our own push-out row, the branch bench's two rows and the pair bench's glitch row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
 
-The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg, a DFFHQNx3_ASAP7_75t_R victim beside a clock gate with DLLx1_ASAP7_75t_R and SDFHx2_ASAP7_75t_R receivers. The branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
+The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg, a DFFHQNx3_ASAP7_75t_R victim beside a clock gate with DLLx1_ASAP7_75t_R and SDFHx2_ASAP7_75t_R receivers. The branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
 
 The other Python packages of the project's plan (scipy, pandas, matplotlib, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
