@@ -23,7 +23,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - 200 um M4 with an opposite aggressor: superposed push-out 71 ps short of the reference. 300 um three-line net with two same-direction aggressors: 4.3% of VDD low
      - every figure comes from one run with all switching aggressors; superposition only chooses the alignment
-     - the glitch and delay benches, which run every scenario in one run of each form. The two-aggressor case is m4_l230_ava (proof) and m4_l220_ava (development), both aggressors switching in one run of each form; in ``reports/coupled_nets_tt.md`` the reduced form meets the reference within 0.0014% of VDD. The alignment waits under ``release1:glitch_alignment``
+     - the glitch and delay benches, which run every scenario in one run of each form. The two-aggressor case is m4_l230_ava (proof) and m4_l220_ava (development), both aggressors switching in one run of each form; in ``reports/coupled_nets_tt.md`` the reduced form meets the reference within 0.0014% of VDD. Superposition chooses the glitch alignment of nets with windows, and the figure is one run at that alignment: the pair bench runs m4_l85_pair in CI, and ``make proof`` also runs m4_l120_pair and m4_l400, each within 0.0017% of VDD of the reference's worst. The delay alignment is searched with whole runs of the reduced form, with no superposition
    * - 2
      - A quiet aggressor reduced segment by segment behaves as grounded
      - high
@@ -115,9 +115,9 @@ The second review read the plan and the specification and simulated nothing. Eve
      - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of both sets in ``reports/coupled_nets_tt.md``
    * - 3
      - Prediction and reference can both miss the worst delay alignment
-     - The rule is written into the method note's rules for parts not built yet
-     - not built yet
-     - ``release1:delay_alignment``
+     - The reduced form samples each window and refines around its worst. The reference runs its own grid across each window at 2.5 ps with the reduced form's choice, and every run fails when its delay moves by a quarter of the delay bound or more between neighbouring grid shifts. In ``make proof`` the largest such move is 0.214 of the bound (m4_l75_mix), and every aligned delay scenario meets the reference's worst within 0.0025 of the bound
+     - fixed
+     - the development nets m4_l115_dw and m4_l75_mix and the proof nets m4_l165_dw and m4_l400 in ``reports/coupled_nets_tt.md``, and ``tests/test_alignment_runs.py`` with the runs replaced by known delay curves
    * - 4
      - Push-out has no bound, so both stage delays can pass while the push-out is far off
      - A push-out error figure and our own row ``pushout_error`` on the delay bench. Full and reference forms agree far inside it now, because both keep every driver at transistor level. The row matters once the reduced form is the prediction
@@ -125,6 +125,6 @@ The second review read the plan and the specification and simulated nothing. Eve
      - the row ``pushout_error`` and the fault ``segment_length_pushout``
    * - 5
      - The worst delay alignment, read as the largest delay, hides the speed-up from same-direction aggressors
-     - Same-direction scenarios are measured in the early sense and reported as a speed-up. The alignment rule is written into the method note
-     - not built yet for alignment
-     - ``release1:delay_alignment_sense``
+     - Same-direction scenarios are measured in the early sense and reported as a speed-up. The alignment takes the smallest delay in the early sense and the largest in the late sense, and a scenario with aggressors in both directions reports both, each at its own alignment
+     - fixed
+     - m4_l75_mix, whose opposed aggressor makes every delay scenario mixed, in ``reports/coupled_nets_tt.md``, where the two senses of one scenario take opposite ends of the window. ``tests/test_alignment_runs.py`` and ``tests/test_align.py`` check the sense rule

@@ -245,7 +245,7 @@ The reference runs the glitch at every combination of the window ends, at the re
 
 A delay is aligned by sampling. The worst is the largest stage delay in the late sense and the smallest in the early sense, so a same-direction scenario takes the smallest delay, an opposite one the largest, and a scenario with aggressors in both directions reports both. The reduced form runs each window's ends and middle, then refines around the worst in two steps. A step tries one step either side of the worst in each window, and halves the step, which starts at a quarter of the window. That is 3 runs for one window and at most 4 more for the refinement in each sense. The full form is run at each sense's choice.
 
-The reference runs its own grid across each window, 2.5 ps apart, with the reduced form's choice, and takes the worst in each sense over all of them. A scenario whose grid exceeds 25 alignments is refused. Between neighbouring grid shifts the reference stage delay must move by less than a quarter of the delay bound, and a run where it moves more fails. The report's alignment table gives the largest move of every aligned scenario as its reference step.
+The reference runs its own grid across each window, 2.5 ps apart, with the reduced form's choice, and takes the worst in each sense over all of them. A scenario whose grid exceeds 25 alignments is refused. Between neighbouring grid shifts the reference stage delay must move by less than a quarter of the delay bound, and a run where it moves more fails. The report's alignment table gives the largest move of every aligned scenario as its reference step. In ``make proof`` it is at most 0.214 of the bound on the development nets (m4_l75_mix) and 0.155 on the proof nets (m4_l165_dw).
 
 The alignment is chosen for the victim's own receiver pin, and every pin is reported at that alignment.
 

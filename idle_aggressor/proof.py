@@ -176,7 +176,9 @@ def glitch_alignment(net, scenario, forms, step, runner):
     alone = {name: Job(net, PREDICTION, variant(net, scenario, f"alone_{name}", (name,)), step, trace_only=True)
              for name in windows}
     ends = align.combinations({name: sorted(set(windows[name])) for name in moving})
-    reference = [Job(net, REFERENCE, scenario, step, shifts=align.frozen(shifts)) for shifts in ends] if REFERENCE in forms else []
+    reference = []
+    if REFERENCE in forms:
+        reference = [Job(net, REFERENCE, scenario, step, shifts=align.frozen(shifts)) for shifts in ends]
     yield [still, *alone.values(), *reference]
 
     # Search on a common grid from the earliest switching to the stop.
@@ -203,13 +205,9 @@ def glitch_alignment(net, scenario, forms, step, runner):
                               "search")
     if reference:
         records = [runner.record(job) for job in reference]
-        worst = max(records, key=lambda record: record["peak_v"])
-        found[REFERENCE] = summary(worst, scenario, dict(worst_shifts(reference, records, worst)), records, "worst")
+        job, worst = max(zip(reference, records), key=lambda pair: pair[1]["peak_v"])
+        found[REFERENCE] = summary(worst, scenario, dict(job.shifts), records, "worst")
     return found
-
-
-def worst_shifts(jobs, records, chosen):
-    return next(job.shifts for job, record in zip(jobs, records) if record is chosen)
 
 
 def delay_alignment(net, scenario, forms, step, runner):

@@ -100,6 +100,21 @@ def test_glitch_search_rejects_garbled_input(case):
         align.glitch_search(**inputs)
 
 
+# SHIFTED RESPONSE
+
+def test_shifted_response_off_the_grid_and_in_the_last_interval():
+    # A ramp of 1 mV a ps on a 0.5 ps grid, moved later by 0.3 ps
+    time = np.arange(0.0, 10.25, 0.5) * 1e-12
+    ramp = np.arange(len(time)) * 0.5e-3
+    moved = align.shifted(time, ramp, 0.3)
+    assert moved[3] == pytest.approx(1.2e-3)
+    assert moved[-1] == pytest.approx(9.7e-3)
+    assert moved[0] == pytest.approx(0.0)
+    # moved earlier, the last sample holds the run's end value
+    assert align.shifted(time, ramp, -0.3)[-1] == pytest.approx(ramp[-1])
+    assert align.shifted(time, ramp, -0.3)[-2] == pytest.approx(9.8e-3)
+
+
 # PEAK ALIGNMENT
 
 @pytest.mark.parametrize("a_window, expected", [((0.0, 40.0), {"a": 20.0, "b": -20.0}),

@@ -148,6 +148,16 @@ def test_delay_search_finds_the_interior_worst_and_the_reference_runs_its_grid(m
         samples = [dict(job.shifts) for job, _ in rounds[0]
                    if job.scenario.name == scenario_name and job.form != proof.REFERENCE]
         assert samples == align.delay_samples(window)
+        step = align.first_steps(window)["aggressor"]
+        seen = [shifts["aggressor"] for shifts in samples]
+        for number, batch in enumerate(rounds[1:1 + align.REFINE_STEPS]):
+            asked = [dict(job.shifts)["aggressor"] for job, _ in batch
+                     if job.scenario.name == scenario_name and job.form != proof.REFERENCE]
+            assert asked or number > 0
+            for shift in asked:
+                assert min(abs(shift - earlier) for earlier in seen) == pytest.approx(step)
+            seen += asked
+            step /= 2
         searched = per_round(rounds, scenario_name, reference=False)
         assert searched[0] == align.DELAY_SAMPLES
         assert all(count <= 2 for count in searched[1:1 + align.REFINE_STEPS])
