@@ -249,6 +249,8 @@ The reference runs its own grid across each window, 2.5 ps apart, with the reduc
 
 The alignment is chosen for the victim's own receiver pin, and every pin is reported at that alignment.
 
+Runs are made in rounds that go to the workers together. The first round holds every run that needs no alignment and the first runs of each alignment, and each later round the next step of every alignment still searching.
+
 Errors and bounds
 -----------------
 

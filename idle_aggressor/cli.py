@@ -99,7 +99,7 @@ def run(arguments):
             proof.Job(step_net, proof.PREDICTION, scenario, STEP_CHECK_PS)
             for scenario in nets.scenarios(step_net)
         ]
-    records = proof.simulate(jobs, chosen, table, arguments.workers)
+    records = proof.simulate(jobs, chosen, table, arguments.workers, progress=True)
     rows = proof.compare(records, chosen.vdd)
     full_rows = proof.compare(records, chosen.vdd, proof.FULL)
     study_rows = {reduce.QUIET_SECTIONS: [row for row in rows if row["net"] in {job.net.name for job in study}]}

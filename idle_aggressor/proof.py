@@ -71,9 +71,10 @@ def same_as_full(net):
 class Runner:
     """Runs jobs in parallel batches and keeps every record by its job's key."""
 
-    def __init__(self, chosen, table, workers):
-        self.chosen, self.table, self.workers = chosen, table, workers
+    def __init__(self, chosen, table, workers, progress=False):
+        self.chosen, self.table, self.workers, self.progress = chosen, table, workers, progress
         self.done = {}
+        self.rounds = 0
 
     def run(self, jobs):
         # A net with no reducible quiet line and no branch has a reduced form
@@ -96,7 +97,9 @@ class Runner:
                                                                 job.max_step_ps, dict(job.shifts))
             prepared.append((spice.run_deck, (job.folder(self.chosen), text, measures, vectors)))
             runs.append((job, circuit))
-        results = spice.run_parallel(prepared, self.workers)
+        self.rounds += 1
+        names = [f"{job.net.name} {job.form} {job.folder(self.chosen).name}" for job, _ in runs] if self.progress else None
+        results = spice.run_parallel(prepared, self.workers, names, f"round {self.rounds}, ")
         for (job, circuit), result in zip(runs, results):
             self.done[job.key()] = figures(job, circuit, result, self.chosen, self.table)
         for job, twin in copies:
@@ -107,11 +110,11 @@ class Runner:
         return self.done[job.key()]
 
 
-def simulate(jobs, chosen, table, workers=None):
+def simulate(jobs, chosen, table, workers=None, progress=False):
     # A scenario whose switching lines have windows is aligned: its jobs ask
     # for one record a form, and the search runs whatever it needs in rounds
     # shared with every other job.
-    runner = Runner(chosen, table, workers)
+    runner = Runner(chosen, table, workers, progress)
     searches, plain = {}, []
     for job in jobs:
         if job.shifts or job.sections is not None or not nets.windowed(job.net, job.scenario):

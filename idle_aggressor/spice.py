@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -445,10 +446,26 @@ def read_waveforms(path, vectors, scale="time"):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def run_parallel(jobs, workers=None):
+def numbered(index, function, arguments):
+    return index, function(*arguments)
+
+
+def run_parallel(jobs, workers=None, names=None, heading=""):
+    # With names, each finished job prints one line to standard error as it
+    # ends: its count out of the total, its name and its CPU seconds. Jobs are
+    # taken in the order they end, so a failed run raises at once.
     from joblib import Parallel, delayed
 
     workers = workers or len(os.sched_getaffinity(0))
-    if workers == 1 or len(jobs) == 1:
-        return [function(*arguments) for function, arguments in jobs]
-    return Parallel(n_jobs=workers)(delayed(function)(*arguments) for function, arguments in jobs)
+    total = len(jobs)
+    if workers == 1 or total == 1:
+        stream = (numbered(index, function, arguments) for index, (function, arguments) in enumerate(jobs))
+    else:
+        stream = Parallel(n_jobs=workers, return_as="generator_unordered")(
+            delayed(numbered)(index, function, arguments) for index, (function, arguments) in enumerate(jobs))
+    results = [None] * total
+    for count, (index, result) in enumerate(stream, 1):
+        results[index] = result
+        if names is not None:
+            print(f"{heading}{count}/{total} {names[index]}: {result.cpu_seconds:.1f} s CPU", file=sys.stderr, flush=True)
+    return results

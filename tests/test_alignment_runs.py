@@ -89,7 +89,7 @@ def stand_in(monkeypatch, delays=smooth_delays, quiet_shift_ps=0.0):
     """Every round that the runner starts, as the (job, record) pairs it made."""
     rounds = []
 
-    def run_parallel(prepared, workers):
+    def run_parallel(prepared, workers, names=None, heading=""):
         rounds.append([])
         return [None] * len(prepared)
 

@@ -139,7 +139,7 @@ def test_reduced_form_equal_to_the_full_one_is_run_once(monkeypatch, setting, ma
     run = []
     monkeypatch.setattr(spice, "coupled_net_deck",
                         lambda circuit, scenario, chosen, table, step, shifts: (circuit.form, [], [], None))
-    monkeypatch.setattr(spice, "run_parallel", lambda prepared, workers: [arguments[1] for _, arguments in prepared])
+    monkeypatch.setattr(spice, "run_parallel", lambda prepared, workers, names=None, heading="": [arguments[1] for _, arguments in prepared])
     monkeypatch.setattr(proof, "figures",
                         lambda job, circuit, result, chosen, table: run.append(result) or {"form": job.form, "deck": result})
     net_list = [net for net in nets.read_net_set(cases / "nets_proof.toml") if net.name in ("m4_l160", "m4_l190_avq")]

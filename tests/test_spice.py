@@ -494,3 +494,34 @@ def test_bench_whose_nets_use_no_cell_of_signoff_is_refused(setting, tmp_path, m
     assert status == 1
     assert "SIGNOFF_NETLIST defines none of the cells its nets use" in capsys.readouterr().err
     assert not (tmp_path / "signoff" / "runs").exists()
+
+
+# PROGRESS LINES
+
+def result_of(seconds):
+    return spice.RunResult, (Path("run"), {}, {}, seconds)
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_every_finished_run_prints_its_count_name_and_cpu_seconds(capsys, workers):
+    jobs = [result_of(1.5), result_of(2.25), result_of(0.5)]
+    results = spice.run_parallel(jobs, workers, ["first", "second", "third"], "round 1, ")
+    assert [result.cpu_seconds for result in results] == [1.5, 2.25, 0.5]
+    lines = capsys.readouterr().err.splitlines()
+    assert sorted(line.split(" ", 3)[3] for line in lines) == [
+        "first: 1.5 s CPU", "second: 2.2 s CPU", "third: 0.5 s CPU"]
+    assert [line.split(" ", 3)[2] for line in lines] == ["1/3", "2/3", "3/3"]
+    assert all(line.startswith("round 1, ") for line in lines)
+
+
+def test_runs_without_names_print_nothing(capsys):
+    spice.run_parallel([result_of(1.0), result_of(2.0)], 2)
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_failed_run_raises_with_its_deck(tmp_path, workers):
+    missing = tmp_path / "never_run" / "waveforms.txt"
+    jobs = [result_of(1.0), (spice.read_waveforms, (missing, ["v(out)"]))]
+    with pytest.raises(spice.SpiceError, match="never_run"):
+        spice.run_parallel(jobs, workers, ["good", "bad"])
