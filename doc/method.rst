@@ -239,7 +239,7 @@ Timing windows and alignment
 
 An aggressor line may carry a timing window, its earliest and latest clock edge in ps relative to the victim's clock edge. A line without one switches at its clock offset, zero by default. A scenario whose switching aggressors all have windows of zero width runs once, as above. Any other scenario is aligned: each form runs it at the alignment it finds worst, and its figures are those of that run. A line that is held in a run keeps the shift nearest zero inside its window.
 
-A glitch is aligned by superposition on the reduced form, following the crosstalk evaluation paper of Liu and others (section 5). We run the scenario once with every aggressor held, and once with each switching aggressor alone. Each lone run's excursion at the victim's receiver pin, less the held run's, is its response. The responses are signed in the victim's held direction, so same-direction glitches add and opposite ones subtract. On a common grid of 0.5 ps we try 41 evenly spaced shifts in each window, which is 41 sums for one window and 1681 for two, and keep the shifts whose sum has the largest peak. The figure is then one run of the reduced form with every aggressor at those shifts, since superposition of transistor drivers is not accurate enough for a figure. The full form is run at the same shifts.
+A glitch is aligned by superposition on the reduced form. We run the scenario once with every aggressor held, and once with each switching aggressor alone. Each lone run's excursion at the victim's receiver pin, less the held run's, is its response. The responses are signed in the victim's held direction, so same-direction glitches add and opposite ones subtract, as in section 5 of "Interconnect crosstalk noise evaluation in deep-submicron technologies". On a common grid of 0.5 ps we try 41 evenly spaced shifts in each window, which is 41 sums for one window and 1681 for two, and keep the shifts whose sum has the largest peak. The figure is then one run of the reduced form with every aggressor at those shifts, since superposition of transistor drivers is not accurate enough for a figure. The full form is run at the same shifts.
 
 The reference runs the glitch at every combination of the window ends, at the reduced form's choice and at the peak-aligned point, where every response's largest excursion falls at one instant, as near the windows' middles as they allow. Its figure is the run with the largest peak.
 
@@ -285,6 +285,8 @@ Errors and bounds
      - glitch_error_pct_vdd of the pair bench
      - 3% of VDD
      - our own configuration, at the specification's bound
+
+Each run also counts the glitch and delay errors of each net set and form, over the nets that are not listed, in bins whose edges are 0, 0.0003, 0.001, 0.003, 0.01, 0.03, 0.1 and 0.3 of the figure's bound and the bound itself. The last bin holds every error at or over the bound. The report gives the counts, and the run draws each histogram as a PNG file under ``build/reports/histograms``.
 
 The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off. ``make proof`` gates every net by one bound a figure, so the rows of two benches on the same figure must agree, and a configuration where they differ is refused.
 

@@ -5,7 +5,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import cells, kit, measure, moments, nets, proof, reduce, report, spef, specification, spice, wires
+from . import cells, histograms, kit, measure, moments, nets, proof, reduce, report, spef, specification, spice, wires
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
@@ -114,6 +114,8 @@ def run(arguments):
     failed = set(left_out) | {row["net"] for row, _ in missed} | {check["net"] for check in stub_misses}
     written = write_spef_set(every_net, failed, spef_dir, table)
 
+    drawn = error_histograms(net_sets, rows, full_rows, listed, limits)
+
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = report.coupled_net_report(
         command=command,
@@ -135,6 +137,7 @@ def run(arguments):
         loads=driver_loads(every_net, table, spef.kit_liberty(chosen.corner)),
         stub_checks=stub_checks,
         stub_misses=stub_misses,
+        drawn=drawn,
     )
     kit.write_atomic(arguments.report, text)
     print(f"report written to {arguments.report}; SPEF of {len(written)} nets in {spef_dir}")
@@ -148,6 +151,23 @@ def run(arguments):
               f"{check['error_share'] * 100:.3f}% of abs(Y) at {check['frequency_hz'] / 1e9:.1f} GHz, over "
               f"{proof.STUB_AC_SHARE * 100:g}%", file=sys.stderr)
     return 1 if missed or stub_misses else 0
+
+
+HISTOGRAM_FIGURES = ("glitch_error_pct_vdd", "delay_error_ratio")
+
+
+def error_histograms(net_sets, rows, full_rows, listed, limits):
+    # Each net set, figure and form over the nets that are not listed.
+    drawn = []
+    for set_name, net_list in net_sets:
+        names = {net.name for net in net_list} - set(listed)
+        for figure in HISTOGRAM_FIGURES:
+            for form, form_rows in ((proof.PREDICTION, rows), (proof.FULL, full_rows)):
+                own = [row for row in form_rows if row["net"] in names and figure in row]
+                if own:
+                    path = kit.build_dir() / "reports" / "histograms" / f"{set_name}_{figure}_{form}.png"
+                    drawn.append(dict(histograms.histogram(own, figure, form, limits[figure], path), net_set=set_name))
+    return drawn
 
 
 def section_study(net_sets, set_name):

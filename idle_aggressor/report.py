@@ -1,6 +1,6 @@
 from collections import defaultdict
 
-from . import measure, nets, proof, receivers, reduce, spice
+from . import histograms, measure, nets, proof, receivers, reduce, spice
 
 
 def table(header, rows):
@@ -160,6 +160,17 @@ def alignment_table(records, rows, every_net):
                   "Reference CPU (s)", "Reference step (share of the delay bound)"], body)
 
 
+def histogram_table(drawn):
+    parts = []
+    for figure in dict.fromkeys(item["figure"] for item in drawn):
+        own = [item for item in drawn if item["figure"] == figure]
+        header = ["Net set", "Form", "Rows"] + histograms.labels(own[0]["edges"])
+        body = [[item["net_set"], item["form"], sum(item["counts"])] + item["counts"] for item in own]
+        parts.append(f"{figure}\n\n" + table(header, body) + "\n\nDrawn as " + ", ".join(
+            f"`{item['path'].name}`" for item in own) + ".")
+    return "\n\n".join(parts)
+
+
 def section_table(study_rows, bounds):
     body = []
     for sections, rows in sorted(study_rows.items()):
@@ -298,7 +309,8 @@ def cell_worst_table(rows, net_sets, bounds):
 
 
 def coupled_net_report(command, when, corner, net_sets, layers, cell_table, records, rows, full_rows, study_rows,
-                       bounds, missed, listed, written, step_net, step_ps, stub_checks=(), stub_misses=(), loads=()):
+                       bounds, missed, listed, written, step_net, step_ps, stub_checks=(), stub_misses=(), loads=(),
+                       drawn=()):
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
     holding_rows = []
@@ -427,6 +439,17 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
             "after the victim's, and the runs and CPU seconds are those of the whole alignment.",
             "",
             alignment_table(records, rows, every_net),
+            "",
+        ]
+    if drawn:
+        parts += [
+            "## Error histograms",
+            "",
+            "Rows of each net set, figure and form over the nets that are not listed, every pin and crossing a row. "
+            "Each bin runs from its lower edge up to the next, and the last holds every error at or over the bound. "
+            "The run drew each as a PNG file under the build folder.",
+            "",
+            histogram_table(drawn),
             "",
         ]
     parts += [

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from idle_aggressor import nets, proof, receivers, report, wires
+from idle_aggressor import histograms, nets, proof, receivers, report, wires
 from idle_aggressor.cells import CellTable
 from idle_aggressor.specification import Miss
 
@@ -245,3 +245,15 @@ def test_report_branch_stub_and_totals():
 def test_report_names_a_stub_over_the_ac_bound():
     text = render_branch(stub_error=0.03)
     assert "m4_l135_vbr branch side (3.000%)" in text
+
+
+# HISTOGRAMS
+
+def test_histogram_table_gives_counts_per_bin_and_the_file():
+    bin_edges = histograms.edges(3.0)
+    drawn = [{"figure": "glitch_error_pct_vdd", "form": "reduced", "edges": bin_edges, "net_set": "nets_proof",
+              "counts": [4, 0, 1, 0, 0, 0, 0, 0, 2], "path": Path("build/reports/histograms/p.png")}]
+    text = report.histogram_table(drawn)
+    assert "| Net set | Form | Rows | 0 to 0.0009 | 0.0009 to 0.003 |" in text
+    assert "| nets_proof | reduced | 7 | 4 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 2 |" in text
+    assert "`p.png`" in text

@@ -45,6 +45,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 |---|---|
 | `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of both forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, worst figures, the step comparison, run cost |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
+| `build/reports/histograms/SET_FIGURE_FORM.png` | error histograms of each net set, figure and form, whose counts per bin the report gives |
 | `build/cells/CORNER.json` | the characterisation step's holding resistances and D-pin capacitances of the run |
 | `build/runs/` | one folder a run: deck, ngspice log, waveform file |
 
@@ -76,10 +77,10 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | OpenSTA (`sta`) | reads every written SPEF; any warning or error fails the test |
 | OpenROAD (`openroad`) | OpenRCX extracts test wires on M2 to M7, which our per-um values must match within 0.1% (`tests/test_openrcx.py`) |
 | `signoff` | the project's sign-off |
-| Python 3.11 | numpy, jinja2, joblib and pytest, pinned in `pyproject.toml` |
+| Python 3.11 | numpy, jinja2, joblib, matplotlib and pytest, pinned in `pyproject.toml` |
 
 `signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay`, `branch` and `pair` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file), our own push-out row, the branch bench's two rows and the pair bench's glitch row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
 
 The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg, a DFFHQNx3_ASAP7_75t_R victim beside a clock gate with DLLx1_ASAP7_75t_R and SDFHx2_ASAP7_75t_R receivers. The branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
 
-The other Python packages of the project's plan (scipy, pandas, matplotlib, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
+The other Python packages of the project's plan (scipy, pandas, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
