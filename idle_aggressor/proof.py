@@ -139,12 +139,9 @@ def simulate(jobs, chosen, table, workers=None, progress=False):
         asked = following
         if asked:
             runner.run([job for batch in asked.values() for job in batch])
-    found = []
-    for job in jobs:
-        key = (job.net.name, job.scenario.name, job.max_step_ps)
-        aligned_job = key in aligned and not job.shifts and job.sections is None
-        found.append(aligned[key][job.form] if aligned_job else runner.record(job))
-    return found
+    searched = {job.key() for group in searches.values() for job in group}
+    return [aligned[(job.net.name, job.scenario.name, job.max_step_ps)][job.form] if job.key() in searched
+            else runner.record(job) for job in jobs]
 
 
 # ALIGNMENT

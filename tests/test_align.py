@@ -235,3 +235,9 @@ def test_refinements_stay_in_window_and_skip_best():
 def test_refinements_clamp_a_step_wider_than_window():
     found = align.refinements({"a": 9.0}, {"a": (0.0, 10.0)}, {"a": 20.0})
     assert found == [{"a": 0.0}, {"a": 10.0}]
+
+
+@pytest.mark.parametrize("responses, windows", [({}, {}), ({"a": PULSE_A}, {"b": (0.0, 1.0)})])
+def test_peak_aligned_refuses_no_responses_and_a_line_without_window(responses, windows):
+    with pytest.raises(align.AlignmentError):
+        align.peak_aligned(GRID, responses, windows)
