@@ -54,6 +54,16 @@ def test_project_configuration_bounds():
     assert specification.bound(config, "pushout_error_ratio") == 1.0
 
 
+def test_own_rows_stand_alone_in_their_limits_file():
+    own = Path("signoff/own.limits.toml")
+    data = specification.read_config(own)
+    assert list(data) == ["spec"]
+    assert [row["name"] for row in data["spec"]] == [
+        "pushout_error", "branch_glitch_error", "branch_delay_error", "pair_glitch_error"]
+    project = [row["name"] for row in specification.spec_rows("signoff/crosstalk.toml")]
+    assert sorted(project) == sorted(["glitch_error", "delay_error"] + [row["name"] for row in data["spec"]])
+
+
 def test_missing_configuration_raises():
     with pytest.raises(SpecificationError, match="does not exist"):
         specification.spec_rows(CASES / "absent.toml")
