@@ -245,7 +245,15 @@ The reference runs the glitch at every combination of the window ends, at the re
 
 A delay is aligned by sampling. The worst is the largest stage delay in the late sense and the smallest in the early sense, so a same-direction scenario takes the smallest delay, an opposite one the largest, and a scenario with aggressors in both directions reports both. The reduced form runs each window's ends and middle, then refines around the worst in two steps. A step tries one step either side of the worst in each window, and halves the step, which starts at a quarter of the window. That is 3 runs for one window and at most 4 more for the refinement in each sense. The full form is run at each sense's choice.
 
-The reference runs its own grid across each window, 2.5 ps apart, with the reduced form's choice, and takes the worst in each sense over all of them. A scenario whose grid exceeds 25 alignments is refused. Between neighbouring grid shifts the reference stage delay must move by less than a quarter of the delay bound, and a run where it moves more fails. The report's alignment table gives the largest move of every aligned scenario as its reference step. In ``make proof`` it is at most 0.214 of the bound on the development nets (m4_l75_mix) and 0.155 on the proof nets (m4_l165_dw).
+The reference searches on its own, each sense in turn through the worst it has found so far.
+
+- Its first runs are a grid across the window, 2.5 ps apart, where there is one window, and the corners and middle of the window box where there are more.
+- It then runs the reduced form's choice, a grid 2.5 ps apart along each window in turn through its worst so far with the other shifts held, and a small grid one step of 1.25 ps either side of the final worst in every window.
+- Its figure in each sense is the worst over all of these runs.
+
+Where neighbouring shifts on a line move the stage delay by a quarter of the delay bound or more, the interval is halved until it is 0.25 ps wide or less. The reference does so on every grid that it samples. The reduced form does so only beside its worst, since its samples lie half a window apart, where a smooth delay moves by more than a quarter of the bound. A jump that survives is a cliff. With an opposing aggressor the victim's dip can stop reaching 50% as the aggressor moves, so the last crossing jumps. Cliffs are physical. The worst is then the run on the cliff's high side (its low side in the early sense), and the report's alignment table names each cliff of each form with its interval and the other shifts held.
+
+Runs are counted, never timed. One delay scenario may take at most 60 runs of the reduced form and 120 of the reference, bisections included. A reference whose plan asks for more before any bisection, or a search that would pass either count, stops with an error that names the count. Two windows of 40 ps with both crossings plan 91 reference runs.
 
 The alignment is chosen for the victim's own receiver pin, and every pin is reported at that alignment.
 

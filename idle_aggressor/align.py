@@ -1,5 +1,6 @@
 import itertools
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -21,13 +22,21 @@ GRID_PS = 0.5
 DELAY_SAMPLES = 3
 REFINE_STEPS = 2
 
-# The reference's own shifts lie this far apart across each window. Between
-# neighbouring shifts the reference stage delay must move by less than a
-# quarter of the delay bound, which every run checks.
+# The reference samples a grid along each window at this spacing, and then a
+# small grid one step either side of its final worst in every window.
 REFERENCE_SPACING_PS = 2.5
+FINAL_SPACING_PS = 1.25
+
+# Where neighbouring shifts move the stage delay by a quarter of the delay
+# bound or more, the interval is halved until it is this narrow. A jump that
+# survives is a cliff.
 SPACING_SHARE = 0.25
-# Reference alignments of one delay scenario, all windows together.
-MAX_REFERENCE_ALIGNMENTS = 25
+BISECT_TO_PS = 0.25
+
+# Runs of one delay scenario in one form, every sense together, bisections
+# included.
+MAX_SEARCH_RUNS = 60
+MAX_REFERENCE_RUNS = 120
 
 
 class AlignmentError(Exception):
@@ -172,42 +181,195 @@ def refinements(best, windows, steps):
     return found
 
 
-def reference_grid(windows, spacing=REFERENCE_SPACING_PS, limit=MAX_REFERENCE_ALIGNMENTS):
-    choices = {}
-    for name, (early, late) in check_windows(windows).items():
-        count = max(1, math.ceil((late - early) / spacing - 1e-9) + 1)
-        choices[name] = window_points((early, late), count)
-    total = math.prod(len(values) for values in choices.values())
-    if total > limit:
-        raise AlignmentError(f"the reference needs {total} alignments at {spacing:g} ps spacing over the windows "
-                             f"{windows}, more than {limit}; narrow a window")
-    return combinations(choices)
 
 
-def check_spacing(evaluated, windows, sense):
-    """Neighbouring shifts of the reference grid must move the stage delay by
-    less than a quarter of the delay bound; evaluated holds (shifts, delay in s)."""
-    delays = {frozen(shifts): delay for shifts, delay in evaluated}
-    worst_share, compared = 0.0, 0
-    for name in sorted(check_windows(windows)):
-        values = sorted({dict(key)[name] for key in delays})
-        for key, delay in delays.items():
-            position = dict(key)
-            index = values.index(position[name])
-            if index + 1 == len(values):
-                continue
-            neighbour = frozen(dict(position, **{name: values[index + 1]}))
-            if neighbour not in delays:
-                continue
-            other = delays[neighbour]
-            bound = min(measure.delay_bound_s(delay), measure.delay_bound_s(other))
-            share = abs(other - delay) / bound
-            worst_share, compared = max(worst_share, share), compared + 1
-            if not share < SPACING_SHARE:
-                raise AlignmentError(
-                    f"the {sense} stage delay moves by {abs(other - delay) * 1e12:.3g} ps between shifts "
-                    f"{position[name]:g} and {values[index + 1]:g} ps of line {name}, {share:.2f} of the delay bound, "
-                    f"and the reference spacing must keep it under {SPACING_SHARE:g}")
-    if not compared:
-        raise AlignmentError(f"the {sense} reference grid holds no neighbouring shifts to compare")
-    return worst_share
+def best_of(delays, sense):
+    # delays maps frozen shifts to the stage delay in s.
+    return worst([(dict(key), delay) for key, delay in delays.items()], sense)[0]
+
+
+def unique(shift_list):
+    seen, found = set(), []
+    for shifts in shift_list:
+        if frozen(shifts) not in seen:
+            seen.add(frozen(shifts))
+            found.append(shifts)
+    return found
+
+
+# REFERENCE DELAY SEARCH
+
+def grid_points(window, spacing=REFERENCE_SPACING_PS):
+    early, late = window
+    return window_points(window, max(1, math.ceil((late - early) / spacing - 1e-9) + 1))
+
+
+def first_points(windows):
+    # With one window the reference's grid spans it whatever the other shifts
+    # are, so it runs whole in the first round. With more, the first round
+    # holds the corners and the middle of the window box.
+    check_windows(windows)
+    if len(windows) == 1:
+        name, window = next(iter(windows.items()))
+        return [{name: value} for value in grid_points(window)]
+    corners = combinations({name: sorted(set(window)) for name, window in windows.items()})
+    middle = {name: (early + late) / 2 for name, (early, late) in windows.items()}
+    return unique(corners + [middle])
+
+
+def line_grid(through, name, windows):
+    return [dict(through, **{name: value}) for value in grid_points(windows[name])]
+
+
+def nearby(best, windows, spacing=FINAL_SPACING_PS):
+    # One step either side of the best in every window, in every combination,
+    # kept inside the windows.
+    choices = {name: sorted({min(max(best[name] + sign * spacing, early), late) for sign in (-1, 0, 1)})
+               for name, (early, late) in windows.items()}
+    return [shifts for shifts in combinations(choices) if frozen(shifts) != frozen(best)]
+
+
+def planned_reference_runs(windows, senses):
+    # The most runs that the reference's plan asks for before any bisection:
+    # its first points, then in each sense the reduced form's choice, a grid
+    # along each window and the small grid around the final worst.
+    lines = 0 if len(windows) == 1 else sum(len(grid_points(window)) for window in windows.values())
+    return len(first_points(windows)) + len(senses) * (1 + lines + 3 ** len(windows) - 1)
+
+
+# BISECTION
+
+@dataclass(frozen=True)
+class Cliff:
+    # A jump of the stage delay that survives bisection, between two shifts of
+    # one line with every other shift held.
+    line: str
+    held: tuple
+    low_ps: float
+    high_ps: float
+    low_s: float
+    high_s: float
+
+
+def on_line(delays, name, through):
+    # The evaluated shifts that differ from through in line name's alone.
+    held = {key: value for key, value in frozen(through) if key != name}
+    points = []
+    for key, delay in delays.items():
+        shifts = dict(key)
+        if set(shifts) == set(held) | {name} and all(shifts[other] == value for other, value in held.items()):
+            points.append((shifts[name], delay))
+    return sorted(points)
+
+
+def jumps(delays, name, through, beside=None):
+    """Midpoints to run and cliffs met on one line: each pair of neighbouring
+    shifts whose stage delays differ by a quarter of the delay bound or more,
+    or with beside, only the pairs with that shift at one end."""
+    held = {key: value for key, value in frozen(through) if key != name}
+    midpoints, cliffs = [], []
+    points = on_line(delays, name, through)
+    for (low, low_delay), (high, high_delay) in zip(points, points[1:]):
+        if beside is not None and round(float(beside), 6) not in (low, high):
+            continue
+        bound = min(measure.delay_bound_s(low_delay), measure.delay_bound_s(high_delay))
+        if abs(high_delay - low_delay) < SPACING_SHARE * bound:
+            continue
+        if high - low > BISECT_TO_PS + 1e-9:
+            midpoints.append(dict(held, **{name: (low + high) / 2}))
+        else:
+            cliffs.append(Cliff(name, frozen(held), low, high, low_delay, high_delay))
+    return midpoints, cliffs
+
+
+def bisections(lines, delays):
+    # Every jump on the lines is halved until no interval needs it; returns
+    # the cliffs that survive.
+    while True:
+        midpoints, cliffs = [], []
+        for name, through in lines:
+            more, met = jumps(delays, name, through)
+            midpoints += more
+            cliffs += [cliff for cliff in met if cliff not in cliffs]
+        asked = [shifts for shifts in unique(midpoints) if frozen(shifts) not in delays]
+        if not asked:
+            return cliffs
+        yield asked
+
+
+# SEARCHES
+
+def search_steps(windows, sense, delays):
+    """The reduced form's search in one sense after its samples: refinement
+    around the worst, then bisection beside it. Each step yields shifts to run,
+    whose delays the caller adds to delays before resuming; the cliffs met
+    are returned."""
+    steps = first_steps(windows)
+    for _ in range(REFINE_STEPS):
+        yield refinements(best_of(delays, sense), windows, steps)
+        steps = {name: value / 2 for name, value in steps.items()}
+
+    # The samples lie half a window apart, where a smooth delay curve moves
+    # by more than a quarter of the bound, so only the neighbours of the worst
+    # are bisected.
+    while True:
+        best = best_of(delays, sense)
+        midpoints, cliffs = [], []
+        for name in sorted(windows):
+            more, met = jumps(delays, name, best, beside=best[name])
+            midpoints += more
+            cliffs += met
+        asked = [shifts for shifts in unique(midpoints) if frozen(shifts) not in delays]
+        if not asked:
+            return cliffs
+        yield asked
+
+
+def reference_steps(windows, sense, delays):
+    """The reference's search in one sense after its first points and the
+    reduced form's choice: a grid along each window in turn through the worst
+    so far with the other shifts held, then a small grid around the final
+    worst, each grid bisected where it jumps. Returns the cliffs met."""
+    lines = []
+    for name in sorted(windows):
+        through = best_of(delays, sense)
+        lines.append((name, through))
+        yield line_grid(through, name, windows)
+        yield from bisections(lines, delays)
+
+    final = best_of(delays, sense)
+    around = nearby(final, windows)
+    lines += [(name, point) for point in [final] + around for name in sorted(windows)]
+    yield around
+    return (yield from bisections(lines, delays))
+
+
+def lockstep(searches, delays, limit, what):
+    """Runs the searches of every sense together. Each round yields the shifts
+    that any of them asks for and that are not evaluated yet; the caller adds
+    their delays to delays[sense] of every sense before resuming. Returns the
+    cliffs of each sense. A form that would need more than limit runs of one
+    scenario stops with an error that names the count."""
+    cliffs, asked = {}, {}
+
+    def advance(sense):
+        try:
+            asked[sense] = next(searches[sense])
+        except StopIteration as stop:
+            cliffs[sense] = stop.value
+            asked.pop(sense, None)
+
+    for sense in searches:
+        advance(sense)
+    while asked:
+        done = next(iter(delays.values()))
+        new = [shifts for shifts in unique([shifts for sense in asked for shifts in asked[sense]])
+               if frozen(shifts) not in done]
+        if new:
+            if len(done) + len(new) > limit:
+                raise AlignmentError(f"{what}: the delay search would need {len(done) + len(new)} runs or more, "
+                                     f"over its fixed count of {limit}")
+            yield new
+        for sense in list(asked):
+            advance(sense)
+    return cliffs

@@ -5,7 +5,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import cells, histograms, kit, measure, moments, nets, proof, reduce, report, spef, specification, spice, wires
+from . import align, cells, histograms, kit, measure, moments, nets, proof, reduce, report, spef, specification, spice, wires
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
@@ -314,7 +314,7 @@ def main(argv=None):
         return arguments.function(arguments)
     except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
             spef.SpefError, specification.SpecificationError, proof.GateError, reduce.ReductionError,
-            moments.MomentError, cells.CellError, RunFailure) as error:
+            moments.MomentError, cells.CellError, align.AlignmentError, RunFailure) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

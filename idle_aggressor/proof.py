@@ -213,61 +213,84 @@ def glitch_alignment(net, scenario, forms, step, runner):
 def delay_alignment(net, scenario, forms, step, runner):
     windows = {name: net.line(name).window() for name in nets.windowed(net, scenario)}
     senses = scenario.senses
-    evaluated = {}
+    where = f"net {net.name}, {scenario.name}"
+    if REFERENCE in forms:
+        planned = align.planned_reference_runs(windows, senses)
+        if planned > align.MAX_REFERENCE_RUNS:
+            raise align.AlignmentError(f"{where}: the reference's plan asks for up to {planned} runs before any "
+                                       f"bisection, over its fixed count of {align.MAX_REFERENCE_RUNS}")
+    searched = {PREDICTION: {}, REFERENCE: {}}
+    delays = {form: {sense: {} for sense in senses} for form in searched}
 
-    def asked(shift_list, form=PREDICTION):
-        return [Job(net, form, scenario, step, shifts=align.frozen(shifts)) for shifts in shift_list]
+    def asked(shift_list, form):
+        return [Job(net, form, scenario, step, shifts=align.frozen(shifts)) for shifts in align.unique(shift_list)
+                if align.frozen(shifts) not in searched.get(form, {})]
 
-    samples = asked(align.delay_samples(windows))
-    grid = asked(align.reference_grid(windows), REFERENCE) if REFERENCE in forms else []
-    yield samples + grid
-    for job in samples:
-        evaluated[job.shifts] = runner.record(job)
+    def take(jobs):
+        for job in jobs:
+            if job.form in searched:
+                record = runner.record(job)
+                searched[job.form][job.shifts] = record
+                for sense in senses:
+                    delays[job.form][sense][job.shifts] = record[f"delay_{sense}_s"]
 
-    def best(sense):
-        pairs = [(dict(shifts), record[f"delay_{sense}_s"]) for shifts, record in evaluated.items()]
-        return align.worst(pairs, sense)[0]
+    def run_steps(steps, form):
+        while True:
+            try:
+                shift_list = next(steps)
+            except StopIteration as stop:
+                return stop.value
+            jobs = asked(shift_list, form)
+            yield jobs
+            take(jobs)
 
-    steps = align.first_steps(windows)
-    for _ in range(align.REFINE_STEPS):
-        candidates = [job for sense in senses for job in asked(align.refinements(best(sense), windows, steps))
-                      if job.shifts not in evaluated]
-        if candidates:
-            yield candidates
-            for job in candidates:
-                evaluated[job.shifts] = runner.record(job)
-        steps = {name: value / 2 for name, value in steps.items()}
+    first = asked(align.delay_samples(windows), PREDICTION)
+    if REFERENCE in forms:
+        first += asked(align.first_points(windows), REFERENCE)
+    yield first
+    take(first)
 
-    choices = {sense: best(sense) for sense in senses}
+    # Reduced form
+    searches = {sense: align.search_steps(windows, sense, delays[PREDICTION][sense]) for sense in senses}
+    predicted_cliffs = yield from run_steps(
+        align.lockstep(searches, delays[PREDICTION], align.MAX_SEARCH_RUNS, f"{where}, reduced form"), PREDICTION)
+    choices = {sense: align.best_of(delays[PREDICTION][sense], sense) for sense in senses}
+
+    # The full form and the reference at the choice
     final = []
     if FULL in forms:
-        final += [job for sense in senses for job in asked([choices[sense]], FULL)]
+        final += [Job(net, FULL, scenario, step, shifts=align.frozen(choices[sense])) for sense in senses]
     if REFERENCE in forms:
-        final += [job for sense in senses for job in asked([choices[sense]], REFERENCE)
-                  if job.shifts not in {item.shifts for item in grid}]
+        final += asked([choices[sense] for sense in senses], REFERENCE)
     if final:
         yield final
+        take(final)
+
+    # Reference
+    reference_cliffs = {}
+    if REFERENCE in forms:
+        searches = {sense: align.reference_steps(windows, sense, delays[REFERENCE][sense]) for sense in senses}
+        reference_cliffs = yield from run_steps(
+            align.lockstep(searches, delays[REFERENCE], align.MAX_REFERENCE_RUNS, f"{where}, reference"), REFERENCE)
 
     found = {}
-    prediction_runs = list(evaluated.values())
     if PREDICTION in forms:
-        found[PREDICTION] = combined(scenario, senses, {sense: (choices[sense], evaluated[align.frozen(choices[sense])])
-                                                        for sense in senses}, prediction_runs, "search")
+        picked = {sense: (choices[sense], searched[PREDICTION][align.frozen(choices[sense])]) for sense in senses}
+        found[PREDICTION] = dict(combined(scenario, senses, picked, list(searched[PREDICTION].values()), "search"),
+                                 cliffs=predicted_cliffs)
     if FULL in forms:
-        picked = {sense: (choices[sense], runner.record(asked([choices[sense]], FULL)[0])) for sense in senses}
-        found[FULL] = combined(scenario, senses, picked, [record for _, record in picked.values()], "search")
+        picked = {sense: (choices[sense], runner.record(Job(net, FULL, scenario, step,
+                                                            shifts=align.frozen(choices[sense]))))
+                  for sense in senses}
+        runs = {align.frozen(shifts): record for shifts, record in picked.values()}
+        found[FULL] = combined(scenario, senses, picked, list(runs.values()), "search")
     if REFERENCE in forms:
-        jobs = grid + [job for job in final if job.form == REFERENCE]
-        records = {job.shifts: runner.record(job) for job in jobs}
-        spacing = max(align.check_spacing([(dict(job.shifts), runner.record(job)[f"delay_{sense}_s"]) for job in grid],
-                                          windows, f"net {net.name}, {scenario.name}, reference, {sense}")
-                      for sense in senses)
         picked = {}
         for sense in senses:
-            shifts, _ = align.worst([(dict(key), record[f"delay_{sense}_s"]) for key, record in records.items()], sense)
-            picked[sense] = (shifts, records[align.frozen(shifts)])
-        found[REFERENCE] = dict(combined(scenario, senses, picked, list(records.values()), "worst"),
-                                spacing_share=spacing)
+            shifts = align.best_of(delays[REFERENCE][sense], sense)
+            picked[sense] = (shifts, searched[REFERENCE][align.frozen(shifts)])
+        found[REFERENCE] = dict(combined(scenario, senses, picked, list(searched[REFERENCE].values()), "worst"),
+                                cliffs=reference_cliffs)
     return found
 
 

@@ -1,6 +1,6 @@
 from collections import defaultdict
 
-from . import histograms, measure, nets, proof, receivers, reduce, spice
+from . import align, histograms, measure, nets, proof, receivers, reduce, spice
 
 
 def table(header, rows):
@@ -146,18 +146,31 @@ def alignment_table(records, rows, every_net):
             sense, figure = "", f"{row['glitch_error_pct_vdd']:.4f} % VDD"
             values = millivolts(row["predicted_peak_v"]) + " mV", millivolts(row["reference_peak_v"]) + " mV"
             shifts = predicted["shifts"], reference["shifts"]
+            cliffs = "", ""
         else:
             sense, figure = row["sense"], f"{row['delay_error_ratio']:.4f}"
             values = picoseconds(row["predicted_delay_s"]) + " ps", picoseconds(row["reference_delay_s"]) + " ps"
             shifts = predicted["shifts"][sense], reference["shifts"][sense]
+            cliffs = cliff_text(predicted["cliffs"][sense]), cliff_text(reference["cliffs"][sense])
         body.append([row["net"], windows[row["net"]], row["scenario"], sense, shift_text(shifts[0]),
                      shift_text(shifts[1]), values[0], values[1], figure,
                      predicted["alignment_runs"], f"{predicted['alignment_cpu_s']:.0f}",
-                     reference["alignment_runs"], f"{reference['alignment_cpu_s']:.0f}",
-                     f"{reference['spacing_share']:.3f}" if "spacing_share" in reference else ""])
+                     reference["alignment_runs"], f"{reference['alignment_cpu_s']:.0f}", *cliffs])
     return table(["Net", "Windows (ps)", "Scenario", "Crossing", "Reduced choice (ps)", "Reference worst (ps)",
                   "Reduced", "Reference", "Error", "Reduced runs", "Reduced CPU (s)", "Reference runs",
-                  "Reference CPU (s)", "Reference step (share of the delay bound)"], body)
+                  "Reference CPU (s)", "Reduced cliffs", "Reference cliffs"], body)
+
+
+def cliff_text(cliffs):
+    # Each cliff as its line's interval in ps, the shifts held, and the
+    # stage delays at its two ends.
+    if not cliffs:
+        return "none"
+    return "; ".join(
+        f"{cliff.line} {cliff.low_ps:+g} to {cliff.high_ps:+g}"
+        + (f" ({shift_text(dict(cliff.held))})" if cliff.held else "")
+        + f", {picoseconds(cliff.low_s)} to {picoseconds(cliff.high_s)} ps"
+        for cliff in cliffs)
 
 
 def histogram_table(drawn):
@@ -436,7 +449,10 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
             "sums the single-aggressor glitches to choose the glitch alignment and searches the delay alignment with "
             "its own runs, and the full form is run at the reduced form's choice. The reference's worst is taken "
             "over its own alignments, which include the reduced form's choice. Shifts are each line's clock edge "
-            "after the victim's, and the runs and CPU seconds are those of the whole alignment.",
+            "after the victim's, and the runs and CPU seconds are those of the whole alignment. Where neighbouring "
+            f"shifts move a stage delay by {align.SPACING_SHARE:g} of the delay bound or more, the interval is halved "
+            f"down to {align.BISECT_TO_PS:g} ps, and a jump that survives is a cliff, named with its interval, the "
+            "other shifts held and the delays at its two ends.",
             "",
             alignment_table(records, rows, every_net),
             "",

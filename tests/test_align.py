@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from idle_aggressor import align, measure
+from idle_aggressor import align
 from idle_aggressor.align import AlignmentError
 
 PS = 1e-12
@@ -154,70 +154,146 @@ def test_worst_rejects_empty_non_finite_and_bad_sense(evaluated, sense):
         align.worst(evaluated, sense)
 
 
-# REFERENCE GRID
+# REFERENCE GRIDS
 
-def test_reference_grid_at_limit_holds_both_ends():
-    width = (align.MAX_REFERENCE_ALIGNMENTS - 1) * align.REFERENCE_SPACING_PS
-    grid = align.reference_grid({"a": (10.0, 10.0 + width)})
-    assert len(grid) == align.MAX_REFERENCE_ALIGNMENTS
-    assert grid[0] == {"a": 10.0}
-    assert grid[-1] == {"a": 10.0 + width}
-    assert np.diff([shifts["a"] for shifts in grid]) == pytest.approx(align.REFERENCE_SPACING_PS)
-
-
-def test_reference_grid_one_spacing_past_limit_raises():
-    width = align.MAX_REFERENCE_ALIGNMENTS * align.REFERENCE_SPACING_PS
-    with pytest.raises(AlignmentError, match="narrow a window"):
-        align.reference_grid({"a": (10.0, 10.0 + width)})
+def test_grid_points_span_the_window_at_the_spacing():
+    assert align.grid_points((-30.0, 10.0)) == [-30.0 + 2.5 * index for index in range(17)]
+    # a width that is no whole number of steps keeps both ends, a little closer
+    points = align.grid_points((0.0, 6.0))
+    assert points[0] == 0.0 and points[-1] == 6.0 and len(points) == 4
+    assert align.grid_points((5.0, 5.0)) == [5.0]
 
 
-def test_reference_grid_rejects_backwards_window():
-    with pytest.raises(AlignmentError):
-        align.reference_grid({"a": (70.0, 10.0)})
+def test_first_points_of_one_window_are_its_whole_grid():
+    assert align.first_points({"a": (0.0, 10.0)}) == [{"a": value} for value in (0.0, 2.5, 5.0, 7.5, 10.0)]
 
 
-# REFERENCE SPACING
-
-SPACING_WINDOWS = {"a": (0.0, 10.0), "b": (0.0, 10.0)}
-
-
-def spaced_delays(line, step_ps):
-    # Delays near 20 ps take the 2 ps floor of the delay bound, so a quarter
-    # of it is 0.5 ps between neighbouring shifts.
-    return [(shifts, (20.0 + step_ps * shifts[line] / align.REFERENCE_SPACING_PS) * PS)
-            for shifts in align.reference_grid(SPACING_WINDOWS)]
+def test_first_points_of_two_windows_are_the_box_corners_and_middle():
+    found = align.first_points({"a": (-30.0, 10.0), "b": (-10.0, 30.0)})
+    assert found == [{"a": -30.0, "b": -10.0}, {"a": -30.0, "b": 30.0}, {"a": 10.0, "b": -10.0},
+                     {"a": 10.0, "b": 30.0}, {"a": -10.0, "b": 10.0}]
 
 
-@pytest.mark.parametrize("line", ["a", "b"])
+def test_first_points_refuse_a_backwards_window():
+    with pytest.raises(AlignmentError, match="runs backwards"):
+        align.first_points({"a": (10.0, -10.0), "b": (0.0, 1.0)})
+
+
+def test_nearby_steps_either_side_in_every_window_and_stays_inside():
+    found = align.nearby({"a": 10.0, "b": 0.0}, {"a": (-30.0, 10.0), "b": (-10.0, 30.0)})
+    assert found == [{"a": 8.75, "b": -1.25}, {"a": 8.75, "b": 0.0}, {"a": 8.75, "b": 1.25},
+                     {"a": 10.0, "b": -1.25}, {"a": 10.0, "b": 1.25}]
+
+
+def test_planned_reference_runs_count_each_step():
+    two = {"a": (-30.0, 10.0), "b": (-10.0, 30.0)}
+    # 5 box points, then in each sense the choice, two lines of 17 and 8 nearby
+    assert align.planned_reference_runs(two, ("early", "late")) == 5 + 2 * (1 + 34 + 8)
+    # one window: its grid, then the choice and 2 nearby a sense
+    assert align.planned_reference_runs({"a": (0.0, 40.0)}, ("late",)) == 17 + 3
+
+
+def test_planned_reference_runs_at_and_just_past_the_fixed_count():
+    # 3 runs a sense after the grid, so a grid of 117 points fills 120
+    at = {"a": (0.0, 116 * align.REFERENCE_SPACING_PS)}
+    past = {"a": (0.0, 117 * align.REFERENCE_SPACING_PS)}
+    assert align.planned_reference_runs(at, ("late",)) == align.MAX_REFERENCE_RUNS
+    assert align.planned_reference_runs(past, ("late",)) == align.MAX_REFERENCE_RUNS + 1
+
+
+# BISECTION
+
+def line_delays(pairs, held=None):
+    # Shifts of line a with b held, and stage delays in ps.
+    return {align.frozen(dict(held or {"b": 0.0}, a=shift)): delay * PS for shift, delay in pairs}
+
+
 @pytest.mark.parametrize("direction", [1, -1])
-def test_check_spacing_passes_just_under_quarter_bound(line, direction):
-    assert measure.delay_bound_s(22 * PS) == pytest.approx(2 * PS)
-    share = align.check_spacing(spaced_delays(line, direction * 0.49), SPACING_WINDOWS, "late")
-    assert share == pytest.approx(0.245, rel=1e-6)
+def test_jump_just_under_a_quarter_of_the_bound_is_left(direction):
+    # Near 20 ps the delay bound is its 2 ps floor, so a quarter is 0.5 ps
+    delays = line_delays([(0.0, 20.0), (2.5, 20.0 + direction * 0.49)])
+    assert align.jumps(delays, "a", {"a": 0.0, "b": 0.0}) == ([], [])
 
 
-@pytest.mark.parametrize("line", ["a", "b"])
 @pytest.mark.parametrize("direction", [1, -1])
-def test_check_spacing_raises_just_over_quarter_bound(line, direction):
-    with pytest.raises(AlignmentError, match=f"of line {line}"):
-        align.check_spacing(spaced_delays(line, direction * 0.51), SPACING_WINDOWS, "early")
+def test_jump_just_over_a_quarter_of_the_bound_is_halved(direction):
+    delays = line_delays([(0.0, 20.0), (2.5, 20.0 + direction * 0.51)])
+    assert align.jumps(delays, "a", {"a": 0.0, "b": 0.0}) == ([{"b": 0.0, "a": 1.25}], [])
 
 
-@pytest.mark.parametrize("jump_at", [2.5, 10.0], ids=["first pair", "last pair"])
-def test_check_spacing_raises_on_one_jump(jump_at):
-    evaluated = [(shifts, (20.0 + (0.51 if shifts["a"] >= jump_at else 0.0)) * PS)
-                 for shifts in align.reference_grid(SPACING_WINDOWS)]
-    with pytest.raises(AlignmentError, match=f"and {jump_at:g} ps of line a"):
-        align.check_spacing(evaluated, SPACING_WINDOWS, "late")
+def test_jump_narrower_than_the_bisection_limit_is_a_cliff():
+    delays = line_delays([(0.0, 20.0), (0.25, 30.0)])
+    midpoints, cliffs = align.jumps(delays, "a", {"a": 0.0, "b": 0.0})
+    assert midpoints == []
+    assert cliffs == [align.Cliff("a", (("b", 0.0),), 0.0, 0.25, 20.0 * PS, 30.0 * PS)]
+    # just wider, it is halved once more
+    delays = line_delays([(0.0, 20.0), (0.26, 30.0)])
+    assert align.jumps(delays, "a", {"a": 0.0, "b": 0.0}) == ([{"b": 0.0, "a": 0.13}], [])
 
 
-@pytest.mark.parametrize("evaluated", [
-    [],
-    [({"a": 0.0, "b": 0.0}, 20 * PS), ({"a": 10.0, "b": 10.0}, 40 * PS)],
-], ids=["nothing evaluated", "diagonal only"])
-def test_check_spacing_rejects_grid_without_neighbours(evaluated):
+def test_jumps_stay_on_their_line_and_beside_the_shift_asked():
+    delays = line_delays([(0.0, 20.0), (2.5, 30.0), (5.0, 40.0)])
+    delays.update(line_delays([(1.0, 50.0)], held={"b": 1.0}))
+    midpoints, _ = align.jumps(delays, "a", {"a": 0.0, "b": 0.0})
+    assert midpoints == [{"b": 0.0, "a": 1.25}, {"b": 0.0, "a": 3.75}]
+    midpoints, _ = align.jumps(delays, "a", {"a": 5.0, "b": 0.0}, beside=5.0)
+    assert midpoints == [{"b": 0.0, "a": 3.75}]
+
+
+def test_bisections_close_on_a_step_and_return_its_cliff():
+    step = 1.1
+    delays = line_delays([(value, 20.0 if value < step else 40.0) for value in (0.0, 2.5, 5.0)])
+    search = align.bisections([("a", {"a": 0.0, "b": 0.0})], delays)
+    runs = 0
+    while True:
+        try:
+            asked = next(search)
+        except StopIteration as stop:
+            cliffs = stop.value
+            break
+        runs += len(asked)
+        delays.update(line_delays([(shifts["a"], 20.0 if shifts["a"] < step else 40.0) for shifts in asked]))
+    assert runs == 4
+    cliff, = cliffs
+    assert cliff.low_ps < step <= cliff.high_ps
+    assert cliff.high_ps - cliff.low_ps <= align.BISECT_TO_PS
+
+
+# LOCKSTEP
+
+def asking(rounds):
+    yield from rounds
+    return ["done"]
+
+
+def test_lockstep_asks_each_shift_once_and_returns_each_sense():
+    delays = {"early": {}, "late": {}}
+    searches = {"early": asking([[{"a": 1.0}, {"a": 2.0}]]), "late": asking([[{"a": 2.0}], [{"a": 3.0}]])}
+    stepper = align.lockstep(searches, delays, 3, "net x")
+    asked = []
+    while True:
+        try:
+            batch = next(stepper)
+        except StopIteration as stop:
+            assert stop.value == {"early": ["done"], "late": ["done"]}
+            break
+        asked.append(batch)
+        for sense in delays:
+            delays[sense].update({align.frozen(shifts): 20 * PS for shifts in batch})
+    assert asked == [[{"a": 1.0}, {"a": 2.0}], [{"a": 3.0}]]
+
+
+def test_lockstep_past_its_fixed_count_raises_naming_it():
+    delays = {"late": {align.frozen({"a": 0.0}): 20 * PS}}
+    stepper = align.lockstep({"late": asking([[{"a": 1.0}, {"a": 2.0}]])}, delays, 2, "net x, reference")
+    with pytest.raises(AlignmentError, match="net x, reference: .* 3 runs or more, over its fixed count of 2"):
+        next(stepper)
+
+
+@pytest.mark.parametrize("delays", [{}, {align.frozen({"a": 0.0}): float("nan")}], ids=["empty", "nan"])
+def test_best_of_refuses_empty_and_non_finite_delays(delays):
     with pytest.raises(AlignmentError):
-        align.check_spacing(evaluated, SPACING_WINDOWS, "late")
+        align.best_of(delays, "late")
 
 
 # REFINEMENT

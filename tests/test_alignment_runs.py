@@ -12,6 +12,7 @@ from idle_aggressor import align, nets, proof, spice
 CASES = Path(__file__).resolve().parent / "cases"
 NETS = {net.name: net for net in nets.read_net_set(CASES / "nets_development.toml")}
 DELAY_NET = NETS["m4_l115_dw"]
+BOX_NET = NETS["m4_l155_ww"]
 GLITCH_NET = NETS["m4_l120_pair"]
 
 
@@ -30,7 +31,7 @@ def bump(shift_ps, centre_ps):
     return math.exp(-((shift_ps - centre_ps) / BUMP_WIDTH_PS) ** 2)
 
 
-def smooth_delays(scenario_name, shift_ps):
+def smooth_curve(scenario_name, shift_ps):
     # Early and late stage delay in ps
     if scenario_name.endswith("_opposite"):
         return 90.0, 100.0 + 10.0 * bump(shift_ps, LATE_PEAK_PS)
@@ -39,17 +40,38 @@ def smooth_delays(scenario_name, shift_ps):
     return 90.0, 92.0
 
 
+def smooth_delays(scenario_name, shifts):
+    return smooth_curve(scenario_name, shifts["aggressor"])
+
+
 def stage_delay_ps(scenario_name, sense, shift_ps):
-    early, late = smooth_delays(scenario_name, shift_ps)
+    early, late = smooth_curve(scenario_name, shift_ps)
     return late if sense == "late" else early
 
 
-def steep(slope):
-    # Below 40 ps the delay bound is its floor of 2 ps.
-    def delays(scenario_name, shift_ps):
-        return 20.0, 20.0 + slope * (shift_ps + 30.0)
-    return delays
+# A cliff: the late delay climbs 0.3 ps a ps toward CLIFF_PS and drops by
+# 30 ps past it, as where an opposing aggressor's dip stops reaching 50%.
+# CLIFF_PS lies on no grid or bisection point of the window of -30 to 20 ps.
+CLIFF_PS = 3.3
 
+
+def cliff_delays(scenario_name, shifts):
+    shift = shifts["aggressor"]
+    return 90.0, (100.0 + 0.3 * (shift + 30.0)) if shift < CLIFF_PS else 80.0
+
+
+# On the net with two windows the cliff in the first line's shift moves with
+# the second's, and the late delay is largest at the second window's end just
+# short of the cliff. The early delay has a smooth dip of its own.
+def box_cliff_ps(second_ps):
+    return -2.3 + 0.05 * second_ps
+
+
+def box_delays(scenario_name, shifts):
+    first, second = shifts["first"], shifts["second"]
+    early = 70.0 - 6.0 * bump(first, -20.0) * bump(second, 0.0)
+    late = 100.0 + 0.3 * (first + 30.0) + 0.2 * (second + 10.0) if first < box_cliff_ps(second) else 80.0
+    return early, late
 
 # GLITCH STAND-IN
 
@@ -101,7 +123,7 @@ def stand_in(monkeypatch, delays=smooth_delays, quiet_shift_ps=0.0):
         if scenario.kind == "glitch":
             record.update(glitch_figures(job, table, quiet_shift_ps))
         else:
-            early, late = delays(scenario.name, spice.line_shifts(job.net, dict(job.shifts))["aggressor"])
+            early, late = delays(scenario.name, spice.line_shifts(job.net, dict(job.shifts)))
             record.update(branch_pins={}, delay_early_s=early * 1e-12, delay_late_s=late * 1e-12)
         rounds[-1].append((job, record))
         return record
@@ -127,13 +149,18 @@ def per_round(rounds, scenario_name, reference):
 
 # DELAY
 
+def reference_points(rounds, scenario_name, form=proof.REFERENCE):
+    return [dict(job.shifts) for batch in rounds for job, _ in batch
+            if job.scenario.name == scenario_name and job.form == form]
+
+
 def test_delay_search_finds_the_interior_worst_and_the_reference_runs_its_grid(monkeypatch, setting, made_up_table):
     rounds = stand_in(monkeypatch)
     jobs = jobs_of(DELAY_NET, ("delay_rise_opposite", "delay_rise_same"))
     records = by_scenario(proof.simulate(jobs, setting, made_up_table))
     window = {"aggressor": DELAY_NET.line("aggressor").window()}
     final_step = align.first_steps(window)["aggressor"] / 2 ** (align.REFINE_STEPS - 1)
-    grid = [shifts["aggressor"] for shifts in align.reference_grid(window)]
+    grid = align.grid_points(window["aggressor"])
 
     for scenario_name, sense, centre, pick in (("delay_rise_opposite", "late", LATE_PEAK_PS, max),
                                                ("delay_rise_same", "early", EARLY_DIP_PS, min)):
@@ -142,9 +169,9 @@ def test_delay_search_finds_the_interior_worst_and_the_reference_runs_its_grid(m
         choice = reduced["shifts"][sense]["aggressor"]
         assert abs(choice - centre) <= final_step
         assert reduced[f"delay_{sense}_s"] == pytest.approx(stage_delay_ps(scenario_name, sense, choice) * 1e-12)
-        worst = pick(grid + [choice], key=lambda shift: stage_delay_ps(scenario_name, sense, shift))
-        assert reference["shifts"][sense]["aggressor"] == pytest.approx(worst)
+        assert reduced["cliffs"] == {sense: []} and reference["cliffs"] == {sense: []}
 
+        # The reduced form samples, refines, and finds no jump beside its worst
         samples = [dict(job.shifts) for job, _ in rounds[0]
                    if job.scenario.name == scenario_name and job.form != proof.REFERENCE]
         assert samples == align.delay_samples(window)
@@ -164,27 +191,85 @@ def test_delay_search_finds_the_interior_worst_and_the_reference_runs_its_grid(m
         assert not any(searched[1 + align.REFINE_STEPS:])
         assert reduced["alignment_runs"] == sum(searched)
 
-        checked = per_round(rounds, scenario_name, reference=True)
-        assert checked[0] == len(grid)
-        assert sum(checked) <= len(grid) + len(reduced["senses"])
-        assert reference["alignment_runs"] == sum(checked)
+        # The reference runs its grid first, then the choice and one step
+        # either side of its worst, and takes the worst of all
+        ran = [shifts["aggressor"] for shifts in reference_points(rounds, scenario_name)]
+        assert ran[:len(grid)] == grid
+        assert choice in ran
+        worst = pick(ran, key=lambda shift: stage_delay_ps(scenario_name, sense, shift))
+        assert reference["shifts"][sense]["aggressor"] == pytest.approx(worst)
+        for side in (-1, 1):
+            assert worst + side * align.FINAL_SPACING_PS in ran
+        assert len(ran) == len(set(ran)) == reference["alignment_runs"]
+        assert len(ran) <= align.planned_reference_runs(window, reduced["senses"])
 
 
-def test_reference_delay_moving_past_a_quarter_of_the_bound_between_grid_shifts_raises(
-        monkeypatch, setting, made_up_table):
-    # 2.5 ps at 0.21 ps a ps moves the delay 0.525 ps, 0.26 of the 2 ps bound
-    stand_in(monkeypatch, steep(0.21))
-    jobs = jobs_of(DELAY_NET, ("delay_rise_opposite",))
-    with pytest.raises(align.AlignmentError, match=r"delay_rise_opposite, reference, late .*0\.26 of the delay bound"):
-        proof.simulate(jobs, setting, made_up_table)
-
-
-def test_reference_delay_moving_just_under_a_quarter_of_the_bound_passes(monkeypatch, setting, made_up_table):
-    # 2.5 ps at 0.19 ps a ps moves the delay 0.475 ps, 0.24 of the 2 ps bound
-    stand_in(monkeypatch, steep(0.19))
-    jobs = jobs_of(DELAY_NET, ("delay_rise_opposite",))
+@pytest.mark.parametrize("scenario_name", ["delay_rise_opposite", "delay_fall_opposite"])
+def test_both_searches_land_on_the_high_side_of_a_cliff(monkeypatch, setting, made_up_table, scenario_name):
+    rounds = stand_in(monkeypatch, cliff_delays)
+    jobs = [job for job in proof.jobs_for([DELAY_NET], ("delay",), (proof.FULL, proof.PREDICTION, proof.REFERENCE))
+            if job.scenario.name == scenario_name]
     records = by_scenario(proof.simulate(jobs, setting, made_up_table))
-    assert records[("delay_rise_opposite", proof.REFERENCE)]["shifts"] == {"late": {"aggressor": 20.0}}
+    for form in (proof.PREDICTION, proof.REFERENCE):
+        record = records[(scenario_name, form)]
+        shift = record["shifts"]["late"]["aggressor"]
+        assert CLIFF_PS - align.BISECT_TO_PS <= shift < CLIFF_PS
+        assert record["delay_late_s"] == pytest.approx(cliff_delays(scenario_name, {"aggressor": shift})[1] * 1e-12)
+        cliff, = record["cliffs"]["late"]
+        assert cliff.line == "aggressor"
+        assert cliff.low_ps < CLIFF_PS <= cliff.high_ps
+        assert cliff.high_ps - cliff.low_ps <= align.BISECT_TO_PS
+        assert cliff.low_s > cliff.high_s
+    assert records[(scenario_name, proof.FULL)]["shifts"] == records[(scenario_name, proof.PREDICTION)]["shifts"]
+    assert len(reference_points(rounds, scenario_name)) <= align.MAX_REFERENCE_RUNS
+
+
+def test_two_windows_land_on_the_high_side_of_a_moving_cliff(monkeypatch, setting, made_up_table):
+    rounds = stand_in(monkeypatch, box_delays)
+    records = by_scenario(proof.simulate(jobs_of(BOX_NET, ("delay_rise_opposite",)), setting, made_up_table))
+    windows = {name: BOX_NET.line(name).window() for name in ("first", "second")}
+    for form in (proof.PREDICTION, proof.REFERENCE):
+        record = records[("delay_rise_opposite", form)]
+        late = record["shifts"]["late"]
+        assert late["second"] == windows["second"][1]
+        assert box_cliff_ps(late["second"]) - align.BISECT_TO_PS <= late["first"] < box_cliff_ps(late["second"])
+        assert any(cliff.line == "first" and cliff.low_ps < box_cliff_ps(dict(cliff.held)["second"]) <= cliff.high_ps
+                   for cliff in record["cliffs"]["late"])
+
+    # The reference's first round holds the box's corners and middle, and it
+    # then runs a grid along each window through its worst so far
+    first_round = [dict(job.shifts) for job, _ in rounds[0]
+                   if job.form == proof.REFERENCE and job.scenario.name == "delay_rise_opposite"]
+    assert first_round == align.first_points(windows)
+    assert len(first_round) == 5
+    ran = reference_points(rounds, "delay_rise_opposite")
+    for name, other in (("first", "second"), ("second", "first")):
+        lines = {}
+        for shifts in ran:
+            lines.setdefault(shifts[other], set()).add(shifts[name])
+        assert any(set(align.grid_points(windows[name])) <= values for values in lines.values())
+    reference = records[("delay_rise_opposite", proof.REFERENCE)]
+    assert len(ran) == reference["alignment_runs"] <= align.MAX_REFERENCE_RUNS
+    early = reference["shifts"]["early"]
+    assert (early["first"], early["second"]) == pytest.approx((-20.0, 0.0), abs=align.FINAL_SPACING_PS)
+
+
+def test_windows_past_the_fixed_count_are_refused_naming_it(monkeypatch, setting, made_up_table):
+    stand_in(monkeypatch, box_delays)
+    wide = replace(BOX_NET, lines=tuple(replace(line, window_ps=(-60.0, 60.0)) if line.window_ps else line
+                                        for line in BOX_NET.lines))
+    with pytest.raises(align.AlignmentError, match=f"up to 219 runs .*fixed count of {align.MAX_REFERENCE_RUNS}"):
+        proof.simulate(jobs_of(wide, ("delay_rise_opposite",)), setting, made_up_table)
+
+
+def test_a_search_that_keeps_bisecting_stops_at_the_fixed_count(monkeypatch, setting, made_up_table):
+    # A late delay that swings by 10 ps every 0.9 ps jumps in nearly every
+    # interval of the grid, and each is bisected to the end
+    def ripple(scenario_name, shifts):
+        return 90.0, 100.0 + 5.0 * math.sin(2 * math.pi * shifts["aggressor"] / 0.9)
+    stand_in(monkeypatch, ripple)
+    with pytest.raises(align.AlignmentError, match=f"reference: .*over its fixed count of {align.MAX_REFERENCE_RUNS}"):
+        proof.simulate(jobs_of(DELAY_NET, ("delay_rise_opposite",)), setting, made_up_table)
 
 
 # GLITCH

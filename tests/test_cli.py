@@ -48,3 +48,11 @@ def test_a_left_out_net_loses_its_earlier_spef(tmp_path, made_up_table):
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
         f"{net.name}{suffix}" for net in net_list[1:] for suffix in (".spef", ".v")
     )
+
+
+def test_bench_whose_reference_plan_passes_the_fixed_count_fails_naming_it(monkeypatch, setting, made_up_table, capsys):
+    # The plan is refused before any net run, so the cell table may be made up.
+    monkeypatch.setattr(cli, "characterise", lambda *arguments: made_up_table)
+    status = cli.main(["bench", "delay", "--nets", str(CASES / "nets_wide_windows.toml"), "--workers", "1"])
+    assert status == 1
+    assert "up to 219 runs before any bisection, over its fixed count of 120" in capsys.readouterr().err

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from idle_aggressor import histograms, nets, proof, receivers, report, wires
+from idle_aggressor import align, histograms, nets, proof, receivers, report, wires
 from idle_aggressor.cells import CellTable
 from idle_aggressor.specification import Miss
 
@@ -257,3 +257,27 @@ def test_histogram_table_gives_counts_per_bin_and_the_file():
     assert "| Net set | Form | Rows | 0 to 0.0009 | 0.0009 to 0.003 |" in text
     assert "| nets_proof | reduced | 7 | 4 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 2 |" in text
     assert "`p.png`" in text
+
+
+def test_alignment_table_names_each_cliff_of_each_form():
+    net = next(net for net in nets.read_net_set(CASES / "nets_development.toml") if net.name == "m4_l115_dw")
+    cliff = align.Cliff("aggressor", (), 3.125, 3.28125, 106.9e-12, 80.0e-12)
+    common = {"net": net.name, "scenario": "delay_rise_opposite", "max_step_ps": 2.0, "chosen_by": "search",
+              "alignment_cpu_s": 40.0}
+    records = [
+        dict(common, form=proof.PREDICTION, shifts={"late": {"aggressor": 3.125}}, cliffs={"late": [cliff]},
+             alignment_runs=9),
+        dict(common, form=proof.REFERENCE, shifts={"late": {"aggressor": 3.0}}, cliffs={"late": []},
+             alignment_runs=27),
+    ]
+    rows = [{"net": net.name, "scenario": "delay_rise_opposite", "kind": "delay", "pin": proof.RECEIVER_PIN,
+             "sense": "late", "predicted_delay_s": 106.9e-12, "reference_delay_s": 106.5e-12,
+             "delay_error_ratio": 0.0751}]
+    row = cells(report.alignment_table(records, rows, [net]), net.name)
+    assert row[4:6] == ["aggressor +3.125", "aggressor +3"]
+    assert row[9:] == ["9", "40", "27", "40", "aggressor +3.125 to +3.28125, 106.90 to 80.00 ps", "none"]
+
+
+def test_cliff_text_gives_the_shifts_held():
+    cliff = align.Cliff("first", (("second", 30.0),), -0.9375, -0.78125, 116.8e-12, 80.0e-12)
+    assert report.cliff_text([cliff]) == "first -0.9375 to -0.78125 (second +30), 116.80 to 80.00 ps"
