@@ -289,12 +289,15 @@ def load_table(loads):
 
 def cell_worst_table(rows, net_sets, bounds):
     # Proof nets only: a cell's worst error over the proof nets that use it.
+    # A proof net without rows, being listed as a miss, names no cell.
     body = []
     for set_name, net_list in net_sets:
         if set_name != "nets_proof":
             continue
         used = {}
         for net in net_list:
+            if not any(row["net"] == net.name for row in rows):
+                continue
             for cell in ([line.driver for line in net.lines] + [line.receiver for line in net.lines]
                          + [branch.receiver for branch in net.branches]):
                 used.setdefault(cell, set()).add(net.name)
@@ -305,7 +308,19 @@ def cell_worst_table(rows, net_sets, bounds):
                 candidates = [row for row in own if figure in row]
                 cells.append(f"{measure.worst(candidates, figure)[figure]:.4f}" if candidates else "")
             body.append(cells)
+    if not body:
+        return None
     return table(["Cell", "Proof nets"] + [f"Worst {figure}" for figure in bounds], body)
+
+
+def cell_worst_part(rows, net_sets, bounds):
+    text = cell_worst_table(rows, net_sets, bounds)
+    if text:
+        return ["Reduced form, by cell, over the proof nets that use each cell and are not listed as misses.", "",
+                text, ""]
+    if any(set_name == "nets_proof" for set_name, _ in net_sets):
+        return ["Every proof net of this run is listed as a miss, so there is no table by cell.", ""]
+    return ["No proof net was run, so there is no table by cell.", ""]
 
 
 def coupled_net_report(command, when, corner, net_sets, layers, cell_table, records, rows, full_rows, study_rows,
@@ -459,10 +474,7 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         "",
         worst_table(gated, bounds),
         "",
-        "Reduced form, by cell, over the proof nets that use each cell and are not listed as misses.",
-        "",
-        cell_worst_table(gated, net_sets, bounds),
-        "",
+        *cell_worst_part(gated, net_sets, bounds),
         "## Nets left out",
         "",
         listed_text,
@@ -474,9 +486,8 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         "",
         "## Time step",
         "",
-        (f"Net {step_net.name}, reduced form, at the {spice.MAX_STEP_PS:g} ps maximum step and at {step_ps:g} ps."
-         if step_net else ""),
-        "",
+        *([f"Net {step_net.name}, reduced form, at the {spice.MAX_STEP_PS:g} ps maximum step and at {step_ps:g} ps.",
+           ""] if step_net else []),
         step_table(records, step_net, step_ps),
         "",
         "## Run cost",

@@ -102,18 +102,40 @@ def fixed_records(net):
     return records
 
 
-def render(listed=None):
+def step_records(records):
+    # The reduced form again at 0.5 ps: 0.3 mV lower, 0.5 ps wider, 0.25 ps faster.
+    fine = []
+    for record in records:
+        if record["form"] != "reduced":
+            continue
+        record = dict(record, max_step_ps=0.5)
+        if record["kind"] == "glitch":
+            record.update(peak_v=record["peak_v"] - 0.0003, width_s=record["width_s"] + 0.5 * PS)
+        else:
+            record.update(delay_early_s=record["delay_early_s"] - 0.25 * PS,
+                          delay_late_s=record["delay_late_s"] - 0.25 * PS)
+        fine.append(record)
+    return fine
+
+
+def render(listed=None, set_name="nets_proof", step=False):
     net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == "m4_l160")
     records = fixed_records(net)
+    if step:
+        records += step_records(records)
     corner = SimpleNamespace(corner="tt", vdd=VDD, header=Path("header_tt.sp"))
     limits = {"glitch_error_pct_vdd": 3.0, "delay_error_ratio": 1.0, "pushout_error_ratio": 1.0}
     return report.coupled_net_report(
         command="make proof", when=datetime(2026, 1, 1, tzinfo=timezone.utc), corner=corner,
-        net_sets=[("nets_proof", [net])], layers=[nets.wire(net)], cell_table=CELL_TABLE,
+        net_sets=[(set_name, [net])], layers=[nets.wire(net)], cell_table=CELL_TABLE,
         records=records, rows=proof.compare(records, VDD), full_rows=proof.compare(records, VDD, proof.FULL),
         study_rows={}, bounds=limits, missed=[], listed=listed or {},
-        written=[] if listed else [net.name], step_net=None, step_ps=0.5,
+        written=[] if listed else [net.name], step_net=net if step else None, step_ps=0.5,
     )
+
+
+def section(text, heading, following):
+    return text[text.index(heading):text.index(following)]
 
 
 def row_of(text, *keys):
@@ -173,6 +195,68 @@ def test_report_names_a_listed_net():
     text = render({"m4_l160": miss})
     assert row_of(text, "m4_l160", "glitch_error_pct_vdd", "3.41")[3:] == ["3", "make proof", "1.0000"]
     assert "Written as SPEF: none (left out: m4_l160)." in text
+
+
+# SECTIONS WITHOUT A TABLE
+
+def test_report_gives_the_table_by_cell_of_a_proof_net():
+    text = render()
+    assert row_of(text, CELL, "m4_l160")[2:] == ["1.0000", "0.4000", "0.8696"]
+    assert row_of(text, "DHLx1_ASAP7_75t_R", "m4_l160")[2:] == ["1.0000", "0.4000", "0.8696"]
+    assert "no table by cell" not in text
+
+
+def test_report_without_a_proof_net_says_so_in_place_of_the_table_by_cell():
+    text = render(set_name="nets_development")
+    part = section(text, "## Worst figures", "## Nets left out")
+    assert part.endswith("\n\nNo proof net was run, so there is no table by cell.\n\n")
+    assert "| Cell | Proof nets |" not in text
+    assert "by cell, over the proof nets" not in text
+    assert "\n\n\n" not in text
+
+
+def test_report_with_every_proof_net_listed_gives_no_table_by_cell():
+    miss = Miss("m4_l160", "glitch_error_pct_vdd", 3.41, 3.0, "make proof", "")
+    text = render({"m4_l160": miss})
+    part = section(text, "## Worst figures", "## Nets left out")
+    assert part.endswith("\n\nEvery proof net of this run is listed as a miss, so there is no table by cell.\n\n")
+    assert "| Cell | Proof nets |" not in text
+    assert "\n\n\n" not in text
+
+
+@pytest.mark.parametrize("kept, listed", [("m4_l205_sdf", "m4_l145_icg"), ("m4_l145_icg", "m4_l205_sdf")])
+def test_table_by_cell_leaves_out_a_proof_net_without_rows(kept, listed):
+    # Both nets use DFFHQNx3, ICGx2, SDFHx2 and DLLx1; only m4_l205_sdf uses
+    # DFFHQNx1 and DHLx1.
+    net_list = [net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name in (kept, listed)]
+    rows = [{"net": kept, "glitch_error_pct_vdd": 0.75}]
+    text = report.cell_worst_table(rows, [("nets_proof", net_list)], {"glitch_error_pct_vdd": 3.0})
+    assert row_of(text, "ICGx2_ASAP7_75t_R")[1:] == [kept, "0.7500"]
+    assert (f"| {CELL} |" in text) == (kept == "m4_l205_sdf")
+    assert listed not in text
+
+
+def test_table_by_cell_is_none_without_a_proof_row():
+    net_list = nets.read_net_set(CASES / "nets_proof.toml")
+    rows = [{"net": "m4_l100", "glitch_error_pct_vdd": 0.75}]
+    assert report.cell_worst_table(rows, [("nets_proof", net_list)], {"glitch_error_pct_vdd": 3.0}) is None
+    assert report.cell_worst_table(rows, [("nets_development", net_list)], {"glitch_error_pct_vdd": 3.0}) is None
+
+
+def test_report_without_a_step_net_says_so_in_one_sentence():
+    text = render()
+    assert section(text, "## Time step", "## Run cost") == "## Time step\n\nNo net was run at a second step.\n\n"
+
+
+def test_report_with_a_step_net_gives_its_table():
+    text = render(step=True)
+    part = section(text, "## Time step", "## Run cost")
+    assert part.startswith("## Time step\n\nNet m4_l160, reduced form, at the 2 ps maximum step and at 0.5 ps.\n\n| ")
+    assert row_of(part, "glitch_high_fall", "peak (mV)")[2:] == ["130.00", "129.70", "0.30"]
+    assert row_of(part, "glitch_low_rise", "width (ps)")[2:] == ["100.00", "100.50", "0.50"]
+    assert row_of(part, "delay_fall_opposite", "late delay (ps)")[2:] == ["230.00", "229.75", "0.25"]
+    assert "No net was run at a second step." not in text
+    assert "\n\n\n" not in text
 
 
 # BRANCHES
