@@ -171,6 +171,8 @@ def test_every_cell_of_both_sets_has_its_role_pins_in_the_kit():
     ("above_below_the_layer.toml", "net garbled: M3 is not above M4"),
     ("below_not_a_name.toml", "below must be a layer name or 'none', not 3"),
     ("below_pad.toml", "the layer below must be one of M1, .*, not 'Pad'"),
+    ("below_m10.toml", "the layer below must be one of M1, M2, M3, M4, M5, M6, M7, M8, M9 or none, not 'M10'"),
+    ("above_m10.toml", "the layer above must be one of M1, M2, M3, M4, M5, M6, M7, M8, M9 or none, not 'M10'"),
     ("empty.toml", r"holds no \[\[net\]\]"),
     ("single_net_table.toml", r"net is a single \[net\] table"),
     ("empty_net_array.toml", r"holds no \[\[net\]\]"),
