@@ -444,16 +444,17 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
                             for check in stub_misses) + ".",
                 "",
             ]
+    kinds = {row["kind"] for row in rows}
     parts += [
         "## Glitch",
         "",
-        glitch_table(rows, full_rows, set_of),
+        glitch_table(rows, full_rows, set_of) if "glitch" in kinds else "No net of this run has a glitch scenario.",
         "",
         "## Delay and push-out",
         "",
-        "The crossing is the victim D pin's first (early) or last (late) 50% crossing after the clock edge.",
-        "",
-        delay_table(rows, full_rows, set_of),
+        *(["The crossing is the victim D pin's first (early) or last (late) 50% crossing after the clock edge.",
+           "", delay_table(rows, full_rows, set_of)] if "delay" in kinds
+          else ["No net of this run has a delay scenario."]),
         "",
     ]
     if any(line.window_ps is not None for net in every_net for line in net.lines):
@@ -486,9 +487,8 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
     parts += [
         "## Worst figures",
         "",
-        "Reduced form, over every net that is not listed as a miss.",
-        "",
-        worst_table(gated, bounds),
+        *(["Reduced form, over every net that is not listed as a miss.", "", worst_table(gated, bounds)] if gated
+          else ["Every net of this run is listed as a miss, so there are no worst figures."]),
         "",
         *cell_worst_part(gated, net_sets, bounds),
         "## Nets left out",

@@ -118,9 +118,9 @@ def step_records(records):
     return fine
 
 
-def render(listed=None, set_name="nets_proof", step=False):
+def render(listed=None, set_name="nets_proof", step=False, kinds=("glitch", "delay")):
     net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == "m4_l160")
-    records = fixed_records(net)
+    records = [record for record in fixed_records(net) if record["kind"] in kinds]
     if step:
         records += step_records(records)
     corner = SimpleNamespace(corner="tt", vdd=VDD, header=Path("header_tt.sp"))
@@ -241,6 +241,27 @@ def test_table_by_cell_is_none_without_a_proof_row():
     rows = [{"net": "m4_l100", "glitch_error_pct_vdd": 0.75}]
     assert report.cell_worst_table(rows, [("nets_proof", net_list)], {"glitch_error_pct_vdd": 3.0}) is None
     assert report.cell_worst_table(rows, [("nets_development", net_list)], {"glitch_error_pct_vdd": 3.0}) is None
+
+
+@pytest.mark.parametrize("kind, other, sentence", [
+    ("delay", "glitch", "No net of this run has a glitch scenario."),
+    ("glitch", "delay", "No net of this run has a delay scenario."),
+])
+def test_report_without_a_kind_of_scenario_says_so_in_place_of_its_table(kind, other, sentence):
+    text = render(kinds=(kind,))
+    heading = {"glitch": "## Glitch", "delay": "## Delay and push-out"}
+    following = {"glitch": "## Delay and push-out", "delay": "## Worst figures"}
+    assert section(text, heading[other], following[other]) == f"{heading[other]}\n\n{sentence}\n\n"
+    assert sentence not in section(text, heading[kind], following[kind])
+    assert "\n\n\n" not in text
+
+
+def test_report_with_every_net_listed_says_there_are_no_worst_figures():
+    miss = Miss("m4_l160", "glitch_error_pct_vdd", 3.41, 3.0, "make proof", "")
+    part = section(render({"m4_l160": miss}), "## Worst figures", "## Nets left out")
+    assert part.startswith("## Worst figures\n\nEvery net of this run is listed as a miss, so there are no worst "
+                           "figures.\n\n")
+    assert "| Figure | Worst |" not in part
 
 
 def test_report_without_a_step_net_says_so_in_one_sentence():
