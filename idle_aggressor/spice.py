@@ -446,26 +446,44 @@ def read_waveforms(path, vectors, scale="time"):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def numbered(index, function, arguments):
-    return index, function(*arguments)
+@dataclass(frozen=True)
+class FailedRun:
+    error: str
 
 
-def run_parallel(jobs, workers=None, names=None, heading=""):
+def numbered(index, function, arguments, keep_failures=False):
+    # A kept failure is caught in the worker, since one that reached joblib
+    # would stop every other job.
+    try:
+        return index, function(*arguments)
+    except SpiceError as error:
+        if not keep_failures:
+            raise
+        return index, FailedRun(str(error))
+
+
+def run_parallel(jobs, workers=None, names=None, heading="", keep_failures=False):
     # With names, each finished job prints one line to standard error as it
-    # ends: its count out of the total, its name and its CPU seconds. Jobs are
-    # taken in the order they end, so a failed run raises at once.
+    # ends: its count out of the total, its name and its CPU seconds, or the
+    # word failed and its error. Jobs are taken in the order they end, so a
+    # failed run raises at once unless failures are kept, when a FailedRun
+    # stands in its result and the other jobs go on.
     from joblib import Parallel, delayed
 
     workers = workers or len(os.sched_getaffinity(0))
     total = len(jobs)
     if workers == 1 or total == 1:
-        stream = (numbered(index, function, arguments) for index, (function, arguments) in enumerate(jobs))
+        stream = (numbered(index, function, arguments, keep_failures)
+                  for index, (function, arguments) in enumerate(jobs))
     else:
         stream = Parallel(n_jobs=workers, return_as="generator_unordered")(
-            delayed(numbered)(index, function, arguments) for index, (function, arguments) in enumerate(jobs))
+            delayed(numbered)(index, function, arguments, keep_failures)
+            for index, (function, arguments) in enumerate(jobs))
     results = [None] * total
     for count, (index, result) in enumerate(stream, 1):
         results[index] = result
-        if names is not None:
-            print(f"{heading}{count}/{total} {names[index]}: {result.cpu_seconds:.1f} s CPU", file=sys.stderr, flush=True)
+        if names is None:
+            continue
+        outcome = f"failed: {result.error}" if isinstance(result, FailedRun) else f"{result.cpu_seconds:.1f} s CPU"
+        print(f"{heading}{count}/{total} {names[index]}: {outcome}", file=sys.stderr, flush=True)
     return results

@@ -525,3 +525,23 @@ def test_a_failed_run_raises_with_its_deck(tmp_path, workers):
     jobs = [result_of(1.0), (spice.read_waveforms, (missing, ["v(out)"]))]
     with pytest.raises(spice.SpiceError, match="never_run"):
         spice.run_parallel(jobs, workers, ["good", "bad"])
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_kept_failure_stands_in_its_result_and_the_other_runs_go_on(tmp_path, capsys, workers):
+    missing = tmp_path / "never_run" / "waveforms.txt"
+    jobs = [result_of(1.0), (spice.read_waveforms, (missing, ["v(out)"])), result_of(2.0)]
+    results = spice.run_parallel(jobs, workers, ["good", "bad", "last"], "round 1, ", keep_failures=True)
+    assert [result.cpu_seconds for result in (results[0], results[2])] == [1.0, 2.0]
+    assert results[1] == spice.FailedRun(f"waveform file {missing} is missing")
+    lines = capsys.readouterr().err.splitlines()
+    assert sorted(line.split(" ", 3)[3] for line in lines) == [
+        f"bad: failed: waveform file {missing} is missing", "good: 1.0 s CPU", "last: 2.0 s CPU"]
+    assert [line.split(" ", 3)[2] for line in lines] == ["1/3", "2/3", "3/3"]
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_an_error_other_than_a_run_failure_still_raises_when_failures_are_kept(workers):
+    jobs = [result_of(1.0), (int, ("not a number",))]
+    with pytest.raises(ValueError, match="not a number"):
+        spice.run_parallel(jobs, workers, keep_failures=True)
