@@ -99,7 +99,8 @@ def run(arguments):
             proof.Job(step_net, proof.PREDICTION, scenario, STEP_CHECK_PS)
             for scenario in nets.scenarios(step_net)
         ]
-    records = proof.simulate(jobs, chosen, table, arguments.workers, progress=True)
+    simulation = proof.simulate(jobs, chosen, table, arguments.workers, progress=True)
+    records = simulation.records
     rows = proof.compare(records, chosen.vdd)
     full_rows = proof.compare(records, chosen.vdd, proof.FULL)
     study_rows = {reduce.QUIET_SECTIONS: [row for row in rows if row["net"] in {job.net.name for job in study}]}
@@ -108,10 +109,12 @@ def run(arguments):
 
     limits = bounds(arguments.config)
     listed = specification.read_misses(arguments.pending, limits)
-    kept, left_out = proof.gate(rows, listed, limits)
+    # With every net failed there is no row to gate, and the report names the failures.
+    kept, left_out = ([], []) if simulation.failed and not rows else proof.gate(rows, listed, limits)
     missed = proof.misses(kept, limits)
     spef_dir = Path(arguments.spef_dir)
     failed = set(left_out) | {row["net"] for row, _ in missed} | {check["net"] for check in stub_misses}
+    failed |= set(simulation.failed)
     written = write_spef_set(every_net, failed, spef_dir, table)
 
     drawn = error_histograms(net_sets, rows, full_rows, listed, limits)
@@ -138,6 +141,7 @@ def run(arguments):
         stub_checks=stub_checks,
         stub_misses=stub_misses,
         drawn=drawn,
+        failed=simulation.failed,
     )
     kit.write_atomic(arguments.report, text)
     print(f"report written to {arguments.report}; SPEF of {len(written)} nets in {spef_dir}")
@@ -150,7 +154,9 @@ def run(arguments):
         print(f"miss: net {check['net']}, branch {check['branch']}: the pi stub differs from the whole branch by "
               f"{check['error_share'] * 100:.3f}% of abs(Y) at {check['frequency_hz'] / 1e9:.1f} GHz, over "
               f"{proof.STUB_AC_SHARE * 100:g}%", file=sys.stderr)
-    return 1 if missed or stub_misses else 0
+    for failure in failures_of(simulation):
+        print(f"failed: {failure_text(failure)}", file=sys.stderr)
+    return 1 if missed or stub_misses or simulation.failed else 0
 
 
 HISTOGRAM_FIGURES = ("glitch_error_pct_vdd", "delay_error_ratio")
@@ -190,6 +196,14 @@ def section_study(net_sets, set_name):
     ]
 
 
+def failures_of(simulation):
+    return [failure for own in simulation.failed.values() for failure in own]
+
+
+def failure_text(failure):
+    return f"net {failure.net}, deck {failure.deck}: {failure.reason()}"
+
+
 def listed_text(miss, pending):
     return (f"net {miss.net} is listed in {pending}: {miss.figure} {miss.value:g} over {miss.bound:g}, "
             f"measured by {miss.run}")
@@ -218,8 +232,12 @@ def bench(arguments):
     if chosen.signoff_netlist is not None and not defined & used:
         raise RunFailure(f"bench {arguments.kind}: SIGNOFF_NETLIST defines none of the cells its nets use, {sorted(used)}")
     table = characterise(net_list, chosen, arguments.workers)
-    records = proof.simulate(proof.jobs_for(net_list, BENCH_KINDS[arguments.kind]), chosen, table, arguments.workers)
-    rows = proof.compare(records, chosen.vdd)
+    simulation = proof.simulate(proof.jobs_for(net_list, BENCH_KINDS[arguments.kind]), chosen, table, arguments.workers)
+    # Signoff must see a failed simulation, so one failed net fails the bench.
+    if simulation.failed:
+        raise RunFailure(f"bench {arguments.kind}: "
+                         + "; ".join(failure_text(failure) for failure in failures_of(simulation)))
+    rows = proof.compare(simulation.records, chosen.vdd)
     if not rows:
         raise RunFailure(f"bench {arguments.kind}: the net sets give no {arguments.kind} scenario")
     limits = bounds(arguments.config)

@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -68,12 +69,33 @@ def same_as_full(net):
     return not net.branches and not any(reduce.reducible(net, name) for name in net.quiet_lines())
 
 
+@dataclass(frozen=True)
+class Failure:
+    net: str
+    error: str
+    deck: Path
+
+    def reason(self):
+        # The error less the deck's path, which begins every error of run_deck.
+        return self.error.removeprefix(f"{self.deck}: ")
+
+
+@dataclass
+class Simulation:
+    # One record a job of every net that did not fail, in the order asked,
+    # and each failed net's failures in the order they were found.
+    records: list
+    failed: dict
+
+
 class Runner:
-    """Runs jobs in parallel batches and keeps every record by its job's key."""
+    """Runs jobs in parallel batches and keeps every record, or the failure
+    of its simulation, by its job's key."""
 
     def __init__(self, chosen, table, workers, progress=False):
         self.chosen, self.table, self.workers, self.progress = chosen, table, workers, progress
         self.done = {}
+        self.failures = {}
         self.rounds = 0
 
     def run(self, jobs):
@@ -81,13 +103,13 @@ class Runner:
         # equal to its full form, so the full run serves for both.
         wanted, copies = {}, []
         for job in jobs:
-            if job.key() in self.done:
+            if self.ended(job):
                 continue
             if job.form == PREDICTION and job.sections is None and same_as_full(job.net):
                 twin = replace(job, form=FULL)
                 copies.append((job, twin))
                 job = twin
-                if job.key() in self.done:
+                if self.ended(job):
                     continue
             wanted.setdefault(job.key(), job)
         prepared, runs = [], []
@@ -99,12 +121,34 @@ class Runner:
             runs.append((job, circuit))
         self.rounds += 1
         names = [f"{job.net.name} {job.form} {job.folder(self.chosen).name}" for job, _ in runs] if self.progress else None
-        results = spice.run_parallel(prepared, self.workers, names, f"round {self.rounds}, ")
+        results = spice.run_parallel(prepared, self.workers, names, f"round {self.rounds}, ", keep_failures=True)
         for (job, circuit), result in zip(runs, results):
-            self.done[job.key()] = figures(job, circuit, result, self.chosen, self.table)
+            if isinstance(result, spice.FailedRun):
+                self.fail(job, result.error)
+                continue
+            try:
+                self.done[job.key()] = figures(job, circuit, result, self.chosen, self.table)
+            except (measure.MeasureError, spice.SpiceError) as error:
+                self.fail(job, str(error))
         for job, twin in copies:
-            self.done.setdefault(job.key(), dict(self.done[twin.key()], form=job.form, same_as=FULL))
+            if twin.key() in self.failures:
+                self.failures.setdefault(job.key(), self.failures[twin.key()])
+            else:
+                self.done.setdefault(job.key(), dict(self.done[twin.key()], form=job.form, same_as=FULL))
         return self.done
+
+    def ended(self, job):
+        return job.key() in self.done or job.key() in self.failures
+
+    def fail(self, job, error):
+        self.failures[job.key()] = Failure(job.net.name, error, job.folder(self.chosen) / "deck.sp")
+
+    def failed_nets(self):
+        # A reduced job copied from its full twin shares the twin's failure.
+        found = {}
+        for failure in dict.fromkeys(self.failures.values()):
+            found.setdefault(failure.net, []).append(failure)
+        return found
 
     def record(self, job):
         return self.done[job.key()]
@@ -113,7 +157,9 @@ class Runner:
 def simulate(jobs, chosen, table, workers=None, progress=False):
     # A scenario whose switching lines have windows is aligned: its jobs ask
     # for one record a form, and the search runs whatever it needs in rounds
-    # shared with every other job.
+    # shared with every other job. Once a net has failed, its searches are
+    # dropped, so that none waits on a record that its failed run never gave,
+    # and the records of its other jobs are left out.
     runner = Runner(chosen, table, workers, progress)
     searches, plain = {}, []
     for job in jobs:
@@ -131,7 +177,10 @@ def simulate(jobs, chosen, table, workers=None, progress=False):
     aligned = {}
     while asked:
         following = {}
+        failed = runner.failed_nets()
         for key in asked:
+            if key[0] in failed:
+                continue
             try:
                 following[key] = next(plans[key])
             except StopIteration as stop:
@@ -139,9 +188,11 @@ def simulate(jobs, chosen, table, workers=None, progress=False):
         asked = following
         if asked:
             runner.run([job for batch in asked.values() for job in batch])
+    failed = runner.failed_nets()
     searched = {job.key() for group in searches.values() for job in group}
-    return [aligned[(job.net.name, job.scenario.name, job.max_step_ps)][job.form] if job.key() in searched
-            else runner.record(job) for job in jobs]
+    records = [aligned[(job.net.name, job.scenario.name, job.max_step_ps)][job.form] if job.key() in searched
+               else runner.record(job) for job in jobs if job.net.name not in failed]
+    return Simulation(records, failed)
 
 
 # ALIGNMENT

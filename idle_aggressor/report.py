@@ -308,9 +308,17 @@ def cell_worst_table(rows, net_sets, bounds):
     return table(["Cell", "Proof nets"] + [f"Worst {figure}" for figure in bounds], body)
 
 
+def failure_table(failed):
+    # An ngspice line may hold a bar, which would split the row.
+    body = [[name, f"`{failure.deck}`", failure.reason().replace("|", "\\|")]
+            for name, own in failed.items() for failure in own]
+    return table(["Net", "Deck", "Error"], body)
+
+
 def coupled_net_report(command, when, corner, net_sets, layers, cell_table, records, rows, full_rows, study_rows,
                        bounds, missed, listed, written, step_net, step_ps, stub_checks=(), stub_misses=(), loads=(),
-                       drawn=()):
+                       drawn=(), failed=None):
+    failed = failed or {}
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
     holding_rows = []
@@ -321,7 +329,7 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
             f"{second / 1e3:.3f}" if second else "not run",
             f"{(second - ohms) / ohms * 100:+.2f}" if second else "",
         ])
-    left_out = sorted({row["net"] for row, _ in missed} | set(listed))
+    left_out = sorted({row["net"] for row, _ in missed} | set(listed) | set(failed))
     gated = [row for row in rows if row["net"] not in listed]
     listed_text = "No net of this run is listed as a miss in signoff/pending." if not listed else (
         "These nets are listed as misses in signoff/pending. They were run, left out of the worst figures, and not "
@@ -333,6 +341,10 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
              for miss in listed.values()],
         )
     )
+    failed_text = "Every simulation of every net ran and was measured." if not failed else (
+        "The simulations below failed, so the run failed. Each net named here has no figure in this report, "
+        "whatever its other runs gave, and was not written as SPEF.\n\n" + failure_table(failed)
+    )
     miss_text = "Every other net met every bound." if not missed else (
         "These nets missed a bound and are not listed in signoff/pending, so the run failed.\n\n" + table(
             ["Net", "Scenario", "Pin", "Figure", "Measured", "Bound"],
@@ -340,6 +352,8 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
              for row, figure in missed],
         )
     )
+    if not rows:
+        miss_text = "No net was measured, so no bound was judged."
     parts = [
         f"# Coupled nets at {corner.corner}",
         "",
@@ -463,6 +477,10 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         "",
         cell_worst_table(gated, net_sets, bounds),
         "",
+        "## Failed nets",
+        "",
+        failed_text,
+        "",
         "## Nets left out",
         "",
         listed_text,
@@ -477,7 +495,8 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         (f"Net {step_net.name}, reduced form, at the {spice.MAX_STEP_PS:g} ps maximum step and at {step_ps:g} ps."
          if step_net else ""),
         "",
-        step_table(records, step_net, step_ps),
+        (f"Net {step_net.name} failed, so its steps are not compared." if step_net and step_net.name in failed
+         else step_table(records, step_net, step_ps)),
         "",
         "## Run cost",
         "",

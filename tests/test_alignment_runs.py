@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from idle_aggressor import align, nets, proof, spice
+from idle_aggressor import align, cli, measure, nets, proof, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 NETS = {net.name: net for net in nets.read_net_set(CASES / "nets_development.toml")}
@@ -85,15 +85,30 @@ def glitch_figures(job, table, quiet_shift_ps):
 
 # SIMULATION STAND-IN
 
-def stand_in(monkeypatch, delays=smooth_delays, quiet_shift_ps=0.0):
-    """Every round that the runner starts, as the (job, record) pairs it made."""
+def never_broken(number, folder):
+    return None
+
+
+def stand_in(monkeypatch, delays=smooth_delays, quiet_shift_ps=0.0, broken=never_broken, asked=None):
+    """Every round that the runner starts, as the (job, record) pairs it made.
+
+    broken(round number, run folder) gives "run" for a run that fails as
+    ngspice fails it, "figures" for one whose pin did not start at its rail,
+    or None. Each round's run folders are appended to asked."""
     rounds = []
 
-    def run_parallel(prepared, workers, names=None, heading=""):
+    def run_parallel(prepared, workers, names=None, heading="", keep_failures=False):
+        assert keep_failures
         rounds.append([])
-        return [None] * len(prepared)
+        folders = [arguments[0] for _, arguments in prepared]
+        if asked is not None:
+            asked.append(folders)
+        return [spice.FailedRun(f"{folder / 'deck.sp'}: ngspice exited with 1; see {folder / 'ngspice.log'}")
+                if broken(len(rounds), folder) == "run" else None for folder in folders]
 
     def figures(job, circuit, result, chosen, table):
+        if broken(len(rounds), job.folder(chosen)) == "figures":
+            measure.check_start(0.35, 0, 0.7, f"{job.folder(chosen)}, pin of victim")
         scenario = job.scenario
         record = {"net": job.net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
                   "senses": scenario.senses, "baseline": scenario.baseline, "sections": job.sections,
@@ -130,7 +145,7 @@ def per_round(rounds, scenario_name, reference):
 def test_delay_search_finds_the_interior_worst_and_the_reference_runs_its_grid(monkeypatch, setting, made_up_table):
     rounds = stand_in(monkeypatch)
     jobs = jobs_of(DELAY_NET, ("delay_rise_opposite", "delay_rise_same"))
-    records = by_scenario(proof.simulate(jobs, setting, made_up_table))
+    records = by_scenario(proof.simulate(jobs, setting, made_up_table).records)
     window = {"aggressor": DELAY_NET.line("aggressor").window()}
     final_step = align.first_steps(window)["aggressor"] / 2 ** (align.REFINE_STEPS - 1)
     grid = [shifts["aggressor"] for shifts in align.reference_grid(window)]
@@ -183,7 +198,7 @@ def test_reference_delay_moving_just_under_a_quarter_of_the_bound_passes(monkeyp
     # 2.5 ps at 0.19 ps a ps moves the delay 0.475 ps, 0.24 of the 2 ps bound
     stand_in(monkeypatch, steep(0.19))
     jobs = jobs_of(DELAY_NET, ("delay_rise_opposite",))
-    records = by_scenario(proof.simulate(jobs, setting, made_up_table))
+    records = by_scenario(proof.simulate(jobs, setting, made_up_table).records)
     assert records[("delay_rise_opposite", proof.REFERENCE)]["shifts"] == {"late": {"aggressor": 20.0}}
 
 
@@ -195,7 +210,7 @@ def test_reference_delay_moving_just_under_a_quarter_of_the_bound_passes(monkeyp
 def test_glitch_pair_keeps_the_opposed_pulse_apart_and_the_reference_takes_its_worst_run(
         monkeypatch, setting, made_up_table, quiet_shift_ps):
     rounds = stand_in(monkeypatch, quiet_shift_ps=quiet_shift_ps)
-    records = by_scenario(proof.simulate(proof.jobs_for([GLITCH_NET], ("glitch",)), setting, made_up_table))
+    records = by_scenario(proof.simulate(proof.jobs_for([GLITCH_NET], ("glitch",)), setting, made_up_table).records)
     made = [pair for batch in rounds for pair in batch]
     ends = align.combinations({"first": [-30.0, 30.0], "second": [-30.0, 30.0]})
     # Both pulses peak PULSE_DELAY_PS after their shift, so the peak-aligned
@@ -238,10 +253,82 @@ def test_records_come_back_one_per_job_in_the_order_asked(monkeypatch, setting, 
     jobs.append(given)
     random.Random(3).shuffle(jobs)
 
-    records = proof.simulate(jobs, setting, made_up_table)
+    records = proof.simulate(jobs, setting, made_up_table).records
     assert [(record["net"], record["scenario"], record["form"]) for record in records] == [
         (job.net.name, job.scenario.name, job.form) for job in jobs]
     aligned = [bool(nets.windowed(job.net, job.scenario)) and not job.shifts for job in jobs]
     assert ["shifts" in record for record in records] == aligned
     assert {False, True} <= set(aligned)
     assert records[jobs.index(given)]["delay_late_s"] == pytest.approx(stage_delay_ps("delay_fall_opposite", "late", 5.0) * 1e-12)
+
+
+# FAILED NETS
+
+# Each case: the net that fails, the other net, how its runs fail, the round
+# in which they fail, and which of its run folders of that round fail.
+FAILED_NETS = {
+    # A reference run at the ends of the windows, in the glitch search's first round
+    "first_round_run": (GLITCH_NET, DELAY_NET, "run", 1,
+                        lambda folder: folder.parent.name == proof.REFERENCE
+                        and folder.name == "glitch_high_fall_first_-30ps_second_-30ps"),
+    # The full form at the glitch search's choice, in its second round
+    "search_choice_run": (GLITCH_NET, DELAY_NET, "run", 2,
+                          lambda folder: folder.parent.name == proof.FULL and folder.name.startswith("glitch_low_rise_")),
+    # A quiet delay run, which no search asks for
+    "plain_figures": (DELAY_NET, GLITCH_NET, "figures", 1,
+                      lambda folder: folder.parent.name == proof.REFERENCE and folder.name == "delay_rise_quiet"),
+    # The delay search's refinements, run in the full form as the reduced form's twin
+    "refinement_figures": (DELAY_NET, GLITCH_NET, "figures", 2, lambda folder: folder.parent.name == proof.FULL),
+}
+
+
+def comparable(record):
+    # Traces as lists, since arrays do not compare as one truth value.
+    return {key: [list(part) for part in value] if key == "trace" else value for key, value in record.items()}
+
+
+@pytest.mark.parametrize("case", sorted(FAILED_NETS))
+def test_a_failed_net_is_dropped_and_the_other_net_keeps_its_records(monkeypatch, setting, made_up_table, case):
+    failing, other, stage, failing_round, matches = FAILED_NETS[case]
+    jobs = proof.jobs_for([GLITCH_NET, DELAY_NET], ("delay", "glitch"))
+    stand_in(monkeypatch)
+    clean = proof.simulate(jobs, setting, made_up_table)
+    alone = stand_in(monkeypatch)
+    proof.simulate([job for job in jobs if job.net == other], setting, made_up_table)
+
+    def broken(number, folder):
+        return stage if number == failing_round and failing.name in folder.parts and matches(folder) else None
+
+    asked = []
+    stand_in(monkeypatch, broken=broken, asked=asked)
+    simulation = proof.simulate(jobs, setting, made_up_table)
+
+    assert clean.failed == {} and list(simulation.failed) == [failing.name]
+    expected = [folder for folder in asked[failing_round - 1] if broken(failing_round, folder)]
+    failures = simulation.failed[failing.name]
+    assert expected and sorted(failure.deck for failure in failures) == sorted(folder / "deck.sp" for folder in expected)
+    for failure in failures:
+        start = str(failure.deck) if stage == "run" else f"{failure.deck.parent}, pin of victim: 0.3500 V at the start"
+        assert failure.error.startswith(start)
+
+    # No run of the failed net is asked for after its failure, and the other net's search runs to its end.
+    assert not any(failing.name in folder.parts for batch in asked[failing_round:] for folder in batch)
+    assert len(asked) == max(failing_round, len(alone))
+    assert [comparable(record) for record in simulation.records] == [
+        comparable(record) for record in clean.records if record["net"] == other.name]
+
+
+def test_bench_with_a_failed_run_fails_naming_the_net_its_deck_and_error(monkeypatch, setting, made_up_table, capsys):
+    monkeypatch.setattr(cli, "characterise", lambda net_list, chosen, workers: made_up_table)
+    asked = []
+
+    def broken(number, folder):
+        return "run" if folder.parent.name == proof.REFERENCE and folder.name == "delay_fall_quiet" else None
+
+    stand_in(monkeypatch, broken=broken, asked=asked)
+    status = cli.main(["bench", "delay", "--nets", str(CASES / "nets_development.toml"), "--net", DELAY_NET.name])
+    output = capsys.readouterr()
+    (deck,) = [folder / "deck.sp" for batch in asked for folder in batch if broken(0, folder)]
+    assert status == 1
+    assert output.out == ""
+    assert f"error: bench delay: net {DELAY_NET.name}, deck {deck}: ngspice exited with 1" in output.err

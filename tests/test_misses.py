@@ -97,7 +97,7 @@ def bench_rows(monkeypatch, made_up_table):
     # No ngspice run: the cell table is made up and the comparison rows are set by each test.
     rows = []
     monkeypatch.setattr(cli, "characterise", lambda net_list, chosen, workers: made_up_table)
-    monkeypatch.setattr(proof, "simulate", lambda jobs, chosen, table, workers=None: [])
+    monkeypatch.setattr(proof, "simulate", lambda jobs, chosen, table, workers=None: proof.Simulation([], {}))
     monkeypatch.setattr(proof, "compare", lambda records, vdd: rows)
     return rows
 

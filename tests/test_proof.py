@@ -139,12 +139,13 @@ def test_reduced_form_equal_to_the_full_one_is_run_once(monkeypatch, setting, ma
     run = []
     monkeypatch.setattr(spice, "coupled_net_deck",
                         lambda circuit, scenario, chosen, table, step, shifts: (circuit.form, [], [], None))
-    monkeypatch.setattr(spice, "run_parallel", lambda prepared, workers, names=None, heading="": [arguments[1] for _, arguments in prepared])
+    monkeypatch.setattr(spice, "run_parallel", lambda prepared, workers, names=None, heading="", keep_failures=False:
+                        [arguments[1] for _, arguments in prepared])
     monkeypatch.setattr(proof, "figures",
                         lambda job, circuit, result, chosen, table: run.append(result) or {"form": job.form, "deck": result})
     net_list = [net for net in nets.read_net_set(cases / "nets_proof.toml") if net.name in ("m4_l160", "m4_l190_avq")]
     jobs = [job for job in proof.jobs_for(net_list, ("glitch",), (proof.FULL, proof.PREDICTION, proof.REFERENCE))]
-    records = proof.simulate(jobs, setting, made_up_table)
+    records = proof.simulate(jobs, setting, made_up_table).records
     # two glitch scenarios a net: m4_l160 runs its full and reference forms,
     # m4_l190_avq all three
     assert sorted(run) == ["full"] * 4 + ["reduced"] * 2 + ["reference"] * 4

@@ -20,7 +20,7 @@ def late_aggressor(setting):
     for net in net_list:
         scenario = next(item for item in nets.scenarios(net) if item.name == "delay_rise_opposite")
         jobs.append(proof.Job(net, proof.PREDICTION, scenario))
-    return {record["net"]: record for record in proof.simulate(jobs, setting, table, workers=2)}
+    return {record["net"]: record for record in proof.simulate(jobs, setting, table, workers=2).records}
 
 
 def crossing_gap(record):
