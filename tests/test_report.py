@@ -118,7 +118,7 @@ def step_records(records):
     return fine
 
 
-def render(listed=None, set_name="nets_proof", step=False, kinds=("glitch", "delay")):
+def render(listed=None, set_name="nets_proof", step=False, kinds=("glitch", "delay"), failed=None):
     net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == "m4_l160")
     records = [record for record in fixed_records(net) if record["kind"] in kinds]
     if step:
@@ -130,7 +130,7 @@ def render(listed=None, set_name="nets_proof", step=False, kinds=("glitch", "del
         net_sets=[(set_name, [net])], layers=[nets.wire(net)], cell_table=CELL_TABLE,
         records=records, rows=proof.compare(records, VDD), full_rows=proof.compare(records, VDD, proof.FULL),
         study_rows={}, bounds=limits, missed=[], listed=listed or {},
-        written=[] if listed else [net.name], step_net=net if step else None, step_ps=0.5,
+        written=[] if listed else [net.name], step_net=net if step else None, step_ps=0.5, failed=failed,
     )
 
 
@@ -208,7 +208,7 @@ def test_report_gives_the_table_by_cell_of_a_proof_net():
 
 def test_report_without_a_proof_net_says_so_in_place_of_the_table_by_cell():
     text = render(set_name="nets_development")
-    part = section(text, "## Worst figures", "## Nets left out")
+    part = section(text, "## Worst figures", "## Failed nets")
     assert part.endswith("\n\nNo proof net was run, so there is no table by cell.\n\n")
     assert "| Cell | Proof nets |" not in text
     assert "by cell, over the proof nets" not in text
@@ -218,8 +218,8 @@ def test_report_without_a_proof_net_says_so_in_place_of_the_table_by_cell():
 def test_report_with_every_proof_net_listed_gives_no_table_by_cell():
     miss = Miss("m4_l160", "glitch_error_pct_vdd", 3.41, 3.0, "make proof", "")
     text = render({"m4_l160": miss})
-    part = section(text, "## Worst figures", "## Nets left out")
-    assert part.endswith("\n\nEvery proof net of this run is listed as a miss, so there is no table by cell.\n\n")
+    part = section(text, "## Worst figures", "## Failed nets")
+    assert part.endswith("\n\nEvery proof net of this run is listed as a miss or failed, so there is no table by cell.\n\n")
     assert "| Cell | Proof nets |" not in text
     assert "\n\n\n" not in text
 
@@ -258,8 +258,8 @@ def test_report_without_a_kind_of_scenario_says_so_in_place_of_its_table(kind, o
 
 def test_report_with_every_net_listed_says_there_are_no_worst_figures():
     miss = Miss("m4_l160", "glitch_error_pct_vdd", 3.41, 3.0, "make proof", "")
-    part = section(render({"m4_l160": miss}), "## Worst figures", "## Nets left out")
-    assert part.startswith("## Worst figures\n\nEvery net of this run is listed as a miss, so there are no worst "
+    part = section(render({"m4_l160": miss}), "## Worst figures", "## Failed nets")
+    assert part.startswith("## Worst figures\n\nEvery net of this run is listed as a miss or failed, so there are no worst "
                            "figures.\n\n")
     assert "| Figure | Worst |" not in part
 
@@ -386,3 +386,18 @@ def test_alignment_table_names_each_cliff_of_each_form():
 def test_cliff_text_gives_the_shifts_held():
     cliff = align.Cliff("first", (("second", 30.0),), -0.9375, -0.78125, 116.8e-12, 80.0e-12)
     assert report.cliff_text([cliff]) == "first -0.9375 to -0.78125 (second +30), 116.80 to 80.00 ps"
+
+
+def test_report_names_each_failed_run_with_its_deck_and_escapes_bars():
+    deck = Path("build/runs/tt/m4_l400/reference/glitch_high_fall/deck.sp")
+    failure = proof.Failure("m4_l400", f"{deck}: ngspice reported 'a | b'; see ngspice.log", deck)
+    text = render(failed={"m4_l400": [failure]})
+    part = section(text, "## Failed nets", "## Nets left out")
+    assert part.startswith("## Failed nets\n\nThe simulations below failed, so the run failed.")
+    assert f"| m4_l400 | `{deck}` | ngspice reported 'a \\| b'; see ngspice.log |" in part
+    assert "(left out: m4_l400)" in text
+
+
+def test_report_without_a_failure_says_every_run_was_measured():
+    part = section(render(), "## Failed nets", "## Nets left out")
+    assert part == "## Failed nets\n\nEvery simulation of every net ran and was measured.\n\n"
