@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan found the cases below. Each row names the test or run that covers it in this project, or the row of ``signoff/pending`` under which it waits with its part.
+The reviews of the plan found the cases below. Each row names the test or run that covers it in this project, or the row of ``signoff/pending`` under which it waits with its part.
 
 First review
 ------------
@@ -115,7 +115,7 @@ The second review read the plan and the specification and simulated nothing. Eve
      - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of both sets in ``reports/coupled_nets_tt.md``
    * - 3
      - Prediction and reference can both miss the worst delay alignment
-     - The reduced form samples each window and refines around its worst. The reference runs its own grid across each window at 2.5 ps with the reduced form's choice, and every run fails when its delay moves by a quarter of the delay bound or more between neighbouring grid shifts. In ``make proof`` the largest such move is 0.214 of the bound (m4_l75_mix), and every aligned delay scenario meets the reference's worst within 0.0025 of the bound
+     - The reduced form samples each window and refines around its worst. The reference runs its own search with the reduced form's choice among its runs. Its first version ran a grid across each window at 2.5 ps and failed wherever the delay moved by a quarter of the delay bound or more between neighbouring grid shifts; findings 15 and 16 below replaced that rule by a fixed-count search with bisection. In the ``make proof`` of ``reports/coupled_nets_tt.md``, run under the first version, the largest such move is 0.214 of the bound (m4_l75_mix), and every aligned delay scenario meets the reference's worst within 0.0025 of the bound
      - fixed
      - the development nets m4_l115_dw and m4_l75_mix and the proof nets m4_l165_dw and m4_l400 in ``reports/coupled_nets_tt.md``, and ``tests/test_alignment_runs.py`` with the runs replaced by known delay curves
    * - 4
@@ -128,3 +128,29 @@ The second review read the plan and the specification and simulated nothing. Eve
      - Same-direction scenarios are measured in the early sense and reported as a speed-up. The alignment takes the smallest delay in the early sense and the largest in the late sense, and a scenario with aggressors in both directions reports both, each at its own alignment
      - fixed
      - m4_l75_mix, whose opposed aggressor makes every delay scenario mixed, in ``reports/coupled_nets_tt.md``, where the two senses of one scenario take opposite ends of the window. ``tests/test_alignment_runs.py`` and ``tests/test_align.py`` check the sense rule
+
+Found at the second review, later
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - A delay scenario with two windowed aggressors could not be timed unless each window was about 10 ps or less
+     - medium
+     - three lines on M4, 235 um, windows of -30 to 10 and -10 to 30 ps: the reference's 2.5 ps grid needed 289 transistor runs against its limit of 25, and the run stopped with "narrow a window"
+     - the reference searches with a run count fixed beforehand (120 a scenario, 60 for the reduced form): the window box's corners and middle, the reduced form's choice, a grid along each window through its worst so far, and a small grid around the final worst. A plan or a search past its count is an error that names the count
+     - the development net m4_l155_ww (windows of -30 to 10 and -10 to 30 ps, the second opposed, both crossings), run by ``make run`` and ``make proof`` with its runs and CPU time in the report's alignment table. ``tests/test_alignment_runs.py`` runs the search on the same net with a known delay surface, and refuses windows of 120 ps naming the count; ``tests/test_cli.py`` does so through a bench
+   * - 16
+     - The reference's step check failed wherever an opposing aggressor's worst alignment lay in a window
+     - high
+     - 100 um M4, rising victim, falling DFFHQNx1 aggressor: the wire delay falls from 102.0 to 71.1 ps in one 2.5 ps step, against a quarter-bound of 2.0 ps. With two opposing aggressors the last crossing jumps by 170 ps
+     - where neighbouring shifts move the delay by a quarter of the bound or more, the interval is halved down to 0.25 ps, in the reference on every grid it samples and in the reduced form beside its worst. A jump that survives is a cliff: the worst is taken on its high side and the report names it with its interval
+     - ``tests/test_alignment_runs.py``: a delay curve with a cliff, on one window and on two, where both searches land on the high side within 0.25 ps and name the cliff; ``tests/test_align.py`` on the bisection's limits
