@@ -72,7 +72,7 @@ def pin_deck(chosen, title, receiver, capacitor_ff, cell_files, levels):
         cell_files=cell_files,
         ramp_ps=f"{PIN_RAMP_PS:g}",
         slew_ps=f"{PIN_SLEW_PS:g}",
-        pin=spice.pwl(pin_points()),
+        pin=spice.pwl(pin_points(), f"{title}, pin"),
         receiver=receiver,
         capacitor_ff=capacitor_ff,
         max_step_ps=f"{PIN_MAX_STEP_PS:g}",
@@ -89,13 +89,13 @@ def receiver_deck(cell, chosen):
     for edge, _, _ in PIN_EDGES:
         levels.extend((name, f"{time_ps:g}") for name, time_ps in zip(level_names(edge), PIN_WINDOWS_PS[edge]))
     flop = role.transparent_clock is None
-    receiver = {
-        "cell": cell,
-        "clock": spice.pwl([(0, 0)] if flop else clock_points(role.transparent_clock)),
-        "nodes": spice.ports(cell, role.connections("clock", "pin", "out")),
-    }
     state = "clock low" if flop else "closed"
     title = f"idle-aggressor {role.data} pin capacitance of {cell}, {state}, at {chosen.corner}"
+    receiver = {
+        "cell": cell,
+        "clock": spice.pwl([(0, 0)] if flop else clock_points(role.transparent_clock), f"{title}, clock"),
+        "nodes": spice.ports(cell, role.connections("clock", "pin", "out")),
+    }
     text = pin_deck(chosen, title, receiver, None, spice.cell_files([cell], chosen), levels)
     return text, [name for name, _ in levels]
 

@@ -111,11 +111,26 @@ def render(template, **context):
     return text
 
 
-def pwl(points, vdd_symbol="{vdd}"):
-    words = []
-    for time_ps, level in points:
+def pwl(points, what, vdd_symbol="{vdd}"):
+    # ngspice runs a source whose times do not increase without a word, so
+    # the times are checked as the deck prints them.
+    if not isinstance(points, (list, tuple)) or not points:
+        raise SpiceError(f"{what}: the PWL source needs a list of points, not {points!r}")
+    words, previous = [], None
+    for point in points:
+        try:
+            time_ps, level = point
+            printed, level = float(f"{float(time_ps):g}"), float(level)
+        except (TypeError, ValueError):
+            raise SpiceError(f"{what}: PWL point {point!r} is not a time in ps and a level") from None
+        if not (math.isfinite(printed) and math.isfinite(level)) or printed < 0:
+            raise SpiceError(f"{what}: PWL point {point!r} needs a time of 0 or more and a finite level")
+        if previous is not None and not printed > previous[0]:
+            raise SpiceError(f"{what}: PWL times must increase, and ({printed:g} ps, {level:g}) "
+                             f"follows ({previous[0]:g} ps, {previous[1]:g})")
+        previous = (printed, level)
         value = "0" if level == 0 else vdd_symbol if level == 1 else f"{level:g}"
-        words.append(f"{time_ps:g}p {value}")
+        words.append(f"{printed:g}p {value}")
     return " ".join(words)
 
 
@@ -196,14 +211,15 @@ def receiver_entry(circuit, plan, kind, name, cell):
     else:
         closed_level = 1 - transparent if net.latch == "closed" else transparent
         points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + plan.ramp_ps, closed_level)]
-    check_level_before(points, closed_level, plan.first_switch_ps, f"net {net.name}, {kind} {name}")
+    what = f"net {net.name}, {kind} {name}"
+    check_level_before(points, closed_level, plan.first_switch_ps, what)
     pin = circuit.receiver_node(name)
     return {
         "kind": kind,
         "name": name,
         "cell": cell,
         "pin": pin,
-        "latch_clock": pwl(points),
+        "latch_clock": pwl(points, f"{what}, latch clock"),
         "nodes": ports(cell, receiver.connections(f"latch_clock_{name}", pin, f"q_{name}")),
     }
 
@@ -269,8 +285,8 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             raise SpiceError(f"net {net.name}, {scenario.name}: reduced line {line.name} must hold its level")
         if not held:
             cells.add(line.driver)
-        clock, data = driver_waves(driver, (start, end), plan, shifts[line.name],
-                                   f"net {net.name}, {scenario.name}, line {line.name}")
+        what = f"net {net.name}, {scenario.name}, line {line.name}"
+        clock, data = driver_waves(driver, (start, end), plan, shifts[line.name], what)
         first = circuit.driver_node(line.name)
         receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver)]
         receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver)
@@ -282,8 +298,8 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             "holding": (f"rhold_{line.name} {first} {'vdd' if start else '0'} "
                         f"{table.holding_ohms(line.driver, start):.6g}") if held else "",
             "driver": line.driver,
-            "clock": pwl(clock),
-            "data": pwl(data),
+            "clock": pwl(clock, f"{what}, clock"),
+            "data": pwl(data, f"{what}, {driver.data}"),
             "driver_nodes": ports(line.driver, driver.connections(f"clock_{line.name}", f"data_{line.name}", first)),
             "receivers": receivers,
         })
@@ -354,7 +370,8 @@ def holding_resistance(cell, level, chosen):
     current = HOLDING_PROBE_AMPS
     text, name, what = holding_deck(
         "holding.sp.j2", cell, level, chosen,
-        clock=pwl([(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + 25, 1)]),
+        clock=pwl([(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + 25, 1)],
+                  f"holding resistance of {cell} held at {level}, clock"),
         probe=f"0 0 300p 0 310p {-current:g} 600p {-current:g} 610p {current:g}",
         max_step_ps=f"{MAX_STEP_PS:g}",
         stop_ps=HOLDING_WINDOWS_PS[-1][2],

@@ -307,7 +307,7 @@ def test_clock_rises_unless_a_gate_starts_high(cell, start, rises):
 def test_receiver_clock(name, line, cell, points):
     circuit = nets.build(net_named(DEVELOPMENT, name), "full")
     entry = spice.receiver_entry(circuit, PLAN, "receiver", line, cell)
-    assert entry["latch_clock"] == spice.pwl(points)
+    assert entry["latch_clock"] == spice.pwl(points, "latch")
 
 
 def test_scan_flop_receiver_ties_its_scan_pins_low():

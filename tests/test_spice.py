@@ -4,9 +4,10 @@ import re
 from pathlib import Path
 
 import jinja2
+import numpy as np
 import pytest
 
-from idle_aggressor import cli, kit, measure, nets, spice
+from idle_aggressor import cli, kit, measure, nets, spef, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 DECKS = CASES / "decks"
@@ -257,6 +258,53 @@ def test_render_refuses_deck_without_title_line(local_templates):
 
 def test_render_keeps_titled_deck(local_templates):
     assert spice.render("titled.sp.j2", volts=VDD).startswith("* a titled deck\n")
+
+
+# PWL SOURCES
+
+def test_pwl_prints_each_point_in_ps_with_rails_as_levels():
+    assert spice.pwl([(0, 0), (20.0, 0), (45.5, 1), (60, 0.5)], "clock") == "0p 0 20p 0 45.5p {vdd} 60p 0.5"
+
+
+def test_pwl_times_a_thousandth_of_a_ps_apart_are_kept():
+    assert spice.pwl([(0, 0), (20.0, 0), (20.001, 1)], "clock") == "0p 0 20p 0 20.001p {vdd}"
+
+
+def test_pwl_with_equal_times_raises_naming_both_points():
+    with pytest.raises(spice.SpiceError, match=re.escape(
+            "net m4_l60_slow, line victim, clock: PWL times must increase, and (20 ps, 1) follows (20 ps, 0)")):
+        spice.pwl([(0, 0), (20.0, 0), (20.0, 1)], "net m4_l60_slow, line victim, clock")
+
+
+def test_pwl_with_times_running_backwards_raises_naming_both_points():
+    # The first pulse of a 320 ps clock slew as the fixed half period drew it.
+    points = [(0, 0), (20.0, 0), (420.0, 1), (120.0, 1), (520.0, 0)]
+    message = "clock: PWL times must increase, and (120 ps, 1) follows (420 ps, 1)"
+    with pytest.raises(spice.SpiceError, match=re.escape(message)):
+        spice.pwl(points, "clock")
+
+
+def test_pwl_with_times_that_print_alike_raises():
+    with pytest.raises(spice.SpiceError, match=re.escape("(1000 ps, 1) follows (1000 ps, 0)")):
+        spice.pwl([(0, 0), (1000.0, 0), (1000.0001, 1)], "clock")
+
+
+@pytest.mark.parametrize("points", [[], None, "0 0 20 1"])
+def test_pwl_without_a_list_of_points_raises(points):
+    with pytest.raises(spice.SpiceError, match="clock: the PWL source needs a list of points"):
+        spice.pwl(points, "clock")
+
+
+@pytest.mark.parametrize("point", [(10.0,), (10.0, 1, 2), ("ten", 1), (10.0, "high"), None])
+def test_pwl_with_a_garbled_point_raises(point):
+    with pytest.raises(spice.SpiceError, match="clock: PWL point .* is not a time in ps and a level"):
+        spice.pwl([(0, 0), point], "clock")
+
+
+@pytest.mark.parametrize("point", [(math.nan, 1), (math.inf, 1), (10.0, math.nan), (-5.0, 1)])
+def test_pwl_with_a_time_below_zero_or_a_value_not_finite_raises(point):
+    with pytest.raises(spice.SpiceError, match="clock: PWL point .* needs a time of 0 or more and a finite level"):
+        spice.pwl([point, (20.0, 0)], "clock")
 
 
 # HOLDING RESISTANCE AND TIMING
