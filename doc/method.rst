@@ -122,18 +122,18 @@ A deck is rendered from ``idle_aggressor/decks/coupled_net.sp.j2``. Every line h
      - operating point: drivers' clocks low, latches transparent
    * - 20 ps
      - first rising edge, which clocks each flip-flop driver's starting value in and raises the clock of a gate that starts high
-   * - 120 ps
-     - data inputs move to the final values
+   * - 120 ps, or 50 ps after the first rising edge ends, if that is later
+     - the first clock pulse falls and the data inputs move to the final values
    * - first switching less a ramp and 20 ps
      - each latch closes, unless the net keeps it transparent
-   * - 20 ps plus the settling window
+   * - 20 ps plus the settling window, or 50 ps after the first pulse has fallen and the data have moved, if that is later
      - first switching, the earliest clock edge that any line's window allows
    * - first switching and the earliest window bound before the edge
      - measured edge at the victim's driver, and at each other driver after its shift
    * - measured edge, latest window bound and settling window
      - stop
 
-The settling window is the ramp, 100 ps for the driver's clock to output delay, and three times the slowest line's Elmore delay. That Elmore delay is taken on the reference form, from the larger of the driver's two holding resistances, with coupling counted twice. Both forms of a net and every alignment of it share the timeline. A line switches at most one settling window before or after the victim's edge, and a window reaching farther is an error.
+A slow clock thus stretches the first pulse and the run, so that the clock holds each level for at least 50 ps and the data settle 50 ps before the next rising edge. The settling window is the ramp, 100 ps for the driver's clock to output delay, and three times the slowest line's Elmore delay. That Elmore delay is taken on the reference form, from the larger of the driver's two holding resistances, with coupling counted twice. Both forms of a net and every alignment of it share the timeline. A line switches at most one settling window before or after the victim's edge, and a window reaching farther is an error.
 
 The operating point needs gmin stepping in every deck, and gmin stepping lands the flip-flops in whatever state it finds, ignoring the ``.nodeset`` on their outputs. The first clock edge therefore gets a whole settling window before the measured edge. This doubles the simulated time, which the run-cost table shows.
 

@@ -24,6 +24,9 @@ TEMPLATES = jinja2.Environment(
 # Times in ps from the start of a coupled-net run.
 FIRST_EDGE_PS = 20.0
 HALF_PERIOD_PS = 100.0
+# The first clock pulse holds each level at least this long, so a slow clock's
+# pulse grows with its ramp.
+SETTLED_PS = 50.0
 DATA_RAMP_PS = 10.0
 LATCH_LEAD_PS = 20.0
 DRIVER_ALLOWANCE_PS = 100.0
@@ -150,6 +153,12 @@ class Timing:
     first_switch_ps: float
 
 
+def first_fall_ps(ramp_ps):
+    # A slow ramp would leave the high level too short a time, so the pulse
+    # then stretches past its half period.
+    return FIRST_EDGE_PS + max(HALF_PERIOD_PS, ramp_ps + SETTLED_PS)
+
+
 def timing(net, table):
     # The operating point lands the flops in whatever state gmin stepping finds,
     # whatever the nodesets say, so the first clock edge gets a whole settling
@@ -171,12 +180,17 @@ def timing(net, table):
         if -early > settle or late > settle:
             raise SpiceError(f"net {net.name}, line {line.name}: switching from {early:g} to {late:g} ps about the "
                              f"victim's clock edge does not fit the run, which holds {settle:g} ps on either side")
-    measured = FIRST_EDGE_PS + settle - earliest
-    first = measured + earliest
+
+    # The earliest line's clock rises one settling window after the first
+    # edge, and never before the first pulse has fallen and the data has
+    # changed, each held for SETTLED_PS.
+    fall = first_fall_ps(ramp)
+    first = max(FIRST_EDGE_PS + settle, fall + max(ramp, DATA_RAMP_PS) + SETTLED_PS)
+    measured = first - earliest
     return Timing(
         ramp_ps=ramp,
         settle_ps=settle,
-        data_change_ps=FIRST_EDGE_PS + HALF_PERIOD_PS,
+        data_change_ps=fall,
         latch_close_ps=first - ramp - LATCH_LEAD_PS,
         measured_edge_ps=measured,
         stop_ps=measured + latest + settle,
@@ -238,8 +252,9 @@ def driver_waves(driver, levels, plan, offset_ps, what):
     start, end = levels
     ramp, edge = plan.ramp_ps, plan.measured_edge_ps + offset_ps
     if not driver.gate:
-        clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (FIRST_EDGE_PS + HALF_PERIOD_PS, 1),
-                 (FIRST_EDGE_PS + HALF_PERIOD_PS + ramp, 0), (edge, 0), (edge + ramp, 1)]
+        fall = first_fall_ps(ramp)
+        clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (fall, 1), (fall + ramp, 0), (edge, 0),
+                 (edge + ramp, 1)]
         data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
         data = [(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]
         return clock, data

@@ -503,6 +503,171 @@ def test_every_receiver_clock_of_the_decks_reaches_its_level_before_the_edge(set
             assert max(times) < plan.measured_edge_ps
 
 
+# CLOCK SLEWS
+
+SOURCE = re.compile(r"^(v\w+) \S+ 0 pwl\((.*)\)$", re.MULTILINE)
+TRANSIENT = re.compile(r"^\.tran \S+p (\S+)p ", re.MULTILINE)
+SLEWS = CASES / "nets_slews.toml"
+
+
+def kit_slews():
+    # The input slew axis of the delay tables in the kit Liberty that OpenSTA links.
+    path = spef.kit_liberty("tt")
+    groups = kit.liberty_cells(str(path), path.stat().st_mtime_ns)
+    body = next(group[2] for group in groups if group[:2] == ("lu_table_template", "delay_template_7x7"))
+    assert re.search(r"\bvariable_1\s*:\s*input_net_transition\s*;", body)
+    index = re.search(r'\bindex_1\s*\(\s*"([^"]*)"\s*\)', body)
+    return [float(word) for word in index.group(1).split(",")]
+
+
+def deck_sources(text):
+    sources = {}
+    for name, body in SOURCE.findall(text):
+        words = body.split()
+        sources[name] = [(float(time.removesuffix("p")), 1.0 if value == "{vdd}" else float(value))
+                         for time, value in zip(words[0::2], words[1::2])]
+    return sources
+
+
+def changes(points):
+    # Each change of level as (start, end, level before, level after).
+    return [(early, late, before, after)
+            for (early, before), (late, after) in zip(points, points[1:]) if before != after]
+
+
+def level_at(points, time_ps):
+    return float(np.interp(time_ps, [time for time, _ in points], [level for _, level in points]))
+
+
+def clock_faults(what, clock, data):
+    # A flip-flop takes its data on a rising clock, so the data may change only
+    # once the clock has held high from one rise and must settle before the next.
+    faults = []
+    edges = changes(clock)
+    for before, after in zip(edges, edges[1:]):
+        if after[0] - before[1] < spice.SETTLED_PS:
+            faults.append(f"{what}: the clock holds {before[3]:g} for {after[0] - before[1]:g} ps "
+                          f"before its edge at {after[0]:g} ps")
+    rises = [edge for edge in edges if edge[3] == 1]
+    for start, end, _, _ in changes(data):
+        settled = [rise[1] for rise in rises if rise[1] <= start]
+        following = [rise[0] for rise in rises if rise[0] >= end]
+        if not settled or start - settled[-1] < spice.SETTLED_PS or level_at(clock, start) != 1:
+            faults.append(f"{what}: the data changes at {start:g} ps, while the clock is not settled high")
+        if not following or following[0] - end < spice.SETTLED_PS:
+            faults.append(f"{what}: the data settles at {end:g} ps, "
+                          f"less than {spice.SETTLED_PS:g} ps before a rising clock")
+        if any(rise[0] < end and rise[1] > start for rise in rises):
+            faults.append(f"{what}: the data changes during a rising clock")
+    return faults
+
+
+def timeline_faults(text, circuit, plan):
+    net = circuit.net
+    sources = deck_sources(text)
+    faults = [f"{name}: times {[time for time, _ in points]} do not increase" for name, points in sources.items()
+              if any(late <= early for (early, _), (late, _) in zip(points, points[1:]))]
+    edges = []
+    for line in net.lines:
+        if line.name not in circuit.reduced:
+            clock, data = sources[f"vclock_{line.name}"], sources[f"vdata_{line.name}"]
+            faults += clock_faults(f"line {line.name}", clock, data)
+            if kit.driver(line.driver).gate and changes(data):
+                faults.append(f"line {line.name}: the enable of a clock gate changes")
+            edges.append(changes(clock)[-1][0])
+        receivers = [(line.name, line.receiver)] + [(branch.name, branch.receiver) for branch in net.branches_of(line.name)]
+        for name, cell in receivers:
+            transparent = kit.receiver(cell).transparent_clock
+            closed = 0 if transparent is None else 1 - transparent if net.latch == "closed" else transparent
+            last_time, last_level = sources[f"vlatch_{name}"][-1]
+            if last_level != closed or not last_time < plan.first_switch_ps:
+                faults.append(f"receiver {name}: its clock settles at {last_level:g} at {last_time:g} ps, "
+                              f"and the first switching is at {plan.first_switch_ps:g} ps")
+    if min(edges) < plan.first_switch_ps:
+        faults.append(f"a clock edge at {min(edges):g} ps comes before the first switching "
+                      f"at {plan.first_switch_ps:g} ps")
+    stop = float(TRANSIENT.search(text).group(1))
+    if stop < max(edges) + plan.settle_ps:
+        faults.append(f"the run stops at {stop:g} ps, within a settling window of the last clock edge "
+                      f"at {max(edges):g} ps")
+    return faults
+
+
+def shift_sets(net):
+    found = [None]
+    for line in net.lines:
+        early, late = line.window()
+        if early < late:
+            found += [{line.name: early}, {line.name: late}]
+    return found
+
+
+def every_deck_fault(net, chosen, table):
+    faults = []
+    pin_ff = {branch.name: table.pin(branch.receiver).average_ff for branch in net.branches}
+    for form in ("full", "reduced"):
+        circuit = nets.build(net, form, pin_ff=pin_ff)
+        for scenario in nets.scenarios(net):
+            for shifts in shift_sets(net):
+                text, _, _, plan = spice.coupled_net_deck(circuit, scenario, chosen, table, shifts=shifts)
+                faults += [f"slew {net.clock_slew_ps:g} ps, {form}, {scenario.name}, shifts {shifts}: {fault}"
+                           for fault in timeline_faults(text, circuit, plan)]
+    return faults
+
+
+def test_slew_nets_hold_every_driver_and_receiver():
+    found = nets.read_net_set(SLEWS)
+    assert {line.driver for net in found for line in net.lines} == set(kit.DRIVERS)
+    receivers = {line.receiver for net in found for line in net.lines}
+    assert receivers | {branch.receiver for net in found for branch in net.branches} == set(kit.RECEIVERS)
+
+
+@pytest.mark.parametrize("name", [net.name for net in nets.read_net_set(SLEWS)])
+def test_every_deck_timeline_fits_each_slew_of_the_kit(setting, made_up_table, name):
+    net = next(net for net in nets.read_net_set(SLEWS) if net.name == name)
+    faults = []
+    for slew in kit_slews():
+        faults += every_deck_fault(dataclasses.replace(net, clock_slew_ps=slew), setting, made_up_table)
+    assert faults == []
+
+
+@pytest.mark.parametrize("ramp, fall", [(25.0, 120.0), (50.0, 120.0), (51.0, 121.0), (400.0, 470.0)])
+def test_first_pulse_keeps_its_half_period_until_the_ramp_leaves_less_than_the_settled_time_high(ramp, fall):
+    assert spice.first_fall_ps(ramp) == fall
+
+
+def test_first_switching_follows_the_settling_window_at_a_fast_clock_and_the_first_pulse_at_a_slow_one(made_up_table):
+    net = nets.read_net_set(SLEWS)[0]
+    fast = spice.timing(dataclasses.replace(net, clock_slew_ps=20.0), made_up_table)
+    slow = spice.timing(dataclasses.replace(net, clock_slew_ps=320.0), made_up_table)
+    fast_pulse = spice.first_fall_ps(25.0) + 25.0 + spice.SETTLED_PS
+    slow_pulse = spice.first_fall_ps(400.0) + 400.0 + spice.SETTLED_PS
+    assert fast.first_switch_ps == spice.FIRST_EDGE_PS + fast.settle_ps > fast_pulse
+    assert slow.first_switch_ps == slow_pulse > spice.FIRST_EDGE_PS + slow.settle_ps
+
+
+# A clock whose first pulse holds each level for exactly SETTLED_PS, and data
+# that changes SETTLED_PS after the clock settles high, as the pulse falls.
+GOOD_CLOCK = [(0, 0), (20.0, 0), (45.0, 1), (95.0, 1), (120.0, 0), (170.0, 0), (195.0, 1)]
+GOOD_DATA = [(0, 0), (95.0, 0), (105.0, 1)]
+
+
+def test_deck_check_passes_a_pulse_held_the_settled_time():
+    assert clock_faults("line", GOOD_CLOCK, GOOD_DATA) == []
+
+
+@pytest.mark.parametrize("clock, data, fault", [
+    (GOOD_CLOCK[:3] + [(94.0, 1), (119.0, 0)] + GOOD_CLOCK[5:], [(0, 0), (94.0, 0), (104.0, 1)], "holds 1 for 49 ps"),
+    (GOOD_CLOCK[:5] + [(169.0, 0), (194.0, 1)], GOOD_DATA, "holds 0 for 49 ps"),
+    (GOOD_CLOCK, [(0, 0), (94.0, 0), (104.0, 1)], "changes at 94 ps, while the clock is not settled high"),
+    (GOOD_CLOCK, [(0, 0), (96.0, 0), (106.0, 1)], "changes at 96 ps, while the clock is not settled high"),
+    (GOOD_CLOCK, [(0, 0), (95.0, 0), (121.0, 1)], "settles at 121 ps, less than 50 ps before a rising clock"),
+    (GOOD_CLOCK, [(0, 0), (30.0, 0), (40.0, 1)], "changes during a rising clock"),
+])
+def test_deck_check_finds_a_pulse_or_data_a_ps_short_of_the_settled_time(clock, data, fault):
+    assert any(fault in found for found in clock_faults("line", clock, data))
+
+
 # CELL FILES UNDER SIGNOFF
 
 def signoff_setting(setting, tmp_path, text):
