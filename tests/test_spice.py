@@ -615,6 +615,12 @@ def every_deck_fault(net, chosen, table):
     return faults
 
 
+def test_kit_slew_index_rises_and_ends_at_the_slow_development_net():
+    slews = kit_slews()
+    assert len(slews) > 1 and slews[0] > 0 and all(late > early for early, late in zip(slews, slews[1:]))
+    assert max(net.clock_slew_ps for net in nets.read_net_set(CASES / "nets_development.toml")) == slews[-1]
+
+
 def test_slew_nets_hold_every_driver_and_receiver():
     found = nets.read_net_set(SLEWS)
     assert {line.driver for net in found for line in net.lines} == set(kit.DRIVERS)
@@ -629,6 +635,19 @@ def test_every_deck_timeline_fits_each_slew_of_the_kit(setting, made_up_table, n
     for slew in kit_slews():
         faults += every_deck_fault(dataclasses.replace(net, clock_slew_ps=slew), setting, made_up_table)
     assert faults == []
+
+
+def test_slow_development_net_timeline(setting, made_up_table):
+    net = next(net for net in nets.read_net_set(CASES / "nets_development.toml") if net.name == "m4_l60_slow")
+    assert every_deck_fault(net, setting, made_up_table) == []
+    plan = spice.timing(net, made_up_table)
+    assert plan.ramp_ps == 400.0
+    # The first pulse, not the settling window, sets the first switching.
+    pulse = spice.first_fall_ps(400.0) + 400.0 + spice.SETTLED_PS
+    assert plan.first_switch_ps == pulse > spice.FIRST_EDGE_PS + plan.settle_ps
+    text = spice.coupled_net_deck(nets.build(net, "full"), nets.scenarios(net)[0], setting, made_up_table)[0]
+    clock = next(row for row in text.splitlines() if row.startswith("vclock_victim "))
+    assert clock.endswith("pwl(0p 0 20p 0 420p {vdd} 470p {vdd} 870p 0 920p 0 1320p {vdd})")
 
 
 @pytest.mark.parametrize("ramp, fall", [(25.0, 120.0), (50.0, 120.0), (51.0, 121.0), (400.0, 470.0)])

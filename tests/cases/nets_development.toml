@@ -362,3 +362,21 @@ name = "second"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DLLx1_ASAP7_75t_R"
 opposed = true
+
+# The last clock slew of the kit Liberty's index, whose 400 ps ramp outlasts the first clock pulse's half period.
+[[net]]
+name = "m4_l60_slow"
+layer = "M4"
+length_um = 60
+clock_slew_ps = 320
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
