@@ -24,6 +24,9 @@ TEMPLATES = jinja2.Environment(
 # Times in ps from the start of a coupled-net run.
 FIRST_EDGE_PS = 20.0
 HALF_PERIOD_PS = 100.0
+# The first clock pulse holds each level at least this long, so a slow clock's
+# pulse grows with its ramp.
+SETTLED_PS = 50.0
 DATA_RAMP_PS = 10.0
 LATCH_LEAD_PS = 20.0
 DRIVER_ALLOWANCE_PS = 100.0
@@ -111,11 +114,26 @@ def render(template, **context):
     return text
 
 
-def pwl(points, vdd_symbol="{vdd}"):
-    words = []
-    for time_ps, level in points:
+def pwl(points, what, vdd_symbol="{vdd}"):
+    # ngspice runs a source whose times do not increase without a word, so
+    # the times are checked as the deck prints them.
+    if not isinstance(points, (list, tuple)) or not points:
+        raise SpiceError(f"{what}: the PWL source needs a list of points, not {points!r}")
+    words, previous = [], None
+    for point in points:
+        try:
+            time_ps, level = point
+            printed, level = float(f"{float(time_ps):g}"), float(level)
+        except (TypeError, ValueError):
+            raise SpiceError(f"{what}: PWL point {point!r} is not a time in ps and a level") from None
+        if not (math.isfinite(printed) and math.isfinite(level)) or printed < 0:
+            raise SpiceError(f"{what}: PWL point {point!r} needs a time of 0 or more and a finite level")
+        if previous is not None and not printed > previous[0]:
+            raise SpiceError(f"{what}: PWL times must increase, and ({printed:g} ps, {level:g}) "
+                             f"follows ({previous[0]:g} ps, {previous[1]:g})")
+        previous = (printed, level)
         value = "0" if level == 0 else vdd_symbol if level == 1 else f"{level:g}"
-        words.append(f"{time_ps:g}p {value}")
+        words.append(f"{printed:g}p {value}")
     return " ".join(words)
 
 
@@ -133,6 +151,12 @@ class Timing:
     stop_ps: float
     # The victim's clock edge less the earliest aggressor window.
     first_switch_ps: float
+
+
+def first_fall_ps(ramp_ps):
+    # A slow ramp would leave the high level too short a time, so the pulse
+    # then stretches past its half period.
+    return FIRST_EDGE_PS + max(HALF_PERIOD_PS, ramp_ps + SETTLED_PS)
 
 
 def timing(net, table):
@@ -156,12 +180,17 @@ def timing(net, table):
         if -early > settle or late > settle:
             raise SpiceError(f"net {net.name}, line {line.name}: switching from {early:g} to {late:g} ps about the "
                              f"victim's clock edge does not fit the run, which holds {settle:g} ps on either side")
-    measured = FIRST_EDGE_PS + settle - earliest
-    first = measured + earliest
+
+    # The earliest line's clock rises one settling window after the first
+    # edge, and never before the first pulse has fallen and the data has
+    # changed, each held for SETTLED_PS.
+    fall = first_fall_ps(ramp)
+    first = max(FIRST_EDGE_PS + settle, fall + max(ramp, DATA_RAMP_PS) + SETTLED_PS)
+    measured = first - earliest
     return Timing(
         ramp_ps=ramp,
         settle_ps=settle,
-        data_change_ps=FIRST_EDGE_PS + HALF_PERIOD_PS,
+        data_change_ps=fall,
         latch_close_ps=first - ramp - LATCH_LEAD_PS,
         measured_edge_ps=measured,
         stop_ps=measured + latest + settle,
@@ -196,14 +225,15 @@ def receiver_entry(circuit, plan, kind, name, cell):
     else:
         closed_level = 1 - transparent if net.latch == "closed" else transparent
         points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + plan.ramp_ps, closed_level)]
-    check_level_before(points, closed_level, plan.first_switch_ps, f"net {net.name}, {kind} {name}")
+    what = f"net {net.name}, {kind} {name}"
+    check_level_before(points, closed_level, plan.first_switch_ps, what)
     pin = circuit.receiver_node(name)
     return {
         "kind": kind,
         "name": name,
         "cell": cell,
         "pin": pin,
-        "latch_clock": pwl(points),
+        "latch_clock": pwl(points, f"{what}, latch clock"),
         "nodes": ports(cell, receiver.connections(f"latch_clock_{name}", pin, f"q_{name}")),
     }
 
@@ -222,8 +252,9 @@ def driver_waves(driver, levels, plan, offset_ps, what):
     start, end = levels
     ramp, edge = plan.ramp_ps, plan.measured_edge_ps + offset_ps
     if not driver.gate:
-        clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (FIRST_EDGE_PS + HALF_PERIOD_PS, 1),
-                 (FIRST_EDGE_PS + HALF_PERIOD_PS + ramp, 0), (edge, 0), (edge + ramp, 1)]
+        fall = first_fall_ps(ramp)
+        clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (fall, 1), (fall + ramp, 0), (edge, 0),
+                 (edge + ramp, 1)]
         data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
         data = [(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]
         return clock, data
@@ -269,8 +300,8 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             raise SpiceError(f"net {net.name}, {scenario.name}: reduced line {line.name} must hold its level")
         if not held:
             cells.add(line.driver)
-        clock, data = driver_waves(driver, (start, end), plan, shifts[line.name],
-                                   f"net {net.name}, {scenario.name}, line {line.name}")
+        what = f"net {net.name}, {scenario.name}, line {line.name}"
+        clock, data = driver_waves(driver, (start, end), plan, shifts[line.name], what)
         first = circuit.driver_node(line.name)
         receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver)]
         receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver)
@@ -282,8 +313,8 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             "holding": (f"rhold_{line.name} {first} {'vdd' if start else '0'} "
                         f"{table.holding_ohms(line.driver, start):.6g}") if held else "",
             "driver": line.driver,
-            "clock": pwl(clock),
-            "data": pwl(data),
+            "clock": pwl(clock, f"{what}, clock"),
+            "data": pwl(data, f"{what}, {driver.data}"),
             "driver_nodes": ports(line.driver, driver.connections(f"clock_{line.name}", f"data_{line.name}", first)),
             "receivers": receivers,
         })
@@ -354,7 +385,8 @@ def holding_resistance(cell, level, chosen):
     current = HOLDING_PROBE_AMPS
     text, name, what = holding_deck(
         "holding.sp.j2", cell, level, chosen,
-        clock=pwl([(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + 25, 1)]),
+        clock=pwl([(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + 25, 1)],
+                  f"holding resistance of {cell} held at {level}, clock"),
         probe=f"0 0 300p 0 310p {-current:g} 600p {-current:g} 610p {current:g}",
         max_step_ps=f"{MAX_STEP_PS:g}",
         stop_ps=HOLDING_WINDOWS_PS[-1][2],
