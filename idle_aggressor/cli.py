@@ -45,6 +45,16 @@ def write_spef_set(net_list, left_out, spef_dir, table):
     return written
 
 
+def read_spef_files(spef_dir, written, corner):
+    liberty = spef.kit_liberty(corner)
+    paths = [Path(spef_dir) / f"{name}.spef" for name in written]
+    version = spef.read_spef_set(paths, [liberty])
+    for path in paths:
+        print(f"OpenSTA {version} read {path} with {path.with_suffix('.v').name}, linked against {liberty.name}",
+              flush=True)
+    return {"version": version, "liberty": liberty}
+
+
 # RUN
 
 def characterise(net_list, chosen, workers):
@@ -113,6 +123,7 @@ def run(arguments):
     spef_dir = Path(arguments.spef_dir)
     failed = set(left_out) | {row["net"] for row, _ in missed} | {check["net"] for check in stub_misses}
     written = write_spef_set(every_net, failed, spef_dir, table)
+    sta_read = read_spef_files(spef_dir, written, chosen.corner)
 
     drawn = error_histograms(net_sets, rows, full_rows, listed, limits)
 
@@ -132,6 +143,7 @@ def run(arguments):
         missed=missed,
         listed={name: listed[name] for name in left_out},
         written=written,
+        sta_read=sta_read,
         step_net=step_net,
         step_ps=STEP_CHECK_PS,
         loads=driver_loads(every_net, table, spef.kit_liberty(chosen.corner)),
@@ -241,7 +253,19 @@ def bench(arguments):
         if not candidates:
             raise RunFailure(f"bench {arguments.kind}: no row gives {figure}")
         print(f"{figure} = {measure.worst(candidates, figure)[figure]:.6g}")
+
+    # SPEF of the gated nets
+    gated = {row["net"] for row in rows}
+    spef_dir = bench_spef_dir(arguments.kind)
+    written = write_spef_set(net_list, {net.name for net in net_list} - gated, spef_dir, table)
+    read_spef_files(spef_dir, written, chosen.corner)
     return 0
+
+
+def bench_spef_dir(kind):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "spef"
+    return kit.build_dir() / "benches" / kind / "spef"
 
 
 # WIRES AND PENDING

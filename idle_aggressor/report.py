@@ -308,9 +308,19 @@ def cell_worst_table(rows, net_sets, bounds):
     return table(["Cell", "Proof nets"] + [f"Worst {figure}" for figure in bounds], body)
 
 
+def read_text(written, sta_read):
+    if not written:
+        return ""
+    if sta_read is None:
+        return " These files were not read with OpenSTA."
+    return (f" OpenSTA (`sta` {sta_read['version']}) read each of these files with its Verilog netlist, linked "
+            f"against the kit Liberty {sta_read['liberty'].name}, and reported no warning, no error and no "
+            f"unannotated driver on any line.")
+
+
 def coupled_net_report(command, when, corner, net_sets, layers, cell_table, records, rows, full_rows, study_rows,
                        bounds, missed, listed, written, step_net, step_ps, stub_checks=(), stub_misses=(), loads=(),
-                       drawn=()):
+                       drawn=(), sta_read=None):
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
     holding_rows = []
@@ -470,7 +480,7 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         miss_text,
         "",
         f"Written as SPEF: {', '.join(written) if written else 'none'}"
-        + (f" (left out: {', '.join(left_out)})." if left_out else "."),
+        + (f" (left out: {', '.join(left_out)})." if left_out else ".") + read_text(written, sta_read),
         "",
         "## Time step",
         "",

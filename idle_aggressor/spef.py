@@ -13,6 +13,7 @@ LIBERTY = {
 }
 WRITER_VERSION = "1"
 ANNOTATION = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.$")
+VERSION = re.compile(r"\d+(\.\d+)+\S*")
 INTERNAL_NET = re.compile(r"^internal net (\S+) driven by(.*)$")
 
 
@@ -282,3 +283,47 @@ def read_with_sta(verilog, spef, top, liberty_paths):
     except SpefError as error:
         raise SpefError(f"{where}: {error}\n{output}") from None
     return output
+
+
+def sta_version():
+    if shutil.which("sta") is None:
+        raise SpefError("OpenSTA (sta) is not on PATH")
+    result = subprocess.run(["sta", "-version"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    printed = result.stdout.strip()
+    if result.returncode != 0 or not VERSION.fullmatch(printed):
+        raise SpefError(f"sta -version exited with {result.returncode} and printed {printed!r}, not a version")
+    return printed
+
+
+def read_spef_set(spef_paths, liberty_paths):
+    # Each file is read with the Verilog netlist of its own stem, whose module
+    # is the net. A file that was not read is removed with its netlist, so that
+    # it cannot pass for a read one.
+    spef_paths = [Path(path) for path in spef_paths]
+    try:
+        version = sta_version()
+    except SpefError as error:
+        remove_pairs(spef_paths)
+        raise SpefError(f"{error}, so none of {len(spef_paths)} SPEF files was read and each was removed with its "
+                        f"Verilog: {', '.join(str(path) for path in spef_paths)}") from None
+
+    failures = []
+    for path in spef_paths:
+        try:
+            read_with_sta(path.with_suffix(".v"), path, path.stem, liberty_paths)
+        except SpefError as error:
+            failures.append((path, str(error)))
+    remove_pairs([path for path, _ in failures])
+    if failures:
+        raise SpefError(
+            f"OpenSTA failed on {len(failures)} of {len(spef_paths)} SPEF files, so each was removed with its "
+            f"Verilog: {', '.join(str(path) for path, _ in failures)}\n"
+            + "\n".join(message for _, message in failures)
+        )
+    return version
+
+
+def remove_pairs(spef_paths):
+    for path in spef_paths:
+        for written in (path, path.with_suffix(".v")):
+            written.unlink(missing_ok=True)

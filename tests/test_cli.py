@@ -1,6 +1,9 @@
+import shutil
 from pathlib import Path
 
-from idle_aggressor import cli, nets
+import pytest
+
+from idle_aggressor import cli, kit, nets, proof, spef
 
 CASES = Path(__file__).parent / "cases"
 
@@ -48,3 +51,147 @@ def test_a_left_out_net_loses_its_earlier_spef(tmp_path, made_up_table):
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
         f"{net.name}{suffix}" for net in net_list[1:] for suffix in (".spef", ".v")
     )
+
+
+# SPEF SET
+# m4_l100 and m4_l160 with the made-up cell table. The garbled file is an
+# m4_l100 SPEF whose victim resistor ends on a node of the aggressor.
+
+SPEF_SET = CASES / "spef_set"
+GARBLED = CASES / "garbled_res_node.spef"
+LIBERTY_NAME = "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
+
+
+def spef_set(folder, table):
+    net_list = nets.read_net_set(SPEF_SET / "nets.toml")
+    return cli.write_spef_set(net_list, set(), folder, table)
+
+
+def files_in(folder):
+    return sorted(path.name for path in folder.iterdir())
+
+
+def test_a_clean_spef_set_is_read_and_named(tmp_path, made_up_table, capsys):
+    written = spef_set(tmp_path, made_up_table)
+    read = cli.read_spef_files(tmp_path, written, "tt")
+    assert read["version"] == spef.sta_version() and read["liberty"].name == LIBERTY_NAME
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [f"OpenSTA {read['version']} read {tmp_path / name}.spef with {name}.v, linked against {LIBERTY_NAME}"
+                     for name in ("m4_l100", "m4_l160")]
+    assert files_in(tmp_path) == ["m4_l100.spef", "m4_l100.v", "m4_l160.spef", "m4_l160.v"]
+
+
+def test_a_garbled_file_in_the_set_fails_and_loses_its_pair(tmp_path, made_up_table, capsys):
+    written = spef_set(tmp_path, made_up_table)
+    shutil.copyfile(GARBLED, tmp_path / "m4_l100.spef")
+    with pytest.raises(spef.SpefError, match=r"failed on 1 of 2 SPEF files.*m4_l100\.spef\n") as caught:
+        cli.read_spef_files(tmp_path, written, "tt")
+    assert "aggressor:1 not connected to net victim" in str(caught.value)
+    assert "m4_l160.spef" not in str(caught.value)
+    assert files_in(tmp_path) == ["m4_l160.spef", "m4_l160.v"]
+    assert capsys.readouterr().out == ""
+
+
+# RUN AND BENCH WITHOUT NGSPICE
+# Made-up records stand for the simulations: each form's glitch peak sits
+# above the reference by its net's own share of VDD, so m4_l160 misses the
+# 3% bound and m4_l100 meets it, and every delay equals the reference's.
+
+PEAK_OVER_REFERENCE = {"m4_l100": 0.001, "m4_l160": 0.025}
+
+
+def made_up_records(jobs, chosen, table, workers=None, progress=False):
+    records = []
+    for job in jobs:
+        scenario = job.scenario
+        record = {"net": job.net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
+                  "senses": scenario.senses, "baseline": scenario.baseline, "sections": job.sections,
+                  "max_step_ps": job.max_step_ps, "cpu_s": 1.0}
+        if scenario.kind == "glitch":
+            over = 0.0 if job.form == proof.REFERENCE else PEAK_OVER_REFERENCE[job.net.name]
+            record.update(peak_v=0.1 + over, width_s=100e-12, overshoot_v=0.001)
+        else:
+            record.update(delay_early_s=200e-12, delay_late_s=200e-12)
+        records.append(record)
+    return records
+
+
+@pytest.fixture
+def without_ngspice(tmp_path, monkeypatch, made_up_table):
+    monkeypatch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path / "build"))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(cli, "characterise", lambda net_list, chosen, workers: made_up_table)
+    monkeypatch.setattr(proof, "simulate", made_up_records)
+
+
+def garble_m4_l100(monkeypatch):
+    write = spef.write_spef
+
+    def garbled(circuit, path):
+        if circuit.net.name != "m4_l100":
+            return write(circuit, path)
+        return kit.write_atomic(path, GARBLED.read_text())
+
+    monkeypatch.setattr(spef, "write_spef", garbled)
+
+
+def run_spef_set(tmp_path, pending):
+    return cli.main([
+        "run", "--nets", str(SPEF_SET / "nets.toml"), "--report", str(tmp_path / "report.md"),
+        "--spef-dir", str(tmp_path / "spef"), "--pending", str(pending),
+    ])
+
+
+def test_run_reads_its_spef_and_says_so(tmp_path, without_ngspice, capsys):
+    # With m4_l160 listed, m4_l100 alone is written.
+    assert run_spef_set(tmp_path, SPEF_SET / "pending") == 0
+    version = spef.sta_version()
+    out = capsys.readouterr().out
+    assert f"OpenSTA {version} read {tmp_path / 'spef' / 'm4_l100.spef'} with m4_l100.v" in out
+    assert files_in(tmp_path / "spef") == ["m4_l100.spef", "m4_l100.v"]
+    assert (f"Written as SPEF: m4_l100 (left out: m4_l160). OpenSTA (`sta` {version}) read each of these files with "
+            f"its Verilog netlist, linked against the kit Liberty {LIBERTY_NAME}, and reported no warning, no error "
+            f"and no unannotated driver on any line.") in (tmp_path / "report.md").read_text()
+
+
+def test_run_fails_on_a_garbled_spef_and_writes_no_report(tmp_path, without_ngspice, monkeypatch, capsys):
+    garble_m4_l100(monkeypatch)
+    assert run_spef_set(tmp_path, SPEF_SET / "pending") == 1
+    error = capsys.readouterr().err
+    assert f"error: OpenSTA failed on 1 of 1 SPEF files, so each was removed with its Verilog: {tmp_path / 'spef' / 'm4_l100.spef'}" in error
+    assert list((tmp_path / "spef").iterdir()) == []
+    assert not (tmp_path / "report.md").exists()
+
+
+def run_bench(pending):
+    return cli.main(["bench", "glitch", "--nets", str(SPEF_SET / "nets.toml"), "--pending", str(pending)])
+
+
+def test_bench_reads_the_spef_of_its_gated_nets(tmp_path, without_ngspice, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    assert run_bench(SPEF_SET / "pending") == 0
+    out = capsys.readouterr().out.splitlines()
+    read = [line for line in out if line.startswith("OpenSTA ")]
+    assert read == [f"OpenSTA {spef.sta_version()} read {tmp_path / 'signoff' / 'spef' / 'm4_l100.spef'} with "
+                    f"m4_l100.v, linked against {LIBERTY_NAME}"]
+    assert "glitch_error_pct_vdd = 0.142857" in out
+    assert files_in(tmp_path / "signoff" / "spef") == ["m4_l100.spef", "m4_l100.v"]
+
+
+def test_bench_without_signoff_writes_under_the_build_folder(tmp_path, without_ngspice, capsys):
+    # Nothing is listed here, so m4_l160's miss stands as a figure for signoff
+    # to judge, and both nets are written.
+    assert run_bench(CASES / "signoff" / "pending_clean") == 0
+    assert "glitch_error_pct_vdd = 3.57143" in capsys.readouterr().out.splitlines()
+    assert files_in(tmp_path / "build" / "benches" / "glitch" / "spef") == [
+        "m4_l100.spef", "m4_l100.v", "m4_l160.spef", "m4_l160.v"]
+
+
+def test_bench_fails_on_a_garbled_spef(tmp_path, without_ngspice, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    garble_m4_l100(monkeypatch)
+    assert run_bench(SPEF_SET / "pending") == 1
+    errors = [line for line in capsys.readouterr().err.splitlines() if line.startswith("error: ")]
+    assert len(errors) == 1 and errors[0].endswith(f"removed with its Verilog: {tmp_path / 'signoff' / 'spef' / 'm4_l100.spef'}")
+    assert list((tmp_path / "signoff" / "spef").iterdir()) == []

@@ -1,5 +1,7 @@
 import math
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -231,6 +233,79 @@ def test_kit_liberty_without_flow_home_fails(monkeypatch):
     monkeypatch.delenv("FLOW_HOME")
     with pytest.raises(SpefError, match="FLOW_HOME is not set"):
         spef.kit_liberty("tt")
+
+
+# SPEF SET
+# m4_l100 with the garbled case file as its SPEF, and m4_l160 written clean.
+
+def spef_set(folder, garbled_first):
+    garbled = nets.build(net_named("nets_development.toml", "m4_l100"), "full")
+    spef.write_verilog(garbled, folder / "m4_l100.v")
+    shutil.copyfile(CASES / "garbled_res_node.spef", folder / "m4_l100.spef")
+    clean = proof_circuit()
+    spef.write_verilog(clean, folder / "m4_l160.v")
+    spef.write_spef(clean, folder / "m4_l160.spef")
+    paths = [folder / "m4_l100.spef", folder / "m4_l160.spef"]
+    return paths if garbled_first else paths[::-1]
+
+
+def names_in(folder):
+    return sorted(path.name for path in folder.iterdir())
+
+
+def test_clean_spef_set_is_read(tmp_path):
+    paths = spef_set(tmp_path, True)[1:]
+    assert spef.read_spef_set(paths, [spef.kit_liberty("tt")]) == spef.sta_version()
+    assert names_in(tmp_path) == ["m4_l100.spef", "m4_l100.v", "m4_l160.spef", "m4_l160.v"]
+
+
+@pytest.mark.parametrize("garbled_first", [True, False])
+def test_garbled_file_of_a_set_fails_and_is_removed(tmp_path, garbled_first):
+    paths = spef_set(tmp_path, garbled_first)
+    with pytest.raises(SpefError, match=r"failed on 1 of 2 SPEF files, .*Verilog: \S*/m4_l100\.spef\n") as caught:
+        spef.read_spef_set(paths, [spef.kit_liberty("tt")])
+    assert "aggressor:1 not connected to net victim" in str(caught.value)
+    assert names_in(tmp_path) == ["m4_l160.spef", "m4_l160.v"]
+
+
+def test_spef_without_its_verilog_fails_and_is_removed(tmp_path):
+    parasitics = spef.write_spef(proof_circuit(), tmp_path / "m4_l160.spef")
+    with pytest.raises(SpefError, match="(?s)m4_l160.spef.*cannot read file"):
+        spef.read_spef_set([parasitics], [spef.kit_liberty("tt")])
+    assert names_in(tmp_path) == []
+
+
+def test_spef_set_without_sta_fails_and_every_file_is_removed(tmp_path, monkeypatch):
+    paths = spef_set(tmp_path, True)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(SpefError, match=r"not on PATH, so none of 2 SPEF files was read"):
+        spef.read_spef_set(paths, [spef.kit_liberty("tt")])
+    assert names_in(tmp_path) == []
+
+
+def fake_sta(folder, script):
+    folder.mkdir()
+    path = folder / "sta"
+    path.write_text(f"#!/bin/sh\n{script}\n")
+    path.chmod(0o755)
+
+
+@pytest.mark.parametrize("script", [
+    "echo 'Segmentation fault'",
+    "echo 3.1.0; exit 1",
+    "true",
+    "echo 3.1.0; echo 3.1.0",
+])
+def test_garbled_sta_version_fails(tmp_path, monkeypatch, script):
+    fake_sta(tmp_path / "bin", script)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(SpefError, match="not a version"):
+        spef.sta_version()
+
+
+def test_sta_version_is_as_printed():
+    printed = subprocess.run(["sta", "-version"], stdout=subprocess.PIPE, text=True, check=True).stdout
+    assert spef.sta_version() == printed.strip()
 
 
 # ANNOTATION REPORT
