@@ -236,17 +236,15 @@ def test_kit_liberty_without_flow_home_fails(monkeypatch):
 
 
 # SPEF SET
-# m4_l100 with the garbled case file as its SPEF, and m4_l160 written clean.
+# m4_l100 and m4_l160, each with its Verilog. The garbled case file is an
+# m4_l100 SPEF whose victim resistor ends on a node of the aggressor.
 
-def spef_set(folder, garbled_first):
-    garbled = nets.build(net_named("nets_development.toml", "m4_l100"), "full")
-    spef.write_verilog(garbled, folder / "m4_l100.v")
-    shutil.copyfile(CASES / "garbled_res_node.spef", folder / "m4_l100.spef")
-    clean = proof_circuit()
-    spef.write_verilog(clean, folder / "m4_l160.v")
-    spef.write_spef(clean, folder / "m4_l160.spef")
-    paths = [folder / "m4_l100.spef", folder / "m4_l160.spef"]
-    return paths if garbled_first else paths[::-1]
+def spef_set(folder):
+    paths = []
+    for circuit in (nets.build(net_named("nets_development.toml", "m4_l100"), "full"), proof_circuit()):
+        spef.write_verilog(circuit, folder / f"{circuit.net.name}.v")
+        paths.append(spef.write_spef(circuit, folder / f"{circuit.net.name}.spef"))
+    return paths
 
 
 def names_in(folder):
@@ -254,17 +252,18 @@ def names_in(folder):
 
 
 def test_clean_spef_set_is_read(tmp_path):
-    paths = spef_set(tmp_path, True)[1:]
-    assert spef.read_spef_set(paths, [spef.kit_liberty("tt")]) == spef.sta_version()
+    assert spef.read_spef_set(spef_set(tmp_path), [spef.kit_liberty("tt")]) == spef.sta_version()
     assert names_in(tmp_path) == ["m4_l100.spef", "m4_l100.v", "m4_l160.spef", "m4_l160.v"]
 
 
-@pytest.mark.parametrize("garbled_first", [True, False])
-def test_garbled_file_of_a_set_fails_and_is_removed(tmp_path, garbled_first):
-    paths = spef_set(tmp_path, garbled_first)
+@pytest.mark.parametrize("order", [1, -1])
+def test_garbled_file_of_a_set_fails_and_is_removed(tmp_path, order):
+    paths = spef_set(tmp_path)[::order]
+    shutil.copyfile(CASES / "garbled_res_node.spef", tmp_path / "m4_l100.spef")
     with pytest.raises(SpefError, match=r"failed on 1 of 2 SPEF files, .*Verilog: \S*/m4_l100\.spef\n") as caught:
         spef.read_spef_set(paths, [spef.kit_liberty("tt")])
     assert "aggressor:1 not connected to net victim" in str(caught.value)
+    assert "m4_l160.spef" not in str(caught.value)
     assert names_in(tmp_path) == ["m4_l160.spef", "m4_l160.v"]
 
 
@@ -276,7 +275,7 @@ def test_spef_without_its_verilog_fails_and_is_removed(tmp_path):
 
 
 def test_spef_set_without_sta_fails_and_every_file_is_removed(tmp_path, monkeypatch):
-    paths = spef_set(tmp_path, True)
+    paths = spef_set(tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     with pytest.raises(SpefError, match=r"not on PATH, so none of 2 SPEF files was read"):
         spef.read_spef_set(paths, [spef.kit_liberty("tt")])
