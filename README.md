@@ -49,6 +49,8 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 | `build/cells/CORNER.json` | the characterisation step's holding resistances and D-pin capacitances of the run |
 | `build/runs/` | one folder a run: deck, ngspice log, waveform file |
 
+Each bench writes the reduced form of every sample net it gated, under `$SIGNOFF_DIR/spef` when signoff runs it, and OpenSTA reads each file there too. signoff keeps what a bench prints in its own log and shows none of it, so `.ci/run` prints the lines that name the files OpenSTA read.
+
 A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists it as a miss (`missed_net:NET` rows, described in `doc/method.rst`), the run fails and names it with its figure.
 
 ## Net sets
@@ -74,7 +76,7 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | ngspice 45 with `bsimcmg.osdi` | every simulation, one thread a run |
 | the ASAP7 kit under `$PDK_ROOT/asap7` | model cards and the cells' `.sp` netlists |
 | the asap7 platform under `$FLOW_HOME/platforms/asap7` | `rcx_patterns.rules` for wire R and C, read as OpenRCX reads it (`doc/method.rst`), `setRC.tcl` for comparison, the technology LEF, the TT Liberty that OpenSTA links |
-| OpenSTA (`sta`) | reads every written SPEF; any warning or error fails the test |
+| OpenSTA (`sta`) | reads every SPEF file that a run or a bench writes, with its Verilog, linked against the kit Liberty; a warning, an error or an unannotated driver fails the command and removes the pair |
 | OpenROAD (`openroad`) | OpenRCX extracts test wires on M2 to M7, which our per-um values must match within 0.1% (`tests/test_openrcx.py`) |
 | `signoff` | the project's sign-off |
 | Python 3.11 | numpy, jinja2, joblib, matplotlib and pytest, pinned in `pyproject.toml` |
