@@ -141,6 +141,11 @@ Every run checks that each line's D pin sits within 5% of VDD of its starting ra
 
 Each run has its own folder under ``build/runs`` (under ``$SIGNOFF_DIR`` when signoff runs the bench), a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets one thread, and the KLU solver. The maximum time step is 2 ps. One net is also run at 0.5 ps and the difference is reported.
 
+Newton's absolute current tolerance is 10 pA in every coupled-net deck, ten times ngspice's default. At the default, a net with three DHLx1 latches needed about 20 iterations a time point once its lines had settled, because the branch currents of its ideal sources did not meet 1 pA, and a run took four to five times longer. Turning the supply or the latch clocks into Norton sources removed the extra iterations as well, which is how the branch currents were found. We checked the change by running the decks again at both settings.
+
+- Every coupled-net deck of the CI sample, 66 in all from the clean-clone CI run of 8299772, was rerun with the new tolerance. Peak glitch at every victim pin moved by at most 0.035 mV and every 50% crossing of a victim pin by at most 0.009 ps. The reference delay deck of m4_l110_avq went from 72.6 s to 15.8 s of CPU, and a reference glitch deck of m4_l85_pair from 103.3 s to 19.8 s.
+- ``tests/test_spice.py`` runs m4_l140_avq in its full form at both settings, a glitch and a delay scenario, and requires the peak within 0.05 mV and width and delay within 0.05 ps. It measured 0.0007 mV, 0.008 ps and 0.006 ps, with the glitch run taking 17 s of CPU in place of 81 s.
+
 Holding resistance
 ------------------
 

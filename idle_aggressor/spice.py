@@ -32,6 +32,12 @@ LATCH_LEAD_PS = 20.0
 DRIVER_ALLOWANCE_PS = 100.0
 MAX_STEP_PS = 2.0
 
+# Newton's absolute current tolerance in a coupled-net run, in A. At the
+# default of 1 pA a net with three DHLx1 latches needed about 20 iterations a
+# time point once its lines had settled, because the branch currents of its
+# ideal sources did not meet it, and ran four to five times longer.
+ABSTOL_A = 1e-11
+
 # The kit's Liberty gives slews between 10% and 90% of the swing.
 SLEW_SHARE = 0.8
 
@@ -334,6 +340,7 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
         lines=lines,
         circuit=circuit,
         nodesets=nodesets,
+        abstol=f"{ABSTOL_A:g}",
         step_ps=f"{max_step_ps:g}",
         stop_ps=f"{stop + max_step_ps:g}",
         max_step_ps=f"{max_step_ps:g}",

@@ -7,7 +7,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from idle_aggressor import cli, kit, measure, nets, spef, spice
+from idle_aggressor import cli, kit, measure, nets, proof, spef, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 DECKS = CASES / "decks"
@@ -777,3 +777,38 @@ def test_an_error_other_than_a_run_failure_still_raises_when_failures_are_kept(w
     jobs = [result_of(1.0), (int, ("not a number",))]
     with pytest.raises(ValueError, match="not a number"):
         spice.run_parallel(jobs, workers, keep_failures=True)
+
+
+# NEWTON TOLERANCE
+
+# Three DHLx1 latches, where the default tolerance costs the most
+TOLERANCE_NET = "m4_l140_avq"
+TOLERANCE_SCENARIOS = ("glitch_low_rise", "delay_rise_opposite")
+
+
+def tolerance_records(setting, table, monkeypatch, abstol):
+    monkeypatch.setattr(spice, "ABSTOL_A", abstol)
+    net = next(net for net in development_nets() if net.name == TOLERANCE_NET)
+    jobs = [proof.Job(net, proof.FULL, scenario) for scenario in nets.scenarios(net)
+            if scenario.name in TOLERANCE_SCENARIOS]
+    text = spice.coupled_net_deck(nets.build(net, proof.FULL), jobs[0].scenario, setting, table)[0]
+    assert f" abstol={abstol:g}\n" in text
+    return {record["scenario"]: record for record in proof.simulate(jobs, setting, table, workers=2).records}
+
+
+def development_nets():
+    return nets.read_net_set(CASES / "nets_development.toml")
+
+
+def test_newton_current_tolerance_keeps_glitch_and_delay(setting, made_up_table, monkeypatch):
+    # Full-form runs of a glitch and a delay scenario at the default 1 pA and
+    # at the tolerance the decks use
+    tolerance = spice.ABSTOL_A
+    assert tolerance != 1e-12
+    default = tolerance_records(setting, made_up_table, monkeypatch, 1e-12)
+    used = tolerance_records(setting, made_up_table, monkeypatch, tolerance)
+    glitch, delay = TOLERANCE_SCENARIOS
+    assert abs(used[glitch]["peak_v"] - default[glitch]["peak_v"]) < 0.05e-3
+    assert abs(used[glitch]["width_s"] - default[glitch]["width_s"]) < 0.05e-12
+    for sense in ("early", "late"):
+        assert abs(used[delay][f"delay_{sense}_s"] - default[delay][f"delay_{sense}_s"]) < 0.05e-12

@@ -5,7 +5,7 @@
 {% endfor %}
 * A deck of three flip-flops failed its operating point at the default
 * iteration limits, and converges with these.
-.option klu noinit itl1=1000 itl2=1000
+.option klu noinit itl1=1000 itl2=1000 abstol={{ abstol }}
 
 * SUPPLY
 vsupply vdd 0 {vdd}
