@@ -147,10 +147,10 @@ Found at the second review, later
      - medium
      - three lines on M4, 235 um, windows of -30 to 10 and -10 to 30 ps: the reference's 2.5 ps grid needed 289 transistor runs against its limit of 25, and the run stopped with "narrow a window"
      - the reference searches with a run count fixed beforehand (120 a scenario, 60 for the reduced form): the window box's corners and middle, the reduced form's choice, a grid along each window through its worst so far, and a small grid around the final worst. A plan or a search past its count is an error that names the count
-     - the development net m4_l155_ww (windows of -30 to 10 and -10 to 30 ps, the second opposed, both crossings), run by ``make run`` and ``make proof`` with its runs and CPU time in the report's alignment table. ``tests/test_alignment_runs.py`` runs the search on the same net with a known delay surface, and refuses windows of 120 ps naming the count; ``tests/test_cli.py`` does so through a bench
+     - the development net m4_l155_ww (windows of -30 to 10 and -10 to 30 ps, the second opposed, both crossings), run by ``make run`` and ``make proof`` with its runs and CPU time in the report's alignment table. In the ``make run`` of 31035df on eight workers each of its four aligned delay scenarios took 71 reference runs, of the 91 its plan allows before bisection, and 17 or 18 runs of the reduced form, with 1042 to 3554 s of reference CPU a scenario. Every worst lay on a corner of the window box, no cliff was met, and the reduced form met the reference's worst within 0.0011 of the delay bound. ``tests/test_alignment_runs.py`` runs the search on the same net with a known delay surface, and refuses windows of 120 ps naming the count; ``tests/test_cli.py`` does so through a bench
    * - 16
      - The reference's step check failed wherever an opposing aggressor's worst alignment lay in a window
      - high
      - 100 um M4, rising victim, falling DFFHQNx1 aggressor: the wire delay falls from 102.0 to 71.1 ps in one 2.5 ps step, against a quarter-bound of 2.0 ps. With two opposing aggressors the last crossing jumps by 170 ps
      - where neighbouring shifts move the delay by a quarter of the bound or more, the interval is halved down to 0.25 ps, in the reference on every grid it samples and in the reduced form beside its worst. A jump that survives is a cliff: the worst is taken on its high side and the report names it with its interval
-     - ``tests/test_alignment_runs.py``: a delay curve with a cliff, on one window and on two, where both searches land on the high side within 0.25 ps and name the cliff; ``tests/test_align.py`` on the bisection's limits
+     - ``tests/test_alignment_runs.py``: a delay curve with a cliff, on one window and on two, where both searches land on the high side within 0.25 ps and name the cliff; ``tests/test_align.py`` on the bisection's limits; the fault ``no_bisection``. No net of the development set has met a cliff yet (``make run`` of 31035df), so the cliff is shown on known curves only
