@@ -83,6 +83,6 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 
 `signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay`, `branch` and `pair` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own rows in `signoff/own.limits.toml`: the push-out row, the branch bench's two rows and the pair bench's glitch row. That file holds nothing else, so that it can be locked as it stands. A later bench's own rows go in a file of their own named after the bench. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
 
-The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg, a DFFHQNx3_ASAP7_75t_R victim beside a clock gate with DLLx1_ASAP7_75t_R and SDFHx2_ASAP7_75t_R receivers. The branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound.
+The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg, a DFFHQNx3_ASAP7_75t_R victim beside a clock gate with DLLx1_ASAP7_75t_R and SDFHx2_ASAP7_75t_R receivers. The branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound. The measured minutes of each part of CI are in `doc/ci_budget.rst`.
 
 The other Python packages of the project's plan (scipy, pandas, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
