@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a machine of two cores, and we size its sample so that the total stays under 50 minutes, which leaves 10 minutes for machine noise. Every change that adds to CI runs it again on a clean clone pinned to two cores and brings this table up to date.
 
-The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit c1afd21. It passed with ``SIGNOFF PASS`` in 1902 s of wall time (31.7 minutes). The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
+The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit c1afd21. It passed with ``SIGNOFF PASS`` in 1902 s of wall time (31.7 minutes). The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is the time before pytest began. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
 
 .. list-table::
    :header-rows: 1
@@ -59,4 +59,4 @@ Signoff runs two benches or two faults at a time, each with its workers on the t
 
 An earlier pinned run of commit 8299772, before the coupled-net decks set Newton's absolute current tolerance to 10 pA, took 3780 s (63 minutes) and was over the limit. The tolerance shortened the reference runs most, as the method note describes under "Run timeline".
 
-A pinned run of commit 31035df, with the same code as c1afd21, was cut short after its spec step. It took 5.3 minutes for pytest and 6.9 minutes for the spec step on the same host, so a single run gives the order of each part, not its exact length.
+A pinned run of commit 31035df, with the same code as c1afd21, was cut short after its spec step. It took 5.3 minutes for pytest and 7.8 minutes for the spec step on the same host, so a single run gives the order of each part, not its exact length.

@@ -788,16 +788,12 @@ TOLERANCE_SCENARIOS = ("glitch_low_rise", "delay_rise_opposite")
 
 def tolerance_records(setting, table, monkeypatch, abstol):
     monkeypatch.setattr(spice, "ABSTOL_A", abstol)
-    net = next(net for net in development_nets() if net.name == TOLERANCE_NET)
+    net = next(net for net in nets.read_net_set(CASES / "nets_development.toml") if net.name == TOLERANCE_NET)
     jobs = [proof.Job(net, proof.FULL, scenario) for scenario in nets.scenarios(net)
             if scenario.name in TOLERANCE_SCENARIOS]
     text = spice.coupled_net_deck(nets.build(net, proof.FULL), jobs[0].scenario, setting, table)[0]
     assert f" abstol={abstol:g}\n" in text
     return {record["scenario"]: record for record in proof.simulate(jobs, setting, table, workers=2).records}
-
-
-def development_nets():
-    return nets.read_net_set(CASES / "nets_development.toml")
 
 
 def test_newton_current_tolerance_keeps_glitch_and_delay(setting, made_up_table, monkeypatch):
