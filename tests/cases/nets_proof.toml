@@ -336,3 +336,346 @@ driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 window_ps = [-10, 30]
 opposed = true
+
+# The shortest net, on M2.
+[[net]]
+name = "m2_l50"
+layer = "M2"
+length_um = 50
+clock_slew_ps = 10
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Close to the longest M2 line that DFFHQNx1 drives within its max_capacitance.
+[[net]]
+name = "m2_l240"
+layer = "M2"
+length_um = 240
+clock_slew_ps = 80
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Close to the longest M2 line that DFFHQNx3 and ICGx2 drive within their max_capacitance.
+[[net]]
+name = "m2_l480_x3"
+layer = "M2"
+length_um = 480
+clock_slew_ps = 160
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "ICGx2_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+# Two aggressors of unequal strength switch the same way on either side of a held victim.
+[[net]]
+name = "m2_l70_ava"
+layer = "M2"
+length_um = 70
+clock_slew_ps = 160
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A short three-line net whose quiet line the reduction replaces.
+[[net]]
+name = "m3_l65_avq"
+layer = "M3"
+length_um = 65
+clock_slew_ps = 10
+victim = "victim"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+role = "quiet"
+
+# A branch of the victim near its driver, two segments of 25 from the driver pin, received by a DLLx1.
+[[net]]
+name = "m3_l195_vbd"
+layer = "M3"
+length_um = 195
+clock_slew_ps = 80
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "victim"
+at_um = 15.6
+length_um = 30
+receiver = "DLLx1_ASAP7_75t_R"
+
+# A clock gate whose output may switch anywhere in its window beside a DFFHQNx3 victim, so each delay scenario is aligned.
+[[net]]
+name = "m3_l290_dw"
+layer = "M3"
+length_um = 290
+clock_slew_ps = 10
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "ICGx2_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-15, 15]
+
+# A branch of a DFFHQNx3 aggressor, twelve segments of 25 from its driver, received by an SDFHx2.
+[[net]]
+name = "m5_l70_ab"
+layer = "M5"
+length_um = 70
+clock_slew_ps = 160
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+[[net.branch]]
+name = "side"
+line = "aggressor"
+at_um = 33.6
+length_um = 40
+receiver = "SDFHx2_ASAP7_75t_R"
+
+# A long clock-gate victim, timed as the other clock-gate nets are.
+[[net]]
+name = "m5_l340_gv"
+layer = "M5"
+length_um = 340
+clock_slew_ps = 10
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "victim"
+driver = "ICGx2_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+# A switching DFFHQNx3 victim between two quiet lines, both reduced.
+[[net]]
+name = "m5_l260_qvq"
+layer = "M5"
+length_um = 260
+clock_slew_ps = 80
+victim = "victim"
+scenarios = ["delay"]
+
+[[net.line]]
+name = "below"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+role = "quiet"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "above"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+role = "quiet"
+
+# Close to the longest M6 line that DFFHQNx1 drives within its max_capacitance. The report gives its peak glitch under both readings of the M6 rule table.
+[[net]]
+name = "m6_l225"
+layer = "M6"
+length_um = 225
+clock_slew_ps = 80
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Three short lines with a clock-gate aggressor, the quiet line reduced.
+[[net]]
+name = "m6_l55_sdf"
+layer = "M6"
+length_um = 55
+clock_slew_ps = 160
+victim = "victim"
+
+[[net.line]]
+name = "aggressor"
+driver = "ICGx2_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+[[net.line]]
+name = "quiet"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+role = "quiet"
+
+# Nothing is routed below or above this M6 net.
+[[net]]
+name = "m6_l235_open"
+layer = "M6"
+below = "none"
+above = "none"
+length_um = 235
+clock_slew_ps = 10
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Close to the longest M7 line that DFFHQNx1 drives within its max_capacitance.
+[[net]]
+name = "m7_l215"
+layer = "M7"
+length_um = 215
+clock_slew_ps = 10
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DLLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+# Close to the longest M7 line that DFFHQNx3 drives within its max_capacitance, with M6 below and nothing routed above.
+[[net]]
+name = "m7_l430_x3"
+layer = "M7"
+above = "none"
+length_um = 430
+clock_slew_ps = 80
+victim = "victim"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+[[net.line]]
+name = "aggressor"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# A held victim between a rising and a falling aggressor of unequal strength in overlapping windows.
+[[net]]
+name = "m7_l65_pair"
+layer = "M7"
+length_um = 65
+clock_slew_ps = 160
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-20, 10]
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+window_ps = [-10, 20]
+opposed = true
