@@ -22,12 +22,12 @@ venv: $(VENV)/installed
 
 run: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --corner $(CORNER) --workers $(WORKERS) \
-		--report build/reports/development_$(CORNER).md --command-line "make run"
+		--section-study nets_development --report build/reports/development_$(CORNER).md --command-line "make run"
 
 proof: venv
-	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \
-		--step-check m4_l160 --section-study nets_development --report reports/coupled_nets_$(CORNER).md \
-		--command-line "make proof"
+	$(PYTHON) -m idle_aggressor.cli run --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \
+		--step-check m4_l160 --spacing-check m6_l225 --ci-sample --title "Release 1 proof set" \
+		--report reports/release1_$(CORNER).md --command-line "make proof"
 
 test: venv
 	$(PYTHON) -m pytest -q

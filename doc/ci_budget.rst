@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a machine of two cores, and we size its sample so that the total stays under 50 minutes, which leaves 10 minutes for machine noise. Every change that adds to CI runs it again on a clean clone pinned to two cores and brings this table up to date.
 
-The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit c1afd21. It passed with ``SIGNOFF PASS`` in 1902 s of wall time (31.7 minutes). The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is the time before pytest began. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
+The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit c1afd21. It took 1902 s of wall time. The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is the time before pytest began. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
 
 .. list-table::
    :header-rows: 1
@@ -12,6 +12,9 @@ The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean cl
    * - Part
      - Minutes
      - What runs
+   * - whole .ci/run
+     - 31.7
+     - commit c1afd21 on a clean clone pinned to two cores, ending in SIGNOFF PASS
    * - venv and pending list
      - 0.6
      - ``make venv`` into an empty ``build/``, then ``cli pending --check``

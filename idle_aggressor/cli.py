@@ -1,7 +1,9 @@
 import argparse
 import os
+import re
 import shlex
 import sys
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -20,6 +22,8 @@ BENCH_NETS = {
     "pair": ("have no opposed aggressor", lambda net: any(line.opposed for line in net.lines)),
 }
 STEP_CHECK_PS = 0.5
+CI_BUDGET = "doc/ci_budget.rst"
+CI_WHOLE = "whole .ci/run"
 
 
 class RunFailure(Exception):
@@ -102,13 +106,18 @@ def run(arguments):
     jobs += study
     step_net = None
     if arguments.step_check:
-        step_net = next((net for net in every_net if net.name == arguments.step_check), None)
-        if step_net is None:
-            raise RunFailure(f"--step-check names {arguments.step_check}, which is in none of the net sets")
+        step_net = named_net(every_net, arguments.step_check, "--step-check")
         jobs += [
             proof.Job(step_net, proof.PREDICTION, scenario, STEP_CHECK_PS)
             for scenario in nets.scenarios(step_net)
         ]
+    spacing = None
+    if arguments.spacing_check:
+        spacing_net = named_net(every_net, arguments.spacing_check, "--spacing-check")
+        _, first_records = proof.spacing_study(spacing_net, chosen, table, arguments.workers)
+        spacing = (spacing_net, reading_pairs(layers), first_records)
+    ci = (ci_sample(arguments.config), ci_budget(CI_BUDGET)) if arguments.ci_sample else None
+
     simulation = proof.simulate(jobs, chosen, table, arguments.workers, progress=True)
     records = simulation.records
     rows = proof.compare(records, chosen.vdd)
@@ -154,6 +163,9 @@ def run(arguments):
         stub_misses=stub_misses,
         drawn=drawn,
         failed=simulation.failed,
+        title=arguments.title,
+        spacing=spacing if spacing and spacing[0].name not in simulation.failed else None,
+        ci=ci,
     )
     kit.write_atomic(arguments.report, text)
     print(f"report written to {arguments.report}; SPEF of {len(written)} nets in {spef_dir}")
@@ -169,6 +181,50 @@ def run(arguments):
     for failure in failures_of(simulation):
         print(f"failed: {failure_text(failure)}", file=sys.stderr)
     return 1 if missed or stub_misses or simulation.failed else 0
+
+
+def named_net(every_net, name, option):
+    found = next((net for net in every_net if net.name == name), None)
+    if found is None:
+        raise RunFailure(f"{option} names {name}, which is in none of the net sets")
+    return found
+
+
+def reading_pairs(layers):
+    # Layers whose LEF spacing falls between rows read differently at the first row.
+    pairs = []
+    for layer in layers:
+        first = wires.read_layer(layer.name, (layer.below, layer.above), wires.FIRST_ROW)
+        if first.coupling_ff_per_um != layer.coupling_ff_per_um:
+            pairs.append((layer, first))
+    return pairs
+
+
+def ci_sample(config):
+    # The nets that each bench of the signoff configuration names.
+    with open(config, "rb") as stream:
+        benches = tomllib.load(stream).get("bench", [])
+    if not benches:
+        raise RunFailure(f"{config} names no bench")
+    sample = []
+    for bench in benches:
+        script = Path(bench["command"].split()[-1])
+        if not script.is_file():
+            raise RunFailure(f"{config}: bench {bench['name']} runs {script}, which is missing")
+        names = re.findall(r"--net (\S+)", script.read_text())
+        if not names:
+            raise RunFailure(f"{script}: bench {bench['name']} names no net with --net")
+        sample.append((bench["name"], names))
+    return sample
+
+
+def ci_budget(path):
+    # The list-table row of the whole CI run: its part, minutes and what ran.
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    match = re.search(r"^   \* - " + re.escape(CI_WHOLE) + r"\n     - ([0-9.]+)\n     - (.+)$", text, re.MULTILINE)
+    if not match:
+        raise RunFailure(f"{path} has no list-table row of the {CI_WHOLE} with its minutes")
+    return {"minutes": float(match.group(1)), "what": match.group(2).strip()}
 
 
 HISTOGRAM_FIGURES = ("glitch_error_pct_vdd", "delay_error_ratio")
@@ -324,6 +380,9 @@ def parser():
     run_parser.add_argument("--step-check", help="net also run at a 0.5 ps step")
     run_parser.add_argument("--section-study", help="net set on which the reduced form is also run at other section counts")
     run_parser.add_argument("--command-line", help="the command to name in the report")
+    run_parser.add_argument("--title", default="Coupled nets", help="the report's title, before the corner")
+    run_parser.add_argument("--spacing-check", help="net also run with its rule table read at the first row")
+    run_parser.add_argument("--ci-sample", action="store_true", help="give the CI sample and its last time")
     run_parser.add_argument("--config", default=CONFIG)
     run_parser.add_argument("--pending", default=PENDING)
     run_parser.set_defaults(function=run)

@@ -148,3 +148,11 @@ def worst(records, key):
         if record[key] > best[key]:
             best = record
     return best
+
+
+def median(records, key):
+    if not records:
+        raise MeasureError(f"no figures to take the median {key} of")
+    values = sorted(record[key] for record in records)
+    middle = len(values) // 2
+    return values[middle] if len(values) % 2 else (values[middle - 1] + values[middle]) / 2

@@ -371,12 +371,13 @@ class Circuit:
         return [(a, b, ohms) for _, a, b, ohms in resistors]
 
 
-def build(net, form, sections=None, pin_ff=None):
+def build(net, form, sections=None, pin_ff=None, line_wire=None):
     # pin_ff gives the D-pin capacitance in fF of each branch's receiver,
     # which the reduced form of a net with branches needs for its pi stubs.
+    # line_wire stands in for the net's own layer values.
     if form not in SEGMENTS:
         raise NetError(f"unknown form {form!r}; forms: {', '.join(SEGMENTS)}")
-    line_wire = wire(net)
+    line_wire = line_wire or wire(net)
     segments = SEGMENTS[form]
     circuit = Circuit(net, form, segments)
     length = net.length_um / segments

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import align, kit, measure, nets, reduce, spice
+from . import align, kit, measure, nets, reduce, spice, wires
 
 PREDICTION = "reduced"
 FULL = "full"
@@ -403,6 +403,34 @@ def figures(job, circuit, result, chosen, table):
         for branch in net.branches_of(net.victim)
     }
     return record
+
+
+# RULE-TABLE READINGS
+
+def spacing_study(net, chosen, table, workers=None):
+    # The reference form of each glitch scenario of net with its layer read at
+    # the rule table's first row. The net's own runs give the interpolated
+    # reading, at the same timeline.
+    layer = wires.read_layer(net.layer, (net.below, net.above), wires.FIRST_ROW)
+    prepared, built = [], []
+    for scenario in nets.scenarios(net):
+        if scenario.kind != "glitch":
+            continue
+        if nets.windowed(net, scenario):
+            raise measure.MeasureError(f"net {net.name}, {scenario.name}: the spacing study runs no alignment, "
+                                       f"and this scenario has windows")
+        circuit = nets.build(net, REFERENCE, pin_ff=branch_pin_ff(net, scenario, table), line_wire=layer)
+        text, measures, vectors, _ = spice.coupled_net_deck(circuit, scenario, chosen, table)
+        folder = spice.runs_dir() / chosen.corner / net.name / "reference_first_row" / scenario.name
+        prepared.append((spice.run_deck, (folder, text, measures, vectors)))
+        built.append((Job(net, REFERENCE, scenario), circuit))
+    if not built:
+        raise measure.MeasureError(f"net {net.name} has no glitch scenario for the spacing study")
+    names = [f"{net.name} reference first-row {job.scenario.name}" for job, _ in built]
+    results = spice.run_parallel(prepared, workers, names, "spacing study, ")
+    records = [dict(figures(job, circuit, result, chosen, table), reading=wires.FIRST_ROW)
+               for (job, circuit), result in zip(built, results)]
+    return layer, records
 
 
 # PI STUB AGAINST THE WHOLE BRANCH

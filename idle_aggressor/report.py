@@ -2,6 +2,8 @@ from collections import defaultdict
 
 from . import align, histograms, measure, nets, proof, receivers, reduce, spice
 
+PROOF_SET = "nets_proof"
+
 
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
@@ -203,8 +205,20 @@ def worst_table(rows, bounds):
             continue
         row = measure.worst(candidates, figure)
         where = f"{row['net']}, {row['scenario']}, pin {row['pin']}" + (f", {row['sense']}" if "sense" in row else "")
-        body.append([figure, f"{row[figure]:.4f}", f"{bound:g}", where])
-    return table(["Figure", "Worst", "Bound", "Net and scenario"], body)
+        body.append([figure, f"{row[figure]:.4f}", f"{bound:g}", where, f"{measure.median(candidates, figure):.4f}",
+                     len(candidates)])
+    return table(["Figure", "Worst", "Bound", "Net and scenario", "Median", "Rows"], body)
+
+
+def worst_and_median(rows, figure):
+    candidates = [row for row in rows if figure in row]
+    if not candidates:
+        return ["", ""]
+    return [f"{measure.worst(candidates, figure)[figure]:.4f}", f"{measure.median(candidates, figure):.4f}"]
+
+
+def figure_columns(bounds):
+    return [label for figure in bounds for label in (f"Worst {figure}", f"Median {figure}")]
 
 
 def step_table(records, step_net, step_ps):
@@ -243,6 +257,73 @@ def cost_table(records, every_net):
               for first, second in ((proof.REFERENCE, proof.PREDICTION), (proof.FULL, proof.PREDICTION))
               if first in mean and second in mean]
     return text + "\n\n" + " ".join(ratios)
+
+
+def cost_totals(records):
+    # Runs and CPU seconds of each form over the whole run. An aligned
+    # scenario counts every run of its search, and a reduced form equal to its
+    # full form counts the full run that serves for both.
+    totals = {form: [0, 0.0] for form in (proof.PREDICTION, proof.FULL, proof.REFERENCE)}
+    for record in records:
+        if record["max_step_ps"] != spice.MAX_STEP_PS or record.get("sections") is not None:
+            continue
+        runs, seconds = (record["alignment_runs"], record["alignment_cpu_s"]) if "chosen_by" in record else (1, record["cpu_s"])
+        totals[record["form"]][0] += runs
+        totals[record["form"]][1] += seconds
+    return totals
+
+
+def cost_total_part(records):
+    totals = cost_totals(records)
+    body = [[form, runs, f"{seconds:.0f}", f"{seconds / runs:.1f}" if runs else ""]
+            for form, (runs, seconds) in totals.items()]
+    text = table(["Form", "Runs", "CPU (s)", "Mean CPU a run (s)"], body)
+    reduced, reference = totals[proof.PREDICTION][1], totals[proof.REFERENCE][1]
+    if reduced > 0 and reference > 0:
+        text += (f"\n\nOver the whole run, the reference form took {reference / reduced:.2f} times the CPU of the "
+                 f"reduced form.")
+    return text
+
+
+# RULE-TABLE READINGS
+
+def reading_table(layers):
+    body = []
+    for interpolated, first in layers:
+        for reading, layer in (("interpolated at the LEF spacing", interpolated), ("first row", first)):
+            body.append([layer.name, f"`{layer.table}`", reading, f"{layer.coupling_ff_per_um:.4f}",
+                         f"{layer.ground_near_ff_per_um:.4f}", f"{layer.total_ff_per_um(2):.4f}",
+                         layer.sources["coupling"]])
+    return table(["Layer", "Rule table", "Reading", "Coupling to a neighbour (fF/um)",
+                  "Ground, side with a neighbour (fF/um)", "Inner line total (fF/um)", "Source"], body)
+
+
+def spacing_peak_table(net, records, first_records, vdd):
+    own = {record["scenario"]: record for record in records
+           if record["net"] == net.name and record["form"] == proof.REFERENCE and record["kind"] == "glitch"
+           and record["max_step_ps"] == spice.MAX_STEP_PS and record.get("sections") is None}
+    body = []
+    for record in first_records:
+        interpolated = own[record["scenario"]]
+        difference = record["peak_v"] - interpolated["peak_v"]
+        body.append([net.name, record["scenario"], millivolts(interpolated["peak_v"]), millivolts(record["peak_v"]),
+                     f"{difference * 1e3:+.2f}", f"{difference / vdd * 100:+.3f}"])
+    return table(["Net", "Scenario", "Peak, interpolated (mV)", "Peak, first row (mV)", "Difference (mV)",
+                  "Difference (% VDD)"], body)
+
+
+# CI SAMPLE
+
+def ci_part(sample, budget):
+    body = [[bench, ", ".join(names)] for bench, names in sample]
+    return "\n".join([
+        "CI runs the four benches on these proof nets, and each fault of a bench on the same nets.",
+        "",
+        table(["Bench", "Nets"], body),
+        "",
+        f"The last CI run that we timed took {budget['minutes']:g} minutes: {budget['what']}. The CI budget note "
+        f"gives the minutes of each part.",
+    ])
 
 
 # BRANCHES
@@ -300,40 +381,71 @@ def load_table(loads):
                   "max_capacitance (fF)", "Flag"], body)
 
 
+def proof_nets(rows, net_sets):
+    # Proof nets with rows; a proof net listed as a miss has none.
+    return [net for set_name, net_list in net_sets if set_name == PROOF_SET for net in net_list
+            if any(row["net"] == net.name for row in rows)]
+
+
 def cell_worst_table(rows, net_sets, bounds):
-    # Proof nets only: a cell's worst error over the proof nets that use it.
-    # A proof net without rows, being listed as a miss, names no cell.
+    used = {}
+    for net in proof_nets(rows, net_sets):
+        for cell in ([line.driver for line in net.lines] + [line.receiver for line in net.lines]
+                     + [branch.receiver for branch in net.branches]):
+            used.setdefault(cell, set()).add(net.name)
     body = []
-    for set_name, net_list in net_sets:
-        if set_name != "nets_proof":
-            continue
-        used = {}
-        for net in net_list:
-            if not any(row["net"] == net.name for row in rows):
-                continue
-            for cell in ([line.driver for line in net.lines] + [line.receiver for line in net.lines]
-                         + [branch.receiver for branch in net.branches]):
-                used.setdefault(cell, set()).add(net.name)
-        for cell, names in sorted(used.items()):
-            own = [row for row in rows if row["net"] in names]
-            cells = [cell, ", ".join(sorted(names))]
-            for figure in bounds:
-                candidates = [row for row in own if figure in row]
-                cells.append(f"{measure.worst(candidates, figure)[figure]:.4f}" if candidates else "")
-            body.append(cells)
+    for cell, names in sorted(used.items()):
+        own = [row for row in rows if row["net"] in names]
+        body.append([cell, ", ".join(sorted(names))]
+                    + [value for figure in bounds for value in worst_and_median(own, figure)])
     if not body:
         return None
-    return table(["Cell", "Proof nets"] + [f"Worst {figure}" for figure in bounds], body)
+    return table(["Cell", "Proof nets"] + figure_columns(bounds), body)
+
+
+def layer_worst_table(rows, net_sets, bounds):
+    used = {}
+    for net in proof_nets(rows, net_sets):
+        used.setdefault(net.layer, set()).add(net.name)
+    body = []
+    for layer, names in sorted(used.items()):
+        own = [row for row in rows if row["net"] in names]
+        body.append([layer, ", ".join(sorted(names))]
+                    + [value for figure in bounds for value in worst_and_median(own, figure)])
+    if not body:
+        return None
+    return table(["Layer", "Proof nets"] + figure_columns(bounds), body)
 
 
 def cell_worst_part(rows, net_sets, bounds):
-    text = cell_worst_table(rows, net_sets, bounds)
-    if text:
+    by_cell = cell_worst_table(rows, net_sets, bounds)
+    if by_cell:
         return ["Reduced form, by cell, over the proof nets that use each cell and are not listed as misses.", "",
-                text, ""]
-    if any(set_name == "nets_proof" for set_name, _ in net_sets):
-        return ["Every proof net of this run is listed as a miss or failed, so there is no table by cell.", ""]
-    return ["No proof net was run, so there is no table by cell.", ""]
+                by_cell, "", "Reduced form, by layer, over the proof nets that are not listed as misses.", "",
+                layer_worst_table(rows, net_sets, bounds), ""]
+    if any(set_name == PROOF_SET for set_name, _ in net_sets):
+        return ["Every proof net of this run is listed as a miss or failed, so there is no table by cell or layer.",
+                ""]
+    return ["No proof net was run, so there is no table by cell or layer.", ""]
+
+
+def summary_part(rows, net_sets, listed, failed):
+    # Each net set's count of nets and listed nets, and its worst reduced
+    # glitch and delay errors over the nets that are not listed.
+    lines = []
+    for set_name, net_list in net_sets:
+        names = {net.name for net in net_list}
+        own = [row for row in rows if row["net"] in names and row["net"] not in listed]
+        words = [f"{set_name}: {len(names)} nets, {len(names & set(listed))} listed as misses in signoff/pending"]
+        if names & set(failed):
+            words.append(f"{len(names & set(failed))} failed")
+        for figure, unit in (("glitch_error_pct_vdd", "% of VDD"), ("delay_error_ratio", "of the bound")):
+            candidates = [row for row in own if figure in row]
+            if candidates:
+                row = measure.worst(candidates, figure)
+                words.append(f"worst reduced {figure} {row[figure]:.4f} {unit} ({row['net']}, {row['scenario']})")
+        lines.append("- " + ", ".join(words) + ".")
+    return ["Summary, reduced form:", "", *lines, ""]
 
 
 def failure_table(failed):
@@ -355,7 +467,10 @@ def read_text(written, sta_read):
 
 def coupled_net_report(command, when, corner, net_sets, layers, cell_table, records, rows, full_rows, study_rows,
                        bounds, missed, listed, written, step_net, step_ps, stub_checks=(), stub_misses=(), loads=(),
-                       drawn=(), failed=None, sta_read=None):
+                       drawn=(), failed=None, sta_read=None, title="Coupled nets", spacing=None, start=None,
+                       ci=None):
+    # spacing: (net, [(interpolated, first row) layer pairs], first-row records)
+    # start: the start study's section text; ci: (sample, budget)
     failed = failed or {}
     set_of = {net.name: set_name for set_name, net_list in net_sets for net in net_list}
     every_net = [net for _, net_list in net_sets for net in net_list]
@@ -393,7 +508,7 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
     if not rows:
         miss_text = "No net was measured, so no bound was judged."
     parts = [
-        f"# Coupled nets at {corner.corner}",
+        f"# {title} at {corner.corner}",
         "",
         f"This file is generated by `idle_aggressor.report`. It was written by `{command}` on "
         f"{when:%Y-%m-%d at %H:%M} UTC, and every figure in it comes from that run.",
@@ -409,6 +524,7 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         + ", ".join(f"{net.name} ({set_of[net.name]}, {net.layer}, {net.length_um:g} um, clock slew {net.clock_slew_ps:g} ps)" for net in every_net)
         + ".",
         "",
+        *summary_part(rows, net_sets, listed, failed),
         "## Wires",
         "",
         "Per-layer values read from the platform files as OpenRCX reads them, for the rule table of each "
@@ -511,7 +627,9 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
     parts += [
         "## Worst figures",
         "",
-        *(["Reduced form, over every net that is not listed as a miss.", "", worst_table(gated, bounds)] if gated
+        *(["Reduced form, over every net that is not listed as a miss.", "", worst_table(gated, bounds), "",
+           "Full form, over the same nets.", "",
+           worst_table([row for row in full_rows if row["net"] not in listed], bounds)] if gated
           else ["Every net of this run is listed as a miss or failed, so there are no worst figures."]),
         "",
         *cell_worst_part(gated, net_sets, bounds),
@@ -541,7 +659,32 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         "",
         cost_table(records, every_net),
         "",
+        "Runs and CPU seconds of each form over the whole run, the runs of every alignment search included.",
+        "",
+        cost_total_part(records),
+        "",
     ]
+    if spacing:
+        net, pairs, first_records = spacing
+        parts += [
+            "## Rule-table readings on M6 and M7",
+            "",
+            "The LEF spacing of M6 and M7 falls between two rows of their rule tables. Every net reads the table as "
+            "the extractor does, interpolated linearly at the LEF spacing. The first row, at a closer spacing, gives "
+            "more coupling and less ground.",
+            "",
+            reading_table(pairs),
+            "",
+            f"Peak glitch of {net.name} in its reference form under each reading, at the same timeline. The "
+            f"interpolated runs are the net's own runs above.",
+            "",
+            spacing_peak_table(net, records, first_records, corner.vdd),
+            "",
+        ]
+    if start:
+        parts += ["## Start of each run", "", start, ""]
+    if ci:
+        parts += ["## CI sample", "", ci_part(*ci), ""]
     if study_rows:
         parts[parts.index("## Worst figures"):parts.index("## Worst figures")] = [
             "## Quiet-line sections",

@@ -4,6 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LAYERS = ("M2", "M3", "M4", "M5", "M6", "M7")
+# Two readings of a rule table at the LEF spacing: the extractor's linear
+# interpolation between the rows either side, which every net uses, and the
+# table's first row, which the spacing study sets beside it.
+INTERPOLATED = "interpolated"
+FIRST_ROW = "first row"
+READINGS = (INTERPOLATED, FIRST_ROW)
 CONTEXT_LAYERS = tuple(f"M{index}" for index in range(1, 10))
 FF_PER_PF = 1000.0
 
@@ -236,6 +242,13 @@ def at_spacing(rows, spacing, name):
     raise WireError(f"{rows[0][4]}: the {name} table does not reach the LEF spacing {spacing:g} um")
 
 
+def first_row(rows, name):
+    row = rows[0]
+    if row[1] <= 0 or row[2] <= 0:
+        raise WireError(f"{row[4]}: the first {name} row has no coupling or no ground capacitance")
+    return row[1], row[2], f"{row[4]}, first row at {row[0]:g} um"
+
+
 def open_side(rows, name):
     # A side with no neighbour takes the last row, as the extractor does.
     last = rows[-1]
@@ -254,7 +267,9 @@ def resistance_of(rows, name):
     return value, rows[0][4]
 
 
-def read_layer(name, context=None):
+def read_layer(name, context=None, reading=INTERPOLATED):
+    if reading not in READINGS:
+        raise WireError(f"reading {reading!r} of a rule table is not one of {', '.join(READINGS)}")
     if name not in LAYERS:
         raise WireError(f"layer {name!r} is not offered; the layers are {', '.join(LAYERS)}")
     below, above = default_context(name) if context is None else context
@@ -269,7 +284,10 @@ def read_layer(name, context=None):
     resistance, resistance_where = resistance_of(rule_table(tables, f"Metal {index} RESOVER 0", rules), name)
     rows = rule_table(tables, header, rules)
     lef = read_lef_layer(platform_file("lef/asap7_tech_1x_201209.lef"), name)
-    coupling, near, near_where = at_spacing(rows, lef["spacing"][0], name)
+    if reading == FIRST_ROW:
+        coupling, near, near_where = first_row(rows, name)
+    else:
+        coupling, near, near_where = at_spacing(rows, lef["spacing"][0], name)
     open_ground, open_where = open_side(rows, name)
     return Layer(
         name=name,

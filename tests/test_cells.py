@@ -495,9 +495,9 @@ def test_cell_worst_table_takes_the_larger_of_two_nets(order):
     rows = proof_rows(("m4_l145_icg", 2.5), ("m4_l205_sdf", 1.0))[::order]
     text = report.cell_worst_table(rows, [("nets_proof", net_list)], {"glitch_error_pct_vdd": 3.0})
     for cell in (CLOCK_GATE, LARGE_FLOP, SCAN_FLOP, LOW_LATCH):
-        assert row_of(text, cell)[1:] == ["m4_l145_icg, m4_l205_sdf", "2.5000"]
+        assert row_of(text, cell)[1:] == ["m4_l145_icg, m4_l205_sdf", "2.5000", "1.7500"]
     for cell in (SMALL_FLOP, HIGH_LATCH):
-        assert row_of(text, cell)[1:] == ["m4_l205_sdf", "1.0000"]
+        assert row_of(text, cell)[1:] == ["m4_l205_sdf", "1.0000", "1.0000"]
 
 
 # SPEF AND VERILOG

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from idle_aggressor import cli, kit, nets, proof, spef, spice
+from idle_aggressor import cli, kit, nets, proof, spef, spice, wires
 
 CASES = Path(__file__).parent / "cases"
 SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
@@ -279,3 +279,70 @@ def test_bench_fails_on_a_garbled_spef(tmp_path, without_ngspice, monkeypatch, c
     errors = [line for line in capsys.readouterr().err.splitlines() if line.startswith("error: ")]
     assert len(errors) == 1 and errors[0].endswith(f"removed with its Verilog: {tmp_path / 'signoff' / 'spef' / 'm4_l100.spef'}")
     assert list((tmp_path / "signoff" / "spef").iterdir()) == []
+
+
+# CI SAMPLE
+
+def test_ci_sample_names_the_nets_of_every_bench():
+    sample = dict(cli.ci_sample(str(SIGNOFF / "crosstalk.toml")))
+    assert set(sample) == {"glitch", "delay", "branch", "pair"}
+    proof_nets = {net.name for net in nets.read_net_set(CASES / "nets_proof.toml")}
+    assert all(names and set(names) <= proof_nets for names in sample.values())
+
+
+def sample_config(tmp_path, script_text):
+    script = tmp_path / "glitch.sh"
+    if script_text is not None:
+        script.write_text(script_text)
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[bench]]\nname = "glitch"\ncell = "DFFHQNx1_ASAP7_75t_R"\ncommand = "sh {script}"\n')
+    return str(config)
+
+
+@pytest.mark.parametrize("script_text, words", [
+    (None, "which is missing"),
+    ("#!/bin/sh\nexec python -m idle_aggressor.cli bench glitch --nets x.toml\n", "names no net"),
+])
+def test_ci_sample_of_a_bench_without_nets_or_script_fails(tmp_path, script_text, words):
+    with pytest.raises(cli.RunFailure, match=words):
+        cli.ci_sample(sample_config(tmp_path, script_text))
+
+
+BUDGET_ROW = "   * - whole .ci/run\n     - {minutes}\n     - commit abc on a clean clone\n"
+
+
+def test_ci_budget_reads_the_whole_run_row(tmp_path):
+    path = tmp_path / "budget.rst"
+    path.write_text("   * - pytest\n     - 6.5\n     - tests\n" + BUDGET_ROW.format(minutes="34.3"))
+    assert cli.ci_budget(path) == {"minutes": 34.3, "what": "commit abc on a clean clone"}
+    assert cli.ci_budget(cli.CI_BUDGET)["minutes"] > 0
+
+
+@pytest.mark.parametrize("text", ["", "   * - pytest\n     - 6.5\n     - tests\n", BUDGET_ROW.format(minutes="about 34")])
+def test_ci_budget_without_a_readable_whole_run_row_fails(tmp_path, text):
+    path = tmp_path / "budget.rst"
+    path.write_text(text)
+    with pytest.raises(cli.RunFailure, match="whole .ci/run"):
+        cli.ci_budget(path)
+
+
+def test_ci_budget_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(cli.RunFailure):
+        cli.ci_budget(tmp_path / "none.rst")
+
+
+# RULE-TABLE READINGS
+
+def test_reading_pairs_hold_the_layers_whose_spacing_falls_between_rows():
+    layers = [nets.layer(name, *wires.default_context(name)) for name in wires.LAYERS]
+    pairs = cli.reading_pairs(layers)
+    assert [first.name for _, first in pairs] == ["M6", "M7"]
+    assert all(first.coupling_ff_per_um > layer.coupling_ff_per_um for layer, first in pairs)
+
+
+@pytest.mark.parametrize("name, words", [("m4_l105_gv", "no glitch scenario"), ("m4_l85_pair", "has windows")])
+def test_spacing_study_refuses_a_net_it_cannot_run_before_any_run(name, words, made_up_table, monkeypatch):
+    monkeypatch.setattr(spice, "run_parallel", lambda *arguments, **options: pytest.fail("ran ngspice"))
+    net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == name)
+    with pytest.raises(proof.measure.MeasureError, match=words):
+        proof.spacing_study(net, spice.setting("tt"), made_up_table)

@@ -375,3 +375,18 @@ def test_unequal_lengths_raise(entry):
 def test_one_point_raises(entry):
     with pytest.raises(MeasureError, match="two points"):
         entry(np.array([0.0]), np.array([0.0]))
+
+
+@pytest.mark.parametrize("values", [(3.0, 1.0, 2.0), (1.0, 3.0, 2.0), (2.0, 3.0, 1.0)])
+def test_median_of_an_odd_count_is_the_middle_value_in_any_order(values):
+    assert measure.median([{"error": value} for value in values], "error") == 2.0
+
+
+@pytest.mark.parametrize("values", [(4.0, 1.0, 2.0, 3.0), (1.0, 2.0, 3.0, 4.0)])
+def test_median_of_an_even_count_is_the_mean_of_the_middle_two(values):
+    assert measure.median([{"error": value} for value in values], "error") == 2.5
+
+
+def test_median_of_nothing_raises():
+    with pytest.raises(MeasureError):
+        measure.median([], "error")

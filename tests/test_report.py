@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from idle_aggressor import align, histograms, nets, proof, receivers, report, wires
+from idle_aggressor import align, histograms, nets, proof, receivers, report, spice, wires
 from idle_aggressor.cells import CellTable
 from idle_aggressor.specification import Miss
 
@@ -164,10 +164,24 @@ def test_report_delay_and_pushout_errors():
 
 
 def test_report_worst_figures():
+    # Glitch errors of 1.0 and 0.5% of VDD in the reduced form, 0.3 and 0.1 in the full form.
     text = render()
-    assert row_of(text, "glitch_error_pct_vdd")[1:] == ["1.0000", "3", "m4_l160, glitch_high_fall, pin receiver"]
-    assert row_of(text, "delay_error_ratio")[1:3] == ["0.4000", "1"]
-    assert row_of(text, "pushout_error_ratio")[1:] == ["0.8696", "1", "m4_l160, delay_fall_opposite, pin receiver, late"]
+    reduced = section(text, "Reduced form, over every net", "Full form, over the same nets")
+    full = section(text, "Full form, over the same nets", "Reduced form, by cell")
+    assert row_of(reduced, "glitch_error_pct_vdd")[1:] == [
+        "1.0000", "3", "m4_l160, glitch_high_fall, pin receiver", "0.7500", "2"]
+    assert row_of(full, "glitch_error_pct_vdd")[1:] == [
+        "0.3000", "3", "m4_l160, glitch_high_fall, pin receiver", "0.2000", "2"]
+    assert row_of(reduced, "delay_error_ratio")[1:3] == ["0.4000", "1"]
+    assert row_of(reduced, "pushout_error_ratio")[1:4] == [
+        "0.8696", "1", "m4_l160, delay_fall_opposite, pin receiver, late"]
+
+
+def test_report_summary_names_the_worst_reduced_errors_and_the_listed_count():
+    text = render()
+    assert ("- nets_proof: 1 nets, 0 listed as misses in signoff/pending, worst reduced glitch_error_pct_vdd "
+            "1.0000 % of VDD (m4_l160, glitch_high_fall), worst reduced delay_error_ratio 0.4000 of the bound "
+            "(m4_l160, delay_rise_quiet).") in text
 
 
 def test_report_holding_resistance():
@@ -201,15 +215,19 @@ def test_report_names_a_listed_net():
 
 def test_report_gives_the_table_by_cell_of_a_proof_net():
     text = render()
-    assert row_of(text, CELL, "m4_l160")[2:] == ["1.0000", "0.4000", "0.8696"]
-    assert row_of(text, "DHLx1_ASAP7_75t_R", "m4_l160")[2:] == ["1.0000", "0.4000", "0.8696"]
+    for cell in (CELL, "DHLx1_ASAP7_75t_R"):
+        found = row_of(text, cell, "m4_l160")
+        assert found[2:5] == ["1.0000", "0.7500", "0.4000"]
+        assert found[6] == "0.8696"
+    layers = section(text, "Reduced form, by layer", "## Failed nets")
+    assert row_of(layers, "M4")[1:5] == ["m4_l160", "1.0000", "0.7500", "0.4000"]
     assert "no table by cell" not in text
 
 
 def test_report_without_a_proof_net_says_so_in_place_of_the_table_by_cell():
     text = render(set_name="nets_development")
     part = section(text, "## Worst figures", "## Failed nets")
-    assert part.endswith("\n\nNo proof net was run, so there is no table by cell.\n\n")
+    assert part.endswith("\n\nNo proof net was run, so there is no table by cell or layer.\n\n")
     assert "| Cell | Proof nets |" not in text
     assert "by cell, over the proof nets" not in text
     assert "\n\n\n" not in text
@@ -219,7 +237,7 @@ def test_report_with_every_proof_net_listed_gives_no_table_by_cell():
     miss = Miss("m4_l160", "glitch_error_pct_vdd", 3.41, 3.0, "make proof", "")
     text = render({"m4_l160": miss})
     part = section(text, "## Worst figures", "## Failed nets")
-    assert part.endswith("\n\nEvery proof net of this run is listed as a miss or failed, so there is no table by cell.\n\n")
+    assert part.endswith("\n\nEvery proof net of this run is listed as a miss or failed, so there is no table by cell or layer.\n\n")
     assert "| Cell | Proof nets |" not in text
     assert "\n\n\n" not in text
 
@@ -231,7 +249,7 @@ def test_table_by_cell_leaves_out_a_proof_net_without_rows(kept, listed):
     net_list = [net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name in (kept, listed)]
     rows = [{"net": kept, "glitch_error_pct_vdd": 0.75}]
     text = report.cell_worst_table(rows, [("nets_proof", net_list)], {"glitch_error_pct_vdd": 3.0})
-    assert row_of(text, "ICGx2_ASAP7_75t_R")[1:] == [kept, "0.7500"]
+    assert row_of(text, "ICGx2_ASAP7_75t_R")[1:] == [kept, "0.7500", "0.7500"]
     assert (f"| {CELL} |" in text) == (kept == "m4_l205_sdf")
     assert listed not in text
 
@@ -330,11 +348,12 @@ def test_report_gives_every_victim_pin_its_row():
 
 
 def test_report_worst_names_the_branch_pin():
-    assert row_of(render_branch(), "glitch_error_pct_vdd")[1:] == ["0.5714", "3", "m4_l135_vbr, glitch_high_fall, pin side"]
+    reduced = section(render_branch(), "Reduced form, over every net", "Full form, over the same nets")
+    assert row_of(reduced, "glitch_error_pct_vdd")[1:4] == ["0.5714", "3", "m4_l135_vbr, glitch_high_fall, pin side"]
 
 
 def test_report_pin_capacitance():
-    assert row_of(render_branch(), "DHLx1_ASAP7_75t_R", "0.5000")[1:] == ["0.5000", "0.4600", "0.4800", "0.920"]
+    assert row_of(render_branch(), "DHLx1_ASAP7_75t_R", "0.4600")[1:] == ["0.5000", "0.4600", "0.4800", "0.920"]
 
 
 def test_report_branch_stub_and_totals():
@@ -401,3 +420,59 @@ def test_report_names_each_failed_run_with_its_deck_and_escapes_bars():
 def test_report_without_a_failure_says_every_run_was_measured():
     part = section(render(), "## Failed nets", "## Nets left out")
     assert part == "## Failed nets\n\nEvery simulation of every net ran and was measured.\n\n"
+
+
+# RUN COST OVER THE WHOLE RUN
+
+def cost_record(form, cpu_s, **extra):
+    return dict({"net": "m4_l160", "form": form, "max_step_ps": spice.MAX_STEP_PS, "sections": None,
+                 "cpu_s": cpu_s}, **extra)
+
+
+def test_cost_totals_count_every_alignment_run_and_the_full_run_that_serves_the_reduced_form():
+    # Reduced: a copy of a 10 s full run and a search of 7 runs, 70 s in all.
+    # Reference: 30 s and a search of 20 runs, 400 s. The step check and the
+    # section study are left out. By hand: reduced 2 + 7 = 9 runs, 80 s;
+    # reference 21 runs, 430 s; 430 / 80 = 5.375.
+    records = [
+        cost_record("full", 10.0), cost_record("reduced", 10.0, same_as="full"),
+        cost_record("reduced", 12.0, chosen_by="search", alignment_runs=7, alignment_cpu_s=70.0),
+        cost_record("reference", 30.0),
+        cost_record("reference", 25.0, chosen_by="worst", alignment_runs=20, alignment_cpu_s=400.0),
+        cost_record("reduced", 99.0, max_step_ps=0.5), cost_record("reduced", 99.0, sections=2),
+    ]
+    totals = report.cost_totals(records)
+    assert totals == {"reduced": [8, 80.0], "full": [1, 10.0], "reference": [21, 430.0]}
+    assert "the reference form took 5.38 times the CPU of the reduced form" in report.cost_total_part(records)
+
+
+# RULE-TABLE READINGS
+
+def test_spacing_peaks_set_the_first_row_beside_the_net_own_reference_run():
+    net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == "m6_l225")
+    own = [{"net": net.name, "form": "reference", "kind": "glitch", "scenario": "glitch_low_rise",
+            "max_step_ps": spice.MAX_STEP_PS, "sections": None, "peak_v": 0.1000},
+           {"net": net.name, "form": "reduced", "kind": "glitch", "scenario": "glitch_low_rise",
+            "max_step_ps": spice.MAX_STEP_PS, "sections": None, "peak_v": 0.2000}]
+    first = [{"scenario": "glitch_low_rise", "peak_v": 0.1035}]
+    text = report.spacing_peak_table(net, own, first, VDD)
+    assert row_of(text, "glitch_low_rise")[2:] == ["100.00", "103.50", "+3.50", "+0.500"]
+
+
+def test_reading_table_gives_both_readings_of_each_layer():
+    pairs = [(wires.read_layer("M6"), wires.read_layer("M6", reading=wires.FIRST_ROW))]
+    text = report.reading_table(pairs)
+    assert row_of(text, "interpolated at the LEF spacing")[3] == "0.0905"
+    assert row_of(text, "first row")[3] == "0.1103"
+
+
+# BY LAYER
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_layer_table_takes_each_layer_worst_and_median(order):
+    net_list = [net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name in ("m4_l160", "m4_l400", "m6_l225")]
+    rows = [{"net": name, "glitch_error_pct_vdd": error}
+            for name, error in (("m4_l160", 0.5), ("m4_l400", 1.5), ("m6_l225", 0.25), ("m4_l400", 0.75))][::order]
+    text = report.layer_worst_table(rows, [("nets_proof", net_list)], {"glitch_error_pct_vdd": 3.0})
+    assert row_of(text, "M4")[1:] == ["m4_l160, m4_l400", "1.5000", "0.7500"]
+    assert row_of(text, "M6")[1:] == ["m6_l225", "0.2500", "0.2500"]

@@ -380,3 +380,28 @@ def test_lef_without_direction_raises(tmp_path, monkeypatch):
     fragment_platform(tmp_path, monkeypatch, garbled=("lef_without_direction.lef", TECHNOLOGY_LEF))
     with pytest.raises(WireError, match="LAYER M4 has no DIRECTION"):
         wires.read_layer("M4")
+
+
+def test_m6_first_row_reading_takes_the_row_at_0_024_um():
+    # "Metal 6 OVER 5 UNDER 7": first row 0.024 um, coupling 0.000110344 and
+    # ground 2.81081e-05 pF/um, where the interpolated reading at 0.032 um is a
+    # third of the way to the 0.048 um row (5.08777e-05, 5.02173e-05).
+    first = wires.read_layer("M6", reading=wires.FIRST_ROW)
+    interpolated = wires.read_layer("M6")
+    assert first.coupling_ff_per_um == pytest.approx(0.110344, rel=TIGHT)
+    assert first.ground_near_ff_per_um == pytest.approx(0.0281081, rel=TIGHT)
+    assert interpolated.coupling_ff_per_um == pytest.approx(0.110344 + (0.0508777 - 0.110344) / 3, rel=TIGHT)
+    assert first.sources["coupling"].endswith("first row at 0.024 um")
+    assert first.ground_open_ff_per_um == interpolated.ground_open_ff_per_um
+
+
+@pytest.mark.parametrize("name", ["M2", "M3", "M4", "M5"])
+def test_first_row_reading_equals_the_interpolated_one_where_a_row_sits_at_the_spacing(name):
+    first, interpolated = wires.read_layer(name, reading=wires.FIRST_ROW), wires.read_layer(name)
+    assert first.coupling_ff_per_um == interpolated.coupling_ff_per_um
+    assert first.ground_near_ff_per_um == interpolated.ground_near_ff_per_um
+
+
+def test_an_unknown_reading_fails():
+    with pytest.raises(wires.WireError, match="reading .last row."):
+        wires.read_layer("M6", reading="last row")

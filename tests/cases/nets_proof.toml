@@ -130,7 +130,7 @@ name = "second"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 
-# The shortest net with a quiet neighbour, which the benches run in CI.
+# A short net with a quiet neighbour, which the reduction replaces.
 [[net]]
 name = "m4_l110_avq"
 layer = "M4"
@@ -179,7 +179,7 @@ at_um = 14
 length_um = 35
 receiver = "DHLx1_ASAP7_75t_R"
 
-# A branch of the victim near its receiver, two segments of 25 before the receiver pin. The branch bench runs it in CI.
+# A branch of the victim near its receiver, two segments of 25 before the receiver pin.
 [[net]]
 name = "m4_l135_vbr"
 layer = "M4"
@@ -229,7 +229,7 @@ at_um = 43.2
 length_um = 30
 receiver = "DHLx1_ASAP7_75t_R"
 
-# A DFFHQNx3 victim beside a clock gate that switches, received by a DLLx1 and an SDFHx2. The glitch and delay benches run it in CI.
+# A DFFHQNx3 victim beside a clock gate that switches, received by a DLLx1 and an SDFHx2.
 [[net]]
 name = "m4_l145_icg"
 layer = "M4"
@@ -310,7 +310,7 @@ name = "victim"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 
-# A held victim between a rising and a falling aggressor in overlapping windows. The pair bench runs it in CI.
+# A held victim between a rising and a falling aggressor in overlapping windows.
 [[net]]
 name = "m4_l85_pair"
 layer = "M4"
