@@ -1,5 +1,5 @@
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import kit, receivers, spice
 
@@ -29,11 +29,18 @@ class CellTable:
     holding_dc: dict
     # cell: receivers.PinCapacitance
     pins: dict
+    # (cell, level): ((node, volts), ...) of each state that the .ic start holds
+    storage: dict = field(default_factory=dict)
 
     def holding_ohms(self, cell, level):
         if (cell, level) not in self.holding:
             raise CellError(f"the cell table of {self.corner} has no holding resistance of {cell} held at {level}")
         return self.holding[(cell, level)]
+
+    def storage_nodes(self, cell, level):
+        if (cell, level) not in self.storage:
+            raise CellError(f"the cell table of {self.corner} has no storage nodes of {cell} held at {level}")
+        return self.storage[(cell, level)]
 
     def pin_ff(self, cell, edge):
         if edge not in EDGES:
@@ -72,6 +79,19 @@ def characterise(drivers, receiver_cells, chosen, workers=None):
     table = CellTable(chosen.corner, found["holding"], found["holding_dc"], found["pins"])
     write_table(table, table_path(chosen))
     return table
+
+
+def characterise_storage(drivers, chosen, workers=None):
+    # Both snapshots of each driver run in parallel, and the nodes come from the pair.
+    drivers = sorted(set(drivers))
+    keys = [(cell, level) for cell in drivers for level in LEVELS]
+    results = spice.run_parallel([(spice.storage_snapshot, (cell, level, chosen)) for cell, level in keys], workers)
+    snapshots = dict(zip(keys, results))
+    storage = {}
+    for cell in drivers:
+        held = spice.storage_nodes(cell, {level: snapshots[(cell, level)] for level in LEVELS}, chosen.vdd)
+        storage.update({(cell, level): nodes for level, nodes in held.items()})
+    return storage
 
 
 def table_path(chosen):

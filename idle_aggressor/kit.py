@@ -129,6 +129,23 @@ def pins(cell, flavour="R"):
     return blocks[cell][0]
 
 
+def transistor_gates(cell, flavour="R"):
+    # The gate node of each transistor in the cell's own subcircuit, in
+    # ngspice's lower case.
+    blocks = subcircuits(cell_netlist(flavour))
+    pins(cell, flavour)
+    gates = set()
+    for line in blocks[cell][1]:
+        words = line.split()
+        if words and words[0][0] in "mM":
+            if len(words) < 5:
+                raise KitError(f"{cell}: transistor line {line!r} has no drain, gate, source and bulk")
+            gates.add(words[2].lower())
+    if not gates:
+        raise KitError(f"{cell} has no transistor of its own")
+    return gates
+
+
 def called_subcircuits(body):
     names = []
     for line in body:

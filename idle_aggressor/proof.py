@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import align, kit, measure, nets, reduce, spice
+from . import align, cells, kit, measure, nets, reduce, spice
 
 PREDICTION = "reduced"
 FULL = "full"
@@ -23,15 +23,17 @@ class Job:
     # A run that only feeds the glitch search keeps the victim's excursion
     # and measures nothing, since a lone opposed aggressor gives no glitch.
     trace_only: bool = False
+    start: str = spice.SETTLE
 
     def folder(self, chosen):
         step = "" if self.max_step_ps == spice.MAX_STEP_PS else f"_step{self.max_step_ps:g}ps"
         form = self.form if self.sections is None else f"{self.form}_{self.sections}_sections"
         shifted = "".join(f"_{line}_{shift:g}ps" for line, shift in self.shifts)
-        return spice.runs_dir() / chosen.corner / self.net.name / form / f"{self.scenario.name}{shifted}{step}"
+        start = "" if self.start == spice.SETTLE else f"_{self.start}_start"
+        return spice.runs_dir() / chosen.corner / self.net.name / form / f"{self.scenario.name}{shifted}{step}{start}"
 
     def key(self):
-        return (self.net.name, self.form, self.scenario.name, self.max_step_ps, self.sections, self.shifts)
+        return (self.net.name, self.form, self.scenario.name, self.max_step_ps, self.sections, self.shifts, self.start)
 
 
 def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
@@ -116,7 +118,7 @@ class Runner:
         for job in wanted.values():
             circuit = nets.build(job.net, job.form, job.sections, branch_pin_ff(job.net, job.scenario, self.table))
             text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, self.chosen, self.table,
-                                                                job.max_step_ps, dict(job.shifts))
+                                                                job.max_step_ps, dict(job.shifts), job.start)
             prepared.append((spice.run_deck, (job.folder(self.chosen), text, measures, vectors)))
             runs.append((job, circuit))
         self.rounds += 1
@@ -382,7 +384,7 @@ def figures(job, circuit, result, chosen, table):
             measure.check_start(result.measures[f"level_{name}_edge"], start, vdd, f"{where}, pin of {name}")
             measure.check_settled(result.measures[f"level_{name}_end"], end, vdd, f"{where}, pin of {name}")
     time, clock = waves["time"], waves[f"v(clock_{net.victim})"]
-    plan = spice.timing(net, table)
+    plan = spice.timing(net, table, job.start)
     edge_after = plan.measured_edge_ps * 1e-12
     lead = (plan.measured_edge_ps - plan.first_switch_ps) * 1e-12
     record = {"net": net.name, "form": job.form, "scenario": scenario.name, "kind": scenario.kind,
@@ -548,3 +550,84 @@ def gate(rows, listed, limits):
     if not kept:
         raise GateError(f"every net of this run ({', '.join(sorted(run))}) is listed as a miss, so nothing is gated")
     return kept, sorted(run & set(listed))
+
+
+# START STUDY
+
+# A figure's name ends in its unit, and the .ic start is adopted only if every
+# figure agrees with the settling window's within these.
+START_BOUNDS = {"v": 0.05e-3, "s": 0.05e-12}
+START_FIGURES = {"glitch": ("peak_v", "width_s"), "delay": ("delay_early_s", "delay_late_s")}
+
+
+@dataclass(frozen=True)
+class StartVerdict:
+    agrees: bool
+    # The largest difference in volts and in seconds, None where no figure
+    # of that unit was measured
+    worst_v: float | None
+    worst_s: float | None
+    failed_runs: int
+
+
+@dataclass
+class StartStudy:
+    # The rows of every scenario whose runs both ended, and the failure of
+    # each run that did not.
+    rows: list
+    failures: list
+    verdict: StartVerdict
+    # (cell, level): ((node, volts), ...), as the cell table holds them
+    storage: dict
+
+
+def start_study(net_list, chosen, table, workers=None):
+    # Every scenario of each net's reduced form from both starts. The two runs
+    # of a scenario go in one after the other, so that both see the same load
+    # on the machine. A windowed line switches at its nominal shift, since no
+    # alignment is searched.
+    drivers = {line.driver for net in net_list for line in net.lines}
+    table = replace(table, storage=cells.characterise_storage(drivers, chosen, workers))
+    pairs = [[Job(net, PREDICTION, scenario, start=start) for start in spice.STARTS]
+             for net in net_list for scenario in nets.scenarios(net)]
+    runner = Runner(chosen, table, workers, progress=True)
+    runner.run([job for pair in pairs for job in pair])
+    rows = []
+    for pair in pairs:
+        if not any(job.key() in runner.failures for job in pair):
+            rows += start_rows(*(runner.record(job) for job in pair))
+    failures = list(dict.fromkeys(runner.failures.values()))
+    return StartStudy(rows, failures, start_verdict(rows, failures), table.storage)
+
+
+def start_rows(settled, held):
+    # One row a figure at each victim pin, with both values and both runs' CPU seconds.
+    where = f"net {settled['net']}, {settled['scenario']}"
+    if set(pins(settled)) != set(pins(held)):
+        raise measure.MeasureError(f"{where}: the settling run measured pins {sorted(pins(settled))}, the .ic run "
+                                   f"{sorted(pins(held))}")
+    rows = []
+    for pin, own in pins(settled).items():
+        other = pins(held)[pin]
+        for figure in START_FIGURES[settled["kind"]]:
+            rows.append({
+                "net": settled["net"], "scenario": settled["scenario"], "pin": pin, "figure": figure,
+                spice.SETTLE: own[figure], spice.IC: other[figure], "difference": other[figure] - own[figure],
+                f"{spice.SETTLE}_cpu_s": settled["cpu_s"], f"{spice.IC}_cpu_s": held["cpu_s"],
+            })
+    return rows
+
+
+def start_verdict(rows, failures=()):
+    # A failed run, or a unit without a figure, leaves the .ic start unadopted.
+    worst = {}
+    for row in rows:
+        unit = row["figure"].rsplit("_", 1)[-1]
+        where = f"net {row['net']}, {row['scenario']}, pin {row['pin']}, {row['figure']}"
+        if unit not in START_BOUNDS:
+            raise measure.MeasureError(f"{where}: no bound for a figure in unit {unit!r}")
+        if not math.isfinite(row["difference"]):
+            raise measure.MeasureError(f"{where}: the difference {row['difference']} is not finite")
+        worst[unit] = max(worst.get(unit, 0.0), abs(row["difference"]))
+    agrees = not failures and all(unit in worst and worst[unit] <= bound for unit, bound in START_BOUNDS.items())
+    return StartVerdict(agrees, worst.get("v"), worst.get("s"), len(failures))

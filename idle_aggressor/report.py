@@ -1,6 +1,6 @@
 from collections import defaultdict
 
-from . import align, histograms, measure, nets, proof, receivers, reduce, spice
+from . import align, histograms, kit, measure, nets, proof, receivers, reduce, spice
 
 
 def table(header, rows):
@@ -553,3 +553,59 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
             "",
         ]
     return "\n".join(parts)
+
+
+
+# START STUDY
+
+def start_figure(figure, value, sign=""):
+    # Volts in mV and seconds in ps, finer than the adoption bounds.
+    scale = 1e3 if figure.endswith("_v") else 1e12
+    return f"{value * scale:{sign}.4f}"
+
+
+def storage_table(storage):
+    body = []
+    for (cell, level), nodes in sorted(storage.items()):
+        state = f"{kit.driver(cell).output} {'high' if level else 'low'}"
+        body.append([cell, state, len(nodes), ", ".join(f"{node} {volts:.4f} V" for node, volts in nodes)])
+    return table(["Driver", "Starting state", "Storage nodes", "Held at"], body)
+
+
+def start_verdict_text(verdict):
+    bounds = f"{proof.START_BOUNDS['v'] * 1e3:g} mV and {proof.START_BOUNDS['s'] * 1e12:g} ps"
+    worst = ", ".join([
+        f"{verdict.worst_v * 1e3:.4f} mV" if verdict.worst_v is not None else "no glitch figure",
+        f"{verdict.worst_s * 1e12:.4f} ps" if verdict.worst_s is not None else "no figure in ps",
+    ])
+    failed = f", and {verdict.failed_runs} of the runs failed" if verdict.failed_runs else ""
+    if verdict.agrees:
+        return f"Every figure agrees within {bounds}; the largest differences are {worst}."
+    return f"Not every figure agrees within {bounds}: the largest differences are {worst}{failed}."
+
+
+def start_section(study):
+    body = [[
+        row["net"], row["scenario"], row["pin"], row["figure"].rsplit("_", 1)[0],
+        "mV" if row["figure"].endswith("_v") else "ps",
+        start_figure(row["figure"], row[spice.SETTLE]), start_figure(row["figure"], row[spice.IC]),
+        start_figure(row["figure"], row["difference"], "+"),
+        f"{row[f'{spice.SETTLE}_cpu_s']:.1f}", f"{row[f'{spice.IC}_cpu_s']:.1f}",
+    ] for row in study.rows]
+    runs = {(row["net"], row["scenario"]): row for row in study.rows}
+    cpu = {start: sum(row[f"{start}_cpu_s"] for row in runs.values()) for start in spice.STARTS}
+    failures = [[failure.net, failure.deck.parent.name, failure.reason()] for failure in study.failures]
+    return "\n\n".join([
+        "## Start from held storage nodes",
+        "Every scenario of each net's reduced form was run twice: from the settling window after a first clock "
+        "pulse, and with each driver's storage nodes held by .ic in the operating point, the first pulse left "
+        "out and the measured edge moved forward. Both runs stop one settling window after the latest switching. "
+        "Windowed lines switch at their nominal shifts. Each difference is the .ic start's figure less the "
+        "settling window's.",
+        storage_table(study.storage),
+        table(["Net", "Scenario", "Pin", "Figure", "Unit", "Settling window", ".ic start", "Difference",
+               "CPU, settling window (s)", "CPU, .ic start (s)"], body) if body else "No scenario ran under both starts.",
+        *([table(["Net", "Run", "Failure"], failures)] if failures else []),
+        f"Total CPU over the {len(runs)} scenarios that ran under both starts: {cpu[spice.SETTLE]:.1f} s from the "
+        f"settling window, {cpu[spice.IC]:.1f} s from the .ic start. " + start_verdict_text(study.verdict),
+    ])

@@ -32,6 +32,12 @@ LATCH_LEAD_PS = 20.0
 DRIVER_ALLOWANCE_PS = 100.0
 MAX_STEP_PS = 2.0
 
+# How a run reaches the measured edge: a first clock pulse and a settling
+# window, or each driver's storage nodes held by .ic in the operating point.
+SETTLE = "settle"
+IC = "ic"
+STARTS = (SETTLE, IC)
+
 # Newton's absolute current tolerance in a coupled-net run, in A. At the
 # default of 1 pA a net with three DHLx1 latches needed about 20 iterations a
 # time point once its lines had settled, because the branch currents of its
@@ -157,6 +163,7 @@ class Timing:
     stop_ps: float
     # The victim's clock edge less the earliest aggressor window.
     first_switch_ps: float
+    start: str = SETTLE
 
 
 def first_fall_ps(ramp_ps):
@@ -165,10 +172,14 @@ def first_fall_ps(ramp_ps):
     return FIRST_EDGE_PS + max(HALF_PERIOD_PS, ramp_ps + SETTLED_PS)
 
 
-def timing(net, table):
+def timing(net, table, start=SETTLE):
     # The operating point lands the flops in whatever state gmin stepping finds,
     # whatever the nodesets say, so the first clock edge gets a whole settling
-    # window before the measured edge, as long as the window after it.
+    # window before the measured edge, as long as the window after it. Under
+    # the .ic start the operating point holds each driver's storage nodes
+    # instead, and only the window after the edge is kept.
+    if start not in STARTS:
+        raise SpiceError(f"net {net.name}: start {start!r} is not one of {', '.join(STARTS)}")
     circuit = nets.build(net, "reference")
     ramp = net.clock_slew_ps / SLEW_SHARE
     slowest = 0.0
@@ -189,9 +200,16 @@ def timing(net, table):
 
     # The earliest line's clock rises one settling window after the first
     # edge, and never before the first pulse has fallen and the data has
-    # changed, each held for SETTLED_PS.
-    fall = first_fall_ps(ramp)
-    first = max(FIRST_EDGE_PS + settle, fall + max(ramp, DATA_RAMP_PS) + SETTLED_PS)
+    # changed, each held for SETTLED_PS. Under the .ic start the lines sit at
+    # their starting levels and the data at their final values from the
+    # operating point, so it rises once the receivers' latches have been
+    # transparent for SETTLED_PS and have closed.
+    if start == SETTLE:
+        fall = first_fall_ps(ramp)
+        first = max(FIRST_EDGE_PS + settle, fall + max(ramp, DATA_RAMP_PS) + SETTLED_PS)
+    else:
+        fall = 0.0
+        first = SETTLED_PS + ramp + LATCH_LEAD_PS
     measured = first - earliest
     return Timing(
         ramp_ps=ramp,
@@ -201,6 +219,7 @@ def timing(net, table):
         measured_edge_ps=measured,
         stop_ps=measured + latest + settle,
         first_switch_ps=first,
+        start=start,
     )
 
 
@@ -249,25 +268,43 @@ def clock_rises(driver, start):
     return not (driver.gate and start == 1)
 
 
+def holds_state(driver, start):
+    # A flip-flop's slave latch holds its state while the clock is low before
+    # the measured edge. A clock gate's enable latch holds only while its
+    # clock is high, which it is there when its output starts high.
+    return not driver.gate or not clock_rises(driver, start)
+
+
+def data_level(driver, level):
+    # The data level that takes the output to level.
+    return 1 - level if driver.inverting else level
+
+
 def driver_waves(driver, levels, plan, offset_ps, what):
     # Clock and data points of one driver. A flip-flop takes its final value
     # in after the first edge and shows it at the measured edge. A clock gate
     # follows its clock while enabled, so its clock falls at the measured edge
     # when the output starts high, and its enable is low only when the output
-    # stays low.
+    # stays low. Under the .ic start the operating point holds the starting
+    # state, so the first edge is left out and the data sit at their final
+    # values throughout.
     start, end = levels
     ramp, edge = plan.ramp_ps, plan.measured_edge_ps + offset_ps
     if not driver.gate:
+        data_start, data_end = data_level(driver, start), data_level(driver, end)
+        if plan.start == IC:
+            return [(0, 0), (edge, 0), (edge + ramp, 1)], [(0, data_end), (plan.stop_ps, data_end)]
         fall = first_fall_ps(ramp)
         clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (fall, 1), (fall + ramp, 0), (edge, 0),
                  (edge + ramp, 1)]
-        data_start, data_end = (1 - start, 1 - end) if driver.inverting else (start, end)
         data = [(0, data_start), (plan.data_change_ps, data_start), (plan.data_change_ps + DATA_RAMP_PS, data_end)]
         return clock, data
     if start == 1 and end == 1:
         raise SpiceError(f"{what}: {driver.cell} can hold {driver.output} high only while its clock is high, "
                          f"across the whole measurement")
-    if start == 1:
+    if start == 1 and plan.start == IC:
+        clock = [(0, 1), (edge, 1), (edge + ramp, 0)]
+    elif start == 1:
         clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (edge, 1), (edge + ramp, 0)]
     else:
         clock = [(0, 0), (edge, 0), (edge + ramp, 1)]
@@ -292,22 +329,25 @@ def line_shifts(net, shifts=None):
     return found
 
 
-def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, shifts=None):
+def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, shifts=None, start=SETTLE):
     net = circuit.net
-    plan = timing(net, table)
+    plan = timing(net, table, start)
     stop, edge = plan.stop_ps, plan.first_switch_ps
     shifts = line_shifts(net, shifts)
-    lines, nodesets, levels, vectors, cells = [], [], [], [f"v(clock_{net.victim})"], set()
+    lines, nodesets, storage, levels, vectors, cells = [], [], [], [], [f"v(clock_{net.victim})"], set()
     for line in net.lines:
         driver = kit.driver(line.driver)
-        start, end = scenario.level(line.name)
+        initial, final = scenario.level(line.name)
         held = line.name in circuit.reduced
-        if held and start != end:
+        if held and initial != final:
             raise SpiceError(f"net {net.name}, {scenario.name}: reduced line {line.name} must hold its level")
         if not held:
             cells.add(line.driver)
+        if not held and start == IC and holds_state(driver, initial):
+            storage += [(f"x_driver_{line.name}.{node}", volts)
+                        for node, volts in table.storage_nodes(line.driver, initial)]
         what = f"net {net.name}, {scenario.name}, line {line.name}"
-        clock, data = driver_waves(driver, (start, end), plan, shifts[line.name], what)
+        clock, data = driver_waves(driver, (initial, final), plan, shifts[line.name], what)
         first = circuit.driver_node(line.name)
         receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver)]
         receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver)
@@ -316,15 +356,15 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
         lines.append({
             "name": line.name,
             # A reduced quiet line's driver is its holding resistance to the held rail.
-            "holding": (f"rhold_{line.name} {first} {'vdd' if start else '0'} "
-                        f"{table.holding_ohms(line.driver, start):.6g}") if held else "",
+            "holding": (f"rhold_{line.name} {first} {'vdd' if initial else '0'} "
+                        f"{table.holding_ohms(line.driver, initial):.6g}") if held else "",
             "driver": line.driver,
             "clock": pwl(clock, f"{what}, clock"),
             "data": pwl(data, f"{what}, {driver.data}"),
             "driver_nodes": ports(line.driver, driver.connections(f"clock_{line.name}", f"data_{line.name}", first)),
             "receivers": receivers,
         })
-        nodesets.append((first, start * chosen.vdd))
+        nodesets.append((first, initial * chosen.vdd))
         vectors.append(f"v({first})")
         for entry in receivers:
             levels.append((f"level_{entry['name']}_edge", entry["pin"], edge))
@@ -340,6 +380,7 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
         lines=lines,
         circuit=circuit,
         nodesets=nodesets,
+        storage=storage,
         abstol=f"{ABSTOL_A:g}",
         step_ps=f"{max_step_ps:g}",
         stop_ps=f"{stop + max_step_ps:g}",
@@ -415,6 +456,124 @@ def holding_resistance_dc(cell, level, chosen):
         raise SpiceError(f"{folder}: the probe sweep gave currents {list(swept)}")
     measure.check_start(volts[1], level, chosen.vdd, f"{folder}: {what}, which the operating point must hold for a DC determination")
     return slope_ohms(volts[0], volts[2], current, folder)
+
+
+# STORAGE NODES
+
+# A driver's storage nodes come from two runs of the driver alone that differ
+# only in the level taken in at the first clock edge. After that edge the
+# clock sits where it sits before the measured edge in a held state, low for a
+# flip-flop and high for a clock gate, and the data move to the level that
+# takes the output high. The gate nodes of the cell's transistors that settle
+# on opposite sides of VDD/2 in the two runs are its storage nodes: a
+# flip-flop's master follows its data while the clock is low, so they lie in
+# the slave latch and the output stage. Nodes inside a transistor stack float
+# and differ too, away from either rail, so only gate nodes are taken.
+STORAGE_RAMP_PS = 25.0
+STORAGE_LOAD_FF = 2.0
+STORAGE_STOP_PS = 400.0
+STORAGE_KEPT_PS = 10.0
+DRIVER_INSTANCE = "x_driver"
+SNAPSHOT_FILE = "snapshot.raw"
+
+
+def storage_waves(driver, level):
+    # A flip-flop's clock falls after the first edge; a clock gate's stays high.
+    fall = first_fall_ps(STORAGE_RAMP_PS)
+    clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + STORAGE_RAMP_PS, 1)]
+    if not driver.gate:
+        clock += [(fall, 1), (fall + STORAGE_RAMP_PS, 0)]
+    taken, final = data_level(driver, level), data_level(driver, 1)
+    data = [(0, taken), (fall, taken), (fall + DATA_RAMP_PS, final)]
+    return clock, data
+
+
+def storage_snapshot(cell, level, chosen):
+    # The settled volts of every node of the run, by name.
+    driver = kit.driver(cell)
+    clock, data = storage_waves(driver, level)
+    where = f"storage nodes of {cell} at level {level}"
+    text, name, what = holding_deck(
+        "storage.sp.j2", cell, level, chosen,
+        clock=pwl(clock, f"{where}, clock"),
+        data=pwl(data, f"{where}, {driver.data}"),
+        load_ff=f"{STORAGE_LOAD_FF:g}",
+        max_step_ps=f"{MAX_STEP_PS:g}",
+        stop_ps=f"{STORAGE_STOP_PS:g}",
+        kept_from_ps=f"{STORAGE_STOP_PS - STORAGE_KEPT_PS:g}",
+        instance=DRIVER_INSTANCE,
+        snapshot=SNAPSHOT_FILE,
+    )
+    folder = runs_dir() / "storage" / chosen.corner / name
+    run_deck(folder, text)
+    volts = read_snapshot(folder / SNAPSHOT_FILE)
+    if "out" not in volts:
+        raise SpiceError(f"{folder / SNAPSHOT_FILE}: holds no value of the output")
+    measure.check_start(volts["out"], level, chosen.vdd, f"{folder}: {what}")
+    return volts
+
+
+def read_snapshot(path):
+    # The node voltages at the last point of an ASCII raw file, as {node: volts}.
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"snapshot {path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start, end = lines.index("Variables:"), lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise SpiceError(f"{path}: not an ASCII raw file with a variable count, a point count, variables and values") from None
+    variables = [line.split() for line in lines[start + 1:end]]
+    if len(variables) != count or any(len(words) != 3 or words[0] != str(index) for index, words in enumerate(variables)):
+        raise SpiceError(f"{path}: expected {count} variables, numbered in order, each with a name and a type")
+    words = " ".join(lines[end + 1:]).split()
+    if points < 1 or len(words) != points * (count + 1):
+        raise SpiceError(f"{path}: expected {points} points of {count} values, found {len(words)} words")
+    last = words[-(count + 1):]
+    try:
+        values = [float(word) for word in last[1:]]
+    except ValueError as error:
+        raise SpiceError(f"{path}: unreadable value: {error}") from None
+    if last[0] != str(points - 1) or not all(math.isfinite(value) for value in values):
+        raise SpiceError(f"{path}: the last point is not numbered {points - 1} or holds a value that is not finite")
+    volts = {}
+    for (_, name, kind), value in zip(variables, values):
+        if kind == "voltage":
+            volts[name.removeprefix("v(").removesuffix(")")] = value
+    return volts
+
+
+def storage_nodes(cell, snapshots, vdd):
+    # The gate nodes whose settled volts lie on opposite sides of VDD/2 in the
+    # snapshots of the two levels, with their volts at each level that the
+    # driver holds, as {level: ((node, volts), ...)}.
+    driver = kit.driver(cell)
+    missing = [level for level in (0, 1) if level not in snapshots]
+    if missing:
+        raise SpiceError(f"{cell}: no snapshot at level {', '.join(map(str, missing))}")
+    gates = {f"{DRIVER_INSTANCE}.{node}": node for node in kit.transistor_gates(cell)}
+    for level in (0, 1):
+        absent = sorted(set(gates) - set(snapshots[level]))
+        if absent:
+            raise SpiceError(f"{cell}: the snapshot at level {level} has no value of {', '.join(absent)}")
+    low, high = snapshots[0], snapshots[1]
+    differing = sorted(name for name in gates if (low[name] - vdd / 2) * (high[name] - vdd / 2) < 0)
+    found = {}
+    for level in (0, 1):
+        state = f"{cell} with {driver.output} {'high' if level else 'low'}"
+        for name in differing:
+            volts = snapshots[level][name]
+            rail = vdd if volts > vdd / 2 else 0.0
+            if abs(volts - rail) > measure.START_SHARE * vdd:
+                raise SpiceError(f"{state}: storage node {gates[name]} settles at {volts:.4f} V, not within "
+                                 f"{measure.START_SHARE:.0%} of VDD of a rail")
+        if holds_state(driver, level):
+            if not differing:
+                raise SpiceError(f"{state}: no gate node changes side of VDD/2 between the two snapshots")
+            found[level] = tuple((gates[name], snapshots[level][name]) for name in differing)
+    return found
 
 
 # RUNNING

@@ -39,6 +39,10 @@ x_{{ receiver.kind }}_{{ receiver.name }} {{ receiver.nodes }} {{ receiver.cell 
 * ANALYSIS
 .nodeset{% for node, volts in nodesets %} v({{ node }})={{ '%.6g' % volts }}{% endfor %}
 
+{% if storage %}
+.ic{% for node, volts in storage %} v({{ node }})={{ '%.6g' % volts }}{% endfor %}
+
+{% endif %}
 .tran {{ step_ps }}p {{ stop_ps }}p 0 {{ max_step_ps }}p
 {% for name, node, time_ps in levels %}
 .meas tran {{ name }} find v({{ node }}) at={{ time_ps }}p
