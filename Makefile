@@ -22,7 +22,8 @@ venv: $(VENV)/installed
 
 run: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --corner $(CORNER) --workers $(WORKERS) \
-		--section-study nets_development --report build/reports/development_$(CORNER).md --command-line "make run"
+		--section-study nets_development --start-check m4_l100 --start-check m4_l125_icg --start-check m4_l95_gv \
+		--report build/reports/development_$(CORNER).md --command-line "make run"
 
 proof: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \

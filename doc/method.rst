@@ -1,7 +1,7 @@
 Method
 ======
 
-This note describes how a net is modelled, simulated and measured. The figures it quotes come from ``make proof``, whose output is ``reports/coupled_nets_tt.md``.
+This note describes how a net is modelled, simulated and measured. Each figure it quotes names the run that made it. ``make proof`` writes ``reports/release1_tt.md`` over the proof set, and ``make run`` writes the development report under the build folder.
 
 Net model
 ---------
@@ -137,6 +137,13 @@ A slow clock thus stretches the first pulse and the run, so that the clock holds
 
 The operating point needs gmin stepping in every deck, and gmin stepping lands the flip-flops in whatever state it finds, ignoring the ``.nodeset`` on their outputs. The first clock edge therefore gets a whole settling window before the measured edge. This doubles the simulated time, which the run-cost table shows.
 
+We measured a faster start and did not adopt it. Each driver's storage nodes (the transistor gates whose settled level differs between the two stored states in two runs of the driver alone) were held by ``.ic`` in the operating point, without ``uic``, so that the first pulse could go and the measured edge come 95 ps into a run at a 20 ps slew. ``make run`` repeats the comparison on one net of each driver, m4_l100, m4_l125_icg and m4_l95_gv, every scenario of the reduced form from both starts. In its first run, on commit 4891d49 with two workers while another batch loaded the machine:
+
+- The figures moved by up to 0.61 mV of peak glitch and 1.66 ps of delay, against the adoption bounds of 0.05 mV and 0.05 ps. Inner stack nodes of the flip-flops keep charge from the first pulse, and the same shift appears on DFFHQNx1 alone into 20 fF (0.40 ps). Holding every node of the driver at its settled voltage removed it, but those voltages are not at a rail.
+- The operating point did not get faster. gmin stepping still ran in every deck, and on m4_l100 delay_rise_quiet the operating point took 8.9 s against 4.5 s.
+- With a clock gate whose output starts high, the held latch broke the operating point. Three runs of m4_l125_icg failed every stepping method, and m4_l95_gv's falling delays needed source stepping at about 40 s of CPU a run.
+- Over the 19 scenarios that ran from both starts, the settling window took 156.8 s of CPU and the ``.ic`` start 286.3 s.
+
 Every run checks that each line's D pin sits within 5% of VDD of its starting rail at the first switching, and within 10% of VDD of its final rail at the stop time. A run that fails either check, exits non-zero, prints an ngspice error line or lacks a measurement raises an error naming its deck. No figure is ever defaulted.
 
 Each run has its own folder under ``build/runs`` (under ``$SIGNOFF_DIR`` when signoff runs the bench), a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets one thread, and the KLU solver. The maximum time step is 2 ps. One net is also run at 0.5 ps and the difference is reported.
@@ -163,7 +170,7 @@ A quiet line is reduced as a whole, never segment by segment, because each segme
 - Its 26 nodes merge into k sections in series. Each section takes the ground capacitance of its nodes and the resistance of its segments, and sits at the middle of that resistance. Every coupling cap stays, joined to the section that holds its end.
 - The receiver stays at the far end, half a section's resistance past the last section, so the quiet net keeps its driver and receiver pins in SPEF.
 
-k is chosen on the development nets only. ``make proof`` also runs their reduced form at every count in ``reduce.SECTION_CHOICES`` (1, 2 and 4), and the report gives the worst errors at each. The smallest count whose worst errors on those nets meet every bound is used, which is k = 1, and the report gives the errors that chose it.
+k is chosen on the development nets only. ``make run`` also runs their reduced form at every count in ``reduce.SECTION_CHOICES`` (1, 2 and 4), and the report gives the worst errors at each. The smallest count whose worst errors on those nets meet every bound is used, which is k = 1, and the report gives the errors that chose it.
 
 With one section, the admittance seen from a victim node through a coupling cap Cc is Y(s) = Cc s - Cc^2 (R_hold + R_line / 2) s^2 + ..., where R_line is the quiet line's resistance. ``tests/test_reduce.py`` checks y1 and y2 against these hand values. A quiet line grounded with no holding resistance has y2 = 0.
 

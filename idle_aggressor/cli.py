@@ -116,7 +116,10 @@ def run(arguments):
         spacing_net = named_net(every_net, arguments.spacing_check, "--spacing-check")
         _, first_records = proof.spacing_study(spacing_net, chosen, table, arguments.workers)
         spacing = (spacing_net, reading_pairs(layers), first_records)
-    ci = (ci_sample(arguments.config), ci_budget(CI_BUDGET)) if arguments.ci_sample else None
+    start = None
+    if arguments.start_check:
+        study_nets = [named_net(every_net, name, "--start-check") for name in arguments.start_check]
+        start = report.start_section(proof.start_study(study_nets, chosen, table, arguments.workers))
 
     simulation = proof.simulate(jobs, chosen, table, arguments.workers, progress=True)
     records = simulation.records
@@ -138,6 +141,9 @@ def run(arguments):
     sta_read = read_spef_files(spef_dir, written, chosen.corner)
 
     drawn = error_histograms(net_sets, rows, full_rows, listed, limits)
+    # The CI sample and its time are read once the runs have ended, so that a
+    # pinned CI run timed meanwhile is the one named.
+    ci = (ci_sample(arguments.config), ci_budget(CI_BUDGET)) if arguments.ci_sample else None
 
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = report.coupled_net_report(
@@ -166,6 +172,7 @@ def run(arguments):
         title=arguments.title,
         spacing=spacing if spacing and spacing[0].name not in simulation.failed else None,
         ci=ci,
+        start=start,
     )
     kit.write_atomic(arguments.report, text)
     print(f"report written to {arguments.report}; SPEF of {len(written)} nets in {spef_dir}")
@@ -383,6 +390,8 @@ def parser():
     run_parser.add_argument("--title", default="Coupled nets", help="the report's title, before the corner")
     run_parser.add_argument("--spacing-check", help="net also run with its rule table read at the first row")
     run_parser.add_argument("--ci-sample", action="store_true", help="give the CI sample and its last time")
+    run_parser.add_argument("--start-check", action="append",
+                            help="net also run from held storage nodes against the settling window")
     run_parser.add_argument("--config", default=CONFIG)
     run_parser.add_argument("--pending", default=PENDING)
     run_parser.set_defaults(function=run)

@@ -682,7 +682,7 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
             "",
         ]
     if start:
-        parts += ["## Start of each run", "", start, ""]
+        parts += [start, ""]
     if ci:
         parts += ["## CI sample", "", ci_part(*ci), ""]
     if study_rows:
@@ -696,7 +696,6 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
             "",
         ]
     return "\n".join(parts)
-
 
 
 # START STUDY

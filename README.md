@@ -2,7 +2,7 @@
 
 idle-aggressor tells a reliability engineer whether a glitch on a long coupled ASAP7 net reaches a latch or flip-flop D pin, and how far the net's delay moves when its neighbours switch. It builds coupled RC models of a net, predicts peak glitch, glitch width, stage delay and push-out, writes the net as SPEF with a matching Verilog netlist, and proves every figure against ngspice runs of the kit's own transistor netlists.
 
-This release covers two and three parallel lines on one layer with side branches, at the tt corner, and these cells of the kit:
+This release covers two and three parallel lines on one layer of M2 to M7 with side branches, at the tt corner, and these cells of the kit:
 
 | Cell | Role | Pins |
 |---|---|---|
@@ -17,9 +17,9 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 
 | Command | What it does |
 |---|---|
-| `make run` | predicts and proves the development nets at tt, writes `build/reports/development_tt.md` and SPEF under `build/spef/` |
+| `make run` | predicts and proves the development nets at tt, and runs their quiet lines in more sections, writes `build/reports/development_tt.md` and SPEF under `build/spef/` |
 | `make test` | pytest, then `signoff run signoff/crosstalk.toml` whole |
-| `make proof` | the development and proof nets, one net also at a 0.5 ps step and the development nets' quiet lines in more sections, writes `reports/coupled_nets_tt.md` |
+| `make proof` | predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writes `reports/release1_tt.md` and SPEF under `build/spef/` |
 
 Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line. `make run` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario, and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. The report and standard error name it with its error and the path of its deck, it gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
 
@@ -43,7 +43,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 
 | Output | Holds |
 |---|---|
-| `build/reports/*.md`, `reports/coupled_nets_tt.md` | layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of both forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, worst figures, the step comparison, run cost |
+| `reports/release1_tt.md`, `build/reports/development_tt.md` | the command and date of the run, the worst reduced glitch and delay errors and the count of listed nets, layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of the reduced and full forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, error histogram counts, worst and median errors by figure, form, cell and layer, listed and missed nets, the step comparison, run cost of each form. `make proof` adds both readings of the M6 and M7 rule tables with one M6 net's peak glitch under each and the CI sample with its last measured time |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/reports/histograms/SET_FIGURE_FORM.png` | error histograms of each net set, figure and form, whose counts per bin the report gives |
 | `build/cells/CORNER.json` | the characterisation step's holding resistances and D-pin capacitances of the run |
@@ -83,6 +83,15 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 
 `signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay`, `branch` and `pair` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own rows in `signoff/own.limits.toml`: the push-out row, the branch bench's two rows and the pair bench's glitch row. That file holds nothing else, so that it can be locked as it stands. A later bench's own rows go in a file of their own named after the bench. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
 
-The benches run a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg, a DFFHQNx3_ASAP7_75t_R victim beside a clock gate with DLLx1_ASAP7_75t_R and SDFHx2_ASAP7_75t_R receivers. The branch bench runs m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. `make proof` runs and gates every net of both sets, and exits with an error when an unlisted net misses a bound. The measured minutes of each part of CI are in `doc/ci_budget.rst`.
+The benches run one proof net each, so that CI ends within 60 minutes on two cores, and each fault of a bench runs on the same net. `doc/ci_budget.rst` says why each net was chosen and gives the measured minutes of each part of CI.
+
+| Bench | Net | What it holds |
+|---|---|---|
+| glitch | m2_l50 | the shortest proof net, two DFFHQNx1_ASAP7_75t_R lines |
+| delay | m4_l110_avq | a switching victim beside a reduced quiet line |
+| branch | m4_l135_vbr | a victim branch near the receiver |
+| pair | m4_l85_pair | a held victim between a rising and a falling aggressor in overlapping windows |
+
+`make proof` runs and gates every net of the proof set, and exits with an error when an unlisted net misses a bound.
 
 The other Python packages of the project's plan (scipy, pandas, lmfit, networkx, liberty-parser) are not imported yet, so they are not installed.
