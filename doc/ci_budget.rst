@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a machine of two cores, and we size its sample so that the total stays under 50 minutes, which leaves 10 minutes for machine noise. Every change that adds to CI runs it again on a clean clone pinned to two cores and brings this table up to date.
 
-The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit c1afd21. It took 1902 s of wall time. The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is the time before pytest began. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
+The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit eb72b12, while ``make proof`` ran on the other six cores of the host. It took 1851 s of wall time. The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is what is left of the wall time. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
 
 .. list-table::
    :header-rows: 1
@@ -13,53 +13,66 @@ The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean cl
      - Minutes
      - What runs
    * - whole .ci/run
-     - 31.7
-     - commit c1afd21 on a clean clone pinned to two cores, ending in SIGNOFF PASS
+     - 30.9
+     - commit eb72b12 on a clean clone pinned to two cores, ending in SIGNOFF PASS
    * - venv and pending list
      - 0.6
      - ``make venv`` into an empty ``build/``, then ``cli pending --check``
    * - pytest
-     - 6.5
-     - 1081 tests, among them the short ngspice runs of the unit tests
+     - 9.9
+     - 1217 tests, among them the short ngspice runs of the unit tests
    * - bench glitch
-     - 2.0
-     - m4_l110_avq and m4_l145_icg
+     - 0.6
+     - m2_l50
    * - bench delay
-     - 5.5
-     - m4_l110_avq and m4_l145_icg
+     - 4.7
+     - m4_l110_avq
    * - bench branch
-     - 2.9
+     - 3.4
      - m4_l135_vbr
    * - bench pair
-     - 5.1
+     - 6.1
      - m4_l85_pair
    * - spec, whole
      - 10.1
      - the four benches, two at a time
    * - fault segment_length_glitch
-     - 2.2
+     - 0.7
      - glitch bench with the planted patch
    * - fault segment_length_pushout
-     - 5.5
+     - 4.6
      - delay bench with the planted patch
    * - fault quiet_grounded_delay
-     - 6.5
+     - 4.5
      - delay bench with the planted patch
    * - fault opposing_sum
-     - 8.4
+     - 5.0
      - pair bench with the planted patch
    * - fault spef_unread
-     - 0.9
+     - 0.7
      - glitch bench with the planted patch
    * - faults run by pytest
-     - 0.1 to 0.2 each
+     - 0.1 each
      - edge_line_shielded, first_crossing, quiet_grounded_moment, branch_sign, pwl_backwards, no_bisection, bench_failure_dropped
    * - faults, whole
-     - 14.5
+     - 10.2
      - the twelve faults, two at a time
 
 Signoff runs two benches or two faults at a time, each with its workers on the two cores, so the sum of the rows is longer than the wall time.
 
-An earlier pinned run of commit 8299772, before the coupled-net decks set Newton's absolute current tolerance to 10 pA, took 3780 s (63 minutes) and was over the limit. The tolerance shortened the reference runs most, as the method note describes under "Run timeline".
+Sample
+------
 
-A pinned run of commit 31035df, with the same code as c1afd21, was cut short after its spec step. It took 5.3 minutes for pytest and 7.8 minutes for the spec step on the same host, so a single run gives the order of each part, not its exact length.
+Each bench runs one proof net, and each fault of a bench runs on the same net, so a bench's net must be one on which its faults are caught.
+
+- The glitch bench runs m2_l50, the shortest proof net. With the segment-length patch applied to the code of commit 697a2f7, its glitch error was 6.65% of VDD, over the bound of 3.
+- The delay bench runs m4_l110_avq. The grounded-quiet-line fault needs a switching victim beside a reduced quiet line, and on the shorter m3_l65_avq the same patch reached only 0.873 of the delay bound (code of commit 697a2f7), so it would not be caught there.
+- The branch bench runs m4_l135_vbr, the shortest proof net with a branch on its victim.
+- The pair bench runs m4_l85_pair. The shorter m7_l65_pair also catches the opposing-sum fault (6.81% of VDD, code of commit 697a2f7), but in the first round of a run of the whole proof set on commit 826fa3f, which stopped in its second round, its runs took 459 s of CPU against 421 s for m4_l85_pair, so it would not shorten CI.
+
+Earlier runs
+------------
+
+A pinned run of commit c1afd21, with two nets in each of the glitch and delay benches, took 1902 s (31.7 minutes), with 6.5 minutes of pytest, 10.1 of the spec step and 14.5 of the faults.
+
+A pinned run of commit 8299772, before the coupled-net decks set Newton's absolute current tolerance to 10 pA, took 3780 s (63 minutes) and was over the limit. The tolerance shortened the reference runs most, as the method note describes under "Run timeline".

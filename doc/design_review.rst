@@ -23,19 +23,19 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - 200 um M4 with an opposite aggressor: superposed push-out 71 ps short of the reference. 300 um three-line net with two same-direction aggressors: 4.3% of VDD low
      - every figure comes from one run with all switching aggressors; superposition only chooses the alignment
-     - the glitch and delay benches, which run every scenario in one run of each form. The two-aggressor case is m4_l230_ava (proof) and m4_l220_ava (development), both aggressors switching in one run of each form; in ``reports/coupled_nets_tt.md`` the reduced form meets the reference within 0.0014% of VDD. Superposition chooses the glitch alignment of nets with windows, and the figure is one run at that alignment: the pair bench runs m4_l85_pair in CI, and ``make proof`` also runs m4_l120_pair and m4_l400, each within 0.0017% of VDD of the reference's worst. The delay alignment is searched with whole runs of the reduced form, with no superposition
+     - the glitch and delay benches, which run every scenario in one run of each form. The two-aggressor case is m4_l230_ava and m2_l70_ava (proof) and m4_l220_ava (development), both aggressors switching in one run of each form; in ``reports/release1_tt.md`` the reduced form of both proof nets meets the reference within 0.0014% of VDD. Superposition chooses the glitch alignment of nets with windows, and the figure is one run at that alignment: the pair bench runs m4_l85_pair in CI, and ``make proof`` also runs m7_l65_pair and m4_l400, each within 0.0010% of VDD of the reference's worst. The delay alignment is searched with whole runs of the reduced form, with no superposition
    * - 2
      - A quiet aggressor reduced segment by segment behaves as grounded
      - high
      - three-line M4 net: 3.35% of VDD low at 100 um, and the grounded fault then moves the prediction by under 0.4% of VDD
      - the whole quiet line is reduced through its holding resistance, coupling caps kept; a line coupled to a switching aggressor is never reduced
-     - ``idle_aggressor/reduce.py``. The nets with a quiet neighbour and a switching victim are m4_l110_avq, which both benches run in CI, and m4_l190_avq, which ``make proof`` runs, with their reduced-form errors in ``reports/coupled_nets_tt.md``. m4_l205_sdf (proof) and m4_l185_sdf (development) reduce a quiet line beside a DFFHQNx3 victim and a clock-gate aggressor. The A-Q-V nets m4_l170_aqv and m4_l120_aqv keep their quiet line whole (``tests/test_reduce.py``). The hand values of y1 and y2 are in ``tests/test_reduce.py``, and the faults ``quiet_grounded_delay`` and ``quiet_grounded_moment`` plant the grounded line
+     - ``idle_aggressor/reduce.py``. The nets with a quiet neighbour and a switching victim are m4_l110_avq, which the delay bench runs in CI, and m4_l190_avq, m3_l65_avq and m5_l260_qvq (two quiet lines), which ``make proof`` runs, with their reduced-form errors in ``reports/release1_tt.md`` (worst delay 0.3947 of the bound, on m5_l260_qvq). m4_l205_sdf and m6_l55_sdf (proof) and m4_l185_sdf (development) reduce a quiet line beside a DFFHQNx3 victim and a clock-gate aggressor. The A-Q-V nets m4_l170_aqv and m4_l120_aqv keep their quiet line whole (``tests/test_reduce.py``). The hand values of y1 and y2 are in ``tests/test_reduce.py``, and the faults ``quiet_grounded_delay`` and ``quiet_grounded_moment`` plant the grounded line
    * - 3
      - A negative pi element that keeps the branch whole hides the sign fault
      - high
      - 20 um branch: any single sign flip gives a negative element, the branch is kept whole, and every check compares exact with exact
      - a negative element is an error; moments checked against hand values; stub admittance against an AC run near 1/(2 pi R C_far)
-     - ``idle_aggressor/moments.py``, where a negative element raises ``MomentError``. ``tests/test_moments.py`` checks the moments against hand values on a single RC and a two-segment ladder, and against the conductance matrix on a branched tree. The fault ``branch_sign`` flips the sign of the cross term in the recursion, and that test fails by assertion. On our 30 um development branch the fault also turns y3 negative, and building the stub then raises. ``tests/test_branches.py`` runs the AC comparison of stub and whole branch on every branch of both sets, and shows that a doubled R or swapped C_near and C_far misses its 2% bound. ``reports/coupled_nets_tt.md`` gives every branch's AC error
+     - ``idle_aggressor/moments.py``, where a negative element raises ``MomentError``. ``tests/test_moments.py`` checks the moments against hand values on a single RC and a two-segment ladder, and against the conductance matrix on a branched tree. The fault ``branch_sign`` flips the sign of the cross term in the recursion, and that test fails by assertion. On our 30 um development branch the fault also turns y3 negative, and building the stub then raises. ``tests/test_branches.py`` runs the AC comparison of stub and whole branch on every branch of both sets, and shows that a doubled R or swapped C_near and C_far misses its 2% bound. ``reports/release1_tt.md`` gives the AC error of every proof branch
    * - 4
      - The Release 3 proof has no power at 2% of VDD
      - high
@@ -47,7 +47,7 @@ Three reviewers each hunted one kind of failure across the plan, with ngspice ru
      - high
      - decks started with uic took 68 to 230 s; a 300 um glitch was still above half its peak 550 ps after the edge
      - operating-point start, 2 ps step checked against 0.5 ps, stop time from the net's RC, a run-cost table, CI on a fixed sample
-     - ``reports/coupled_nets_tt.md`` (time step and run-cost sections). Every run fails when a line has not settled at the stop time or a glitch is still above half its peak
+     - ``reports/release1_tt.md`` (time step and run-cost sections, the CI sample with its time) and ``doc/ci_budget.rst``. Every run fails when a line has not settled at the stop time or a glitch is still above half its peak
    * - 6
      - Deviations taken as Gaussian sigma give non-physical geometry
      - medium
@@ -87,7 +87,7 @@ An extraction of straight wires with the platform's own extractor showed that th
      - high
      - 100 um M4 wires with ground plates on M3 and M5: OpenRCX gives 0.1576 (alone), 0.1172 (edge) and 0.0768 (inner) fF/um of ground and 18.04 ohm/um, against our 0.0827, 0.0605, 0.0384 and 20.31
      - resistance from ``RESOVER``, ground once per side with the last row for an open side, one rule table per net context
-     - ``tests/test_openrcx.py`` on every layer M2 to M7 with plates on the adjacent layers and with none, and on M4 in three more contexts, within 0.1%; with the first reading's values in place of ours, all 72 lines of its adjacent and open contexts miss. ``reports/coupled_nets_tt.md`` gives the new figures, and each net set holds a net with nothing below or above
+     - ``tests/test_openrcx.py`` on every layer M2 to M7 with plates on the adjacent layers and with none, and on M4 in three more contexts, within 0.1%; with the first reading's values in place of ours, all 72 lines of its adjacent and open contexts miss. ``reports/release1_tt.md`` gives the figures, and each net set holds a net with nothing below or above. Where the LEF spacing of M6 and M7 falls between rows, ``reports/release1_tt.md`` also gives the first row's values, under which m6_l225's reference glitch rises by up to 3.1% of VDD
 
 Second review
 -------------
@@ -112,12 +112,12 @@ The second review read the plan and the specification and simulated nothing. Eve
      - Glitch and delay are never measured at the D pins of side branches
      - Every figure is measured at the victim's receiver pin and at each branch receiver pin on the victim, in the prediction and in the reference, each as a row of its own
      - fixed for glitch and delay. The capture margin at each pin waits under ``release2:capture_threshold``
-     - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of both sets in ``reports/coupled_nets_tt.md``
+     - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of the proof set, one on each of M3, M4 and M5, in ``reports/release1_tt.md``
    * - 3
      - Prediction and reference can both miss the worst delay alignment
-     - The reduced form samples each window and refines around its worst. The reference runs its own search with the reduced form's choice among its runs. Its first version ran a grid across each window at 2.5 ps and failed wherever the delay moved by a quarter of the delay bound or more between neighbouring grid shifts; findings 15 and 16 below replaced that rule by a fixed-count search with bisection. In the ``make proof`` of ``reports/coupled_nets_tt.md``, run under the first version, the largest such move is 0.214 of the bound (m4_l75_mix), and every aligned delay scenario meets the reference's worst within 0.0025 of the bound
+     - The reduced form samples each window and refines around its worst. The reference runs its own search with the reduced form's choice among its runs. Its first version ran a grid across each window at 2.5 ps and failed wherever the delay moved by a quarter of the delay bound or more between neighbouring grid shifts; findings 15 and 16 below replaced that rule by a fixed-count search with bisection. In the ``make proof`` of commit 0ab781c, run under the first version, the largest such move is 0.214 of the bound (m4_l75_mix), and every aligned delay scenario meets the reference's worst within 0.0025 of the bound
      - fixed
-     - the development nets m4_l115_dw and m4_l75_mix and the proof nets m4_l165_dw and m4_l400 in ``reports/coupled_nets_tt.md``, and ``tests/test_alignment_runs.py`` with the runs replaced by known delay curves
+     - the development nets m4_l115_dw and m4_l75_mix in the report of ``make run``, the proof nets m4_l165_dw, m3_l290_dw and m4_l400 in ``reports/release1_tt.md``, where every aligned delay scenario meets the reference's worst within 0.0025 of the bound, and ``tests/test_alignment_runs.py`` with the runs replaced by known delay curves
    * - 4
      - Push-out has no bound, so both stage delays can pass while the push-out is far off
      - A push-out error figure and our own row ``pushout_error`` on the delay bench. Full and reference forms agree far inside it now, because both keep every driver at transistor level. The row matters once the reduced form is the prediction
@@ -127,7 +127,7 @@ The second review read the plan and the specification and simulated nothing. Eve
      - The worst delay alignment, read as the largest delay, hides the speed-up from same-direction aggressors
      - Same-direction scenarios are measured in the early sense and reported as a speed-up. The alignment takes the smallest delay in the early sense and the largest in the late sense, and a scenario with aggressors in both directions reports both, each at its own alignment
      - fixed
-     - m4_l75_mix, whose opposed aggressor makes every delay scenario mixed, in ``reports/coupled_nets_tt.md``, where the two senses of one scenario take opposite ends of the window. ``tests/test_alignment_runs.py`` and ``tests/test_align.py`` check the sense rule
+     - m4_l75_mix, whose opposed aggressor makes every delay scenario mixed, in the report of ``make run``, where the two senses of one scenario take opposite ends of the window. ``tests/test_alignment_runs.py`` and ``tests/test_align.py`` check the sense rule
 
 Found at the second review, later
 ---------------------------------
@@ -147,7 +147,7 @@ Found at the second review, later
      - medium
      - three lines on M4, 235 um, windows of -30 to 10 and -10 to 30 ps: the reference's 2.5 ps grid needed 289 transistor runs against its limit of 25, and the run stopped with "narrow a window"
      - the reference searches with a run count fixed beforehand (120 a scenario, 60 for the reduced form): the window box's corners and middle, the reduced form's choice, a grid along each window through its worst so far, and a small grid around the final worst. A plan or a search past its count is an error that names the count
-     - the development net m4_l155_ww (windows of -30 to 10 and -10 to 30 ps, the second opposed, both crossings), run by ``make run`` and ``make proof`` with its runs and CPU time in the report's alignment table. In the ``make run`` of 31035df on eight workers each of its four aligned delay scenarios took 71 reference runs, of the 91 its plan allows before bisection, and 17 or 18 runs of the reduced form, with 1042 to 3554 s of reference CPU a scenario. Every worst lay on a corner of the window box, no cliff was met, and the reduced form met the reference's worst within 0.0011 of the delay bound. ``tests/test_alignment_runs.py`` runs the search on the same net with a known delay surface, and refuses windows of 120 ps naming the count; ``tests/test_cli.py`` does so through a bench
+     - the development net m4_l155_ww (windows of -30 to 10 and -10 to 30 ps, the second opposed, both crossings), run by ``make run`` with its runs and CPU time in the report's alignment table. In the ``make run`` of 31035df on eight workers each of its four aligned delay scenarios took 71 reference runs, of the 91 its plan allows before bisection, and 17 or 18 runs of the reduced form, with 1042 to 3554 s of reference CPU a scenario. Every worst lay on a corner of the window box, no cliff was met, and the reduced form met the reference's worst within 0.0011 of the delay bound. ``tests/test_alignment_runs.py`` runs the search on the same net with a known delay surface, and refuses windows of 120 ps naming the count; ``tests/test_cli.py`` does so through a bench
    * - 16
      - The reference's step check failed wherever an opposing aggressor's worst alignment lay in a window
      - high

@@ -37,7 +37,7 @@ Every per-um value is read from ``rcx_patterns.rules`` as the platform's extract
 - Column 3 is ground capacitance, taken once for each side of a line. A side with a neighbour takes it at the neighbour's spacing. An open side takes the table's last row (0.288 um on M4).
 - Column 4 enters no capacitance.
 
-Lines sit at the layer's LEF pitch, so a neighbour is always at the LEF spacing. On M2 to M5 the table has a row there. On M6 and M7 the LEF spacing of 0.032 um falls between the rows at 0.024 and 0.048 um, and the extractor interpolates linearly between them, so we do too.
+Lines sit at the layer's LEF pitch, so a neighbour is always at the LEF spacing. On M2 to M5 the table has a row there. On M6 and M7 the LEF spacing of 0.032 um falls between the rows at 0.024 and 0.048 um, and the extractor interpolates linearly between them, so we do too. ``make proof`` also runs the glitch scenarios of m6_l225 in its reference form with the values of the first row, at 0.024 um, and the report sets both readings of the M6 and M7 tables and the two peak glitches side by side.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ Each run also counts the glitch and delay errors of each net set and form, over 
 
 The push-out row exists because both stage delays can meet their bound while their difference, the figure a user asks for, is far off. ``make proof`` gates every net by one bound a figure, so the rows of two benches on the same figure must agree, and a configuration where they differ is refused.
 
-The benches that ``signoff`` runs in CI take a fixed sample of the proof set, so that CI ends within 60 minutes on two cores. The glitch and delay benches run m4_l110_avq, the shortest proof net with a quiet neighbour, and m4_l145_icg. The branch bench runs both kinds of scenario on m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs the glitches of m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. ``make proof`` runs every net of both sets against the same bounds.
+The benches that ``signoff`` runs in CI take one proof net each, so that CI ends within 60 minutes on two cores. The glitch bench runs m2_l50, the shortest proof net. The delay bench runs m4_l110_avq, a switching victim beside a reduced quiet line. The branch bench runs both kinds of scenario on m4_l135_vbr, whose victim has a branch near its receiver. The pair bench runs the glitches of m4_l85_pair, a held victim between a rising and a falling aggressor in overlapping windows. ``make proof`` runs every net of the proof set against the same bounds.
 
 Listed misses
 -------------

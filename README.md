@@ -43,7 +43,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 
 | Output | Holds |
 |---|---|
-| `reports/release1_tt.md`, `build/reports/development_tt.md` | the command and date of the run, the worst reduced glitch and delay errors and the count of listed nets, layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of the reduced and full forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, error histogram counts, worst and median errors by figure, form, cell and layer, listed and missed nets, the step comparison, run cost of each form. `make proof` adds both readings of the M6 and M7 rule tables with one M6 net's peak glitch under each and the CI sample with its last measured time |
+| `reports/release1_tt.md`, `build/reports/development_tt.md` | the command and date of the run, the worst reduced glitch and delay errors and the count of listed nets, layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of the reduced and full forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, error histogram counts, worst and median errors by figure, form, cell and layer, listed and missed nets, the step comparison, run cost of each form. `make proof` adds both readings of the M6 and M7 rule tables with one M6 net's peak glitch under each, and the CI sample with its last measured time. `make run` adds the comparison of an `.ic` start with the settling window on one net of each driver |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/reports/histograms/SET_FIGURE_FORM.png` | error histograms of each net set, figure and form, whose counts per bin the report gives |
 | `build/cells/CORNER.json` | the characterisation step's holding resistances and D-pin capacitances of the run |
