@@ -60,6 +60,8 @@ The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean cl
 
 Signoff runs two benches or two faults at a time, each with its workers on the two cores, so the sum of the rows is longer than the wall time.
 
+A second pinned run, on a clean clone of commit 20f7d1d with the same code, took 2528 s (42.1 minutes): 13.7 minutes of pytest, 13.4 of the spec step and 14.2 of the faults. Both runs shared the host with ``make proof`` on the other six cores, and the code was the same, so the difference between them comes from the host.
+
 Sample
 ------
 
