@@ -387,34 +387,32 @@ def proof_nets(rows, net_sets):
             if any(row["net"] == net.name for row in rows)]
 
 
+def group_worst_table(label, groups, rows, bounds):
+    # groups maps each cell or layer to the proof nets that use it.
+    body = []
+    for group, names in sorted(groups.items()):
+        own = [row for row in rows if row["net"] in names]
+        body.append([group, ", ".join(sorted(names))]
+                    + [value for figure in bounds for value in worst_and_median(own, figure)])
+    if not body:
+        return None
+    return table([label, "Proof nets"] + figure_columns(bounds), body)
+
+
 def cell_worst_table(rows, net_sets, bounds):
     used = {}
     for net in proof_nets(rows, net_sets):
         for cell in ([line.driver for line in net.lines] + [line.receiver for line in net.lines]
                      + [branch.receiver for branch in net.branches]):
             used.setdefault(cell, set()).add(net.name)
-    body = []
-    for cell, names in sorted(used.items()):
-        own = [row for row in rows if row["net"] in names]
-        body.append([cell, ", ".join(sorted(names))]
-                    + [value for figure in bounds for value in worst_and_median(own, figure)])
-    if not body:
-        return None
-    return table(["Cell", "Proof nets"] + figure_columns(bounds), body)
+    return group_worst_table("Cell", used, rows, bounds)
 
 
 def layer_worst_table(rows, net_sets, bounds):
     used = {}
     for net in proof_nets(rows, net_sets):
         used.setdefault(net.layer, set()).add(net.name)
-    body = []
-    for layer, names in sorted(used.items()):
-        own = [row for row in rows if row["net"] in names]
-        body.append([layer, ", ".join(sorted(names))]
-                    + [value for figure in bounds for value in worst_and_median(own, figure)])
-    if not body:
-        return None
-    return table(["Layer", "Proof nets"] + figure_columns(bounds), body)
+    return group_worst_table("Layer", used, rows, bounds)
 
 
 def cell_worst_part(rows, net_sets, bounds):
