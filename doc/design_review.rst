@@ -112,7 +112,7 @@ The second review read the plan and the specification and simulated nothing. Eve
      - Glitch and delay are never measured at the D pins of side branches
      - Every figure is measured at the victim's receiver pin and at each branch receiver pin on the victim, in the prediction and in the reference, each as a row of its own
      - fixed for glitch and delay. The capture margin at each pin waits under ``release2:capture_threshold``
-     - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of the proof set, one on each of M3, M4 and M5, in ``reports/release1_tt.md``
+     - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of the proof set on M3, M4 and M5 in ``reports/release1_tt.md``
    * - 3
      - Prediction and reference can both miss the worst delay alignment
      - The reduced form samples each window and refines around its worst. The reference runs its own search with the reduced form's choice among its runs. Its first version ran a grid across each window at 2.5 ps and failed wherever the delay moved by a quarter of the delay bound or more between neighbouring grid shifts; findings 15 and 16 below replaced that rule by a fixed-count search with bisection. In the ``make proof`` of commit 0ab781c, run under the first version, the largest such move is 0.214 of the bound (m4_l75_mix), and every aligned delay scenario meets the reference's worst within 0.0025 of the bound

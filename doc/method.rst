@@ -140,7 +140,7 @@ The operating point needs gmin stepping in every deck, and gmin stepping lands t
 We measured a faster start and did not adopt it. Each driver's storage nodes (the transistor gates whose settled level differs between the two stored states in two runs of the driver alone) were held by ``.ic`` in the operating point, without ``uic``, so that the first pulse could go and the measured edge come 95 ps into a run at a 20 ps slew. ``make run`` repeats the comparison on one net of each driver, m4_l100, m4_l125_icg and m4_l95_gv, every scenario of the reduced form from both starts. In its first run, on commit 4891d49 with two workers while another batch loaded the machine:
 
 - The figures moved by up to 0.61 mV of peak glitch and 1.66 ps of delay, against the adoption bounds of 0.05 mV and 0.05 ps. Inner stack nodes of the flip-flops keep charge from the first pulse, and the same shift appears on DFFHQNx1 alone into 20 fF (0.40 ps). Holding every node of the driver at its settled voltage removed it, but those voltages are not at a rail.
-- The operating point did not get faster. gmin stepping still ran in every deck, and on m4_l100 delay_rise_quiet the operating point took 8.9 s against 4.5 s.
+- The operating point did not get faster. gmin stepping still ran in every deck, and on m4_l100 delay_rise_quiet the operating point took 8.9 s of CPU with the held nodes against 4.5 s without.
 - With a clock gate whose output starts high, the held latch broke the operating point. Three runs of m4_l125_icg failed every stepping method, and m4_l95_gv's falling delays needed source stepping at about 40 s of CPU a run.
 - Over the 19 scenarios that ran from both starts, the settling window took 156.8 s of CPU and the ``.ic`` start 286.3 s.
 

@@ -17,7 +17,7 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 
 | Command | What it does |
 |---|---|
-| `make run` | predicts and proves the development nets at tt, and runs their quiet lines in more sections, writes `build/reports/development_tt.md` and SPEF under `build/spef/` |
+| `make run` | predicts and proves the development nets at tt, runs their quiet lines in more sections and one net of each driver from an `.ic` start, writes `build/reports/development_tt.md` and SPEF under `build/spef/` |
 | `make test` | pytest, then `signoff run signoff/crosstalk.toml` whole |
 | `make proof` | predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writes `reports/release1_tt.md` and SPEF under `build/spef/` |
 
