@@ -346,3 +346,51 @@ def test_spacing_study_refuses_a_net_it_cannot_run_before_any_run(name, words, m
     net = next(net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name == name)
     with pytest.raises(proof.measure.MeasureError, match=words):
         proof.spacing_study(net, spice.setting("tt"), made_up_table)
+
+
+# STUDIES IN THE REPORT
+
+def made_up_study(net_list, chosen, table, workers=None):
+    row = {"net": net_list[0].name, "scenario": "glitch_low_rise", "pin": proof.RECEIVER_PIN, "figure": "peak_v",
+           spice.SETTLE: 0.1, spice.IC: 0.1002, "difference": 0.0002,
+           f"{spice.SETTLE}_cpu_s": 5.0, f"{spice.IC}_cpu_s": 7.0}
+    verdict = proof.start_verdict([row])
+    return proof.StartStudy([row], [], verdict, {})
+
+
+def test_run_gives_the_start_study_and_the_ci_sample(tmp_path, without_ngspice, monkeypatch):
+    monkeypatch.setattr(proof, "start_study", made_up_study)
+    status = cli.main([
+        "run", "--nets", str(SPEF_SET / "nets.toml"), "--report", str(tmp_path / "report.md"),
+        "--spef-dir", str(tmp_path / "spef"), "--pending", str(SPEF_SET / "pending"),
+        "--start-check", "m4_l100", "--ci-sample",
+    ])
+    assert status == 0
+    text = (tmp_path / "report.md").read_text()
+    assert "## Start from held storage nodes" in text
+    assert "| m4_l100 | glitch_low_rise | receiver | peak | mV | 100.0000 | 100.2000 | +0.2000 | 5.0 | 7.0 |" in text
+    assert "| glitch | m2_l50 |" in text
+    assert f"took {cli.ci_budget(cli.CI_BUDGET)['minutes']:g} minutes" in text
+
+
+def test_run_with_a_start_check_of_no_net_fails(tmp_path, without_ngspice, capsys):
+    status = cli.main([
+        "run", "--nets", str(SPEF_SET / "nets.toml"), "--report", str(tmp_path / "report.md"),
+        "--spef-dir", str(tmp_path / "spef"), "--pending", str(SPEF_SET / "pending"), "--start-check", "nosuch",
+    ])
+    assert status == 1
+    assert "--start-check names nosuch, which is in none of the net sets" in capsys.readouterr().err
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_run_sets_the_first_row_peaks_beside_the_net_own(tmp_path, without_ngspice, monkeypatch):
+    first = [{"scenario": "glitch_low_rise", "peak_v": 0.11}, {"scenario": "glitch_high_fall", "peak_v": 0.095}]
+    monkeypatch.setattr(proof, "spacing_study", lambda net, chosen, table, workers=None: (None, first))
+    status = cli.main([
+        "run", "--nets", str(SPEF_SET / "nets.toml"), "--report", str(tmp_path / "report.md"),
+        "--spef-dir", str(tmp_path / "spef"), "--pending", str(SPEF_SET / "pending"), "--spacing-check", "m4_l100",
+    ])
+    assert status == 0
+    text = (tmp_path / "report.md").read_text()
+    assert "| m4_l100 | glitch_low_rise | 100.00 | 110.00 | +10.00 | +1.429 |" in text
+    assert "| m4_l100 | glitch_high_fall | 100.00 | 95.00 | -5.00 | -0.714 |" in text
