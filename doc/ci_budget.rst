@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a machine of two cores, and we size its sample so that the total stays under 50 minutes, which leaves 10 minutes for machine noise. Every change that adds to CI runs it again on a clean clone pinned to two cores and brings this table up to date.
 
-The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit eb72b12, while ``make proof`` ran on the other six cores of the host. It took 1851 s of wall time. The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is what is left of the wall time. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
+The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit f782682, with nothing else running on the host. It took 1716 s of wall time. The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is what is left of the wall time. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
 
 .. list-table::
    :header-rows: 1
@@ -13,40 +13,40 @@ The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean cl
      - Minutes
      - What runs
    * - whole .ci/run
-     - 30.9
-     - commit eb72b12 on a clean clone pinned to two cores, ending in SIGNOFF PASS
+     - 28.6
+     - commit f782682 on a clean clone pinned to two cores, ending in SIGNOFF PASS
    * - venv and pending list
      - 0.6
      - ``make venv`` into an empty ``build/``, then ``cli pending --check``
    * - pytest
-     - 9.9
-     - 1217 tests, among them the short ngspice runs of the unit tests
+     - 9.6
+     - 1220 tests, among them the short ngspice runs of the unit tests
    * - bench glitch
-     - 0.6
+     - 0.5
      - m2_l50
    * - bench delay
-     - 4.7
+     - 4.0
      - m4_l110_avq
    * - bench branch
-     - 3.4
+     - 2.9
      - m4_l135_vbr
    * - bench pair
-     - 6.1
+     - 5.0
      - m4_l85_pair
    * - spec, whole
-     - 10.1
+     - 8.4
      - the four benches, two at a time
    * - fault segment_length_glitch
-     - 0.7
+     - 0.6
      - glitch bench with the planted patch
    * - fault segment_length_pushout
-     - 4.6
+     - 4.2
      - delay bench with the planted patch
    * - fault quiet_grounded_delay
-     - 4.5
+     - 3.9
      - delay bench with the planted patch
    * - fault opposing_sum
-     - 5.0
+     - 5.2
      - pair bench with the planted patch
    * - fault spef_unread
      - 0.7
@@ -55,12 +55,12 @@ The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean cl
      - 0.1 each
      - edge_line_shielded, first_crossing, quiet_grounded_moment, branch_sign, pwl_backwards, no_bisection, bench_failure_dropped
    * - faults, whole
-     - 10.2
+     - 9.9
      - the twelve faults, two at a time
 
 Signoff runs two benches or two faults at a time, each with its workers on the two cores, so the sum of the rows is longer than the wall time.
 
-A second pinned run, on a clean clone of commit 20f7d1d with the same code, took 2528 s (42.1 minutes): 13.7 minutes of pytest, 13.4 of the spec step and 14.2 of the faults. Both runs shared the host with ``make proof`` on the other six cores, and the code was the same, so the difference between them comes from the host.
+Two earlier pinned runs, whose code differed from this one only by a shared writer of two report tables and three tests of the run command, shared the host with ``make proof`` on the other six cores. On commit eb72b12 the run took 1851 s (30.9 minutes), and on commit 20f7d1d 2528 s (42.1 minutes), with 13.7 minutes of pytest, 13.4 of the spec step and 14.2 of the faults. Those two ran the same code, so the spread between them comes from the host.
 
 Sample
 ------
