@@ -114,7 +114,7 @@ def run(arguments):
     spacing = None
     if arguments.spacing_check:
         spacing_net = named_net(every_net, arguments.spacing_check, "--spacing-check")
-        _, first_records = proof.spacing_study(spacing_net, chosen, table, arguments.workers)
+        first_records = proof.spacing_study(spacing_net, chosen, table, arguments.workers)
         spacing = (spacing_net, reading_pairs(layers), first_records)
     start = None
     if arguments.start_check:
@@ -209,12 +209,17 @@ def reading_pairs(layers):
 
 def ci_sample(config):
     # The nets that each bench of the signoff configuration names.
-    with open(config, "rb") as stream:
-        benches = tomllib.load(stream).get("bench", [])
+    try:
+        with open(config, "rb") as stream:
+            benches = tomllib.load(stream).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RunFailure(f"{config}: cannot read the benches: {error}") from None
     if not benches:
         raise RunFailure(f"{config} names no bench")
     sample = []
     for bench in benches:
+        if not isinstance(bench.get("name"), str) or not isinstance(bench.get("command"), str) or not bench["command"].split():
+            raise RunFailure(f"{config}: a bench has no name or no command")
         script = Path(bench["command"].split()[-1])
         if not script.is_file():
             raise RunFailure(f"{config}: bench {bench['name']} runs {script}, which is missing")

@@ -432,7 +432,7 @@ def spacing_study(net, chosen, table, workers=None):
     results = spice.run_parallel(prepared, workers, names, "spacing study, ")
     records = [dict(figures(job, circuit, result, chosen, table), reading=wires.FIRST_ROW)
                for (job, circuit), result in zip(built, results)]
-    return layer, records
+    return records
 
 
 # PI STUB AGAINST THE WHOLE BRANCH

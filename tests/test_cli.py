@@ -385,7 +385,7 @@ def test_run_with_a_start_check_of_no_net_fails(tmp_path, without_ngspice, capsy
 
 def test_run_sets_the_first_row_peaks_beside_the_net_own(tmp_path, without_ngspice, monkeypatch):
     first = [{"scenario": "glitch_low_rise", "peak_v": 0.11}, {"scenario": "glitch_high_fall", "peak_v": 0.095}]
-    monkeypatch.setattr(proof, "spacing_study", lambda net, chosen, table, workers=None: (None, first))
+    monkeypatch.setattr(proof, "spacing_study", lambda net, chosen, table, workers=None: first)
     status = cli.main([
         "run", "--nets", str(SPEF_SET / "nets.toml"), "--report", str(tmp_path / "report.md"),
         "--spef-dir", str(tmp_path / "spef"), "--pending", str(SPEF_SET / "pending"), "--spacing-check", "m4_l100",
@@ -394,3 +394,20 @@ def test_run_sets_the_first_row_peaks_beside_the_net_own(tmp_path, without_ngspi
     text = (tmp_path / "report.md").read_text()
     assert "| m4_l100 | glitch_low_rise | 100.00 | 110.00 | +10.00 | +1.429 |" in text
     assert "| m4_l100 | glitch_high_fall | 100.00 | 95.00 | -5.00 | -0.714 |" in text
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[[bench]\nname = 1\n", "cannot read the benches"),
+    ('[[bench]]\nname = "glitch"\n', "no name or no command"),
+    ('[[bench]]\nname = "glitch"\ncommand = ""\n', "no name or no command"),
+])
+def test_ci_sample_of_a_garbled_configuration_fails(tmp_path, text, words):
+    config = tmp_path / "config.toml"
+    config.write_text(text)
+    with pytest.raises(cli.RunFailure, match=words):
+        cli.ci_sample(str(config))
+
+
+def test_ci_sample_of_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(cli.RunFailure, match="cannot read the benches"):
+        cli.ci_sample(str(tmp_path / "none.toml"))

@@ -432,8 +432,8 @@ def cost_record(form, cpu_s, **extra):
 def test_cost_totals_count_every_alignment_run_and_the_full_run_that_serves_the_reduced_form():
     # Reduced: a copy of a 10 s full run and a search of 7 runs, 70 s in all.
     # Reference: 30 s and a search of 20 runs, 400 s. The step check and the
-    # section study are left out. By hand: reduced 2 + 7 = 9 runs, 80 s;
-    # reference 21 runs, 430 s; 430 / 80 = 5.375.
+    # section study are left out, so the reduced form counts 1 + 7 = 8 runs and
+    # 80 s, the reference 21 runs and 430 s, and 430 / 80 = 5.375.
     records = [
         cost_record("full", 10.0), cost_record("reduced", 10.0, same_as="full"),
         cost_record("reduced", 12.0, chosen_by="search", alignment_runs=7, alignment_cpu_s=70.0),

@@ -405,3 +405,15 @@ def test_first_row_reading_equals_the_interpolated_one_where_a_row_sits_at_the_s
 def test_an_unknown_reading_fails():
     with pytest.raises(wires.WireError, match="reading .last row."):
         wires.read_layer("M6", reading="last row")
+
+
+@pytest.mark.parametrize("coupling, ground", [(0.0, 2.8e-5), (1.1e-4, 0.0)])
+def test_first_row_without_coupling_or_ground_fails(coupling, ground):
+    rows = [(0.024, coupling, ground, 0.006, "rules:10"), (0.048, 5.1e-5, 5.0e-5, 0.006, "rules:11")]
+    with pytest.raises(wires.WireError, match="rules:10: the first M6 row has no coupling or no ground"):
+        wires.first_row(rows, "M6")
+
+
+def test_first_row_with_the_least_coupling_and_ground_is_read():
+    rows = [(0.024, 1e-12, 1e-12, 0.006, "rules:10"), (0.048, 5.1e-5, 5.0e-5, 0.006, "rules:11")]
+    assert wires.first_row(rows, "M6") == (1e-12, 1e-12, "rules:10, first row at 0.024 um")
