@@ -11,7 +11,7 @@ from . import align, cells, histograms, kit, measure, moments, nets, proof, redu
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
-DEFAULT_SETS = ("tests/cases/nets_development.toml", "tests/cases/nets_proof.toml")
+DEFAULT_SETS = ("tests/cases/nets_development.toml", "tests/cases/nets_window_box.toml", "tests/cases/nets_proof.toml")
 FIGURES = {"glitch": ("glitch_error_pct_vdd",), "delay": ("delay_error_ratio", "pushout_error_ratio")}
 # The branch bench runs both kinds of scenario on the nets with branches, and
 # the pair bench the glitches of nets with an opposed aggressor.
@@ -21,6 +21,7 @@ BENCH_NETS = {
     "branch": ("carry no branch", lambda net: bool(net.branches)),
     "pair": ("have no opposed aggressor", lambda net: any(line.opposed for line in net.lines)),
 }
+FORMS = (proof.PREDICTION, proof.FULL, proof.REFERENCE)
 STEP_CHECK_PS = 0.5
 CI_BUDGET = "doc/ci_budget.rst"
 CI_WHOLE = "whole .ci/run"
@@ -354,6 +355,25 @@ def bench_spef_dir(kind):
     return kit.build_dir() / "benches" / kind / "spef"
 
 
+# NEWTON TOLERANCE
+
+def tolerance(arguments):
+    chosen = spice.setting(arguments.corner)
+    every_net = [net for path in arguments.nets for net in nets.read_net_set(path)]
+    study_nets = [named_net(every_net, name, "--net") for name in dict.fromkeys(arguments.net)]
+    table = characterise(study_nets, chosen, arguments.workers)
+    study = proof.tolerance_study(study_nets, arguments.form or FORMS, chosen, table, arguments.workers)
+    command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
+    kit.write_atomic(arguments.report, report.tolerance_report(command, datetime.now(timezone.utc), chosen, study))
+    print(f"report written to {arguments.report}")
+    for failure in study.failures:
+        print(f"failed: {failure_text(failure)}", file=sys.stderr)
+    if not study.verdict.agrees:
+        print(f"error: {report.agreement_text(study.verdict)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 # WIRES AND PENDING
 
 def wire_table(arguments):
@@ -410,6 +430,17 @@ def parser():
     bench_parser.add_argument("--config", default=CONFIG)
     bench_parser.add_argument("--pending", default=PENDING)
     bench_parser.set_defaults(function=bench)
+
+    tolerance_parser = commands.add_parser(
+        "tolerance", help="run nets at ngspice's default Newton current tolerance and at the decks' own, and compare")
+    tolerance_parser.add_argument("--nets", action="append", required=True)
+    tolerance_parser.add_argument("--net", action="append", required=True, help="a net of the sets to run")
+    tolerance_parser.add_argument("--form", action="append", choices=FORMS, help="a form to run; every form by default")
+    tolerance_parser.add_argument("--corner", default="tt")
+    tolerance_parser.add_argument("--workers", type=int, default=None)
+    tolerance_parser.add_argument("--report", required=True)
+    tolerance_parser.add_argument("--command-line", help="the command to name in the report")
+    tolerance_parser.set_defaults(function=tolerance)
 
     wire_parser = commands.add_parser("wires", help="print the layer table with its sources")
     wire_parser.set_defaults(function=wire_table)

@@ -24,16 +24,21 @@ class Job:
     # and measures nothing, since a lone opposed aggressor gives no glitch.
     trace_only: bool = False
     start: str = spice.SETTLE
+    # Newton's absolute current tolerance in A, where it is not the decks' own
+    abstol_a: float | None = None
 
     def folder(self, chosen):
         step = "" if self.max_step_ps == spice.MAX_STEP_PS else f"_step{self.max_step_ps:g}ps"
         form = self.form if self.sections is None else f"{self.form}_{self.sections}_sections"
         shifted = "".join(f"_{line}_{shift:g}ps" for line, shift in self.shifts)
         start = "" if self.start == spice.SETTLE else f"_{self.start}_start"
-        return spice.runs_dir() / chosen.corner / self.net.name / form / f"{self.scenario.name}{shifted}{step}{start}"
+        tolerance = "" if self.abstol_a is None else f"_abstol{self.abstol_a:g}"
+        return (spice.runs_dir() / chosen.corner / self.net.name / form
+                / f"{self.scenario.name}{shifted}{step}{start}{tolerance}")
 
     def key(self):
-        return (self.net.name, self.form, self.scenario.name, self.max_step_ps, self.sections, self.shifts, self.start)
+        return (self.net.name, self.form, self.scenario.name, self.max_step_ps, self.sections, self.shifts, self.start,
+                self.abstol_a)
 
 
 def jobs_for(net_list, kinds, forms=(PREDICTION, REFERENCE)):
@@ -118,7 +123,8 @@ class Runner:
         for job in wanted.values():
             circuit = nets.build(job.net, job.form, job.sections, branch_pin_ff(job.net, job.scenario, self.table))
             text, measures, vectors, _ = spice.coupled_net_deck(circuit, job.scenario, self.chosen, self.table,
-                                                                job.max_step_ps, dict(job.shifts), job.start)
+                                                                job.max_step_ps, dict(job.shifts), job.start,
+                                                                job.abstol_a)
             prepared.append((spice.run_deck, (job.folder(self.chosen), text, measures, vectors)))
             runs.append((job, circuit))
         self.rounds += 1
@@ -580,16 +586,17 @@ def gate(rows, listed, limits):
     return kept, sorted(run & set(listed))
 
 
-# START STUDY
+# PAIRED SETTINGS
 
-# A figure's name ends in its unit, and the .ic start is adopted only if every
-# figure agrees with the settling window's within these.
-START_BOUNDS = {"v": 0.05e-3, "s": 0.05e-12}
-START_FIGURES = {"glitch": ("peak_v", "width_s"), "delay": ("delay_early_s", "delay_late_s")}
+# A figure's name ends in its unit. A setting that two runs of each scenario
+# compare, the start or Newton's current tolerance, is adopted only if every
+# figure agrees within these.
+AGREEMENT_BOUNDS = {"v": 0.05e-3, "s": 0.05e-12}
+PAIRED_FIGURES = {"glitch": ("peak_v", "width_s"), "delay": ("delay_early_s", "delay_late_s")}
 
 
 @dataclass(frozen=True)
-class StartVerdict:
+class Agreement:
     agrees: bool
     # The largest difference in volts and in seconds, None where no figure
     # of that unit was measured
@@ -598,64 +605,106 @@ class StartVerdict:
     failed_runs: int
 
 
+def run_pairs(pairs, labels, chosen, table, workers):
+    # The two runs of a scenario go in one after the other, so that both see
+    # the same load on the machine. Rows come from the pairs whose runs both
+    # ended, and every failed run is kept.
+    runner = Runner(chosen, table, workers, progress=True)
+    runner.run([job for pair in pairs for job in pair])
+    rows = []
+    for pair in pairs:
+        if not any(job.key() in runner.failures for job in pair):
+            rows += paired_rows(*(runner.record(job) for job in pair), labels)
+    return rows, list(dict.fromkeys(runner.failures.values()))
+
+
+def paired_rows(first, second, labels):
+    # One row a figure at each victim pin, with both values, the second less
+    # the first, and both runs' CPU seconds.
+    where = f"net {first['net']}, {first['form']} form, {first['scenario']}"
+    if set(pins(first)) != set(pins(second)):
+        raise measure.MeasureError(f"{where}: the {labels[0]} run measured pins {sorted(pins(first))}, the "
+                                   f"{labels[1]} run {sorted(pins(second))}")
+    rows = []
+    for pin, own in pins(first).items():
+        other = pins(second)[pin]
+        for figure in PAIRED_FIGURES[first["kind"]]:
+            rows.append({
+                "net": first["net"], "form": first["form"], "scenario": first["scenario"], "pin": pin,
+                "figure": figure, labels[0]: own[figure], labels[1]: other[figure],
+                "difference": other[figure] - own[figure],
+                f"{labels[0]}_cpu_s": first["cpu_s"], f"{labels[1]}_cpu_s": second["cpu_s"],
+            })
+    return rows
+
+
+def agreement(rows, failures=()):
+    # A failed run, or a unit without a figure, leaves the setting unadopted.
+    worst = {}
+    for row in rows:
+        unit = row["figure"].rsplit("_", 1)[-1]
+        where = f"net {row['net']}, {row['scenario']}, pin {row['pin']}, {row['figure']}"
+        if unit not in AGREEMENT_BOUNDS:
+            raise measure.MeasureError(f"{where}: no bound for a figure in unit {unit!r}")
+        if not math.isfinite(row["difference"]):
+            raise measure.MeasureError(f"{where}: the difference {row['difference']} is not finite")
+        worst[unit] = max(worst.get(unit, 0.0), abs(row["difference"]))
+    agrees = not failures and all(unit in worst and worst[unit] <= bound for unit, bound in AGREEMENT_BOUNDS.items())
+    return Agreement(agrees, worst.get("v"), worst.get("s"), len(failures))
+
+
+# START STUDY
+
 @dataclass
 class StartStudy:
     # The rows of every scenario whose runs both ended, and the failure of
     # each run that did not.
     rows: list
     failures: list
-    verdict: StartVerdict
+    verdict: Agreement
     # (cell, level): ((node, volts), ...), as the cell table holds them
     storage: dict
 
 
 def start_study(net_list, chosen, table, workers=None):
-    # Every scenario of each net's reduced form from both starts. The two runs
-    # of a scenario go in one after the other, so that both see the same load
-    # on the machine. A windowed line switches at its nominal shift, since no
-    # alignment is searched.
+    # Every scenario of each net's reduced form from both starts. A windowed
+    # line switches at its nominal shift, since no alignment is searched.
     drivers = {line.driver for net in net_list for line in net.lines}
     table = replace(table, storage=cells.characterise_storage(drivers, chosen, workers))
     pairs = [[Job(net, PREDICTION, scenario, start=start) for start in spice.STARTS]
              for net in net_list for scenario in nets.scenarios(net)]
-    runner = Runner(chosen, table, workers, progress=True)
-    runner.run([job for pair in pairs for job in pair])
-    rows = []
-    for pair in pairs:
-        if not any(job.key() in runner.failures for job in pair):
-            rows += start_rows(*(runner.record(job) for job in pair))
-    failures = list(dict.fromkeys(runner.failures.values()))
-    return StartStudy(rows, failures, start_verdict(rows, failures), table.storage)
+    rows, failures = run_pairs(pairs, spice.STARTS, chosen, table, workers)
+    return StartStudy(rows, failures, agreement(rows, failures), table.storage)
 
 
-def start_rows(settled, held):
-    # One row a figure at each victim pin, with both values and both runs' CPU seconds.
-    where = f"net {settled['net']}, {settled['scenario']}"
-    if set(pins(settled)) != set(pins(held)):
-        raise measure.MeasureError(f"{where}: the settling run measured pins {sorted(pins(settled))}, the .ic run "
-                                   f"{sorted(pins(held))}")
-    rows = []
-    for pin, own in pins(settled).items():
-        other = pins(held)[pin]
-        for figure in START_FIGURES[settled["kind"]]:
-            rows.append({
-                "net": settled["net"], "scenario": settled["scenario"], "pin": pin, "figure": figure,
-                spice.SETTLE: own[figure], spice.IC: other[figure], "difference": other[figure] - own[figure],
-                f"{spice.SETTLE}_cpu_s": settled["cpu_s"], f"{spice.IC}_cpu_s": held["cpu_s"],
-            })
-    return rows
+# NEWTON TOLERANCE STUDY
+
+# ngspice's own absolute current tolerance, against which the decks' is checked
+DEFAULT_ABSTOL_A = 1e-12
+TOLERANCES = ("default", "decks")
 
 
-def start_verdict(rows, failures=()):
-    # A failed run, or a unit without a figure, leaves the .ic start unadopted.
-    worst = {}
-    for row in rows:
-        unit = row["figure"].rsplit("_", 1)[-1]
-        where = f"net {row['net']}, {row['scenario']}, pin {row['pin']}, {row['figure']}"
-        if unit not in START_BOUNDS:
-            raise measure.MeasureError(f"{where}: no bound for a figure in unit {unit!r}")
-        if not math.isfinite(row["difference"]):
-            raise measure.MeasureError(f"{where}: the difference {row['difference']} is not finite")
-        worst[unit] = max(worst.get(unit, 0.0), abs(row["difference"]))
-    agrees = not failures and all(unit in worst and worst[unit] <= bound for unit, bound in START_BOUNDS.items())
-    return StartVerdict(agrees, worst.get("v"), worst.get("s"), len(failures))
+@dataclass
+class ToleranceStudy:
+    rows: list
+    failures: list
+    verdict: Agreement
+    forms: tuple
+
+
+def tolerance_study(net_list, forms, chosen, table, workers=None):
+    # Every scenario of each net in each form at ngspice's default tolerance
+    # and at the decks' own. Where both forms are asked, a reduced form equal
+    # to its full form is left to the full form. Windowed lines switch at their
+    # nominal shifts.
+    if not net_list or not forms:
+        raise measure.MeasureError("the tolerance study needs at least one net and one form")
+    strangers = sorted(set(forms) - {PREDICTION, FULL, REFERENCE})
+    if strangers:
+        raise measure.MeasureError(f"the tolerance study has no form {', '.join(strangers)}")
+    pairs = [[Job(net, form, scenario, abstol_a=abstol) for abstol in (DEFAULT_ABSTOL_A, None)]
+             for net in net_list for form in forms
+             if not (form == PREDICTION and FULL in forms and same_as_full(net))
+             for scenario in nets.scenarios(net)]
+    rows, failures = run_pairs(pairs, TOLERANCES, chosen, table, workers)
+    return ToleranceStudy(rows, failures, agreement(rows, failures), tuple(forms))

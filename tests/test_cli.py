@@ -354,7 +354,7 @@ def made_up_study(net_list, chosen, table, workers=None):
     row = {"net": net_list[0].name, "scenario": "glitch_low_rise", "pin": proof.RECEIVER_PIN, "figure": "peak_v",
            spice.SETTLE: 0.1, spice.IC: 0.1002, "difference": 0.0002,
            f"{spice.SETTLE}_cpu_s": 5.0, f"{spice.IC}_cpu_s": 7.0}
-    verdict = proof.start_verdict([row])
+    verdict = proof.agreement([row])
     return proof.StartStudy([row], [], verdict, {})
 
 

@@ -60,7 +60,7 @@ def deck(net, form, scenario, chosen, table, **options):
 
 # DEFAULT DECK
 
-def test_default_deck_is_the_one_rendered_before_the_start_argument(setting, made_up_table):
+def test_default_deck_is_the_committed_settling_deck(setting, made_up_table):
     text = deck(net_named("m4_l140_avq"), "reduced", "delay_rise_opposite", setting, made_up_table)[0]
     assert text.replace(str(kit.build_dir()), "BUILD") == (CASES / "decks" / "m4_l140_avq_settle.sp").read_text()
 
@@ -141,7 +141,7 @@ def row(figure, difference):
 
 
 def judged(volts, seconds):
-    return proof.start_verdict([row("peak_v", value) for value in volts] + [row("delay_late_s", value) for value in seconds])
+    return proof.agreement([row("peak_v", value) for value in volts] + [row("delay_late_s", value) for value in seconds])
 
 
 def test_differences_just_inside_both_bounds_agree():
@@ -173,7 +173,7 @@ def test_a_study_without_a_glitch_figure_does_not_agree():
 
 def test_a_failed_run_keeps_the_start_from_agreeing():
     failure = proof.Failure("m4_l100", "ngspice reported 'timestep too small'", Path("deck.sp"))
-    verdict = proof.start_verdict([row("peak_v", 0.0), row("delay_late_s", 0.0)], [failure])
+    verdict = proof.agreement([row("peak_v", 0.0), row("delay_late_s", 0.0)], [failure])
     assert not verdict.agrees
     assert verdict.failed_runs == 1
 
@@ -186,7 +186,7 @@ def test_a_difference_that_is_not_finite_raises(value):
 
 def test_a_figure_in_an_unknown_unit_raises():
     with pytest.raises(measure.MeasureError, match="no bound for a figure in unit 'ff'"):
-        proof.start_verdict([row("peak_v", 0.0), row("delay_late_s", 0.0), row("pin_ff", 0.0)])
+        proof.agreement([row("peak_v", 0.0), row("delay_late_s", 0.0), row("pin_ff", 0.0)])
 
 
 # SNAPSHOT
@@ -315,7 +315,7 @@ STUDY_ROWS = [study_row("m4_l100", "glitch_high_fall", "peak_v", 0.0301, 0.03012
 
 
 def test_start_section_counts_each_run_once_and_gives_the_verdict():
-    study = proof.StartStudy(STUDY_ROWS, [], proof.start_verdict(STUDY_ROWS), {(SMALL_FLOP, 1): (("n_m9_g", 0.7),)})
+    study = proof.StartStudy(STUDY_ROWS, [], proof.agreement(STUDY_ROWS), {(SMALL_FLOP, 1): (("n_m9_g", 0.7),)})
     text = report.start_section(study)
     assert ("Total CPU over the 2 scenarios that ran under both starts: 10.0 s from the settling window, 14.5 s "
             "from the .ic start.") in text
@@ -329,7 +329,7 @@ def test_start_section_names_each_failed_run():
     failure = proof.Failure("m4_l125_icg", "/runs/glitch_high_fall_ic_start/deck.sp: ngspice reported 'timestep too small'",
                             Path("/runs/glitch_high_fall_ic_start/deck.sp"))
     rows = STUDY_ROWS[:2]
-    study = proof.StartStudy(rows, [failure], proof.start_verdict(rows, [failure]), {})
+    study = proof.StartStudy(rows, [failure], proof.agreement(rows, [failure]), {})
     text = report.start_section(study)
     assert "| m4_l125_icg | glitch_high_fall_ic_start | ngspice reported 'timestep too small' |" in text
     assert "the largest differences are 0.0200 mV, 0.0100 ps, and 1 of the runs failed." in text
