@@ -4,13 +4,14 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 DEVELOPMENT := tests/cases/nets_development.toml
+WINDOW_BOX := tests/cases/nets_window_box.toml
 PROOF := tests/cases/nets_proof.toml
 
 # The project itself is never installed into the venv: faults run in copies of
 # the tree, and each copy must import its own code.
 export REQUIREMENTS := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))
 
-.PHONY: run proof test venv
+.PHONY: run studies tolerance proof test venv
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -22,8 +23,12 @@ venv: $(VENV)/installed
 
 run: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --corner $(CORNER) --workers $(WORKERS) \
-		--section-study nets_development --start-check m4_l100 --start-check m4_l125_icg --start-check m4_l95_gv \
 		--report build/reports/development_$(CORNER).md --command-line "make run"
+
+studies: venv
+	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --nets $(WINDOW_BOX) --corner $(CORNER) --workers $(WORKERS) \
+		--section-study nets_development --start-check m4_l100 --start-check m4_l125_icg --start-check m4_l95_gv \
+		--report build/reports/studies_$(CORNER).md --command-line "make studies"
 
 proof: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \

@@ -44,6 +44,15 @@ STARTS = (SETTLE, IC)
 # ideal sources did not meet it, and ran four to five times longer.
 ABSTOL_A = 1e-11
 
+# ngspice 45 ends a run on a time point within 100 ULPs of its stop time, and
+# a long stretch of maximum steps drifts further short of it than that (3.1e-22
+# s after 1852 steps of 2 ps). The step left over is then too short for any
+# Newton current test, since rounding rules the capacitor currents, and the run
+# stops with 'Timestep too small' at its stop time. The supply therefore holds
+# a breakpoint half a maximum step before the stop, where the last steps start
+# afresh. One a whole step before it would fall on the same drifting lattice.
+END_BREAKPOINT_SHARE = 0.5
+
 # The kit's Liberty gives slews between 10% and 90% of the swing.
 SLEW_SHARE = 0.8
 
@@ -147,6 +156,11 @@ def pwl(points, what, vdd_symbol="{vdd}"):
         value = "0" if level == 0 else vdd_symbol if level == 1 else f"{level:g}"
         words.append(f"{printed:g}p {value}")
     return " ".join(words)
+
+
+def supply(end_ps, max_step_ps, what):
+    # The supply's PWL points: VDD throughout, with a breakpoint before the end.
+    return pwl([(0, 1), (end_ps - END_BREAKPOINT_SHARE * max_step_ps, 1)], f"{what}, supply")
 
 
 def ports(cell, connections):
@@ -329,7 +343,8 @@ def line_shifts(net, shifts=None):
     return found
 
 
-def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, shifts=None, start=SETTLE):
+def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, shifts=None, start=SETTLE,
+                     abstol_a=None):
     net = circuit.net
     plan = timing(net, table, start)
     stop, edge = plan.stop_ps, plan.first_switch_ps
@@ -372,18 +387,20 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             # Every D pin on the victim is measured, and each other line's end is kept.
             if entry["kind"] == "receiver" or line.name == net.victim:
                 vectors.append(f"v({entry['pin']})")
+    end = stop + max_step_ps
     text = render(
         "coupled_net.sp.j2",
         title=f"idle-aggressor net {net.name}, {circuit.form} form, {scenario.name} at {chosen.corner}",
+        supply=supply(end, max_step_ps, f"net {net.name}"),
         header=chosen.header,
         cell_files=cell_files(cells, chosen),
         lines=lines,
         circuit=circuit,
         nodesets=nodesets,
         storage=storage,
-        abstol=f"{ABSTOL_A:g}",
+        abstol=f"{ABSTOL_A if abstol_a is None else abstol_a:g}",
         step_ps=f"{max_step_ps:g}",
-        stop_ps=f"{stop + max_step_ps:g}",
+        stop_ps=f"{end:g}",
         max_step_ps=f"{max_step_ps:g}",
         levels=levels,
         vectors=vectors,

@@ -10,7 +10,8 @@ import pytest
 from idle_aggressor import align, cli, measure, nets, proof, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
-NETS = {net.name: net for net in nets.read_net_set(CASES / "nets_development.toml")}
+NETS = {net.name: net for name in ("nets_development.toml", "nets_window_box.toml")
+        for net in nets.read_net_set(CASES / name)}
 DELAY_NET = NETS["m4_l115_dw"]
 BOX_NET = NETS["m4_l155_ww"]
 GLITCH_NET = NETS["m4_l120_pair"]

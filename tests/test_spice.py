@@ -590,6 +590,13 @@ def timeline_faults(text, circuit, plan):
     if stop < max(edges) + plan.settle_ps:
         faults.append(f"the run stops at {stop:g} ps, within a settling window of the last clock edge "
                       f"at {max(edges):g} ps")
+    supply = sources["vsupply"]
+    if {level for _, level in supply} != {1.0} or supply[-1][0] != stop - spice.MAX_STEP_PS / 2:
+        faults.append(f"the supply {supply} does not hold VDD with its last breakpoint half a step before the "
+                      f"stop at {stop:g} ps")
+    if supply[-1][0] <= plan.stop_ps:
+        faults.append(f"the supply's last breakpoint at {supply[-1][0]:g} ps comes before the last measurement "
+                      f"at {plan.stop_ps:g} ps")
     return faults
 
 
@@ -779,32 +786,38 @@ def test_an_error_other_than_a_run_failure_still_raises_when_failures_are_kept(w
         spice.run_parallel(jobs, workers, keep_failures=True)
 
 
+# RUN END
+
+def test_supply_breakpoint_lies_half_a_step_before_the_end():
+    assert spice.supply(7682.0, 2.0, "net") == "0p {vdd} 7681p {vdd}"
+    assert spice.supply(100.5, 0.5, "net") == "0p {vdd} 100.25p {vdd}"
+
+
+def test_supply_breakpoint_at_the_start_raises():
+    with pytest.raises(spice.SpiceError, match="net, supply: PWL times must increase"):
+        spice.supply(1.0, 2.0, "net")
+
+
 # NEWTON TOLERANCE
 
-# Three DHLx1 latches, where the default tolerance costs the most
-TOLERANCE_NET = "m4_l140_avq"
-TOLERANCE_SCENARIOS = ("glitch_low_rise", "delay_rise_opposite")
+# The longest development net runs some 1850 steps of 2 ps without a break
+# before its stop, where a run at the decks' tolerance stopped with
+# 'Timestep too small' before the supply held a breakpoint there.
+TOLERANCE_NET = "m6_l600_vbr"
+TOLERANCE_SCENARIO = "glitch_high_fall"
 
 
-def tolerance_records(setting, table, monkeypatch, abstol):
-    monkeypatch.setattr(spice, "ABSTOL_A", abstol)
+def test_newton_current_tolerance_keeps_the_glitch_of_the_longest_net(setting, cell_table):
+    # Reduced-form runs at ngspice's default 1 pA and at the decks' tolerance
     net = next(net for net in nets.read_net_set(CASES / "nets_development.toml") if net.name == TOLERANCE_NET)
-    jobs = [proof.Job(net, proof.FULL, scenario) for scenario in nets.scenarios(net)
-            if scenario.name in TOLERANCE_SCENARIOS]
-    text = spice.coupled_net_deck(nets.build(net, proof.FULL), jobs[0].scenario, setting, table)[0]
-    assert f" abstol={abstol:g}\n" in text
-    return {record["scenario"]: record for record in proof.simulate(jobs, setting, table, workers=2).records}
+    scenario = next(scenario for scenario in nets.scenarios(net) if scenario.name == TOLERANCE_SCENARIO)
+    pair = [proof.Job(net, proof.PREDICTION, scenario, abstol_a=abstol) for abstol in (proof.DEFAULT_ABSTOL_A, None)]
+    rows, failures = proof.run_pairs([pair], proof.TOLERANCES, setting, cell_table, workers=2)
 
-
-def test_newton_current_tolerance_keeps_glitch_and_delay(setting, made_up_table, monkeypatch):
-    # Full-form runs of a glitch and a delay scenario at the default 1 pA and
-    # at the tolerance the decks use
-    tolerance = spice.ABSTOL_A
-    assert tolerance != 1e-12
-    default = tolerance_records(setting, made_up_table, monkeypatch, 1e-12)
-    used = tolerance_records(setting, made_up_table, monkeypatch, tolerance)
-    glitch, delay = TOLERANCE_SCENARIOS
-    assert abs(used[glitch]["peak_v"] - default[glitch]["peak_v"]) < 0.05e-3
-    assert abs(used[glitch]["width_s"] - default[glitch]["width_s"]) < 0.05e-12
-    for sense in ("early", "late"):
-        assert abs(used[delay][f"delay_{sense}_s"] - default[delay][f"delay_{sense}_s"]) < 0.05e-12
+    assert failures == []
+    assert " abstol=1e-12\n" in (pair[0].folder(setting) / "deck.sp").read_text()
+    assert f" abstol={spice.ABSTOL_A:g}\n" in (pair[1].folder(setting) / "deck.sp").read_text()
+    assert spice.ABSTOL_A != proof.DEFAULT_ABSTOL_A
+    assert sorted((row["pin"], row["figure"]) for row in rows) == [
+        ("receiver", "peak_v"), ("receiver", "width_s"), ("side", "peak_v"), ("side", "width_s")]
+    assert proof.agreement(rows, failures).agrees

@@ -8,7 +8,7 @@
 .option klu noinit itl1=1000 itl2=1000 abstol={{ abstol }}
 
 * SUPPLY
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl({{ supply }})
 
 * DRIVERS AND RECEIVERS
 {% for line in lines %}

@@ -381,29 +381,35 @@ name = "aggressor"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 
-# Two aggressors with overlapping 40 ps windows, one opposed, so the reference searches a window box with both crossings.
+# The longest development net: a DFFHQNx3 victim between a reduced quiet line
+# and an aggressor on M6, with a branch leaving two segments before the
+# receiver. Its 2 ps steps run some 1850 times without a break before the stop.
 [[net]]
-name = "m4_l155_ww"
-layer = "M4"
-length_um = 155
-clock_slew_ps = 20
+name = "m6_l600_vbr"
+layer = "M6"
+length_um = 600
+clock_slew_ps = 100
 victim = "victim"
-scenarios = ["delay"]
 
 [[net.line]]
-name = "first"
+name = "quiet"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
-window_ps = [-30, 10]
+role = "quiet"
 
 [[net.line]]
 name = "victim"
-driver = "DFFHQNx1_ASAP7_75t_R"
+driver = "DFFHQNx3_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
 
 [[net.line]]
-name = "second"
+name = "aggressor"
 driver = "DFFHQNx1_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
-window_ps = [-10, 30]
-opposed = true
+
+[[net.branch]]
+name = "side"
+line = "victim"
+at_um = 552
+length_um = 30
+receiver = "DHLx1_ASAP7_75t_R"

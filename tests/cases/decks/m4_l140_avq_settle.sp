@@ -7,7 +7,7 @@
 .option klu noinit itl1=1000 itl2=1000 abstol=1e-11
 
 * SUPPLY
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0p {vdd} 1781p {vdd})
 
 * DRIVERS AND RECEIVERS
 vclock_aggressor clock_aggressor 0 pwl(0p 0 20p 0 45p {vdd} 120p {vdd} 145p 0 900p 0 925p {vdd})
