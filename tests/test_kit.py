@@ -169,6 +169,13 @@ def test_subcircuit_opened_inside_another_raises(garbled_kit):
         kit.pins(PLAIN_CELL)
 
 
+# CONTINUATION LINES
+
+def test_continuation_without_a_space_keeps_its_first_character():
+    text = f".subckt {PLAIN_CELL} VSS\n+VDD A\n+ Y\n.ends\n"
+    assert kit.logical_lines(text) == [f".subckt {PLAIN_CELL} VSS VDD A Y", ".ends"]
+
+
 # CORNERS
 
 def test_unknown_corner_raises():
