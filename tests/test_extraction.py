@@ -101,3 +101,28 @@ def test_unreadable_def_raises(tmp_path):
     path.write_text("VERSION 5.8 ;\nDESIGN wires ;\nNETS 1 ;\n- a + ROUTED M44 ( 0 0 ) ( 10 0 ) ;\nEND NETS\nEND DESIGN\n")
     with pytest.raises(ExtractionError, match="openroad failed"):
         extraction.extract(path, tmp_path)
+
+
+def fake_openroad(folder, script):
+    folder.mkdir()
+    path = folder / "openroad"
+    path.write_text(f"#!/bin/sh\n{script}\n")
+    path.chmod(0o755)
+
+
+def test_openroad_failing_without_an_error_line_points_to_its_log(tmp_path, monkeypatch):
+    fake_openroad(tmp_path / "bin", "echo 'OpenROAD 2.0'; exit 1")
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(ExtractionError, match=re.escape(f"openroad failed (exit 1) in {tmp_path}: see openroad.log")):
+        extraction.extract(tmp_path / "wires.def", tmp_path)
+    assert (tmp_path / "openroad.log").read_text() == "OpenROAD 2.0\n"
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_openroad_error_line_is_in_the_message(tmp_path, monkeypatch, status):
+    line = "[ERROR ODB-0000] cannot read wires.def"
+    fake_openroad(tmp_path / "bin", f"echo 'OpenROAD 2.0'; echo '{line}'; exit {status}")
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(ExtractionError) as caught:
+        extraction.extract(tmp_path / "wires.def", tmp_path)
+    assert str(caught.value) == f"openroad failed (exit {status}) in {tmp_path}: {line}"
