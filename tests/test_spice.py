@@ -173,6 +173,25 @@ def test_failed_measurement_raises(tmp_path):
         spice.run_deck(tmp_path / "run", deck_text("measure_never_met.sp"))
 
 
+def fake_ngspice(folder, lines):
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
+    path.chmod(0o755)
+
+
+def test_failed_run_quotes_the_ngspice_line_whole(tmp_path, monkeypatch):
+    # ngspice 45's closing lines for measure_never_met.sp, with exit status 0
+    line = "Error: measure  never_crossed  when(WHEN) : out of interval"
+    fake_ngspice(tmp_path / "bin", ["  Measurements for Transient Analysis", "", line,
+                                    " .meas tran never_crossed when v(out)=2 failed!", "ngspice-45 done"])
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    deck = tmp_path / "run" / "deck.sp"
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.run_deck(tmp_path / "run", deck_text("measure_never_met.sp"))
+    assert str(caught.value) == f"{deck}: ngspice reported {line!r}; see {deck.parent / 'ngspice.log'}"
+
+
 def test_measurement_the_deck_does_not_define_raises(tmp_path):
     with pytest.raises(spice.SpiceError, match="measurement peak_out is missing"):
         spice.run_deck(tmp_path / "run", deck_text("one_measure.sp"), ["final_out", "peak_out"])
