@@ -446,6 +446,34 @@ def test_cost_totals_count_every_alignment_run_and_the_full_run_that_serves_the_
     assert "the reference form took 5.38 times the CPU of the reduced form" in report.cost_total_part(records)
 
 
+# RUN COST OF THE LONGEST NET
+# m4_l400, the longer net with a reduced run: reduced 10 and 14 s, mean 12.0;
+# full 18 and 24 s, mean 21.0; reference 40, 50 and 45 s, mean 45.0. The
+# ratios are 45 / 12 = 3.75 and 21 / 12 = 1.75. Its runs at a 0.5 ps step, in
+# two sections and copied from the full form would each change the reduced
+# row, and m4_l160's runs every row.
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_cost_takes_only_the_plain_runs_of_the_longest_net(order):
+    net_list = [net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name in ("m4_l160", "m4_l400")]
+    longest = [cost_record(form, cpu_s, net="m4_l400")
+               for form, cpu_s in (("reduced", 10.0), ("reduced", 14.0), ("full", 18.0), ("full", 24.0),
+                                   ("reference", 40.0), ("reference", 50.0), ("reference", 45.0))]
+    left_out = [
+        cost_record("reduced", 99.0, net="m4_l400", max_step_ps=0.5),
+        cost_record("reduced", 98.0, net="m4_l400", sections=2),
+        cost_record("reduced", 24.0, net="m4_l400", same_as="full"),
+        cost_record("reduced", 5.0), cost_record("full", 6.0), cost_record("reference", 97.0),
+    ]
+    text = report.cost_table((longest + left_out)[::order], net_list[::order])
+    assert row_of(text, "m4_l400", "reduced", "25")[3:] == ["2", "12.0", "14.0"]
+    assert row_of(text, "m4_l400", "full", "25")[3:] == ["2", "21.0", "24.0"]
+    assert row_of(text, "m4_l400", "reference", "100")[3:] == ["3", "45.0", "50.0"]
+    assert "m4_l160" not in text
+    assert text.endswith("reference against reduced, mean CPU per run: 3.75. "
+                         "full against reduced, mean CPU per run: 1.75.")
+
+
 # RULE-TABLE READINGS
 
 def test_spacing_peaks_set_the_first_row_beside_the_net_own_reference_run():
