@@ -448,9 +448,9 @@ def summary_part(rows, net_sets, listed, failed):
 
 def failure_table(failed):
     # An ngspice line may hold a bar, which would split the row.
-    body = [[name, f"`{failure.deck}`", failure.reason().replace("|", "\\|")]
-            for name, own in failed.items() for failure in own]
-    return table(["Net", "Deck", "Error"], body)
+    body = [[name, len(own), f"`{own[0].deck}`", own[0].reason().replace("|", "\\|")]
+            for name, own in failed.items()]
+    return table(["Net", "Failed runs", "First deck", "Error"], body)
 
 
 def read_text(written, sta_read):
@@ -493,8 +493,10 @@ def coupled_net_report(command, when, corner, net_sets, layers, cell_table, reco
         )
     )
     failed_text = "Every simulation of every net ran and was measured." if not failed else (
-        "The simulations below failed, so the run failed. Each net named here has no figure in this report, "
-        "whatever its other runs gave, and was not written as SPEF.\n\n" + failure_table(failed)
+        "Simulations of the nets below failed, so the run failed. Each row counts a net's failed runs and gives "
+        "the deck and error of the first to fail, and standard error names every failed deck. Each net named here "
+        "has no figure in this report, whatever its other runs gave, and was not written as SPEF.\n\n"
+        + failure_table(failed)
     )
     miss_text = "Every other net met every bound." if not missed else (
         "These nets missed a bound and are not listed in signoff/pending, so the run failed.\n\n" + table(

@@ -100,8 +100,10 @@ def test_run_with_one_garbled_deck_reports_the_other_net_and_fails(setting, tmp_
     decks = [spice.runs_dir() / "tt" / "m4_l20" / form / scenario / "deck.sp"
              for form in (proof.FULL, proof.REFERENCE) for scenario in ("glitch_high_fall", "glitch_low_rise")]
     failed = section(report, "Failed nets")
+    # The reduced form of m4_l20 is its full form, so each glitch scenario fails its full and reference runs.
+    assert f"| m4_l20 | 4 | `{decks[0]}` | ngspice exited with 1; see {decks[0].parent / 'ngspice.log'} |" in failed
+    assert failed.count("| m4_l20 |") == 1
     for deck in decks:
-        assert f"| m4_l20 | `{deck}` | ngspice exited with 1; see {deck.parent / 'ngspice.log'} |" in failed
         assert f"failed: net m4_l20, deck {deck}: ngspice exited with 1" in err
     assert "m4_l25" not in failed
     glitch_rows = [line for line in section(report, "Glitch").splitlines() if line.startswith("| nets_two_short")]
@@ -129,7 +131,7 @@ def test_run_whose_every_net_failed_writes_the_report_and_fails(setting, tmp_pat
     assert status == 1
     for name, (failure,) in failed.items():
         reason = f"ngspice exited with 1; see {failure.deck.parent / 'ngspice.log'}"
-        assert f"| {name} | `{failure.deck}` | {reason} |" in section(report, "Failed nets")
+        assert f"| {name} | 1 | `{failure.deck}` | {reason} |" in section(report, "Failed nets")
         assert f"failed: net {name}, deck {failure.deck}: {reason}\n" in err
     assert "No net was measured, so no bound was judged." in report
     assert "Written as SPEF: none (left out: m4_l20, m4_l25)." in report

@@ -407,14 +407,40 @@ def test_cliff_text_gives_the_shifts_held():
     assert report.cliff_text([cliff]) == "first -0.9375 to -0.78125 (second +30), 116.80 to 80.00 ps"
 
 
-def test_report_names_each_failed_run_with_its_deck_and_escapes_bars():
+def test_report_names_a_failed_net_with_its_deck_and_escapes_bars():
     deck = Path("build/runs/tt/m4_l400/reference/glitch_high_fall/deck.sp")
     failure = proof.Failure("m4_l400", f"{deck}: ngspice reported 'a | b'; see ngspice.log", deck)
     text = render(failed={"m4_l400": [failure]})
     part = section(text, "## Failed nets", "## Nets left out")
-    assert part.startswith("## Failed nets\n\nThe simulations below failed, so the run failed.")
-    assert f"| m4_l400 | `{deck}` | ngspice reported 'a \\| b'; see ngspice.log |" in part
+    assert part.startswith("## Failed nets\n\nSimulations of the nets below failed, so the run failed.")
+    assert "| Net | Failed runs | First deck | Error |" in part
+    assert f"| m4_l400 | 1 | `{deck}` | ngspice reported 'a \\| b'; see ngspice.log |" in part
     assert "(left out: m4_l400)" in text
+
+
+def failures(name, *scenarios):
+    found = []
+    for scenario in scenarios:
+        deck = Path(f"build/runs/tt/{name}/reference/{scenario}/deck.sp")
+        found.append(proof.Failure(name, f"{deck}: ngspice reported 'error in {scenario} | {name}'; see ngspice.log",
+                                   deck))
+    return found
+
+
+def test_failure_table_gives_one_row_a_net_with_its_count_and_first_deck():
+    failed = {
+        "m4_l400": failures("m4_l400", "glitch_low_rise", "glitch_high_fall", "delay_rise_opposite"),
+        "m4_l160": failures("m4_l160", "delay_fall_same"),
+    }
+    text = report.failure_table(failed)
+    assert text.splitlines() == [
+        "| Net | Failed runs | First deck | Error |",
+        "|---|---|---|---|",
+        "| m4_l400 | 3 | `build/runs/tt/m4_l400/reference/glitch_low_rise/deck.sp` | "
+        "ngspice reported 'error in glitch_low_rise \\| m4_l400'; see ngspice.log |",
+        "| m4_l160 | 1 | `build/runs/tt/m4_l160/reference/delay_fall_same/deck.sp` | "
+        "ngspice reported 'error in delay_fall_same \\| m4_l160'; see ngspice.log |",
+    ]
 
 
 def test_report_without_a_failure_says_every_run_was_measured():

@@ -21,7 +21,7 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 | `make test` | pytest, then `signoff run signoff/crosstalk.toml` whole |
 | `make proof` | predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writes `reports/release1_tt.md` and SPEF under `build/spef/` |
 
-Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line. `make run` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario, and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. The report and standard error name it with its error and the path of its deck, it gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
+Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line. `make run` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario, and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
 
 ## What a run computes
 
