@@ -407,14 +407,40 @@ def test_cliff_text_gives_the_shifts_held():
     assert report.cliff_text([cliff]) == "first -0.9375 to -0.78125 (second +30), 116.80 to 80.00 ps"
 
 
-def test_report_names_each_failed_run_with_its_deck_and_escapes_bars():
+def test_report_names_a_failed_net_with_its_deck_and_escapes_bars():
     deck = Path("build/runs/tt/m4_l400/reference/glitch_high_fall/deck.sp")
     failure = proof.Failure("m4_l400", f"{deck}: ngspice reported 'a | b'; see ngspice.log", deck)
     text = render(failed={"m4_l400": [failure]})
     part = section(text, "## Failed nets", "## Nets left out")
-    assert part.startswith("## Failed nets\n\nThe simulations below failed, so the run failed.")
-    assert f"| m4_l400 | `{deck}` | ngspice reported 'a \\| b'; see ngspice.log |" in part
+    assert part.startswith("## Failed nets\n\nSimulations of the nets below failed, so the run failed.")
+    assert "| Net | Failed runs | First deck | Error |" in part
+    assert f"| m4_l400 | 1 | `{deck}` | ngspice reported 'a \\| b'; see ngspice.log |" in part
     assert "(left out: m4_l400)" in text
+
+
+def failures(name, *scenarios):
+    found = []
+    for scenario in scenarios:
+        deck = Path(f"build/runs/tt/{name}/reference/{scenario}/deck.sp")
+        found.append(proof.Failure(name, f"{deck}: ngspice reported 'error in {scenario} | {name}'; see ngspice.log",
+                                   deck))
+    return found
+
+
+def test_failure_table_gives_one_row_a_net_with_its_count_and_first_deck():
+    failed = {
+        "m4_l400": failures("m4_l400", "glitch_low_rise", "glitch_high_fall", "delay_rise_opposite"),
+        "m4_l160": failures("m4_l160", "delay_fall_same"),
+    }
+    text = report.failure_table(failed)
+    assert text.splitlines() == [
+        "| Net | Failed runs | First deck | Error |",
+        "|---|---|---|---|",
+        "| m4_l400 | 3 | `build/runs/tt/m4_l400/reference/glitch_low_rise/deck.sp` | "
+        "ngspice reported 'error in glitch_low_rise \\| m4_l400'; see ngspice.log |",
+        "| m4_l160 | 1 | `build/runs/tt/m4_l160/reference/delay_fall_same/deck.sp` | "
+        "ngspice reported 'error in delay_fall_same \\| m4_l160'; see ngspice.log |",
+    ]
 
 
 def test_report_without_a_failure_says_every_run_was_measured():
@@ -444,6 +470,34 @@ def test_cost_totals_count_every_alignment_run_and_the_full_run_that_serves_the_
     totals = report.cost_totals(records)
     assert totals == {"reduced": [8, 80.0], "full": [1, 10.0], "reference": [21, 430.0]}
     assert "the reference form took 5.38 times the CPU of the reduced form" in report.cost_total_part(records)
+
+
+# RUN COST OF THE LONGEST NET
+# m4_l400, the longer net with a reduced run: reduced 10 and 14 s, mean 12.0;
+# full 18 and 24 s, mean 21.0; reference 40, 50 and 45 s, mean 45.0. The
+# ratios are 45 / 12 = 3.75 and 21 / 12 = 1.75. Its runs at a 0.5 ps step, in
+# two sections and copied from the full form would each change the reduced
+# row, and m4_l160's runs every row.
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_cost_takes_only_the_plain_runs_of_the_longest_net(order):
+    net_list = [net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name in ("m4_l160", "m4_l400")]
+    longest = [cost_record(form, cpu_s, net="m4_l400")
+               for form, cpu_s in (("reduced", 10.0), ("reduced", 14.0), ("full", 18.0), ("full", 24.0),
+                                   ("reference", 40.0), ("reference", 50.0), ("reference", 45.0))]
+    left_out = [
+        cost_record("reduced", 99.0, net="m4_l400", max_step_ps=0.5),
+        cost_record("reduced", 98.0, net="m4_l400", sections=2),
+        cost_record("reduced", 24.0, net="m4_l400", same_as="full"),
+        cost_record("reduced", 5.0), cost_record("full", 6.0), cost_record("reference", 97.0),
+    ]
+    text = report.cost_table((longest + left_out)[::order], net_list[::order])
+    assert row_of(text, "m4_l400", "reduced", "25")[3:] == ["2", "12.0", "14.0"]
+    assert row_of(text, "m4_l400", "full", "25")[3:] == ["2", "21.0", "24.0"]
+    assert row_of(text, "m4_l400", "reference", "100")[3:] == ["3", "45.0", "50.0"]
+    assert "m4_l160" not in text
+    assert text.endswith("reference against reduced, mean CPU per run: 3.75. "
+                         "full against reduced, mean CPU per run: 1.75.")
 
 
 # RULE-TABLE READINGS
