@@ -249,6 +249,8 @@ def cost_table(records, every_net):
                 and record.get("sections") is None and "same_as" not in record):
             seconds[record["form"]].append(record["cpu_s"])
     forms = [form for form in (proof.PREDICTION, proof.FULL, proof.REFERENCE) if seconds[form]]
+    if not forms:
+        return f"No run of {longest.name} was measured outside the step check and the section study, so there is no run cost."
     mean = {form: sum(seconds[form]) / len(seconds[form]) for form in forms}
     body = [[longest.name, form, nets.SEGMENTS[form], len(seconds[form]), f"{mean[form]:.1f}", f"{max(seconds[form]):.1f}"]
             for form in forms]

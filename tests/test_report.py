@@ -500,6 +500,12 @@ def test_run_cost_takes_only_the_plain_runs_of_the_longest_net(order):
                          "full against reduced, mean CPU per run: 1.75.")
 
 
+def test_run_cost_of_a_net_with_no_measured_run_says_so():
+    net_list = [net for net in nets.read_net_set(CASES / "nets_proof.toml") if net.name in ("m4_l160", "m4_l400")]
+    text = report.cost_table([cost_record("reduced", 5.0, max_step_ps=0.5)], net_list)
+    assert text == "No run of m4_l160 was measured outside the step check and the section study, so there is no run cost."
+
+
 # RULE-TABLE READINGS
 
 def test_spacing_peaks_set_the_first_row_beside_the_net_own_reference_run():
