@@ -30,6 +30,17 @@ studies: venv
 		--section-study nets_development --start-check m4_l100 --start-check m4_l125_icg --start-check m4_l95_gv \
 		--report build/reports/studies_$(CORNER).md --command-line "make studies"
 
+# The longest and the slowest net of every net set, the slowest by the CPU of
+# its first scenario's reference run at the decks' tolerance
+tolerance: venv
+	$(PYTHON) -m idle_aggressor.cli tolerance --corner $(CORNER) --workers $(WORKERS) \
+		--nets $(DEVELOPMENT) --net m6_l600_vbr --nets $(WINDOW_BOX) --net m4_l155_ww \
+		--nets $(PROOF) --net m2_l480_x3 --net m5_l260_qvq --nets tests/cases/nets_windows.toml --net m4_l140_window \
+		--nets tests/cases/nets_slews.toml --net m4_l50_flops --nets tests/cases/nets_review.toml \
+		--net m4_l250_late_aggressor --nets tests/cases/nets_two_short.toml --net m4_l25 --net m4_l20 \
+		--nets tests/cases/nets_wide_windows.toml --net m4_l155_wide \
+		--report reports/tolerance_$(CORNER).md --command-line "make tolerance"
+
 proof: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \
 		--step-check m4_l160 --spacing-check m6_l225 --ci-sample --title "Release 1 proof set" \
