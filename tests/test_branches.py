@@ -453,7 +453,7 @@ def stub_checks(setting, cell_table):
 
 
 def test_every_branch_of_both_sets_is_checked(stub_checks):
-    assert len(stub_checks) == sum(len(net.branches) for net in BRANCH_NETS) == 8
+    assert len(stub_checks) == sum(len(net.branches) for net in BRANCH_NETS) == 9
 
 
 def test_every_stub_is_within_its_share_of_the_whole_branch(stub_checks):

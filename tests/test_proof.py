@@ -138,7 +138,7 @@ def test_reduced_form_equal_to_the_full_one_is_run_once(monkeypatch, setting, ma
     cases = Path(__file__).resolve().parent / "cases"
     run = []
     monkeypatch.setattr(spice, "coupled_net_deck",
-                        lambda circuit, scenario, chosen, table, step, shifts, start: (circuit.form, [], [], None))
+                        lambda circuit, scenario, chosen, table, step, shifts, start, abstol: (circuit.form, [], [], None))
     monkeypatch.setattr(spice, "run_parallel", lambda prepared, workers, names=None, heading="", keep_failures=False:
                         [arguments[1] for _, arguments in prepared])
     monkeypatch.setattr(proof, "figures",
