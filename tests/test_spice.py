@@ -826,11 +826,23 @@ TOLERANCE_NET = "m6_l600_vbr"
 TOLERANCE_SCENARIO = "glitch_high_fall"
 
 
-def test_newton_current_tolerance_keeps_the_glitch_of_the_longest_net(setting, cell_table):
-    # Reduced-form runs at ngspice's default 1 pA and at the decks' tolerance
+def longest_net_job(abstol=None):
     net = next(net for net in nets.read_net_set(CASES / "nets_development.toml") if net.name == TOLERANCE_NET)
     scenario = next(scenario for scenario in nets.scenarios(net) if scenario.name == TOLERANCE_SCENARIO)
-    pair = [proof.Job(net, proof.PREDICTION, scenario, abstol_a=abstol) for abstol in (proof.DEFAULT_ABSTOL_A, None)]
+    return proof.Job(net, proof.PREDICTION, scenario, abstol_a=abstol)
+
+
+def test_longest_development_net_runs_to_its_end(setting, cell_table):
+    job = longest_net_job()
+    runner = proof.Runner(setting, cell_table, 1)
+    runner.run([job])
+    assert list(runner.failures.values()) == []
+    assert runner.record(job)["peak_v"] > 0
+
+
+def test_newton_current_tolerance_keeps_the_glitch_of_the_longest_net(setting, cell_table):
+    # Reduced-form runs at ngspice's default 1 pA and at the decks' tolerance
+    pair = [longest_net_job(abstol) for abstol in (proof.DEFAULT_ABSTOL_A, None)]
     rows, failures = proof.run_pairs([pair], proof.TOLERANCES, setting, cell_table, workers=2)
 
     assert failures == []
