@@ -131,6 +131,8 @@ def test_tolerance_report_gives_the_largest_difference_by_net_and_form(rows):
     text = report.tolerance_report("make tolerance", WHEN, spice.setting("tt"), study)
     assert text.startswith("# Newton's current tolerance at tt\n\n")
     assert "written by `make tolerance` on 2026-01-02 at 03:04 UTC" in text
+    assert ("| Net | Form | Scenarios | Peak glitch (mV) | Glitch width (ps) | Stage delay (ps) | CPU at 1 pA (s) | "
+            "CPU at 10 pA (s) | CPU, 1 pA over 10 pA |") in text
     assert "| m6_l600_vbr | reduced | 2 | 0.0200 | 0.0300 | 0.0400 | 720.0 | 50.0 | 14.40 |" in text
     assert "| m6_l600_vbr | reference | 1 |  |  | 0.0200 | 900.0 | 45.0 | 20.00 |" in text
     assert ("Largest differences: +0.0200 mV of peak on m6_l600_vbr, reduced form, glitch_high_fall, pin receiver; "
