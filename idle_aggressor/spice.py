@@ -44,14 +44,17 @@ STARTS = (SETTLE, IC)
 # ideal sources did not meet it, and ran four to five times longer.
 ABSTOL_A = 1e-11
 
-# ngspice 45 ends a run on a time point within 100 ULPs of its stop time, and
-# a long stretch of maximum steps drifts further short of it than that (3.1e-22
-# s after 1852 steps of 2 ps). The step left over is then too short for any
-# Newton current test, since rounding rules the capacitor currents, and the run
-# stops with 'Timestep too small' at its stop time. The supply therefore holds
-# a breakpoint half a maximum step before the stop, where the last steps start
-# afresh. One a whole step before it would fall on the same drifting lattice.
-END_BREAKPOINT_SHARE = 0.5
+# A run that reaches a source's corner, or its own end, after a long stretch
+# of maximum steps arrives a few hundred ULPs short of it (3e-22 s on a 600 um
+# net), further than ngspice 45 takes for the point itself. At the end it then
+# tries a step of that length, on which no Newton iteration converges, and
+# stops with 'Timestep too small'. At a corner it drops the breakpoint and
+# steps across the kink at full length and order, which failed the same way at
+# ngspice's default current tolerance. Each corner and the end therefore get a
+# guard point half a maximum step before them on the same straight segment,
+# which restarts the steps so that the corner itself is met exactly. A guard a
+# whole step before would lie on the same drifting lattice.
+GUARD_SHARE = 0.5
 
 # The kit's Liberty gives slews between 10% and 90% of the swing.
 SLEW_SHARE = 0.8
@@ -135,7 +138,7 @@ def render(template, **context):
     return text
 
 
-def pwl(points, what, vdd_symbol="{vdd}"):
+def pwl(points, what):
     # ngspice runs a source whose times do not increase without a word, so
     # the times are checked as the deck prints them.
     if not isinstance(points, (list, tuple)) or not points:
@@ -144,7 +147,7 @@ def pwl(points, what, vdd_symbol="{vdd}"):
     for point in points:
         try:
             time_ps, level = point
-            printed, level = float(f"{float(time_ps):g}"), float(level)
+            printed, level = float(f"{float(time_ps):.10g}"), float(level)
         except (TypeError, ValueError):
             raise SpiceError(f"{what}: PWL point {point!r} is not a time in ps and a level") from None
         if not (math.isfinite(printed) and math.isfinite(level)) or printed < 0:
@@ -153,14 +156,29 @@ def pwl(points, what, vdd_symbol="{vdd}"):
             raise SpiceError(f"{what}: PWL times must increase, and ({printed:g} ps, {level:g}) "
                              f"follows ({previous[0]:g} ps, {previous[1]:g})")
         previous = (printed, level)
-        value = "0" if level == 0 else vdd_symbol if level == 1 else f"{level:g}"
-        words.append(f"{printed:g}p {value}")
+        value = "0" if level == 0 else "{vdd}" if level == 1 else f"{{{level:.9g}*vdd}}"
+        words.append(f"{printed:.10g}p {value}")
     return " ".join(words)
 
 
+def guarded(points, max_step_ps, what):
+    # The points with a guard before each corner, at the level of the
+    # segment it lies on. A segment too short to hold one is an error.
+    if not points:
+        raise SpiceError(f"{what}: the PWL source needs at least one point")
+    found = [points[0]]
+    for (early, before), (late, after) in zip(points, points[1:]):
+        guard = late - GUARD_SHARE * max_step_ps
+        if not guard > early:
+            raise SpiceError(f"{what}: the segment from {early:g} to {late:g} ps is too short for a guard point "
+                             f"{GUARD_SHARE * max_step_ps:g} ps before its end")
+        found += [(guard, before + (after - before) * (guard - early) / (late - early)), (late, after)]
+    return found
+
+
 def supply(end_ps, max_step_ps, what):
-    # The supply's PWL points: VDD throughout, with a breakpoint before the end.
-    return pwl([(0, 1), (end_ps - END_BREAKPOINT_SHARE * max_step_ps, 1)], f"{what}, supply")
+    # VDD throughout, with a guard before the end of the run
+    return pwl(guarded([(0, 1), (end_ps, 1)], max_step_ps, f"{what}, supply"), f"{what}, supply")
 
 
 def ports(cell, connections):
@@ -251,7 +269,7 @@ def check_level_before(points, level, edge_ps, what):
         raise SpiceError(f"{what}: the clock reaches level {level} at {reached:g} ps, not before the measured edge at {edge_ps:g} ps")
 
 
-def receiver_entry(circuit, plan, kind, name, cell):
+def receiver_entry(circuit, plan, kind, name, cell, max_step_ps):
     # Each receiver has its own clock, so that a branch's receiver may be
     # transparent on the other clock level from the line's. A flip-flop's
     # clock stays low.
@@ -272,7 +290,7 @@ def receiver_entry(circuit, plan, kind, name, cell):
         "name": name,
         "cell": cell,
         "pin": pin,
-        "latch_clock": pwl(points, f"{what}, latch clock"),
+        "latch_clock": pwl(guarded(points, max_step_ps, f"{what}, latch clock"), f"{what}, latch clock"),
         "nodes": ports(cell, receiver.connections(f"latch_clock_{name}", pin, f"q_{name}")),
     }
 
@@ -364,8 +382,8 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
         what = f"net {net.name}, {scenario.name}, line {line.name}"
         clock, data = driver_waves(driver, (initial, final), plan, shifts[line.name], what)
         first = circuit.driver_node(line.name)
-        receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver)]
-        receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver)
+        receivers = [receiver_entry(circuit, plan, "receiver", line.name, line.receiver, max_step_ps)]
+        receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver, max_step_ps)
                       for branch in net.branches_of(line.name)]
         cells.update(entry["cell"] for entry in receivers)
         lines.append({
@@ -374,8 +392,8 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             "holding": (f"rhold_{line.name} {first} {'vdd' if initial else '0'} "
                         f"{table.holding_ohms(line.driver, initial):.6g}") if held else "",
             "driver": line.driver,
-            "clock": pwl(clock, f"{what}, clock"),
-            "data": pwl(data, f"{what}, {driver.data}"),
+            "clock": pwl(guarded(clock, max_step_ps, f"{what}, clock"), f"{what}, clock"),
+            "data": pwl(guarded(data, max_step_ps, f"{what}, {driver.data}"), f"{what}, {driver.data}"),
             "driver_nodes": ports(line.driver, driver.connections(f"clock_{line.name}", f"data_{line.name}", first)),
             "receivers": receivers,
         })

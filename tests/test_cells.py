@@ -306,13 +306,13 @@ def test_clock_rises_unless_a_gate_starts_high(cell, start, rises):
 ])
 def test_receiver_clock(name, line, cell, points):
     circuit = nets.build(net_named(DEVELOPMENT, name), "full")
-    entry = spice.receiver_entry(circuit, PLAN, "receiver", line, cell)
-    assert entry["latch_clock"] == spice.pwl(points, "latch")
+    entry = spice.receiver_entry(circuit, PLAN, "receiver", line, cell, spice.MAX_STEP_PS)
+    assert entry["latch_clock"] == spice.pwl(spice.guarded(points, spice.MAX_STEP_PS, "latch"), "latch")
 
 
 def test_scan_flop_receiver_ties_its_scan_pins_low():
     circuit = nets.build(net_named(DEVELOPMENT, "m4_l125_icg"), "full")
-    entry = spice.receiver_entry(circuit, PLAN, "receiver", "aggressor", SCAN_FLOP)
+    entry = spice.receiver_entry(circuit, PLAN, "receiver", "aggressor", SCAN_FLOP, spice.MAX_STEP_PS)
     assert entry["nodes"].split() == ["0", "vdd", "latch_clock_aggressor", "0", "aggressor_25", "0", "q_aggressor"]
 
 

@@ -281,8 +281,8 @@ def test_render_keeps_titled_deck(local_templates):
 
 # PWL SOURCES
 
-def test_pwl_prints_each_point_in_ps_with_rails_as_levels():
-    assert spice.pwl([(0, 0), (20.0, 0), (45.5, 1), (60, 0.5)], "clock") == "0p 0 20p 0 45.5p {vdd} 60p 0.5"
+def test_pwl_prints_each_point_in_ps_with_levels_in_vdd():
+    assert spice.pwl([(0, 0), (20.0, 0), (45.5, 1), (60, 0.5)], "clock") == "0p 0 20p 0 45.5p {vdd} 60p {0.5*vdd}"
 
 
 def test_pwl_times_a_thousandth_of_a_ps_apart_are_kept():
@@ -305,7 +305,43 @@ def test_pwl_with_times_running_backwards_raises_naming_both_points():
 
 def test_pwl_with_times_that_print_alike_raises():
     with pytest.raises(spice.SpiceError, match=re.escape("(1000 ps, 1) follows (1000 ps, 0)")):
-        spice.pwl([(0, 0), (1000.0, 0), (1000.0001, 1)], "clock")
+        spice.pwl([(0, 0), (1000.0, 0), (1000.0000001, 1)], "clock")
+
+
+def test_pwl_keeps_ten_digits_of_a_time():
+    assert spice.pwl([(0, 0), (10000.25, 0), (10012.75, 1)], "clock") == "0p 0 10000.25p 0 10012.75p {vdd}"
+
+
+# GUARD POINTS
+
+def test_guard_lies_half_a_step_before_each_corner_on_its_segment():
+    points = [(0, 0), (20.0, 0), (45.0, 1), (3830.0, 1)]
+    assert spice.guarded(points, 2.0, "clock") == [
+        (0, 0), (19.0, 0.0), (20.0, 0), (44.0, 0.96), (45.0, 1), (3829.0, 1.0), (3830.0, 1)]
+    assert spice.guarded(points, 0.5, "clock")[3] == (44.75, 0.99)
+
+
+def test_falling_segment_takes_its_guard_level_from_its_own_ends():
+    assert spice.guarded([(0, 1), (100.0, 1), (125.0, 0)], 2.0, "latch clock")[3] == (124.0, pytest.approx(0.04))
+
+
+def test_single_point_has_no_guard():
+    assert spice.guarded([(0, 0)], 2.0, "clock") == [(0, 0)]
+
+
+def test_segment_just_longer_than_half_a_step_takes_its_guard():
+    assert spice.guarded([(0, 0), (1.001, 1)], 2.0, "clock")[1][0] == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("late", [1.0, 0.5])
+def test_segment_of_half_a_step_or_less_raises(late):
+    with pytest.raises(spice.SpiceError, match=f"clock: the segment from 0 to {late:g} ps is too short for a guard"):
+        spice.guarded([(0, 0), (late, 1)], 2.0, "clock")
+
+
+def test_guarding_no_point_raises():
+    with pytest.raises(spice.SpiceError, match="clock: the PWL source needs at least one point"):
+        spice.guarded([], 2.0, "clock")
 
 
 @pytest.mark.parametrize("points", [[], None, "0 0 20 1"])
@@ -456,11 +492,8 @@ def test_line_shift_not_given_is_the_nominal_one():
 
 def clock_edges(text, net):
     # The last clock edge of each driver, where its PWL starts its final ramp.
-    edges = {}
-    for line in net.lines:
-        source = next(row for row in text.splitlines() if row.startswith(f"vclock_{line.name} "))
-        edges[line.name] = float(source.split("pwl(")[1].split()[0::2][-2].rstrip("p"))
-    return edges
+    sources = deck_sources(text)
+    return {line.name: sources[f"vclock_{line.name}"][0][-2][0] for line in net.lines}
 
 
 @pytest.mark.parametrize("shift", [-30.0, 10.0])
@@ -539,12 +572,35 @@ def kit_slews():
     return [float(word) for word in index.group(1).split(",")]
 
 
+def level_of(word):
+    if word in ("0", "{vdd}"):
+        return 1.0 if word == "{vdd}" else 0.0
+    return float(re.fullmatch(r"\{(\S+)\*vdd\}", word).group(1))
+
+
+def unguarded(name, points):
+    # The corners of a source, and a fault for each corner after the first
+    # whose guard is not half a step before it on the same segment.
+    corners, faults = [points[0]], []
+    if len(points) % 2 == 0:
+        faults.append(f"{name}: {len(points)} points cannot be corners with a guard before each")
+    for (guard_time, guard_level), (time, level) in zip(points[1::2], points[2::2]):
+        early, before = corners[-1]
+        on_segment = before + (level - before) * (guard_time - early) / (time - early)
+        if guard_time != time - spice.GUARD_SHARE * spice.MAX_STEP_PS or abs(guard_level - on_segment) > 1e-8:
+            faults.append(f"{name}: the point before the corner at {time:g} ps, ({guard_time:g} ps, {guard_level:g}), "
+                          f"is not its guard")
+        corners.append((time, level))
+    return corners, faults
+
+
 def deck_sources(text):
+    # Each source's corners and the faults of its guards
     sources = {}
     for name, body in SOURCE.findall(text):
         words = body.split()
-        sources[name] = [(float(time.removesuffix("p")), 1.0 if value == "{vdd}" else float(value))
-                         for time, value in zip(words[0::2], words[1::2])]
+        points = [(float(time.removesuffix("p")), level_of(value)) for time, value in zip(words[0::2], words[1::2])]
+        sources[name] = unguarded(name, points)
     return sources
 
 
@@ -583,9 +639,11 @@ def clock_faults(what, clock, data):
 
 def timeline_faults(text, circuit, plan):
     net = circuit.net
-    sources = deck_sources(text)
-    faults = [f"{name}: times {[time for time, _ in points]} do not increase" for name, points in sources.items()
-              if any(late <= early for (early, _), (late, _) in zip(points, points[1:]))]
+    guarded = deck_sources(text)
+    sources = {name: corners for name, (corners, _) in guarded.items()}
+    faults = [fault for _, own in guarded.values() for fault in own]
+    faults += [f"{name}: times {[time for time, _ in points]} do not increase" for name, points in sources.items()
+               if any(late <= early for (early, _), (late, _) in zip(points, points[1:]))]
     edges = []
     for line in net.lines:
         if line.name not in circuit.reduced:
@@ -610,11 +668,10 @@ def timeline_faults(text, circuit, plan):
         faults.append(f"the run stops at {stop:g} ps, within a settling window of the last clock edge "
                       f"at {max(edges):g} ps")
     supply = sources["vsupply"]
-    if {level for _, level in supply} != {1.0} or supply[-1][0] != stop - spice.MAX_STEP_PS / 2:
-        faults.append(f"the supply {supply} does not hold VDD with its last breakpoint half a step before the "
-                      f"stop at {stop:g} ps")
-    if supply[-1][0] <= plan.stop_ps:
-        faults.append(f"the supply's last breakpoint at {supply[-1][0]:g} ps comes before the last measurement "
+    if {level for _, level in supply} != {1.0} or supply[-1][0] != stop:
+        faults.append(f"the supply {supply} does not hold VDD up to the stop at {stop:g} ps")
+    if supply[-1][0] - spice.GUARD_SHARE * spice.MAX_STEP_PS <= plan.stop_ps:
+        faults.append(f"the supply's guard before {supply[-1][0]:g} ps does not come after the last measurement "
                       f"at {plan.stop_ps:g} ps")
     return faults
 
@@ -672,8 +729,9 @@ def test_slow_development_net_timeline(setting, made_up_table):
     pulse = spice.first_fall_ps(400.0) + 400.0 + spice.SETTLED_PS
     assert plan.first_switch_ps == pulse > spice.FIRST_EDGE_PS + plan.settle_ps
     text = spice.coupled_net_deck(nets.build(net, "full"), nets.scenarios(net)[0], setting, made_up_table)[0]
-    clock = next(row for row in text.splitlines() if row.startswith("vclock_victim "))
-    assert clock.endswith("pwl(0p 0 20p 0 420p {vdd} 470p {vdd} 870p 0 920p 0 1320p {vdd})")
+    clock, faults = deck_sources(text)["vclock_victim"]
+    assert faults == []
+    assert clock == [(0, 0), (20, 0), (420, 1), (470, 1), (870, 0), (920, 0), (1320, 1)]
 
 
 @pytest.mark.parametrize("ramp, fall", [(25.0, 120.0), (50.0, 120.0), (51.0, 121.0), (400.0, 470.0)])
@@ -807,13 +865,13 @@ def test_an_error_other_than_a_run_failure_still_raises_when_failures_are_kept(w
 
 # RUN END
 
-def test_supply_breakpoint_lies_half_a_step_before_the_end():
-    assert spice.supply(7682.0, 2.0, "net") == "0p {vdd} 7681p {vdd}"
-    assert spice.supply(100.5, 0.5, "net") == "0p {vdd} 100.25p {vdd}"
+def test_supply_holds_vdd_with_a_guard_before_the_end():
+    assert spice.supply(7682.0, 2.0, "net") == "0p {vdd} 7681p {vdd} 7682p {vdd}"
+    assert spice.supply(100.5, 0.5, "net") == "0p {vdd} 100.25p {vdd} 100.5p {vdd}"
 
 
-def test_supply_breakpoint_at_the_start_raises():
-    with pytest.raises(spice.SpiceError, match="net, supply: PWL times must increase"):
+def test_supply_of_a_run_too_short_for_its_guard_raises():
+    with pytest.raises(spice.SpiceError, match="net, supply: the segment from 0 to 1 ps is too short"):
         spice.supply(1.0, 2.0, "net")
 
 

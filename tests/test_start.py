@@ -119,9 +119,11 @@ def test_ic_start_drops_the_first_pulse_and_keeps_the_window_after_the_edge(sett
     assert plan.measured_edge_ps < settled.measured_edge_ps
     assert plan.stop_ps - plan.measured_edge_ps == settled.stop_ps - settled.measured_edge_ps
     edge, ramp = plan.measured_edge_ps, plan.ramp_ps
-    assert f"vclock_victim clock_victim 0 pwl(0p 0 {edge:g}p 0 {edge + ramp:g}p {{vdd}})\n" in text
+    guard = spice.GUARD_SHARE * spice.MAX_STEP_PS
+    assert (f"vclock_victim clock_victim 0 pwl(0p 0 {edge - guard:g}p 0 {edge:g}p 0 {edge + ramp - guard:g}p "
+            f"{{{(ramp - guard) / ramp:.9g}*vdd}} {edge + ramp:g}p {{vdd}})\n") in text
     # QN rises, so D sits low
-    assert f"vdata_victim data_victim 0 pwl(0p 0 {plan.stop_ps:g}p 0)\n" in text
+    assert f"vdata_victim data_victim 0 pwl(0p 0 {plan.stop_ps - guard:g}p 0 {plan.stop_ps:g}p 0)\n" in text
 
 
 def test_ic_start_runs_in_a_folder_of_its_own(setting):

@@ -7,21 +7,21 @@
 .option klu noinit itl1=1000 itl2=1000 abstol=1e-11
 
 * SUPPLY
-vsupply vdd 0 pwl(0p {vdd} 1781p {vdd})
+vsupply vdd 0 pwl(0p {vdd} 1781p {vdd} 1782p {vdd})
 
 * DRIVERS AND RECEIVERS
-vclock_aggressor clock_aggressor 0 pwl(0p 0 20p 0 45p {vdd} 120p {vdd} 145p 0 900p 0 925p {vdd})
-vdata_aggressor data_aggressor 0 pwl(0p 0 120p 0 130p {vdd})
+vclock_aggressor clock_aggressor 0 pwl(0p 0 19p 0 20p 0 44p {0.96*vdd} 45p {vdd} 119p {vdd} 120p {vdd} 144p {0.04*vdd} 145p 0 899p 0 900p 0 924p {0.96*vdd} 925p {vdd})
+vdata_aggressor data_aggressor 0 pwl(0p 0 119p 0 120p 0 129p {0.9*vdd} 130p {vdd})
 x_driver_aggressor 0 vdd clock_aggressor data_aggressor aggressor_0 DFFHQNx1_ASAP7_75t_R
-vlatch_aggressor latch_clock_aggressor 0 pwl(0p {vdd} 855p {vdd} 880p 0)
+vlatch_aggressor latch_clock_aggressor 0 pwl(0p {vdd} 854p {vdd} 855p {vdd} 879p {0.04*vdd} 880p 0)
 x_receiver_aggressor 0 vdd latch_clock_aggressor aggressor_25 q_aggressor DHLx1_ASAP7_75t_R
-vclock_victim clock_victim 0 pwl(0p 0 20p 0 45p {vdd} 120p {vdd} 145p 0 900p 0 925p {vdd})
-vdata_victim data_victim 0 pwl(0p {vdd} 120p {vdd} 130p 0)
+vclock_victim clock_victim 0 pwl(0p 0 19p 0 20p 0 44p {0.96*vdd} 45p {vdd} 119p {vdd} 120p {vdd} 144p {0.04*vdd} 145p 0 899p 0 900p 0 924p {0.96*vdd} 925p {vdd})
+vdata_victim data_victim 0 pwl(0p {vdd} 119p {vdd} 120p {vdd} 129p {0.1*vdd} 130p 0)
 x_driver_victim 0 vdd clock_victim data_victim victim_0 DFFHQNx1_ASAP7_75t_R
-vlatch_victim latch_clock_victim 0 pwl(0p {vdd} 855p {vdd} 880p 0)
+vlatch_victim latch_clock_victim 0 pwl(0p {vdd} 854p {vdd} 855p {vdd} 879p {0.04*vdd} 880p 0)
 x_receiver_victim 0 vdd latch_clock_victim victim_25 q_victim DHLx1_ASAP7_75t_R
 rhold_quiet quiet_0 0 2000
-vlatch_quiet latch_clock_quiet 0 pwl(0p {vdd} 855p {vdd} 880p 0)
+vlatch_quiet latch_clock_quiet 0 pwl(0p {vdd} 854p {vdd} 855p {vdd} 879p {0.04*vdd} 880p 0)
 x_receiver_quiet 0 vdd latch_clock_quiet quiet_2 q_quiet DHLx1_ASAP7_75t_R
 
 * WIRES
