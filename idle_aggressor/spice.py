@@ -45,15 +45,15 @@ STARTS = (SETTLE, IC)
 ABSTOL_A = 1e-11
 
 # A run that reaches a source's corner, or its own end, after a long stretch
-# of maximum steps arrives a few hundred ULPs short of it (3e-22 s on a 600 um
-# net), further than ngspice 45 takes for the point itself. At the end it then
-# tries a step of that length, on which no Newton iteration converges, and
-# stops with 'Timestep too small'. At a corner it drops the breakpoint and
-# steps across the kink at full length and order, which failed the same way at
-# ngspice's default current tolerance. Each corner and the end therefore get a
-# guard point half a maximum step before them on the same straight segment,
-# which restarts the steps so that the corner itself is met exactly. A guard a
-# whole step before would lie on the same drifting lattice.
+# of maximum steps can arrive a few hundred ULPs short of it (3e-22 s on a
+# 600 um net), further than ngspice 45 takes for the point itself. It then
+# stops with 'Timestep too small' there: at the end of that net's runs, and at
+# a latch clock's corner in one of its runs at ngspice's default current
+# tolerance. Each corner and the end therefore get a guard point half a
+# maximum step before them on the same straight segment, which restarts the
+# steps so that the corner is met exactly. A guard a whole step before can lie
+# on the same drifting lattice, and with the end's guard alone there the run
+# stopped as before.
 GUARD_SHARE = 0.5
 
 # The kit's Liberty gives slews between 10% and 90% of the swing.
