@@ -52,7 +52,7 @@ ABSTOL_A = 1e-11
 # tolerance. Each corner and the end therefore get a guard point half a
 # maximum step before them on the same straight segment, which restarts the
 # steps so that the corner is met exactly. A guard a whole step before can lie
-# on the same drifting lattice, and with the end's guard alone there the run
+# on the same lattice of steps, and with the end's guard alone there the run
 # stopped as before.
 GUARD_SHARE = 0.5
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from idle_aggressor import cli, measure, nets, proof, report, spice
+from idle_aggressor import cli, kit, measure, nets, proof, report, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 DEVELOPMENT = CASES / "nets_development.toml"
@@ -141,13 +141,15 @@ def test_tolerance_report_gives_the_largest_difference_by_net_and_form(rows):
                          "0.0400 ps.\n")
 
 
-def test_tolerance_report_names_a_failed_run_and_does_not_agree():
-    failure = proof.Failure("m6_l600_vbr", "/runs/m6_l600_vbr/reference/glitch_low_rise/deck.sp: ngspice reported "
-                            "'timestep too small'", Path("/runs/m6_l600_vbr/reference/glitch_low_rise/deck.sp"))
+def test_tolerance_report_names_a_failed_run_from_the_project_root_and_does_not_agree():
+    folder = kit.ROOT / "build" / "runs" / "tt" / "m6_l600_vbr" / "reference" / "glitch_low_rise"
+    failure = proof.Failure("m6_l600_vbr", f"{folder}/deck.sp: ngspice reported 'timestep too small'; see "
+                            f"{folder}/ngspice.log", folder / "deck.sp")
     rows = ROWS[:3]
     study = proof.ToleranceStudy(rows, [failure], proof.agreement(rows, [failure]), (proof.PREDICTION,))
     text = report.tolerance_report("make tolerance", WHEN, spice.setting("tt"), study)
-    assert "| m6_l600_vbr | reference | glitch_low_rise | ngspice reported 'timestep too small' |" in text
+    assert ("| m6_l600_vbr | reference | glitch_low_rise | ngspice reported 'timestep too small'; see "
+            "build/runs/tt/m6_l600_vbr/reference/glitch_low_rise/ngspice.log |") in text
     assert "and 1 of the runs failed." in text
 
 
