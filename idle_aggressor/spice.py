@@ -166,6 +166,10 @@ def guarded(points, max_step_ps, what):
     # segment it lies on. A segment too short to hold one is an error.
     if not points:
         raise SpiceError(f"{what}: the PWL source needs at least one point")
+    try:
+        points = [(float(time_ps), float(level)) for time_ps, level in points]
+    except (TypeError, ValueError):
+        raise SpiceError(f"{what}: PWL points {points!r} are not times in ps and levels") from None
     found = [points[0]]
     for (early, before), (late, after) in zip(points, points[1:]):
         guard = late - GUARD_SHARE * max_step_ps

@@ -339,6 +339,12 @@ def test_segment_of_half_a_step_or_less_raises(late):
         spice.guarded([(0, 0), (late, 1)], 2.0, "clock")
 
 
+@pytest.mark.parametrize("point", [(10.0,), ("ten", 1), (10.0, "high"), None])
+def test_guarding_a_garbled_point_raises(point):
+    with pytest.raises(spice.SpiceError, match="clock: PWL points .* are not times in ps and levels"):
+        spice.guarded([(0, 0), point], 2.0, "clock")
+
+
 def test_guarding_no_point_raises():
     with pytest.raises(spice.SpiceError, match="clock: the PWL source needs at least one point"):
         spice.guarded([], 2.0, "clock")
