@@ -147,10 +147,32 @@ Found at the second review, later
      - medium
      - three lines on M4, 235 um, windows of -30 to 10 and -10 to 30 ps: the reference's 2.5 ps grid needed 289 transistor runs against its limit of 25, and the run stopped with "narrow a window"
      - the reference searches with a run count fixed beforehand (120 a scenario, 60 for the reduced form): the window box's corners and middle, the reduced form's choice, a grid along each window through its worst so far, and a small grid around the final worst. A plan or a search past its count is an error that names the count
-     - the development net m4_l155_ww (windows of -30 to 10 and -10 to 30 ps, the second opposed, both crossings), run by ``make run`` with its runs and CPU time in the report's alignment table. In the ``make run`` of 31035df on eight workers each of its four aligned delay scenarios took 71 reference runs, of the 91 its plan allows before bisection, and 17 or 18 runs of the reduced form, with 1042 to 3554 s of reference CPU a scenario. Every worst lay on a corner of the window box, no cliff was met, and the reduced form met the reference's worst within 0.0011 of the delay bound. ``tests/test_alignment_runs.py`` runs the search on the same net with a known delay surface, and refuses windows of 120 ps naming the count; ``tests/test_cli.py`` does so through a bench
+     - the development net m4_l155_ww (windows of -30 to 10 and -10 to 30 ps, the second opposed, both crossings), run by ``make studies`` (by ``make run`` until commit 0c45721) with its runs and CPU time in the report's alignment table. In the ``make run`` of 31035df on eight workers each of its four aligned delay scenarios took 71 reference runs, of the 91 its plan allows before bisection, and 17 or 18 runs of the reduced form, with 1042 to 3554 s of reference CPU a scenario. Every worst lay on a corner of the window box, no cliff was met, and the reduced form met the reference's worst within 0.0011 of the delay bound. ``tests/test_alignment_runs.py`` runs the search on the same net with a known delay surface, and refuses windows of 120 ps naming the count; ``tests/test_cli.py`` does so through a bench
    * - 16
      - The reference's step check failed wherever an opposing aggressor's worst alignment lay in a window
      - high
      - 100 um M4, rising victim, falling DFFHQNx1 aggressor: the wire delay falls from 102.0 to 71.1 ps in one 2.5 ps step, against a quarter-bound of 2.0 ps. With two opposing aggressors the last crossing jumps by 170 ps
      - where neighbouring shifts move the delay by a quarter of the bound or more, the interval is halved down to 0.25 ps, in the reference on every grid it samples and in the reduced form beside its worst. A jump that survives is a cliff: the worst is taken on its high side and the report names it with its interval
      - ``tests/test_alignment_runs.py``: a delay curve with a cliff, on one window and on two, where both searches land on the high side within 0.25 ps and name the cliff; ``tests/test_align.py`` on the bisection's limits; the fault ``no_bisection``. No net of the development set has met a cliff yet (``make run`` of 31035df), so the cliff is shown on known curves only
+
+Fourth review
+-------------
+
+Hidden nets and a draw of planted changes were run with the project's own commands on what had landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 26
+     - A solver tolerance chosen for speed on one short net stopped every run of a long latch net at its end time
+     - high
+     - three lines on M6, 600 um, a DFFHQNx3 victim between a quiet DFFHQNx1 line and a DFFHQNx1 aggressor, each into DHLx1, and a 30 um victim branch at 552 um into a fourth DHLx1, at a clock slew of 100 ps: with Newton's absolute current tolerance at 10 pA every run of every form ended with 'Timestep too small' at exactly its end time (7682 ps), naming a latch clock source's branch current. With the default tolerance the same deck ran to its end
+     - the tolerance was not the cause. The last 1852 steps of 2 ps ended 3.1e-22 s short of the end time, further than ngspice 45 accepts as the end, and no Newton iteration converges on a step that short. The default tolerance had hidden it by cutting the steps, at 10 to 14 times the CPU, and a run at the default stopped the same way at a latch clock's corner. Every corner of every source and the end of the run now have a guard point half a step before them, and the tolerance stays at 10 pA. Every solver setting is compared with the default on the longest and the slowest net of every net set
+     - the net as m6_l600_vbr in the development set, which ``make run`` runs in every form within every bound (in the ``make run`` of 58cebfd its worst reduced errors were 0.3105% of VDD of peak glitch, 0.2020 of the delay bound and 0.2075 of the push-out bound). ``make tolerance`` compares both tolerances on the longest and the slowest net of every net set in every form (``reports/tolerance_tt.md``, from the ``make tolerance`` of 58cebfd: every figure within 0.0028 mV and 0.0391 ps, and no failed run). ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr to its end, which the fault ``guard_left_out`` stops with 'Timestep too small', compares it at both tolerances, and checks the guard before every corner of the decks at every slew of the kit's index

@@ -137,21 +137,59 @@ A slow clock thus stretches the first pulse and the run, so that the clock holds
 
 The operating point needs gmin stepping in every deck, and gmin stepping lands the flip-flops in whatever state it finds, ignoring the ``.nodeset`` on their outputs. The first clock edge therefore gets a whole settling window before the measured edge. This doubles the simulated time, which the run-cost table shows.
 
-We measured a faster start and did not adopt it. Each driver's storage nodes (the transistor gates whose settled level differs between the two stored states in two runs of the driver alone) were held by ``.ic`` in the operating point, without ``uic``, so that the first pulse could go and the measured edge come 95 ps into a run at a 20 ps slew. ``make run`` repeats the comparison on one net of each driver, m4_l100, m4_l125_icg and m4_l95_gv, every scenario of the reduced form from both starts. In its first run, on commit 4891d49 with two workers while another batch loaded the machine:
+We measured a faster start and did not adopt it. Each driver's storage nodes (the transistor gates whose settled level differs between the two stored states in two runs of the driver alone) were held by ``.ic`` in the operating point, without ``uic``, so that the first pulse could go and the measured edge come 95 ps into a run at a 20 ps slew. ``make studies`` repeats the comparison on one net of each driver, m4_l100, m4_l125_icg and m4_l95_gv, every scenario of the reduced form from both starts. In its first run, on commit 4891d49 with two workers while another batch loaded the machine:
 
 - The figures moved by up to 0.61 mV of peak glitch and 1.66 ps of delay, against the adoption bounds of 0.05 mV and 0.05 ps. Inner stack nodes of the flip-flops keep charge from the first pulse, and the same shift appears on DFFHQNx1 alone into 20 fF (0.40 ps). Holding every node of the driver at its settled voltage removed it, but those voltages are not at a rail.
 - The operating point did not get faster. gmin stepping still ran in every deck, and on m4_l100 delay_rise_quiet the operating point took 8.9 s of CPU with the held nodes against 4.5 s without.
 - With a clock gate whose output starts high, the held latch broke the operating point. Three runs of m4_l125_icg failed every stepping method, and m4_l95_gv's falling delays needed source stepping at about 40 s of CPU a run.
 - Over the 19 scenarios that ran from both starts, the settling window took 156.8 s of CPU and the ``.ic`` start 286.3 s.
 
+The ``make studies`` of commit 58cebfd, with the guard points described below, found the same: differences of up to 0.61 mV and 1.66 ps, the same three failed runs of m4_l125_icg, and 120.9 s of CPU from the ``.ic`` start against 67.9 s from the settling window.
+
 Every run checks that each line's D pin sits within 5% of VDD of its starting rail at the first switching, and within 10% of VDD of its final rail at the stop time. A run that fails either check, exits non-zero, prints an ngspice error line or lacks a measurement raises an error naming its deck. No figure is ever defaulted.
 
 Each run has its own folder under ``build/runs`` (under ``$SIGNOFF_DIR`` when signoff runs the bench), a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets one thread, and the KLU solver. The maximum time step is 2 ps. One net is also run at 0.5 ps and the difference is reported.
 
+Every corner of every source in a coupled-net deck has a guard point half a maximum step before it, on the same straight segment, and so does the end of the run, through the supply. A guard is a breakpoint that leaves the waveform as it was. ngspice restarts its steps small after each breakpoint, so the corner after a guard is met exactly.
+
+- Without guards, a run that reached a corner or its end after a long stretch of 2 ps steps could arrive a few hundred units in the last place short of it. ngspice 45 takes a point within 100 such units for the breakpoint itself, and from further away it tries the step that is left.
+- On m6_l600_vbr, whose lines settle at 2 ps steps from 3978 ps to the end of the run at 7682 ps, the last point fell 3.1e-22 s (190 units) short of the end. No Newton iteration converged on a step that short, so the reduced glitch_high_fall run stopped with 'Timestep too small' at its end time, naming the branch current of a latch clock source. At the fourth review every run of every form of that net stopped in the same way.
+- The reference glitch_high_fall run of the same net at ngspice's default current tolerance arrived 2.8e-22 s (335 units) short of the latch clocks' last corner at 3830 ps, and stopped there with 'Timestep too small'. The lattice of 2 ps steps had started at 3708 ps, 2.67e-22 s short, out of the small steps that follow the corner at 3705 ps. With guards it ran to its end, and its peak glitch and width differed from the run at 10 pA by 0.0027 mV and 0.038 ps.
+- A guard a whole step before its corner can lie on the same lattice. With a guard at 7680 ps before the end alone, the reduced glitch_high_fall run at 10 pA stopped as before, and with one at 7681 ps it ran to its end.
+- With every guard in place, the 10 pA reference run of that glitch gave a peak glitch 0.0001 mV and a width 0.001 ps away from the run without guards, and the reduced run's waveform file matched the earlier one row for row up to 7680 ps when only the end had its guard.
+
+These runs used the decks of m6_l600_vbr as commits 0c45721 and e17d922 render them, with guards added by a script where the text says so. ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr to its end, and the fault ``guard_left_out`` takes the guards away and makes it stop. The timeline test checks the guard before every corner of every deck at each slew of the kit's index.
+
 Newton's absolute current tolerance is 10 pA in every coupled-net deck, ten times ngspice's default. At the default, a net with three DHLx1 latches needed about 20 iterations a time point once its lines had settled, because the branch currents of its ideal sources did not meet 1 pA, and a run took four to five times longer. Turning the supply or the latch clocks into Norton sources removed the extra iterations as well, which is how the branch currents were found. We checked the change by running the decks again at both settings.
 
 - Every coupled-net deck of the CI sample, 66 in all from the clean-clone CI run of 8299772, was rerun with the new tolerance. Peak glitch at every victim pin moved by at most 0.035 mV and every 50% crossing of a victim pin by at most 0.009 ps. The reference delay deck of m4_l110_avq went from 72.6 s to 15.8 s of CPU, and a reference glitch deck of m4_l85_pair from 103.3 s to 19.8 s.
-- ``tests/test_spice.py`` runs m4_l140_avq in its full form at both settings, a glitch and a delay scenario, and requires the peak within 0.05 mV and width and delay within 0.05 ps. It measured 0.0007 mV, 0.008 ps and 0.006 ps, with the glitch run taking 17 s of CPU in place of 81 s.
+- ``make tolerance`` repeats the comparison with the guard points in place on the longest and the slowest net of every net set, every scenario in every form, and writes ``reports/tolerance_tt.md``. The slowest net of a set is the one whose first scenario took the most CPU in its reference form at 10 pA, in a run of every net of every set with the code of commit 18f12d5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net set
+     - Nets
+   * - development
+     - m6_l600_vbr, the longest and the slowest
+   * - window box
+     - m4_l155_ww
+   * - proof
+     - m2_l480_x3, the longest, and m5_l260_qvq, the slowest
+   * - windows
+     - m4_l140_window
+   * - slews
+     - m4_l50_flops, the slowest of four nets of 50 um
+   * - review
+     - m4_l250_late_aggressor, the slower of two nets of 250 um
+   * - two short
+     - m4_l25, the longer, and m4_l20, the slower
+   * - wide windows
+     - m4_l155_wide
+
+In the ``make tolerance`` of commit 58cebfd every run ended, and every figure agreed within 0.0028 mV of peak glitch and 0.0391 ps of width or delay, both on the full glitch_high_fall of m6_l600_vbr. The default took 10 to 14 times the CPU of 10 pA on m6_l600_vbr, and up to 5.2 times on the other nets.
+
+- ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr at both settings and requires the peak within 0.05 mV and the width within 0.05 ps. Its decks are those of the same scenario in ``make tolerance``, whose runs of commit 58cebfd differed by 0.0025 mV and 0.034 ps, the default taking 247 s of CPU against 15 s.
 
 Holding resistance
 ------------------
@@ -170,7 +208,7 @@ A quiet line is reduced as a whole, never segment by segment, because each segme
 - Its 26 nodes merge into k sections in series. Each section takes the ground capacitance of its nodes and the resistance of its segments, and sits at the middle of that resistance. Every coupling cap stays, joined to the section that holds its end.
 - The receiver stays at the far end, half a section's resistance past the last section, so the quiet net keeps its driver and receiver pins in SPEF.
 
-k is chosen on the development nets only. ``make run`` also runs their reduced form at every count in ``reduce.SECTION_CHOICES`` (1, 2 and 4), and the report gives the worst errors at each. The smallest count whose worst errors on those nets meet every bound is used, which is k = 1, and the report gives the errors that chose it.
+k is chosen on the development nets only. ``make studies`` also runs their reduced form at every count in ``reduce.SECTION_CHOICES`` (1, 2 and 4), and the report gives the worst errors at each. The smallest count whose worst errors on those nets meet every bound is used, which is k = 1, and the report gives the errors that chose it.
 
 With one section, the admittance seen from a victim node through a coupling cap Cc is Y(s) = Cc s - Cc^2 (R_hold + R_line / 2) s^2 + ..., where R_line is the quiet line's resistance. ``tests/test_reduce.py`` checks y1 and y2 against these hand values. A quiet line grounded with no holding resistance has y2 = 0.
 

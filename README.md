@@ -15,13 +15,15 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 
 ## Commands
 
-| Command | What it does |
-|---|---|
-| `make run` | predicts and proves the development nets at tt, runs their quiet lines in more sections and one net of each driver from an `.ic` start, writes `build/reports/development_tt.md` and SPEF under `build/spef/` |
-| `make test` | pytest, then `signoff run signoff/crosstalk.toml` whole |
-| `make proof` | predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writes `reports/release1_tt.md` and SPEF under `build/spef/` |
+| Command | What it does | Measured time |
+|---|---|---|
+| `make run` | predicts and proves the development nets at tt, writes `build/reports/development_tt.md` and SPEF under `build/spef/` | 12.5 min on six cores (commit 58cebfd) |
+| `make test` | pytest, then `signoff run signoff/crosstalk.toml` whole | 16.6 min pinned to two cores as `.ci/run` (commit b0f9387) |
+| `make studies` | runs the development nets again with the window-box net m4_l155_ww, their quiet lines in more sections and one net of each driver from an `.ic` start, writes `build/reports/studies_tt.md` | 25.6 min on six cores beside a CI run on the other two (commit 58cebfd) |
+| `make tolerance` | runs the longest and the slowest net of every net set in every form at ngspice's default Newton current tolerance and at the decks' own, writes `reports/tolerance_tt.md` | 22.8 min on eight cores (commit 58cebfd) |
+| `make proof` | predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writes `reports/release1_tt.md` and SPEF under `build/spef/` | 35 min on eight workers (commit 80f4d12, before the guard points) |
 
-Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line. `make run` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario, and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
+Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line. `make run`, `make studies`, `make tolerance` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario, and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
 
 ## What a run computes
 
@@ -43,7 +45,8 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 
 | Output | Holds |
 |---|---|
-| `reports/release1_tt.md`, `build/reports/development_tt.md` | the command and date of the run, the worst reduced glitch and delay errors and the count of listed nets, layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of the reduced and full forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, error histogram counts, worst and median errors by figure, form, cell and layer, listed and missed nets, the step comparison, run cost of each form. `make proof` adds both readings of the M6 and M7 rule tables with one M6 net's peak glitch under each, and the CI sample with its last measured time. `make run` adds the comparison of an `.ic` start with the settling window on one net of each driver |
+| `reports/release1_tt.md`, `build/reports/development_tt.md`, `build/reports/studies_tt.md` | the command and date of the run, the worst reduced glitch and delay errors and the count of listed nets, layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of the reduced and full forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, error histogram counts, worst and median errors by figure, form, cell and layer, listed and missed nets, the step comparison, run cost of each form. `make proof` adds both readings of the M6 and M7 rule tables with one M6 net's peak glitch under each, and the CI sample with its last measured time. `make studies` adds the worst errors at each quiet-line section count and the comparison of an `.ic` start with the settling window on one net of each driver |
+| `reports/tolerance_tt.md` | the command and date of the run, and for each net and form the largest difference of peak glitch, glitch width and stage delay between the two Newton current tolerances, with the CPU of each |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/reports/histograms/SET_FIGURE_FORM.png` | error histograms of each net set, figure and form, whose counts per bin the report gives |
 | `build/cells/CORNER.json` | the characterisation step's holding resistances and D-pin capacitances of the run |
@@ -67,7 +70,7 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `[[net.line]]` | `name`, `driver`, `receiver`, in their order across the channel, two or three lines; `role` on a line other than the victim: `aggressor` (default) or `quiet`; `clock_offset_ps` delays a line's clock; on an aggressor, `window_ps = [earliest, latest]` gives its timing window about the victim's clock edge and `opposed = true` makes it switch against the other aggressors |
 | `[[net.branch]]` | `name`, `line`, `at_um` (an inner node of the 25-segment line, from the driver pin), `length_um`, `receiver` |
 
-`tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set.
+`tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set. One development net, m4_l155_ww, stands in `tests/cases/nets_window_box.toml`, because its reference searches a box of two windows in some 70 runs a scenario, and `make studies` runs it beside the development set. The longest development net, m6_l600_vbr, runs in `make run`.
 
 ## Tools the project needs
 
