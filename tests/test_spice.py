@@ -579,8 +579,11 @@ def kit_slews():
 
 
 def level_of(word):
-    if word in ("0", "{vdd}"):
-        return 1.0 if word == "{vdd}" else 0.0
+    # A level in VDD as the PWL prints it
+    if word == "0":
+        return 0.0
+    if word == "{vdd}":
+        return 1.0
     return float(re.fullmatch(r"\{(\S+)\*vdd\}", word).group(1))
 
 
@@ -884,8 +887,8 @@ def test_supply_of_a_run_too_short_for_its_guard_raises():
 # NEWTON TOLERANCE
 
 # The longest development net runs some 1850 steps of 2 ps without a break
-# before its stop, where a run at the decks' tolerance stopped with
-# 'Timestep too small' before the supply held a breakpoint there.
+# before its end, where a run at the decks' tolerance stopped with
+# 'Timestep too small' before the guard points.
 TOLERANCE_NET = "m6_l600_vbr"
 TOLERANCE_SCENARIO = "glitch_high_fall"
 
