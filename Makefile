@@ -6,12 +6,13 @@ WORKERS ?= $(shell nproc)
 DEVELOPMENT := tests/cases/nets_development.toml
 WINDOW_BOX := tests/cases/nets_window_box.toml
 PROOF := tests/cases/nets_proof.toml
+CHARLIB := build/charlib/venv
 
 # The project itself is never installed into the venv: faults run in copies of
 # the tree, and each copy must import its own code.
 export REQUIREMENTS := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))
 
-.PHONY: run studies tolerance proof test venv
+.PHONY: run studies tolerance proof test venv charlib
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -20,6 +21,16 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 venv: $(VENV)/installed
+
+# CharLib runs as a peer in an environment of its own, with every package
+# pinned, since its pins conflict with ours.
+$(CHARLIB)/installed: peers/charlib.txt
+	$(PYTHON_BASE) -m venv $(CHARLIB)
+	$(CHARLIB)/bin/python -m pip install --quiet --no-deps -r peers/charlib.txt
+	$(CHARLIB)/bin/python -m pip check
+	touch $@
+
+charlib: $(CHARLIB)/installed
 
 run: venv
 	$(PYTHON) -m idle_aggressor.cli run --nets $(DEVELOPMENT) --corner $(CORNER) --workers $(WORKERS) \
@@ -42,10 +53,13 @@ tolerance: venv
 		--report reports/tolerance_$(CORNER).md --command-line "make tolerance"
 
 # The drivers are fitted on their whole grids and replayed at every unseen
-# point, and the nets proved, each with its report.
-proof: venv
+# point, CharLib runs beside their tables, and the nets are proved, each with
+# its report.
+proof: venv charlib
 	$(PYTHON) -m idle_aggressor.cli drivers --corner $(CORNER) --workers $(WORKERS) \
 		--report reports/drivers_$(CORNER).md --picture build/reports/drivers_worst_$(CORNER).png \
+		--command-line "make proof"
+	$(PYTHON) -m idle_aggressor.cli charlib --corner $(CORNER) --report reports/charlib_$(CORNER).md \
 		--command-line "make proof"
 	$(PYTHON) -m idle_aggressor.cli run --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \
 		--step-check m4_l160 --spacing-check m6_l225 --ci-sample --title "Release 1 proof set" \

@@ -416,6 +416,26 @@ The model and the transistor netlist drive the same lumped load from the same de
 
 The replay bench runs a fixed sample of eight points and fits afresh only the grid slews about them (``idle_aggressor/simulation/replay.py``, ``SAMPLE``). Every driver is replayed at its max_capacitance, where swapped rise and fall resistances show most, and one DFFHQNx1 point lies in the last interval of both axes. The fault ``rise_fall_swap`` drives each edge through the other edge's Rd, and the bench's delay row catches it. ``tests/test_driver_runs.py`` shows that each driver's point at its max_capacitance alone exceeds the delay bound under the swap, so the fault is caught whichever drivers are listed. ``make proof`` fits every driver on its whole grid, replays it at every unseen point and writes ``reports/drivers_tt.md``.
 
+CharLib beside our tables
+-------------------------
+
+CharLib 1.0.0, an open characteriser, runs as a peer on the three drivers, and ``reports/charlib_tt.md`` sets its tables beside ours point by point. It runs in an environment of its own (``make charlib``, every package pinned in ``peers/charlib.txt``), because its pins conflict with ours, and nothing of ours imports it. It declares no dependence on PySpice but imports it everywhere, so its environment takes the published PySpice 1.5.
+
+Our code writes CharLib's configuration from our own driver roles and grid (``idle_aggressor/simulation/charlib.py``), so a change of grid reaches both. CharLib's source is never edited, and what it needs that ngspice here does not give it goes in its own configuration.
+
+- Its cells are the kit's ``.sp`` netlists as our preparation gives them for OSDI, with the cell's own block first. CharLib takes the first ``.subckt`` line that holds the cell's name, and the kit's parasitic blocks hold it too.
+- One model file that CharLib includes carries ``pre_osdi`` with the kit's ``bsimcmg.osdi``, one thread a run and ``.option klu itl1=1000 itl2=1000``. ``pre_osdi`` is read before the circuit in every mode of ngspice, where a run folder's ``.spiceinit`` is not read in its server mode.
+- A flip-flop has one clock slew in CharLib, so each runs once per clock slew of our grid. Its slew axis is the data slew, which takes our data ramp.
+- CharLib's slews are ramps from 0 to 100% of VDD, so each of our slews is given as its whole ramp, the slew over 0.8. Thresholds are the kit's, 50% for delay and 10% to 90% for transition.
+- The clock gate is wrapped with ENA tied high and SE low, as in our driver runs, since CharLib floats every pin a cell's function does not name. To CharLib it is a buffer from CLK to GCLK.
+- Setup and hold are searched from 1 to 400 ps. CharLib's default range of 0.1 to 1 time units is narrower than its search step when the unit is 1 ps, so it never simulates and clocks the data 1 ps after it changes.
+
+Each back end that PySpice offers CharLib here, its shared library and a subprocess, is tried on the first configuration, and the first that writes a Liberty runs the rest. The report gives each attempt with the lines it printed that name a cause.
+
+Where CharLib runs, its Liberty is read with liberty-parser and its points are paired with ours by their index values. A grid that differs is an error, never a nearest point. A flip-flop's delay from CharLib is its data to output delay less the data to clock time that it measures in the same run as its setup. The report gives every point with both figures and their difference in ps and in percent, the median and worst per driver, edge and figure, and CharLib's setup and hold. A point where the two differ by more than the larger of 5% and 2 ps gets a third determination, a direct ngspice run of that point with a plain deck of its own (``idle_aggressor/simulation/decks/point.sp.j2``), and the report names the side nearer to it. ``tests/test_point.py`` holds that deck to our driver runs within 0.05 ps at one point of DFFHQNx1 and one of ICGx2.
+
+The readings of CharLib's definitions above come from its installed code. The report states which of them its own output shows, and a point that differs stays a difference unless a definition explains it.
+
 SPEF
 ----
 

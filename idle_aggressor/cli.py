@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import shlex
@@ -9,8 +10,8 @@ from pathlib import Path
 
 from . import kit, proof, specification
 from .model import moments, nets, reduce, thevenin, wires
-from .simulation import align, cells, drivers, fit, measure, replay, spice
-from .outputs import driver_report, histograms, report, spef
+from .simulation import align, cells, charlib, drivers, fit, measure, peer, point, replay, spice
+from .outputs import charlib_report, driver_report, histograms, report, spef
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
@@ -448,6 +449,31 @@ def driver_proof(arguments):
     return 1 if missed else 0
 
 
+# CHARLIB
+
+def charlib_proof(arguments):
+    # CharLib beside our driver tables, or what it printed where it cannot run
+    chosen = spice.setting(arguments.corner)
+    cells = sorted(kit.DRIVERS)
+    simulator, tried = charlib.first_working(chosen, cells)
+    attempts, comparisons, constraints = tried, [], []
+    if simulator:
+        path = fit.table_path(chosen.corner)
+        if not path.is_file():
+            raise RunFailure(f"our driver table {path} is missing; cli drivers writes it")
+        data = json.loads(path.read_text())
+        attempts = charlib.run_all(chosen, cells, simulator)
+        comparisons = charlib.compare(chosen, data, attempts)
+        constraints = charlib.constraints(attempts)
+    command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
+    text = charlib_report.report(command, datetime.now(timezone.utc), chosen, tried, attempts, comparisons,
+                                 constraints)
+    kit.write_atomic(arguments.report, text)
+    ran = sum(attempt.ran for attempt in attempts)
+    print(f"report written to {arguments.report}; CharLib wrote a Liberty in {ran} of {len(attempts)} runs")
+    return 0
+
+
 # NEWTON TOLERANCE
 
 def tolerance(arguments):
@@ -560,6 +586,13 @@ def parser():
     drivers_parser.add_argument("--pending", default=PENDING)
     drivers_parser.set_defaults(function=driver_proof)
 
+    charlib_parser = commands.add_parser(
+        "charlib", help="run CharLib on the drivers and write its tables beside ours, or what it printed")
+    charlib_parser.add_argument("--corner", default="tt")
+    charlib_parser.add_argument("--report", required=True)
+    charlib_parser.add_argument("--command-line", help="the command to name in the report")
+    charlib_parser.set_defaults(function=charlib_proof)
+
     wire_parser = commands.add_parser("wires", help="print the layer table with its sources")
     wire_parser.set_defaults(function=wire_table)
 
@@ -579,7 +612,8 @@ def main(argv=None):
     except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
             spef.SpefError, specification.SpecificationError, proof.GateError, reduce.ReductionError,
             moments.MomentError, cells.CellError, align.AlignmentError, drivers.DriverError, fit.FitError,
-            replay.ReplayError, thevenin.ModelError, RunFailure) as error:
+            replay.ReplayError, thevenin.ModelError, charlib.CharlibError, peer.PeerError, point.PointError,
+            RunFailure) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

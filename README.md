@@ -21,7 +21,8 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 | `make test` | pytest, then `signoff run signoff/crosstalk.toml` whole | 33.3 min pinned to two cores as `.ci/run` (commit 4f08844) |
 | `make studies` | runs the development nets again with the window-box net m4_l155_ww, their quiet lines in more sections and one net of each driver from an `.ic` start, writes `build/reports/studies_tt.md` | 25.6 min on six cores beside a CI run on the other two (commit 58cebfd) |
 | `make tolerance` | runs the longest and the slowest net of every net set in every form at ngspice's default Newton current tolerance and at the decks' own, writes `reports/tolerance_tt.md` | 22.8 min on eight cores (commit 58cebfd) |
-| `make proof` | fits every driver model on its whole grid and replays it at every unseen point, writing `reports/drivers_tt.md`, then predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writing `reports/release1_tt.md` and SPEF under `build/spef/` | 34.5 min on six workers, the drivers about 4 of them, most of it beside a pinned CI run on the other two cores (commit c74d312) |
+| `make charlib` | builds CharLib's own environment under `build/charlib/venv` from `peers/charlib.txt` | under a minute |
+| `make proof` | fits every driver model on its whole grid and replays it at every unseen point, writing `reports/drivers_tt.md`, runs CharLib on the same drivers, writing `reports/charlib_tt.md`, then predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writing `reports/release1_tt.md` and SPEF under `build/spef/` | 34.5 min on six workers, the drivers about 4 of them, most of it beside a pinned CI run on the other two cores (commit c74d312) |
 
 Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line. `make run`, `make studies`, `make tolerance` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario, and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
 
@@ -47,6 +48,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 |---|---|
 | `reports/release1_tt.md`, `build/reports/development_tt.md`, `build/reports/studies_tt.md` | the command and date of the run, the worst reduced glitch and delay errors and the count of listed nets, layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of the reduced and full forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, error histogram counts, worst and median errors by figure, form, cell and layer, listed and missed nets, the step comparison, run cost of each form. `make proof` adds both readings of the M6 and M7 rule tables with one M6 net's peak glitch under each, and the CI sample with its last measured time. `make studies` adds the worst errors at each quiet-line section count and the comparison of an `.ic` start with the settling window on one net of each driver |
 | `reports/drivers_tt.md` | the command and date of the run, each driver's grid with the loads its centre checks added, the shared Rd of every driver, edge and slew beside the slope of our own transition, the waveform residual of every load before and after matching, every replay point with its delay and transition errors, the CI sample, the worst per driver and edge, listed and missed drivers, and the run cost of a driver run, a fit and a model run |
+| `reports/charlib_tt.md` | the command and date of the run, CharLib's configuration, each CharLib run with the lines it printed that name a cause, and CharLib's definitions as read in its code with whether its output showed them. Where CharLib runs, every point of the three drivers with its figures beside ours, their difference in ps and percent and the runs they came from, the third determination of each point that differs by more than the larger of 5% and 2 ps, the median and worst per driver, edge and figure, and CharLib's setup and hold |
 | `build/drivers/CORNER.json` | our own delay and transition of every driver point run, the grid, each fit and the models of every driver and edge that is not left out |
 | `build/reports/drivers_worst_CORNER.png` | model against transistor output at the worst replay point |
 | `reports/tolerance_tt.md` | the command and date of the run, and for each net and form the largest difference of peak glitch, glitch width and stage delay between the two Newton current tolerances, with the CPU of each |
@@ -85,7 +87,8 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | OpenSTA (`sta`) | reads every SPEF file that a run or a bench writes, with its Verilog, linked against the kit Liberty; a warning, an error or an unannotated driver fails the command and removes the pair |
 | OpenROAD (`openroad`) | OpenRCX extracts test wires on M2 to M7, which our per-um values must match within 0.1% (`tests/test_openrcx.py`) |
 | `signoff` | the project's sign-off |
-| Python 3.11 | numpy, jinja2, joblib, matplotlib, lmfit (which brings scipy) and pytest, pinned in `pyproject.toml` |
+| Python 3.11 | numpy, jinja2, joblib, matplotlib, lmfit (which brings scipy), liberty-parser (which reads CharLib's Liberty) and pytest, pinned in `pyproject.toml` |
+| CharLib 1.0.0 | a peer characteriser on our drivers, in an environment of its own with the published PySpice 1.5, every package pinned in `peers/charlib.txt`; nothing of ours imports it |
 
 `signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay`, `branch`, `pair` and `replay` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own rows. `signoff/own.limits.toml` holds the push-out row, the branch bench's two rows and the pair bench's glitch row, and nothing else, so that it can be locked as it stands. `signoff/replay.limits.toml` holds the replay bench's delay and transition rows. A later bench's own rows go in a file of their own named after the bench. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
 
@@ -101,4 +104,4 @@ The net benches run one proof net each, so that CI ends within 60 minutes on two
 
 `make proof` runs and gates every net of the proof set and every unseen point of the driver models, and exits with an error when an unlisted net or driver misses a bound.
 
-The other Python packages of the project's plan (pandas, networkx, liberty-parser) are not imported yet, so they are not installed.
+The other Python packages of the project's plan (pandas, networkx) are not imported yet, so they are not installed.
