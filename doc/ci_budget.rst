@@ -71,6 +71,8 @@ Signoff runs two benches or two faults at a time, each with its workers on the t
 
 The same command on a clean clone of commit 57220e1, which adds to 4f08844 the comparison of the driver runs at both Newton current tolerances, shared the host with ``make proof`` on the other six cores. It took 2377 s (39.6 minutes), with 15.3 minutes of pytest, 9.9 of the spec step and 13.6 of the faults, so the loaded host stretched it by a factor of 1.19.
 
+On a clean clone of commit ad45362, which adds the CharLib comparison with its tests and the plain point deck with six short ngspice runs, the same command shared the host with ``make proof`` on the other six cores. It took 2611 s (43.5 minutes), with 17.1 minutes of pytest, 11.3 of the spec step and 14.1 of the faults.
+
 Sample
 ------
 

@@ -434,6 +434,13 @@ Each back end that PySpice offers CharLib here, its shared library and a subproc
 
 Where CharLib runs, its Liberty is read with liberty-parser and its points are paired with ours by their index values. A grid that differs is an error, never a nearest point. A flip-flop's delay from CharLib is its data to output delay less the data to clock time that it measures in the same run as its setup. The report gives every point with both figures and their difference in ps and in percent, the median and worst per driver, edge and figure, and CharLib's setup and hold. A point where the two differ by more than the larger of 5% and 2 ps gets a third determination, a direct ngspice run of that point with a plain deck of its own (``idle_aggressor/simulation/decks/point.sp.j2``), and the report names the side nearer to it. ``tests/test_point.py`` holds that deck to our driver runs within 0.05 ps at one point of DFFHQNx1 and one of ICGx2.
 
+In the ``make proof`` of commit ad45362 CharLib wrote no Liberty with either back end, so no point is compared and nothing stands in for its numbers. Its first deck, the input capacitance of DFFHQNx1's D pin, stopped both times, for reasons read in PySpice's installed code.
+
+- Through the shared library, PySpice 1.5 counts as a failed command every line that ngspice writes to its error stream without ``Warning:`` in front. ngspice 45 wrote ``Note: Starting dynamic gmin stepping`` there on that deck's operating point, and CharLib stopped with ``NgSpiceCommandError: Command 'run' failed``.
+- Through a subprocess, PySpice 1.5 expects ngspice's server output to start with ``Circuit:``, and ngspice 45 starts it with ``Note: No compatibility mode selected!``. CharLib stopped with ``NameError: Expected label Circuit instead of Note``.
+
+CharLib's own instructions install a fork of PySpice from its source, which we do not take. Release 2's CharLib row stays on the pending list with this reason.
+
 The readings of CharLib's definitions above come from its installed code. The report states which of them its own output shows, and a point that differs stays a difference unless a definition explains it.
 
 SPEF

@@ -154,7 +154,7 @@ def test_cause_lines_keep_a_last_line_that_names_nothing():
 
 # CHARLIB IN OUR TERMS
 
-def attempt(cell, slew, liberty, simulator="ngspice-shared", folder="/tmp/charlib"):
+def attempt(cell, slew, liberty, simulator="ngspice-shared", folder="runs/charlib"):
     setup = charlib.Setup(cell, charlib.charlib_name(cell), Path(folder), slew, simulator)
     return charlib.Attempt(setup, "charlib run .", 0, [], Path(liberty))
 
@@ -163,7 +163,7 @@ FLOP_RUNS = [attempt(SMALL_FLOP, 5.0, CASES / "flop_5ps.lib"), attempt(SMALL_FLO
 
 
 def test_flip_flop_delay_is_its_data_delay_less_its_setup():
-    # cell_rise less setup's rise_constraint of the same run, by hand
+    # Each value is the case's cell_rise less its setup rise_constraint
     assert charlib.points(SMALL_FLOP, "rise", "delay", FLOP_RUNS) == {
         (5.0, 0.72): 70.0, (5.0, 1.44): 80.0, (10.0, 0.72): 72.0, (10.0, 1.44): 82.0}
     assert charlib.points(SMALL_FLOP, "fall", "delay", FLOP_RUNS) == {
@@ -246,7 +246,7 @@ GATE_OURS = {
 def third_run(calls, value):
     def run(cell, slew, load, edge, chosen):
         calls.append((cell, slew, load, edge))
-        return point.PointRun(cell, slew, load, edge, value, 99.0, "/tmp/point")
+        return point.PointRun(cell, slew, load, edge, value, 99.0, "runs/point")
     return run
 
 
@@ -262,7 +262,7 @@ def test_only_a_point_past_the_bound_gets_a_third_run(chosen, monkeypatch):
     found, calls = gate_comparison(chosen, monkeypatch, 22.0)
     assert calls == [(CLOCK_GATE, 5.0, 2.88, "rise")]
     rise = next(item for item in found if (item.edge, item.figure) == ("rise", "delay"))
-    assert rise.thirds == {(5.0, 2.88): (22.0, "CharLib", "/tmp/point")}
+    assert rise.thirds == {(5.0, 2.88): (22.0, "CharLib", "runs/point")}
     assert [round(item.difference_ps, 6) for item in rise.points] == [0.0, -4.0, -1.5, 0.0]
     assert rise.summary.worst.load_ff == 2.88 and rise.summary.count == 4
     assert len(found) == 4 and all(not item.thirds for item in found if item is not rise)
@@ -309,7 +309,7 @@ def test_report_of_a_comparison(chosen, monkeypatch):
     text = charlib_report.report("make proof", WHEN, chosen, runs, runs, found, charlib.constraints(FLOP_RUNS))
     assert "## Outcome" not in text
     assert "| ICGx2_ASAP7_75t_R | rise | delay | 4 | -0.75 | -2.9 | -4.00 at 5 ps and 2.88 fF | -14.8 |" in text
-    assert "| 5 | 2.88 | 27.00 | 23.00 | -4.00 | -14.8 | 22.00 ps supports CharLib (/tmp/point) |" in text
+    assert "| 5 | 2.88 | 27.00 | 23.00 | -4.00 | -14.8 | 22.00 ps supports CharLib (runs/point) |" in text
     assert "| DFFHQNx1_ASAP7_75t_R | setup | rise | 5 | 0.72, 1.44 | 31.00, 32.00 |" in text
     assert text.count("| yes |") >= len(charlib_report.READINGS)
 

@@ -7,6 +7,7 @@ import pytest
 
 from idle_aggressor import kit
 from idle_aggressor.simulation import drivers, point, spice
+from test_drivers import pwl_points
 
 SMALL_FLOP = "DFFHQNx1_ASAP7_75t_R"
 CLOCK_GATE = "ICGx2_ASAP7_75t_R"
@@ -119,23 +120,12 @@ def deck_line(text, start):
     return found[0]
 
 
-def pwl_points(line):
-    # Points in ps and volts
-    words = re.search(r"pwl\((.*)\)", line).group(1).split()
-    points = []
-    for time, level in zip(words[::2], words[1::2]):
-        share = {"0": 0.0, "{vdd}": 1.0}.get(level)
-        if share is None:
-            share = float(re.fullmatch(r"\{(.*)\*vdd\}", level).group(1))
-        points.append((float(time.removesuffix("p")), share * VDD))
-    return points
-
-
 @pytest.mark.parametrize("cell, slew_ps, load_ff, edge", SCHEDULES)
 def test_deck_clock_takes_the_slew_from_10_to_90_percent(setting, cell, slew_ps, load_ff, edge):
     text, plan = point.deck(cell, slew_ps, load_ff, edge, setting)
     assert text.startswith(f"* idle-aggressor point {cell} at {slew_ps:g} ps and {load_ff:g} fF, output {edge}")
-    times, volts = zip(*pwl_points(deck_line(text, "vclock clock 0 pwl(")))
+    times, shares = zip(*pwl_points(deck_line(text, "vclock clock 0 pwl(")))
+    volts = [share * VDD for share in shares]
     ramp = [(time, level) for time, level in zip(times, volts) if plan.from_ps <= time <= plan.from_ps + plan.ramp_ps]
     ramp_times, ramp_volts = zip(*(ramp if plan.clock_rising else ramp[::-1]))
     low, high = np.interp([0.1 * VDD, 0.9 * VDD], ramp_volts, ramp_times)
