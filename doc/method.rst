@@ -441,7 +441,7 @@ In the ``make proof`` of commit ad45362 CharLib wrote no Liberty with either bac
 
 CharLib's own instructions install a fork of PySpice from its source, which we do not take. Release 2's CharLib row stays on the pending list with this reason.
 
-The readings of CharLib's definitions above come from its installed code. The report states which of them its own output shows, and a point that differs stays a difference unless a definition explains it.
+The readings of CharLib's definitions above come from its installed code, and none was checked against its output, since it ran no delay simulation here. CharLib runs with ``--debug``, so that where it runs, every deck it simulated is kept under ``debug/`` in its run folder to be read against them. A point that differs stays a difference unless a definition explains it.
 
 SPEF
 ----

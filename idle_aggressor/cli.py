@@ -10,8 +10,8 @@ from pathlib import Path
 
 from . import kit, proof, specification
 from .model import moments, nets, reduce, thevenin, wires
-from .simulation import align, cells, charlib, drivers, fit, measure, peer, point, replay, spice
-from .outputs import charlib_report, driver_report, histograms, report, spef
+from .simulation import align, cells, drivers, fit, measure, replay, spice
+from .outputs import driver_report, histograms, report, spef
 
 CONFIG = "signoff/crosstalk.toml"
 PENDING = "signoff/pending"
@@ -452,19 +452,27 @@ def driver_proof(arguments):
 # CHARLIB
 
 def charlib_proof(arguments):
-    # CharLib beside our driver tables, or what it printed where it cannot run
+    # CharLib beside our driver tables, or what it printed where it cannot run.
+    # These modules load liberty-parser and sympy, a second at every start, so
+    # only this command imports them.
+    from .outputs import charlib_report
+    from .simulation import charlib, peer, point
+
     chosen = spice.setting(arguments.corner)
     cells = sorted(kit.DRIVERS)
-    simulator, tried = charlib.first_working(chosen, cells)
-    attempts, comparisons, constraints = tried, [], []
-    if simulator:
-        path = fit.table_path(chosen.corner)
-        if not path.is_file():
-            raise RunFailure(f"our driver table {path} is missing; cli drivers writes it")
-        data = json.loads(path.read_text())
-        attempts = charlib.run_all(chosen, cells, simulator)
-        comparisons = charlib.compare(chosen, data, attempts)
-        constraints = charlib.constraints(attempts)
+    try:
+        simulator, tried = charlib.first_working(chosen, cells)
+        attempts, comparisons, constraints = tried, [], []
+        if simulator:
+            path = fit.table_path(chosen.corner)
+            if not path.is_file():
+                raise RunFailure(f"our driver table {path} is missing; cli drivers writes it")
+            data = json.loads(path.read_text())
+            attempts = charlib.run_all(chosen, cells, simulator)
+            comparisons = charlib.compare(chosen, data, attempts)
+            constraints = charlib.constraints(attempts)
+    except (charlib.CharlibError, peer.PeerError, point.PointError) as error:
+        raise RunFailure(str(error)) from None
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = charlib_report.report(command, datetime.now(timezone.utc), chosen, tried, attempts, comparisons,
                                  constraints)
@@ -612,8 +620,7 @@ def main(argv=None):
     except (kit.KitError, wires.WireError, nets.NetError, spice.SpiceError, measure.MeasureError,
             spef.SpefError, specification.SpecificationError, proof.GateError, reduce.ReductionError,
             moments.MomentError, cells.CellError, align.AlignmentError, drivers.DriverError, fit.FitError,
-            replay.ReplayError, thevenin.ModelError, charlib.CharlibError, peer.PeerError, point.PointError,
-            RunFailure) as error:
+            replay.ReplayError, thevenin.ModelError, RunFailure) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

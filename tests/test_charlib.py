@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from idle_aggressor import kit
+from idle_aggressor import cli, kit
 from idle_aggressor.outputs import charlib_report
 from idle_aggressor.simulation import charlib, drivers, peer, point, spice
 
@@ -156,7 +156,7 @@ def test_cause_lines_keep_a_last_line_that_names_nothing():
 
 def attempt(cell, slew, liberty, simulator="ngspice-shared", folder="runs/charlib"):
     setup = charlib.Setup(cell, charlib.charlib_name(cell), Path(folder), slew, simulator)
-    return charlib.Attempt(setup, "charlib run .", 0, [], Path(liberty))
+    return charlib.Attempt(setup, 0, [], Path(liberty))
 
 
 FLOP_RUNS = [attempt(SMALL_FLOP, 5.0, CASES / "flop_5ps.lib"), attempt(SMALL_FLOP, 10.0, CASES / "flop_10ps.lib")]
@@ -182,7 +182,7 @@ def test_clock_gate_slews_come_back_to_ours():
 
 
 def test_runs_without_a_liberty_give_no_points():
-    failed = charlib.Attempt(FLOP_RUNS[0].setup, "charlib run .", 1, ["NameError"], None)
+    failed = charlib.Attempt(FLOP_RUNS[0].setup, 1, ["NameError"], None)
     with pytest.raises(charlib.CharlibError, match="no CharLib run"):
         charlib.points(SMALL_FLOP, "rise", "delay", [failed])
 
@@ -284,7 +284,7 @@ def test_grid_that_differs_from_ours_fails(chosen, monkeypatch):
 
 
 def test_a_driver_with_a_failed_run_is_not_compared(chosen, monkeypatch):
-    failed = charlib.Attempt(FLOP_RUNS[0].setup, "charlib run .", 1, ["NameError"], None)
+    failed = charlib.Attempt(FLOP_RUNS[0].setup, 1, ["NameError"], None)
     found = charlib.compare(chosen, {"cells": {}}, [failed, FLOP_RUNS[1]], third_run([], 1.0))
     assert found == []
 
@@ -293,13 +293,13 @@ def test_a_driver_with_a_failed_run_is_not_compared(chosen, monkeypatch):
 
 def test_report_of_a_run_that_wrote_nothing(chosen):
     failed = [charlib.Attempt(charlib.Setup(SMALL_FLOP, "DFFHQNX1_ASAP7_75T_R", kit.ROOT / "build" / "runs" / "a",
-                                            5.0, simulator), "charlib run .", 1, ["Note: x", "NameError: y"], None)
+                                            5.0, simulator), 1, ["Note: x", "NameError: y"], None)
               for simulator in charlib.SIMULATORS]
     text = charlib_report.report("make proof", WHEN, chosen, failed, failed, [], [])
     assert "written by `make proof` on 2026-01-01 at 12:00 UTC" in text
     assert "| ngspice-shared | DFFHQNx1_ASAP7_75t_R | 5 ps | 1 | no | `Note: x`<br>`NameError: y` | build/runs/a |" in text
     assert "## Outcome" in text and "CharLib wrote no Liberty with either back end" in text
-    assert text.count("no, it ran no delay simulation here") == len(charlib_report.READINGS)
+    assert text.count(charlib_report.NOT_CHECKED) == len(charlib_report.READINGS)
     assert "## Medians and worsts" not in text
 
 
@@ -311,7 +311,7 @@ def test_report_of_a_comparison(chosen, monkeypatch):
     assert "| ICGx2_ASAP7_75t_R | rise | delay | 4 | -0.75 | -2.9 | -4.00 at 5 ps and 2.88 fF | -14.8 |" in text
     assert "| 5 | 2.88 | 27.00 | 23.00 | -4.00 | -14.8 | 22.00 ps supports CharLib (runs/point) |" in text
     assert "| DFFHQNx1_ASAP7_75t_R | setup | rise | 5 | 0.72, 1.44 | 31.00, 32.00 |" in text
-    assert text.count("| yes |") >= len(charlib_report.READINGS)
+    assert text.count(charlib_report.NOT_CHECKED_RAN) == len(charlib_report.READINGS)
 
 
 def test_setup_table_of_another_shape_fails(tmp_path):
@@ -324,3 +324,10 @@ def test_setup_table_of_another_shape_fails(tmp_path):
     path.write_text(wider)
     with pytest.raises(charlib.CharlibError, match="setup values"):
         charlib.points(SMALL_FLOP, "rise", "delay", [attempt(SMALL_FLOP, 5.0, path)])
+
+
+def test_command_without_the_peer_environment_fails(chosen, tmp_path, capsys):
+    report = tmp_path / "charlib_tt.md"
+    assert cli.main(["charlib", "--corner", "tt", "--report", str(report)]) == 1
+    assert "make charlib builds its environment" in capsys.readouterr().err
+    assert not report.exists()

@@ -19,6 +19,10 @@ READINGS = (
 )
 
 
+NOT_CHECKED = "no, it ran no delay simulation here"
+NOT_CHECKED_RAN = "not by this report; its decks are kept under debug/ in each run folder"
+
+
 def attempt_rows(attempts):
     rows = []
     for attempt in attempts:
@@ -109,7 +113,7 @@ def report(command, when, chosen, tried, attempts, comparisons, constraints):
         "## CharLib's definitions",
         "These definitions were read in CharLib's installed code. Each holds only where its own output shows it.",
         table(["Reading", "Shown by", "Checked against its output"],
-              [[reading, shown, "yes" if ran else "no, it ran no delay simulation here"] for reading, shown in READINGS]),
+              [[reading, shown, NOT_CHECKED_RAN if ran else NOT_CHECKED] for reading, shown in READINGS]),
     ]
     if ran:
         parts += [

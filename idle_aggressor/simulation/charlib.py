@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -57,7 +58,6 @@ class Setup:
 @dataclass
 class Attempt:
     setup: Setup
-    command: str
     returncode: int
     cause: list = field(default_factory=list)
     liberty: Path | None = None
@@ -183,11 +183,7 @@ def write_setup(setup, chosen):
     # JSON is YAML to CharLib's reader, so no YAML writer is needed.
     setup.folder.mkdir(parents=True, exist_ok=True)
     for stale in ("results", "debug"):
-        target = setup.folder / stale
-        if target.exists():
-            for path in sorted(target.rglob("*"), reverse=True):
-                path.rmdir() if path.is_dir() else path.unlink()
-            target.rmdir()
+        shutil.rmtree(setup.folder / stale, ignore_errors=True)
     data = configuration(setup.cell, chosen, setup.folder, setup.simulator, setup.slew_ps)
     kit.write_atomic(setup.folder / "netlist.sp", netlist_text(setup.cell))
     kit.write_atomic(setup.folder / "models.sp", models_text(chosen))
@@ -210,16 +206,17 @@ def cause_lines(output):
 
 
 def run(setup, chosen):
+    # CharLib's --debug keeps every deck it runs under debug/, where its
+    # definitions can be read off.
     folder = write_setup(setup, chosen)
-    command = [str(peer_command()), "run", "."]
+    command = [str(peer_command()), "--debug", "run", "."]
     environment = dict(os.environ, OMP_NUM_THREADS="1", MPLCONFIGDIR=str(folder / "matplotlib"), MPLBACKEND="Agg")
     log = folder / "charlib.log"
     with open(log, "w") as stream:
         process = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     output = log.read_text(errors="replace")
     liberty = folder / "results" / f"charlib_{chosen.corner}.lib"
-    attempt = Attempt(setup, f"charlib run . (in {folder})", process.returncode, cause_lines(output),
-                      liberty if liberty.is_file() else None)
+    attempt = Attempt(setup, process.returncode, cause_lines(output), liberty if liberty.is_file() else None)
     if process.returncode == 0 and attempt.liberty is None:
         attempt.cause.append(f"CharLib exited with 0 and wrote no {liberty.name}")
     return attempt
