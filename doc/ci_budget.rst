@@ -73,7 +73,7 @@ The same command on a clean clone of commit 57220e1, which adds to 4f08844 the c
 
 On a clean clone of commit ad45362, which adds the CharLib comparison with its tests and the plain point deck with six short ngspice runs, the same command shared the host with ``make proof`` on the other six cores. It took 2611 s (43.5 minutes), with 17.1 minutes of pytest, 11.3 of the spec step and 14.1 of the faults.
 
-A pinned run of commit a09b1fc, whose tests and benches are those of ad45362, took 2704 s (45.1 minutes) on a host with nothing else running, with 16.4 minutes of pytest, 12.2 of the spec step and 15.4 of the faults. It is over the 40 minute mark. Its net benches ran the same nets as the run in the table and took 0.6 (glitch), 4.0 (delay), 3.0 (branch) and 8.5 (pair) minutes, against 0.4, 2.7, 1.9 and 5.0 there, so the host ran about 1.5 times slower than in the run of 4f08844. The change itself added under a minute to pytest, and about a second to the start of every command, which liberty-parser and sympy took on import until the CharLib modules were imported by the charlib command alone.
+A pinned run of commit a09b1fc, whose tests and benches are those of ad45362, took 2704 s (45.1 minutes) on a host with nothing else running, with 16.4 minutes of pytest, 12.2 of the spec step and 15.4 of the faults. It is over the 40 minute mark. Its net benches ran the same nets as the run in the table and took 0.6 (glitch), 4.0 (delay), 3.0 (branch) and 8.5 (pair) minutes, against 0.4, 2.7, 1.9 and 5.0 there, so the host ran about 1.5 times slower than in the run of 4f08844. The change itself added under a minute to pytest, and about a second to the start of every command, which liberty-parser and sympy took on import until the CharLib modules were imported by the charlib command alone. With that import moved, a pinned run of commit dee9922 on a quiet host took 2648 s (44.1 minutes), with 16.4 minutes of pytest, 11.1 of the spec step and 15.6 of the faults.
 
 Sample
 ------

@@ -18,6 +18,16 @@ def stop_workers():
     get_reusable_executor().shutdown(wait=True)
 
 
+@pytest.fixture
+def fresh_setting(tmp_path, monkeypatch):
+    # A build folder of the test's own. The setting writes its corner header
+    # there, so a refusal is judged by the runs and files it leaves out.
+    monkeypatch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path / "build"))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    return spice.setting("tt")
+
+
 @pytest.fixture(scope="module")
 def setting(tmp_path_factory):
     # Runs go to a build folder of the module's own, never to the project's.

@@ -154,16 +154,6 @@ def table(setting):
     return cells.characterise(kit.DRIVERS, kit.RECEIVERS, setting, workers=4)
 
 
-@pytest.fixture
-def fresh_setting(tmp_path, monkeypatch):
-    # The setting writes its corner header, so a refusal is judged by the
-    # runs and the table file it leaves out.
-    monkeypatch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path / "build"))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    return spice.setting("tt")
-
-
 def nothing_run(chosen):
     return not spice.runs_dir().exists() and not cells.table_path(chosen).exists()
 

@@ -16,14 +16,6 @@ CLOCK_GATE = "ICGx2_ASAP7_75t_R"
 WHEN = datetime(2026, 1, 1, 12, 0, tzinfo=timezone.utc)
 
 
-@pytest.fixture
-def chosen(tmp_path, monkeypatch):
-    monkeypatch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path / "build"))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    return spice.setting("tt")
-
-
 def charlib_subckt(text, name):
     # CharLib's own lookup: the first line holding SUBCKT and the name, both upper case
     return next(line for line in text.splitlines() if name in line.upper() and "SUBCKT" in line.upper())
@@ -31,8 +23,8 @@ def charlib_subckt(text, name):
 
 # CONFIGURATION
 
-def test_flip_flop_runs_at_one_clock_slew_as_its_whole_ramp(chosen, tmp_path):
-    data = charlib.configuration(SMALL_FLOP, chosen, tmp_path, "ngspice-shared", 20.0)
+def test_flip_flop_runs_at_one_clock_slew_as_its_whole_ramp(fresh_setting, tmp_path):
+    data = charlib.configuration(SMALL_FLOP, fresh_setting, tmp_path, "ngspice-shared", 20.0)
     settings, cells = data["settings"], data["cells"]
     assert list(cells) == ["DFFHQNX1_ASAP7_75T_R"]
     own = cells["DFFHQNX1_ASAP7_75T_R"]
@@ -48,29 +40,29 @@ def test_flip_flop_runs_at_one_clock_slew_as_its_whole_ramp(chosen, tmp_path):
     assert settings["simulator"] == "ngspice-shared"
 
 
-def test_clock_gate_takes_every_slew_as_its_ramp(chosen, tmp_path):
-    data = charlib.configuration(CLOCK_GATE, chosen, tmp_path, "ngspice-subprocess")
+def test_clock_gate_takes_every_slew_as_its_ramp(fresh_setting, tmp_path):
+    data = charlib.configuration(CLOCK_GATE, fresh_setting, tmp_path, "ngspice-subprocess")
     own = data["cells"]["ICGX2_ASAP7_75T_R_ENABLED"]
     assert own["slews"] == [6.25, 12.5, 25.0, 50.0, 100.0, 200.0, 400.0]
     assert own["functions"] == "GCLK=CLK" and own["inputs"] == ["CLK"] and "clock" not in own
 
 
-def test_configuration_refuses_slews_off_the_grid(chosen, tmp_path):
+def test_configuration_refuses_slews_off_the_grid(fresh_setting, tmp_path):
     with pytest.raises(charlib.CharlibError, match="not one of the grid"):
-        charlib.configuration(SMALL_FLOP, chosen, tmp_path, "ngspice-shared", 30.0)
+        charlib.configuration(SMALL_FLOP, fresh_setting, tmp_path, "ngspice-shared", 30.0)
     with pytest.raises(charlib.CharlibError, match="not one of the grid"):
-        charlib.configuration(SMALL_FLOP, chosen, tmp_path, "ngspice-shared")
+        charlib.configuration(SMALL_FLOP, fresh_setting, tmp_path, "ngspice-shared")
     with pytest.raises(charlib.CharlibError, match="every slew in one run"):
-        charlib.configuration(CLOCK_GATE, chosen, tmp_path, "ngspice-shared", 20.0)
+        charlib.configuration(CLOCK_GATE, fresh_setting, tmp_path, "ngspice-shared", 20.0)
 
 
-def test_unknown_cell_is_refused(chosen, tmp_path):
+def test_unknown_cell_is_refused(fresh_setting, tmp_path):
     with pytest.raises(kit.KitError):
-        charlib.configuration("nokit_DFF", chosen, tmp_path, "ngspice-shared", 20.0)
+        charlib.configuration("nokit_DFF", fresh_setting, tmp_path, "ngspice-shared", 20.0)
 
 
 @pytest.mark.parametrize("cell", [SMALL_FLOP, LARGE_FLOP])
-def test_charlib_finds_the_flip_flop_itself(chosen, cell):
+def test_charlib_finds_the_flip_flop_itself(fresh_setting, cell):
     text = charlib.netlist_text(cell)
     line = charlib_subckt(text, charlib.charlib_name(cell))
     assert line.split()[:2] == [".subckt", cell]
@@ -79,7 +71,7 @@ def test_charlib_finds_the_flip_flop_itself(chosen, cell):
     assert charlib_subckt(kit_text, charlib.charlib_name(cell)).split()[1] != cell
 
 
-def test_clock_gate_is_wrapped_enabled(chosen):
+def test_clock_gate_is_wrapped_enabled(fresh_setting):
     text = charlib.netlist_text(CLOCK_GATE)
     line = charlib_subckt(text, charlib.charlib_name(CLOCK_GATE))
     assert line.split() == [".subckt", "ICGX2_ASAP7_75T_R_ENABLED", "VSS", "VDD", "CLK", "GCLK"]
@@ -90,22 +82,22 @@ def test_clock_gate_is_wrapped_enabled(chosen):
     assert len(re.findall(rf"(?im)^\.subckt\s+{CLOCK_GATE}\s", text)) == 1
 
 
-def test_model_file_loads_osdi_before_the_circuit(chosen):
-    text = charlib.models_text(chosen)
+def test_model_file_loads_osdi_before_the_circuit(fresh_setting):
+    text = charlib.models_text(fresh_setting)
     lines = text.splitlines()
     assert lines[:5] == ["* models for CharLib at tt", ".control", f"pre_osdi {kit.osdi_model()}",
                          "set num_threads=1", ".endc"]
-    assert f".include {chosen.header}" in lines
+    assert f".include {fresh_setting.header}" in lines
     assert ".option klu itl1=1000 itl2=1000" in lines
 
 
-def test_setup_folder_is_written_afresh(chosen):
-    setup = charlib.setups(SMALL_FLOP, chosen, "ngspice-shared")[2]
+def test_setup_folder_is_written_afresh(fresh_setting):
+    setup = charlib.setups(SMALL_FLOP, fresh_setting, "ngspice-shared")[2]
     assert setup.slew_ps == 20.0 and setup.folder.name == f"{SMALL_FLOP}_20ps"
     stale = setup.folder / "results" / "old" / "charlib_tt.lib"
     stale.parent.mkdir(parents=True)
     stale.write_text("old")
-    folder = charlib.write_setup(setup, chosen)
+    folder = charlib.write_setup(setup, fresh_setting)
     assert not (folder / "results").exists()
     data = json.loads((folder / "library.yml").read_text())
     assert data["cells"]["DFFHQNX1_ASAP7_75T_R"]["netlist"] == str(folder / "netlist.sp")
@@ -113,12 +105,12 @@ def test_setup_folder_is_written_afresh(chosen):
     assert (folder / "netlist.sp").is_file() and (folder / "models.sp").is_file()
 
 
-def test_every_driver_has_one_run_per_flip_flop_slew(chosen):
-    assert len(charlib.setups(SMALL_FLOP, chosen, "ngspice-shared")) == 7
-    assert [setup.slew_ps for setup in charlib.setups(CLOCK_GATE, chosen, "ngspice-shared")] == [None]
+def test_every_driver_has_one_run_per_flip_flop_slew(fresh_setting):
+    assert len(charlib.setups(SMALL_FLOP, fresh_setting, "ngspice-shared")) == 7
+    assert [setup.slew_ps for setup in charlib.setups(CLOCK_GATE, fresh_setting, "ngspice-shared")] == [None]
 
 
-def test_missing_peer_environment_fails(chosen):
+def test_missing_peer_environment_fails(fresh_setting):
     with pytest.raises(charlib.CharlibError, match="make charlib"):
         charlib.peer_command()
 
@@ -244,22 +236,22 @@ GATE_OURS = {
 
 
 def third_run(calls, value):
-    def run(cell, slew, load, edge, chosen):
+    def run(cell, slew, load, edge, fresh_setting):
         calls.append((cell, slew, load, edge))
         return point.PointRun(cell, slew, load, edge, value, 99.0, "runs/point")
     return run
 
 
-def gate_comparison(chosen, monkeypatch, value):
+def gate_comparison(fresh_setting, monkeypatch, value):
     monkeypatch.setattr(drivers, "grid", lambda cell, corner: GATE_GRID)
     calls = []
     data = {"cells": {CLOCK_GATE: our_cell(GATE_OURS)}}
     runs = [attempt(CLOCK_GATE, None, CASES / "gate.lib")]
-    return charlib.compare(chosen, data, runs, third_run(calls, value)), calls
+    return charlib.compare(fresh_setting, data, runs, third_run(calls, value)), calls
 
 
-def test_only_a_point_past_the_bound_gets_a_third_run(chosen, monkeypatch):
-    found, calls = gate_comparison(chosen, monkeypatch, 22.0)
+def test_only_a_point_past_the_bound_gets_a_third_run(fresh_setting, monkeypatch):
+    found, calls = gate_comparison(fresh_setting, monkeypatch, 22.0)
     assert calls == [(CLOCK_GATE, 5.0, 2.88, "rise")]
     rise = next(item for item in found if (item.edge, item.figure) == ("rise", "delay"))
     assert rise.thirds == {(5.0, 2.88): (22.0, "CharLib", "runs/point")}
@@ -268,34 +260,34 @@ def test_only_a_point_past_the_bound_gets_a_third_run(chosen, monkeypatch):
     assert len(found) == 4 and all(not item.thirds for item in found if item is not rise)
 
 
-def test_third_run_near_ours_supports_ours(chosen, monkeypatch):
-    found, _ = gate_comparison(chosen, monkeypatch, 26.5)
+def test_third_run_near_ours_supports_ours(fresh_setting, monkeypatch):
+    found, _ = gate_comparison(fresh_setting, monkeypatch, 26.5)
     rise = next(item for item in found if (item.edge, item.figure) == ("rise", "delay"))
     assert rise.thirds[(5.0, 2.88)][1] == "ours"
 
 
-def test_grid_that_differs_from_ours_fails(chosen, monkeypatch):
+def test_grid_that_differs_from_ours_fails(fresh_setting, monkeypatch):
     monkeypatch.setattr(drivers, "grid", lambda cell, corner: GATE_GRID)
     values = dict(GATE_OURS)
     values[(20.0, 1.44)] = values[(20.0, 2.88)] = (1.0, 1.0, 1.0, 1.0)
     data = {"cells": {CLOCK_GATE: our_cell(values)}}
     with pytest.raises(peer.PeerError, match="grids differ"):
-        charlib.compare(chosen, data, [attempt(CLOCK_GATE, None, CASES / "gate.lib")], third_run([], 1.0))
+        charlib.compare(fresh_setting, data, [attempt(CLOCK_GATE, None, CASES / "gate.lib")], third_run([], 1.0))
 
 
-def test_a_driver_with_a_failed_run_is_not_compared(chosen, monkeypatch):
+def test_a_driver_with_a_failed_run_is_not_compared(fresh_setting, monkeypatch):
     failed = charlib.Attempt(FLOP_RUNS[0].setup, 1, ["NameError"], None)
-    found = charlib.compare(chosen, {"cells": {}}, [failed, FLOP_RUNS[1]], third_run([], 1.0))
+    found = charlib.compare(fresh_setting, {"cells": {}}, [failed, FLOP_RUNS[1]], third_run([], 1.0))
     assert found == []
 
 
 # REPORT
 
-def test_report_of_a_run_that_wrote_nothing(chosen):
+def test_report_of_a_run_that_wrote_nothing(fresh_setting):
     failed = [charlib.Attempt(charlib.Setup(SMALL_FLOP, "DFFHQNX1_ASAP7_75T_R", kit.ROOT / "build" / "runs" / "a",
                                             5.0, simulator), 1, ["Note: x", "NameError: y"], None)
               for simulator in charlib.SIMULATORS]
-    text = charlib_report.report("make proof", WHEN, chosen, failed, failed, [], [])
+    text = charlib_report.report("make proof", WHEN, fresh_setting, failed, failed, [], [])
     assert "written by `make proof` on 2026-01-01 at 12:00 UTC" in text
     assert "| ngspice-shared | DFFHQNx1_ASAP7_75t_R | 5 ps | 1 | no | `Note: x`<br>`NameError: y` | build/runs/a |" in text
     assert "## Outcome" in text and "CharLib wrote no Liberty with either back end" in text
@@ -303,10 +295,10 @@ def test_report_of_a_run_that_wrote_nothing(chosen):
     assert "## Medians and worsts" not in text
 
 
-def test_report_of_a_comparison(chosen, monkeypatch):
-    found, _ = gate_comparison(chosen, monkeypatch, 22.0)
+def test_report_of_a_comparison(fresh_setting, monkeypatch):
+    found, _ = gate_comparison(fresh_setting, monkeypatch, 22.0)
     runs = [attempt(CLOCK_GATE, None, CASES / "gate.lib", folder=str(kit.ROOT / "build" / "runs" / "gate"))]
-    text = charlib_report.report("make proof", WHEN, chosen, runs, runs, found, charlib.constraints(FLOP_RUNS))
+    text = charlib_report.report("make proof", WHEN, fresh_setting, runs, runs, found, charlib.constraints(FLOP_RUNS))
     assert "## Outcome" not in text
     assert "| ICGx2_ASAP7_75t_R | rise | delay | 4 | -0.75 | -2.9 | -4.00 at 5 ps and 2.88 fF | -14.8 |" in text
     assert "| 5 | 2.88 | 27.00 | 23.00 | -4.00 | -14.8 | 22.00 ps supports CharLib (runs/point) |" in text
@@ -326,7 +318,7 @@ def test_setup_table_of_another_shape_fails(tmp_path):
         charlib.points(SMALL_FLOP, "rise", "delay", [attempt(SMALL_FLOP, 5.0, path)])
 
 
-def test_command_without_the_peer_environment_fails(chosen, tmp_path, capsys):
+def test_command_without_the_peer_environment_fails(fresh_setting, tmp_path, capsys):
     report = tmp_path / "charlib_tt.md"
     assert cli.main(["charlib", "--corner", "tt", "--report", str(report)]) == 1
     assert "make charlib builds its environment" in capsys.readouterr().err
