@@ -1,4 +1,4 @@
-from ..simulation import charlib, peer
+from ..simulation import charlib, measure, peer
 from .driver_report import relative
 from .report import table
 
@@ -19,6 +19,7 @@ READINGS = (
 )
 
 
+BOUND = f"{measure.DELAY_SHARE:.0%} and {measure.DELAY_FLOOR_PS:g} ps"
 NOT_CHECKED = "no, it ran no delay simulation here"
 NOT_CHECKED_RAN = "not by this report; its decks are kept under debug/ in each run folder"
 
@@ -52,7 +53,7 @@ def point_rows(found):
         where = (point.slew_ps, point.load_ff)
         third = found.thirds.get(where)
         verdict = (f"{third[0]:.2f} ps supports {third[1]} ({relative(third[2])})" if third
-                   else "within the larger of 5% and 2 ps")
+                   else f"within the larger of {BOUND}")
         rows.append([f"{point.slew_ps:g}", f"{point.load_ff:g}", f"{point.ours_ps:.2f}", f"{point.theirs_ps:.2f}",
                      f"{point.difference_ps:+.2f}", f"{point.difference_pct:+.1f}", verdict,
                      relative(found.our_runs[where]), relative(found.peer_runs[where])])
@@ -120,7 +121,7 @@ def report(command, when, chosen, tried, attempts, comparisons, constraints):
             "## Medians and worsts",
             "A difference is CharLib's figure less ours. A flip-flop's delay from CharLib is its data to output "
             "delay less its data to clock time of the same run, which is its clock to output delay. A point where "
-            "the two differ by more than the larger of 5% and 2 ps gets a third determination, a plain ngspice run "
+            f"the two differ by more than the larger of {BOUND} gets a third determination, a plain ngspice run "
             "of that point with a deck of its own at the same thresholds, and the side nearer to it is named.",
             summary_rows(comparisons),
         ]

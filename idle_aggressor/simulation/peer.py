@@ -9,6 +9,8 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
+from . import measure
+
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_VARIABLES = (("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"))
@@ -317,7 +319,7 @@ def summary(points):
                    worst=worst)
 
 
-def disagrees(point, share=0.05, floor_ps=2.0):
+def disagrees(point, share=measure.DELAY_SHARE, floor_ps=measure.DELAY_FLOOR_PS):
     if not (math.isfinite(share) and share >= 0 and math.isfinite(floor_ps) and floor_ps >= 0):
         raise PeerError(f"share {share} and floor {floor_ps} ps must be finite and not negative")
     return abs(point.difference_ps) > max(share * abs(point.ours_ps), floor_ps)

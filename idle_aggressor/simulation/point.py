@@ -11,12 +11,8 @@ EDGES = ("rise", "fall")
 # its start level, which the level after the edge then shows.
 DATA_CLEARANCE_PS = 100.0
 
-# The output sits within this share of VDD of its rail at both ends of the
-# measured window.
-SETTLED_SHARE = 0.01
-
 # The Liberty thresholds
-DELAY_SHARE = 0.5
+DELAY_THRESHOLD = 0.5
 TRANSITION_SHARES = (0.1, 0.9)
 
 MEASURES = ("level_before", "level_after", "delay", "transition", "crossing_first", "crossing_last")
@@ -128,7 +124,7 @@ def deck(cell, slew_ps, load_ff, edge, chosen):
         stop_ps=f"{end:.10g}",
         from_ps=f"{plan.from_ps:.10g}",
         until_ps=f"{plan.until_ps:.10g}",
-        half=f"{DELAY_SHARE * vdd:.9g}",
+        half=f"{DELAY_THRESHOLD * vdd:.9g}",
         trig=f"{low if edge == 'rise' else high:.9g}",
         targ=f"{high if edge == 'rise' else low:.9g}",
         clock_sense="rise" if plan.clock_rising else "fall",
@@ -149,9 +145,9 @@ def read_point(measures, plan, vdd, what):
     for name, time_ps, level in (("level_before", plan.from_ps, plan.start_level),
                                  ("level_after", plan.until_ps, 1 - plan.start_level)):
         volts = measures[name]
-        if not abs(volts - level * vdd) <= SETTLED_SHARE * vdd:
+        if not abs(volts - level * vdd) <= drivers.SETTLED_SHARE * vdd:
             raise PointError(f"{what}: the output is at {volts:.4f} V at {time_ps:g} ps, not within "
-                             f"{SETTLED_SHARE:.0%} of VDD of {level * vdd:g} V")
+                             f"{drivers.SETTLED_SHARE:.0%} of VDD of {level * vdd:g} V")
     first, last = measures["crossing_first"], measures["crossing_last"]
     if not first == last:
         raise PointError(f"{what}: the output crosses 50% of VDD more than once after {plan.from_ps:g} ps, "
