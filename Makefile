@@ -65,6 +65,7 @@ proof: venv charlib
 		--step-check m4_l160 --spacing-check m6_l225 --ci-sample --title "Release 1 proof set" \
 		--report reports/release1_$(CORNER).md --command-line "make proof"
 
+# Each pytest worker takes whole files, so a module's fixtures run once.
 test: venv
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile
 	signoff run signoff/crosstalk.toml

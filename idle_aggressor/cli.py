@@ -461,6 +461,9 @@ def charlib_proof(arguments):
     chosen = spice.setting(arguments.corner)
     cells = sorted(kit.DRIVERS)
     try:
+        check = charlib.measure_check()
+        if check.returned:
+            raise RunFailure(charlib.returned_text(check))
         simulator, tried = charlib.first_working(chosen, cells)
         attempts, comparisons, constraints = tried, [], []
         if simulator:
@@ -474,7 +477,7 @@ def charlib_proof(arguments):
     except (charlib.CharlibError, peer.PeerError, point.PointError) as error:
         raise RunFailure(str(error)) from None
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
-    text = charlib_report.report(command, datetime.now(timezone.utc), chosen, tried, attempts, comparisons,
+    text = charlib_report.report(command, datetime.now(timezone.utc), chosen, check, tried, attempts, comparisons,
                                  constraints)
     kit.write_atomic(arguments.report, text)
     ran = sum(attempt.ran for attempt in attempts)

@@ -85,13 +85,19 @@ def write_atomic(path, text):
 
 # NETLIST READING
 
-def logical_lines(text):
+def logical_lines(text, path):
+    # A continuation joins the last line that holds anything, as in ngspice.
     lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
+    last = None
+    for number, raw in enumerate(text.splitlines(), start=1):
+        if raw.startswith("+"):
+            if last is None:
+                raise KitError(f"{path}, line {number}: a '+' continuation comes before any line it could continue")
+            lines[last] += " " + raw[1:].strip()
         else:
             lines.append(raw.rstrip())
+            if raw.strip():
+                last = len(lines) - 1
     return lines
 
 
@@ -99,7 +105,7 @@ def logical_lines(text):
 def subcircuits(path):
     blocks = {}
     current = None
-    for line in logical_lines(Path(path).read_text()):
+    for line in logical_lines(Path(path).read_text(), path):
         words = line.split()
         if not words:
             continue

@@ -18,6 +18,15 @@ def stop_workers():
     get_reusable_executor().shutdown(wait=True)
 
 
+@pytest.fixture(scope="session", autouse=True)
+def worker_build(tmp_path_factory):
+    # Each pytest worker has a build folder of its own, so that no two write
+    # the same prepared netlist or run folder, and none writes the project's.
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path_factory.mktemp("build")))
+        yield
+
+
 @pytest.fixture
 def fresh_setting(tmp_path, monkeypatch):
     # A build folder of the test's own. The setting writes its corner header
@@ -42,11 +51,18 @@ def setting(tmp_path_factory):
 
 # CELL TABLES
 
-@pytest.fixture(scope="module")
-def cell_table(setting):
-    # Every driver and receiver of both net sets, from the module's own runs.
+@pytest.fixture(scope="session")
+def cell_table(tmp_path_factory):
+    # Every driver and receiver of both net sets, characterised once a session
+    # in a build folder of its own. The table holds values only, so modules
+    # use it with their own settings.
     every_net = [net for name in NET_SETS for net in nets.read_net_set(CASES / name)]
-    return cli.characterise(every_net, setting, None)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("IDLE_AGGRESSOR_BUILD", str(tmp_path_factory.mktemp("cells")))
+        stop_workers()
+        table = cli.characterise(every_net, spice.setting("tt"), None)
+        stop_workers()
+    return table
 
 
 @pytest.fixture(scope="session")

@@ -3,6 +3,7 @@ import re
 from datetime import datetime, timezone
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from idle_aggressor import cli, kit
@@ -281,16 +282,120 @@ def test_a_driver_with_a_failed_run_is_not_compared(fresh_setting, monkeypatch):
     assert found == []
 
 
+# MEASURE CHECK
+
+# The line the check printed with the published PySpice 1.5
+CHECKED = {"pyspice": "1.5", "measure": "tr", "volts": 0.7, "ramp_s": [1e-11, 2e-11], "ohms": 1000.0, "farads": 1e-14,
+           "shares": [0.1, 0.63], "printed": ["tr                  =  1.052404e-11 targ=  2.535580e-11 trig=  "
+                                              "1.483177e-11"],
+           "returned_s": None, "lookup": "IndexError: tr", "print_command": "vector tr is not available"}
+
+
+def check_output(**changes):
+    return "Unsupported Ngspice version 45\n" + json.dumps({**CHECKED, **changes}) + "\n"
+
+
+def measure_check(**changes):
+    return charlib.read_measure_check(check_output(**changes), kit.ROOT / "build" / "runs" / "check")
+
+
+def test_measure_check_reads_a_value_printed_and_not_returned():
+    check = measure_check()
+    assert not check.returned
+    assert check.printed_s == 1.052404e-11
+    assert check.hand_s == pytest.approx(1.052404e-11, rel=1e-4)
+    assert check.lookup == "IndexError: tr"
+
+
+def test_hand_calculation_agrees_with_a_stepped_rc():
+    # Backward Euler at 1 fs on the same ramp into 1 kOhm and 10 fF
+    step = 1e-15
+    times = np.arange(0.0, 100e-12, step)
+    source = np.clip((times - 10e-12) / 10e-12, 0.0, 1.0) * 0.7
+    volts = np.empty_like(times)
+    level = 0.0
+    for index, value in enumerate(source):
+        level = (level + step / 10e-12 * value) / (1 + step / 10e-12)
+        volts[index] = level
+    crossings = [times[np.argmax(volts >= share * 0.7)] for share in (0.1, 0.63)]
+    for share, crossing in zip((0.1, 0.63), crossings):
+        assert charlib.ramp_into_rc(0.7, (10e-12, 20e-12), 1000.0, 10e-15, share) == pytest.approx(crossing, abs=5e-15)
+    # a share reached before and after the ramp ends
+    assert crossings[0] < 20e-12 < crossings[1]
+
+
+def test_measure_check_that_returns_the_value_says_the_row_must_come_off():
+    check = measure_check(returned_s=1.052404e-11, lookup="returned")
+    assert check.returned
+    assert "the release2:charlib row must come off signoff/pending" in charlib.returned_text(check)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("", "printed nothing"),
+    ("Traceback (most recent call last):\n", "its last line is not a result"),
+    (json.dumps({key: value for key, value in CHECKED.items() if key != "lookup"}), "the result holds"),
+    (check_output(printed=[]), "not one value of tr"),
+    (check_output(printed=CHECKED["printed"] * 2), "not one value of tr"),
+    (check_output(printed=["tr = nan"]), "not one value of tr"),
+    (check_output(printed=["tr = 2.104808e-11"]), "the hand calculation gives 1.05239e-11"),
+    (check_output(printed=["tr = 1.064e-11"]), "the hand calculation gives"),
+    (check_output(returned_s="1e-11"), "PySpice returned '1e-11', not a number"),
+])
+def test_missing_or_garbled_measure_check_fails(output, message):
+    with pytest.raises(charlib.CharlibError, match=message):
+        charlib.read_measure_check(output, Path("check"))
+
+
+def test_measure_check_just_inside_its_agreement_passes():
+    assert measure_check(printed=["tr = 1.062e-11"]).printed_s == 1.062e-11
+
+
+def stand_in_python(fresh_setting, text):
+    python = charlib.peer_dir() / "venv" / "bin" / "python"
+    python.parent.mkdir(parents=True)
+    python.write_text("#!/bin/sh\n" + text)
+    python.chmod(0o755)
+
+
+def test_measure_check_runs_in_the_peer_environment(fresh_setting):
+    stand_in_python(fresh_setting, f"cat <<'END'\n{check_output()}END\n")
+    check = charlib.measure_check()
+    assert not check.returned
+    assert (check.folder / "stdout.log").read_text() == check_output()
+
+
+def test_measure_check_that_crashes_fails(fresh_setting):
+    stand_in_python(fresh_setting, "echo 'NgSpiceCommandError' >&2\nexit 1\n")
+    with pytest.raises(charlib.CharlibError, match="exited with 1"):
+        charlib.measure_check()
+
+
+def test_command_stops_when_pyspice_returns_the_value(fresh_setting, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(charlib, "measure_check", lambda: measure_check(returned_s=1.05e-11, lookup="returned"))
+    monkeypatch.setattr(charlib, "first_working", lambda *_: pytest.fail("CharLib ran"))
+    report = tmp_path / "charlib_tt.md"
+    assert cli.main(["charlib", "--corner", "tt", "--report", str(report)]) == 1
+    assert "row must come off" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_report_refuses_a_returned_value(fresh_setting):
+    with pytest.raises(charlib.CharlibError, match="must come off"):
+        charlib_report.report("make proof", WHEN, fresh_setting, measure_check(returned_s=1e-11), [], [], [], [])
+
+
 # REPORT
 
 def test_report_of_a_run_that_wrote_nothing(fresh_setting):
     failed = [charlib.Attempt(charlib.Setup(SMALL_FLOP, "DFFHQNX1_ASAP7_75T_R", kit.ROOT / "build" / "runs" / "a",
                                             5.0, simulator), 1, ["Note: x", "NameError: y"], None)
               for simulator in charlib.SIMULATORS]
-    text = charlib_report.report("make proof", WHEN, fresh_setting, failed, failed, [], [])
+    text = charlib_report.report("make proof", WHEN, fresh_setting, measure_check(), failed, failed, [], [])
     assert "written by `make proof` on 2026-01-01 at 12:00 UTC" in text
     assert "| ngspice-shared | DFFHQNx1_ASAP7_75t_R | 5 ps | 1 | no | `Note: x`<br>`NameError: y` | build/runs/a |" in text
     assert "## Outcome" in text and "CharLib wrote no Liberty with either back end" in text
+    assert ("| 1.5 | tr | 10.524 | 10.524 | nothing, `IndexError: tr` | `vector tr is not available` | "
+            "build/runs/check |") in text
     assert text.count(charlib_report.NOT_CHECKED) == len(charlib_report.READINGS)
     assert "## Medians and worsts" not in text
 
@@ -298,7 +403,8 @@ def test_report_of_a_run_that_wrote_nothing(fresh_setting):
 def test_report_of_a_comparison(fresh_setting, monkeypatch):
     found, _ = gate_comparison(fresh_setting, monkeypatch, 22.0)
     runs = [attempt(CLOCK_GATE, None, CASES / "gate.lib", folder=str(kit.ROOT / "build" / "runs" / "gate"))]
-    text = charlib_report.report("make proof", WHEN, fresh_setting, runs, runs, found, charlib.constraints(FLOP_RUNS))
+    text = charlib_report.report("make proof", WHEN, fresh_setting, measure_check(), runs, runs, found,
+                                 charlib.constraints(FLOP_RUNS))
     assert "## Outcome" not in text
     assert "| ICGx2_ASAP7_75t_R | rise | delay | 4 | -0.75 | -2.9 | -4.00 at 5 ps and 2.88 fF | -14.8 |" in text
     assert "| 5 | 2.88 | 27.00 | 23.00 | -4.00 | -14.8 | 22.00 ps supports CharLib (runs/point) |" in text

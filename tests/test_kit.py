@@ -173,7 +173,19 @@ def test_subcircuit_opened_inside_another_raises(garbled_kit):
 
 def test_continuation_without_a_space_keeps_its_first_character():
     text = f".subckt {PLAIN_CELL} VSS\n+VDD A\n+ Y\n.ends\n"
-    assert kit.logical_lines(text) == [f".subckt {PLAIN_CELL} VSS VDD A Y", ".ends"]
+    assert kit.logical_lines(text, "cell.sp") == [f".subckt {PLAIN_CELL} VSS VDD A Y", ".ends"]
+
+
+def test_continuation_after_a_blank_line_joins_the_line_before():
+    text = f".subckt {PLAIN_CELL} VSS VDD\n\n+ A Y\n.ends\n"
+    assert kit.logical_lines(text, "cell.sp") == [f".subckt {PLAIN_CELL} VSS VDD A Y", "", ".ends"]
+
+
+def test_leading_continuation_fails_naming_file_and_line(tmp_path):
+    path = tmp_path / "leading.sp"
+    path.write_text(f"\n+ VSS VDD A Y\n.subckt {PLAIN_CELL} VSS VDD A Y\n.ends\n")
+    with pytest.raises(kit.KitError, match=r"leading\.sp, line 2: a '\+' continuation comes before"):
+        kit.subcircuits(path)
 
 
 # CORNERS

@@ -157,6 +157,16 @@ def test_table_without_index_1_or_values_fails(tmp_path):
             peer.read_liberty(path)
 
 
+@pytest.mark.parametrize("attribute, written", [("index_1", "40.0, 5.0"), ("index_2", "0.00288, 0.00288, 0.01152")])
+def test_index_that_does_not_increase_fails(tmp_path, attribute, written):
+    text = CASE.read_text()
+    start = text.index(f"{attribute} (", text.index("cell_rise (delay_template_2x3)"))
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + f'{attribute} ("{written}")' + text[text.index(";", start):])
+    with pytest.raises(PeerError, match=f"edited.lib.*cell_rise, {attribute}: '{written}' does not increase"):
+        peer.read_liberty(path)
+
+
 def test_library_without_timing_fails(tmp_path):
     path = tmp_path / "empty.lib"
     path.write_text('library (charlib_case) {\n  time_unit : "1ps";\n  capacitive_load_unit : "1pF";\n}\n')
@@ -266,6 +276,16 @@ def test_summary_worst_of_a_tie_is_the_first_grid_point(differences):
 def test_summary_of_nothing_fails():
     with pytest.raises(PeerError, match="no points"):
         peer.summary([])
+
+
+@pytest.mark.parametrize("ours, theirs, expected", [(-20.0, -15.0, 25.0), (-20.0, -25.0, -25.0),
+                                                    (20.0, 25.0, 25.0), (20.0, 15.0, -25.0)])
+def test_share_has_the_sign_of_the_difference(ours, theirs, expected):
+    # A hold time of ours may be negative, and CharLib above it is still a
+    # positive difference.
+    found = Point("rise_constraint", 5.0, 0.72, ours, theirs)
+    assert found.difference_pct == pytest.approx(expected, abs=1e-12)
+    assert (found.difference_pct > 0) == (found.difference_ps > 0)
 
 
 def test_share_of_zero_fails():

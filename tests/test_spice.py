@@ -907,17 +907,3 @@ def test_longest_development_net_runs_to_its_end(setting, cell_table):
     runner.run([job])
     assert list(runner.failures.values()) == []
     assert runner.record(job)["peak_v"] > 0
-
-
-def test_newton_current_tolerance_keeps_the_glitch_of_the_longest_net(setting, cell_table):
-    # Reduced-form runs at ngspice's default 1 pA and at the decks' tolerance
-    pair = [longest_net_job(abstol) for abstol in (spice.DEFAULT_ABSTOL_A, None)]
-    rows, failures = proof.run_pairs([pair], spice.TOLERANCES, setting, cell_table, workers=2)
-
-    assert failures == []
-    assert " abstol=1e-12\n" in (pair[0].folder(setting) / "deck.sp").read_text()
-    assert f" abstol={spice.ABSTOL_A:g}\n" in (pair[1].folder(setting) / "deck.sp").read_text()
-    assert spice.ABSTOL_A != spice.DEFAULT_ABSTOL_A
-    assert sorted((row["pin"], row["figure"]) for row in rows) == [
-        ("receiver", "peak_v"), ("receiver", "width_s"), ("side", "peak_v"), ("side", "width_s")]
-    assert proof.agreement(rows, failures).agrees

@@ -172,6 +172,7 @@ def driver_model():
     return DriverModel(
         cell="DFFX1",
         edge="rise",
+        grid_slews_ps=(10.0, 30.0, 70.0),
         rows=(
             SlewRow(10.0, 1200.0, (1.0, 2.0, 4.0), (5 * PS, 7 * PS, 12 * PS), (20 * PS, 26 * PS, 40 * PS)),
             SlewRow(30.0, 1000.0, (1.0, 3.0, 4.0), (9 * PS, 15 * PS, 19 * PS), (30 * PS, 44 * PS, 53 * PS)),
@@ -236,7 +237,7 @@ def test_driver_model_with_rows_out_of_order_raises():
     rows = driver_model().rows
     for order in ((rows[1], rows[0]), (rows[0], rows[0])):
         with pytest.raises(ModelError, match="not strictly increasing"):
-            DriverModel(cell="DFFX1", edge="rise", rows=order)
+            DriverModel(cell="DFFX1", edge="rise", grid_slews_ps=(10.0, 30.0, 70.0), rows=order)
 
 
 def test_driver_model_with_garbled_rows_raises():
@@ -251,7 +252,28 @@ def test_driver_model_with_garbled_rows_raises():
     ]
     for message, edge, rows in garbled:
         with pytest.raises(ModelError, match=message):
-            DriverModel(cell="DFFX1", edge=edge, rows=rows)
+            DriverModel(cell="DFFX1", edge=edge, grid_slews_ps=(10.0, 30.0, 70.0), rows=rows)
+
+
+def test_driver_model_refuses_a_slew_between_rows_that_are_not_grid_neighbours():
+    # The grid has 20 ps between the first two fitted rows, which was not fitted.
+    model = replace(driver_model(), grid_slews_ps=(10.0, 20.0, 30.0, 70.0))
+    for slew in (15.0, 25.0):
+        with pytest.raises(ModelError, match=r"DFFX1 rise: slew .* between the fitted rows at 10 and 30 ps, which "
+                                             r"are not neighbours on the grid 10, 20, 30, 70 ps"):
+            model.at(slew, 2.0)
+
+    # On a fitted row, and between rows that are neighbours
+    assert model.at(30.0, 2.0) == driver_model().at(30.0, 2.0)
+    assert model.at(60.0, 3.5) == driver_model().at(60.0, 3.5)
+
+
+def test_driver_model_with_a_row_off_its_grid_raises():
+    for grid, message in [((10.0, 70.0), r"fitted slews \[30.0\] ps are not on the grid"),
+                          ((10.0, 30.0, 30.0, 70.0), "grid slews .* are not strictly increasing"),
+                          ([10.0, 30.0, 70.0], "grid_slews_ps is .* it must be a tuple")]:
+        with pytest.raises(ModelError, match=message):
+            replace(driver_model(), grid_slews_ps=grid)
 
 
 # TABLE FILE
@@ -265,6 +287,14 @@ def test_table_with_missing_key_raises():
     data = driver_model().to_dict()
     del data["rows"][1]["dt_s"]
     with pytest.raises(ModelError, match="row 1 lacks dt_s"):
+        DriverModel.from_dict(data)
+    data = driver_model().to_dict()
+    del data["grid_slews_ps"]
+    with pytest.raises(ModelError, match="driver model lacks grid_slews_ps"):
+        DriverModel.from_dict(data)
+    data = driver_model().to_dict()
+    data["grid_slews_ps"] = "10, 30, 70"
+    with pytest.raises(ModelError, match="grid_slews_ps is '10, 30, 70'"):
         DriverModel.from_dict(data)
 
 

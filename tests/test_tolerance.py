@@ -8,6 +8,8 @@ from idle_aggressor.model import nets
 from idle_aggressor.outputs import report
 from idle_aggressor.simulation import measure, spice
 
+from test_spice import longest_net_job
+
 CASES = Path(__file__).resolve().parent / "cases"
 DEVELOPMENT = CASES / "nets_development.toml"
 NETS = {net.name: net for net in nets.read_net_set(DEVELOPMENT)}
@@ -198,3 +200,22 @@ def test_tolerance_command_with_garbled_nets_fails(tmp_path, capsys):
                        "--report", str(tmp_path / "t.md")])
     assert status == 1
     assert "not valid TOML" in capsys.readouterr().err
+
+
+# LONGEST NET
+
+# The run at ngspice's default tolerance holds one core for minutes, and each
+# pytest worker takes whole files, so it stands beside short tests only.
+
+def test_newton_current_tolerance_keeps_the_glitch_of_the_longest_net(setting, cell_table):
+    # Reduced-form runs at ngspice's default 1 pA and at the decks' tolerance
+    pair = [longest_net_job(abstol) for abstol in (spice.DEFAULT_ABSTOL_A, None)]
+    rows, failures = proof.run_pairs([pair], spice.TOLERANCES, setting, cell_table, workers=2)
+
+    assert failures == []
+    assert " abstol=1e-12\n" in (pair[0].folder(setting) / "deck.sp").read_text()
+    assert f" abstol={spice.ABSTOL_A:g}\n" in (pair[1].folder(setting) / "deck.sp").read_text()
+    assert spice.ABSTOL_A != spice.DEFAULT_ABSTOL_A
+    assert sorted((row["pin"], row["figure"]) for row in rows) == [
+        ("receiver", "peak_v"), ("receiver", "width_s"), ("side", "peak_v"), ("side", "width_s")]
+    assert proof.agreement(rows, failures).agrees

@@ -17,7 +17,7 @@ RANGE_TOLERANCE = 1e-9
 
 EDGES = ("rise", "fall")
 ROW_KEYS = ("slew_ps", "resistance_ohm", "loads_ff", "t0_s", "dt_s")
-MODEL_KEYS = ("cell", "edge", "rows")
+MODEL_KEYS = ("cell", "edge", "grid_slews_ps", "rows")
 
 
 class ModelError(Exception):
@@ -211,6 +211,9 @@ class SlewRow:
 class DriverModel:
     cell: str
     edge: str
+    # Every slew of the cell's grid, so that the model can tell fitted rows
+    # that are neighbours on it from rows with a grid slew left out between.
+    grid_slews_ps: tuple
     rows: tuple
 
     def __post_init__(self):
@@ -228,6 +231,14 @@ class DriverModel:
         for before, after in zip(slews, slews[1:]):
             if not after > before:
                 raise ModelError(f"{name}: the slews {slews!r} ps are not strictly increasing")
+        if not isinstance(self.grid_slews_ps, tuple):
+            raise ModelError(f"{name}: grid_slews_ps is {self.grid_slews_ps!r}; it must be a tuple")
+        grid = [positive(slew, f"{name}: grid slew in ps") for slew in self.grid_slews_ps]
+        if any(not after > before for before, after in zip(grid, grid[1:])):
+            raise ModelError(f"{name}: the grid slews {grid!r} ps are not strictly increasing")
+        strangers = [slew for slew in slews if slew not in grid]
+        if strangers:
+            raise ModelError(f"{name}: fitted slews {strangers!r} ps are not on the grid {grid!r}")
 
         for row in self.rows:
             where = f"{name} at slew {row.slew_ps!r} ps"
@@ -252,6 +263,11 @@ class DriverModel:
         upper = min(bisect.bisect_right(slews, slew), len(slews) - 1)
         rows = (self.rows[upper - 1], self.rows[upper])
         bracket = [row.slew_ps for row in rows]
+        between = bracket[0] < slew < bracket[1]
+        if between and self.grid_slews_ps.index(bracket[1]) - self.grid_slews_ps.index(bracket[0]) != 1:
+            raise ModelError(f"{name}: slew {slew:g} ps lies between the fitted rows at {bracket[0]:g} and "
+                             f"{bracket[1]:g} ps, which are not neighbours on the grid "
+                             f"{', '.join(f'{value:g}' for value in self.grid_slews_ps)} ps")
 
         # in load within each row
         t0s, dts = [], []
@@ -272,6 +288,7 @@ class DriverModel:
         return {
             "cell": self.cell,
             "edge": self.edge,
+            "grid_slews_ps": [float(value) for value in self.grid_slews_ps],
             "rows": [
                 {
                     "slew_ps": float(row.slew_ps),
@@ -304,7 +321,10 @@ class DriverModel:
                 lists[field] = tuple(values)
             built.append(SlewRow(slew_ps=row["slew_ps"], resistance_ohm=row["resistance_ohm"], **lists))
 
-        return cls(cell=data["cell"], edge=data["edge"], rows=tuple(built))
+        grid = data["grid_slews_ps"]
+        if not sequence(grid):
+            raise ModelError(f"driver model {name}: grid_slews_ps is {grid!r}; it must be a list of numbers")
+        return cls(cell=data["cell"], edge=data["edge"], grid_slews_ps=tuple(grid), rows=tuple(built))
 
 
 def curve(offset_s, dt_s, tau_s):

@@ -16,6 +16,9 @@ READINGS = (
      "the count of its search decks"),
     ("A flip-flop's operating point needs `.option klu itl1=1000`, which a model file can carry.",
      "its delay runs with and without the option"),
+    ("Its clock to output measurement reads `t['sim_end']`, a name it never defines there. The setup and hold "
+     "searches take the NameError as a failed capture, so every search would end at the top of its range.",
+     "setup and hold tables holding only the top of the range"),
 )
 
 
@@ -70,7 +73,17 @@ def constraint_rows(found):
                   "CharLib run"], rows)
 
 
-def report(command, when, chosen, tried, attempts, comparisons, constraints):
+def check_rows(check):
+    returned = f"{check.returned_s * 1e12:.3f} ps" if check.returned else f"nothing, `{check.lookup}`"
+    return table(["PySpice", "Measurement", "ngspice printed (ps)", "Hand calculation (ps)", "PySpice returned",
+                  f"`print {check.measure}`", "Run folder"],
+                 [[check.pyspice, check.measure, f"{check.printed_s * 1e12:.3f}", f"{check.hand_s * 1e12:.3f}",
+                   returned, f"`{check.print_command}`", relative(check.folder)]])
+
+
+def report(command, when, chosen, check, tried, attempts, comparisons, constraints):
+    if check.returned:
+        raise charlib.CharlibError(charlib.returned_text(check))
     ran = any(attempt.ran for attempt in attempts)
     parts = [
         f"# CharLib beside our driver tables at {chosen.corner}",
@@ -92,6 +105,16 @@ def report(command, when, chosen, tried, attempts, comparisons, constraints):
         "- One model file carries the OSDI load (`pre_osdi`), one thread a run and `.option klu itl1=1000 "
         "itl2=1000`, and OMP_NUM_THREADS is 1.",
         f"- Setup and hold are searched from {charlib.SETUP_RANGE_PS[0]:g} to {charlib.SETUP_RANGE_PS[1]:g} ps.",
+        "## PySpice's .measure check",
+        "CharLib takes every figure it writes from a `.meas` result that PySpice returns. Before CharLib runs, our "
+        "check in the peer folder drives a 1 kOhm and 10 fF RC with a 10 ps ramp, measures its 10% to 63% time "
+        "with one `.meas` through PySpice's shared library, and asks the analysis for it by name, as CharLib does. "
+        f"ngspice's printed value must lie within {charlib.MEASURE_AGREEMENT:.0%} of the hand calculation.",
+        check_rows(check),
+        "PySpice returned no value, while ngspice computed it and printed it on its standard output only, keeping "
+        "no vector of it. So CharLib can take no figure from any run here, whatever its back end, and Release 2's "
+        "CharLib row stays on the pending list with this reason. The check fails on the day a PySpice from the "
+        "registry returns the value, and says that the row must come off.",
         "## Runs",
         "Each back end that PySpice offers CharLib here was tried on the first configuration, and the first that "
         "wrote a Liberty ran the rest. The lines are those of its output that name a cause, ending with its last.",
@@ -101,7 +124,7 @@ def report(command, when, chosen, tried, attempts, comparisons, constraints):
         parts += [
             "## Outcome",
             "CharLib wrote no Liberty with either back end, so there is no point to compare and nothing stands in "
-            "for its numbers. Release 2's CharLib row stays on the pending list with this reason.",
+            "for its numbers.",
             "Read in PySpice's installed code, the two messages have these causes.",
             "- Through the shared library, PySpice counts as a failed command every line that ngspice writes to "
             "its error stream and that does not start with `Warning:`. ngspice 45 writes its notes on gmin and "
@@ -109,6 +132,8 @@ def report(command, when, chosen, tried, attempts, comparisons, constraints):
             "above show.",
             "- Through a subprocess, PySpice reads ngspice's server output and expects its first line to be "
             "`Circuit:`. ngspice 45 first prints `Note: No compatibility mode selected!`.",
+            "Were both messages passed, CharLib would still get no delay, transition, setup or hold, since it "
+            "reads each from a `.meas` result and PySpice returns none, as the check above shows.",
         ]
     parts += [
         "## CharLib's definitions",

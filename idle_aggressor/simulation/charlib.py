@@ -80,6 +80,101 @@ def peer_command():
     return path
 
 
+# MEASURE CHECK
+
+# CharLib reads each figure as a .meas result that PySpice returns, so the
+# check runs one .meas through PySpice's shared library before CharLib runs.
+MEASURE_CHECK = Path(__file__).resolve().parents[2] / "peers" / "measure_check.py"
+MEASURE_KEYS = ("pyspice", "measure", "volts", "ramp_s", "ohms", "farads", "shares", "printed", "returned_s",
+                "lookup", "print_command")
+# ngspice's printed value against the hand calculation of the same RC
+MEASURE_AGREEMENT = 0.01
+PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)")
+
+
+@dataclass(frozen=True)
+class MeasureCheck:
+    pyspice: str
+    measure: str
+    printed_s: float
+    hand_s: float
+    # None where PySpice returns nothing for the name
+    returned_s: float | None
+    lookup: str
+    print_command: str
+    folder: Path
+
+    @property
+    def returned(self):
+        return self.returned_s is not None
+
+
+def ramp_into_rc(volts, ramp_s, ohms, farads, share):
+    # Time at which an RC driven by a linear ramp from ramp_s[0] to ramp_s[1]
+    # first reaches share of volts
+    tau = ohms * farads
+    duration = ramp_s[1] - ramp_s[0]
+    target = share * volts
+    at_end = volts / duration * (duration - tau * -math.expm1(-duration / tau))
+    if target <= at_end:
+        low, high = 0.0, duration
+        for _ in range(200):
+            middle = (low + high) / 2
+            reached = volts / duration * (middle - tau * -math.expm1(-middle / tau))
+            low, high = (middle, high) if reached < target else (low, middle)
+        return ramp_s[0] + (low + high) / 2
+    return ramp_s[0] + tau * math.log(volts * tau / duration * math.expm1(duration / tau) / (volts - target))
+
+
+def read_measure_check(output, folder):
+    where = f".measure check in {folder}"
+    lines = [line for line in output.splitlines() if line.strip()]
+    if not lines:
+        raise CharlibError(f"{where}: it printed nothing")
+    try:
+        data = json.loads(lines[-1])
+    except json.JSONDecodeError:
+        raise CharlibError(f"{where}: its last line is not a result: {lines[-1]!r}") from None
+    if not isinstance(data, dict) or sorted(data) != sorted(MEASURE_KEYS):
+        raise CharlibError(f"{where}: the result holds {sorted(data) if isinstance(data, dict) else data!r}, "
+                           f"not {', '.join(MEASURE_KEYS)}")
+    printed = [PRINTED.match(line) for line in data["printed"]]
+    values = [float(found.group(2)) for found in printed if found and found.group(1) == data["measure"]]
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise CharlibError(f"{where}: ngspice printed {data['printed']!r}, not one value of {data['measure']}")
+    hand = ramp_into_rc(data["volts"], data["ramp_s"], data["ohms"], data["farads"], data["shares"][1]) - \
+        ramp_into_rc(data["volts"], data["ramp_s"], data["ohms"], data["farads"], data["shares"][0])
+    if abs(values[0] - hand) > MEASURE_AGREEMENT * hand:
+        raise CharlibError(f"{where}: ngspice printed {data['measure']} = {values[0]:g} s, the hand calculation "
+                           f"gives {hand:g} s")
+    returned = data["returned_s"]
+    if returned is not None and not (isinstance(returned, (int, float)) and math.isfinite(returned)):
+        raise CharlibError(f"{where}: PySpice returned {returned!r}, not a number")
+    return MeasureCheck(data["pyspice"], data["measure"], values[0], hand, returned, data["lookup"],
+                        data["print_command"], folder)
+
+
+def measure_check():
+    python = peer_dir() / "venv" / "bin" / "python"
+    if not python.is_file():
+        raise CharlibError(f"CharLib's Python is not installed at {python}; make charlib builds its environment")
+    folder = spice.runs_dir() / "charlib" / "measure_check"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "stderr.log", "w") as errors:
+        process = subprocess.run([str(python), str(MEASURE_CHECK)], cwd=folder, stdout=subprocess.PIPE,
+                                 stderr=errors, text=True, env=environment)
+    kit.write_atomic(folder / "stdout.log", process.stdout)
+    if process.returncode != 0:
+        raise CharlibError(f".measure check in {folder}: it exited with {process.returncode}; see stderr.log")
+    return read_measure_check(process.stdout, folder)
+
+
+def returned_text(check):
+    return (f"PySpice {check.pyspice} returns the .measure result {check.measure} = {check.returned_s:g} s, so "
+            "CharLib's blocker is gone: the release2:charlib row must come off signoff/pending and CharLib be run")
+
+
 # CONFIGURATION
 
 def charlib_name(cell):

@@ -139,11 +139,11 @@ def fit_slew(cell, edge, slew_ps, runs, vdd):
     return SlewFit(cell, edge, slew_ps, resistance, slope, loads, result.nfev, time.process_time() - started)
 
 
-def driver_model(cell, edge, fits):
+def driver_model(cell, edge, grid, fits):
     rows = tuple(thevenin.SlewRow(fit.slew_ps, fit.resistance_ohm, tuple(load.load_ff for load in fit.loads),
                                   tuple(load.t0_s for load in fit.loads), tuple(load.dt_s for load in fit.loads))
                  for fit in sorted(fits, key=lambda fit: fit.slew_ps))
-    return thevenin.DriverModel(cell, edge, rows)
+    return thevenin.DriverModel(cell, edge, tuple(grid.slews_ps), rows)
 
 
 # SECOND DETERMINATION
@@ -206,8 +206,8 @@ class DriverTable:
     def models(self):
         found = {}
         for cell, edge in sorted({(cell, edge) for cell, edge, _ in self.fits}):
-            found[(cell, edge)] = driver_model(cell, edge, [value for (owner, side, _), value in self.fits.items()
-                                                            if (owner, side) == (cell, edge)])
+            fits = [value for (owner, side, _), value in self.fits.items() if (owner, side) == (cell, edge)]
+            found[(cell, edge)] = driver_model(cell, edge, self.grids[cell], fits)
         return found
 
 

@@ -75,7 +75,7 @@ class Point:
         if self.ours_ps == 0:
             raise PeerError(f"{self.what} at {grid_text((self.slew_ps, self.load_ff))}: "
                             f"no share of a zero value of ours")
-        return 100.0 * self.difference_ps / self.ours_ps
+        return 100.0 * self.difference_ps / abs(self.ours_ps)
 
 
 @dataclass(frozen=True)

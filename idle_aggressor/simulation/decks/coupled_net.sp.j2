@@ -3,9 +3,9 @@
 {% for path in cell_files %}
 .include {{ path }}
 {% endfor %}
-* A deck of three flip-flops failed its operating point at the default
-* iteration limits, and converges with these.
-.option klu noinit itl1=1000 itl2=1000 abstol={{ abstol }}
+* The iteration limits stay at ngspice's own, since raised limits let
+* gmin stepping spend most of a run on its operating point.
+.option klu noinit abstol={{ abstol }}
 
 * SUPPLY
 vsupply vdd 0 pwl({{ supply }})

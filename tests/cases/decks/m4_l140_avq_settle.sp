@@ -2,9 +2,9 @@
 .include BUILD/kit/header_tt.sp
 .include BUILD/kit/R/DFFHQNx1_ASAP7_75t_R.sp
 .include BUILD/kit/R/DHLx1_ASAP7_75t_R.sp
-* A deck of three flip-flops failed its operating point at the default
-* iteration limits, and converges with these.
-.option klu noinit itl1=1000 itl2=1000 abstol=1e-11
+* The iteration limits stay at ngspice's own, since raised limits let
+* gmin stepping spend most of a run on its operating point.
+.option klu noinit abstol=1e-11
 
 * SUPPLY
 vsupply vdd 0 pwl(0p {vdd} 1781p {vdd} 1782p {vdd})
