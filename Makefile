@@ -65,7 +65,8 @@ proof: venv charlib
 		--step-check m4_l160 --spacing-check m6_l225 --ci-sample --title "Release 1 proof set" \
 		--report reports/release1_$(CORNER).md --command-line "make proof"
 
-# Each pytest worker takes whole files, so a module's fixtures run once.
+# Each pytest worker takes whole files in the order collected, so a module's
+# fixtures run once and the file of the longest test starts first.
 test: venv
-	$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile
+	$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile --no-loadscope-reorder
 	signoff run signoff/crosstalk.toml

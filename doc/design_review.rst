@@ -203,4 +203,45 @@ Hidden nets and a draw of planted changes were run with the project's own comman
      - high
      - three lines on M6, 600 um, a DFFHQNx3 victim between a quiet DFFHQNx1 line and a DFFHQNx1 aggressor, each into DHLx1, and a 30 um victim branch at 552 um into a fourth DHLx1, at a clock slew of 100 ps: with Newton's absolute current tolerance at 10 pA every run of every form ended with 'Timestep too small' at exactly its end time (7682 ps), naming a latch clock source's branch current. With the default tolerance the same deck ran to its end
      - the tolerance was not the cause. The last 1852 steps of 2 ps ended 3.1e-22 s short of the end time, further than ngspice 45 accepts as the end, and no Newton iteration converges on a step that short. The default tolerance had hidden it by cutting the steps, at 10 to 14 times the CPU, and a run at the default stopped the same way at a latch clock's corner. Every corner of every source and the end of the run now have a guard point half a step before them, and the tolerance stays at 10 pA. Every solver setting is compared with the default on the longest and the slowest net of every net set
-     - the net as m6_l600_vbr in the development set, which ``make run`` runs in every form within every bound (in the ``make run`` of 58cebfd its worst reduced errors were 0.3105% of VDD of peak glitch, 0.2020 of the delay bound and 0.2075 of the push-out bound). ``make tolerance`` compares both tolerances on the longest and the slowest net of every net set in every form (``reports/tolerance_tt.md``, from the ``make tolerance`` of 58cebfd: every figure within 0.0028 mV and 0.0391 ps, and no failed run). ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr to its end, which the fault ``guard_left_out`` stops with 'Timestep too small', compares it at both tolerances, and checks the guard before every corner of the decks at every slew of the kit's index
+     - the net as m6_l600_vbr in the development set, which ``make run`` runs in every form within every bound (in the ``make run`` of 58cebfd its worst reduced errors were 0.3105% of VDD of peak glitch, 0.2020 of the delay bound and 0.2075 of the push-out bound). ``make tolerance`` compares both tolerances on the longest and the slowest net of every net set in every form (``reports/tolerance_tt.md``, from the ``make tolerance`` of 58cebfd: every figure within 0.0028 mV and 0.0391 ps, and no failed run). ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr to its end, which the fault ``guard_left_out`` stops with 'Timestep too small', ``tests/test_tolerance.py`` compares it at both tolerances, and ``tests/test_spice.py`` checks the guard before every corner of the decks at every slew of the kit's index
+
+Review after the driver models and CharLib
+------------------------------------------
+
+A clean CI with test durations, a CharLib probe outside the project and a draw of planted changes were run on commit af5ae81.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 34
+     - CharLib cannot give a table here, because PySpice 1.5 returns no ``.measure`` result
+     - high
+     - an RC deck with one ``.meas`` through PySpice 1.5's shared library: ngspice prints the result on its standard output only, and ``print tr`` gives 'vector tr is not available'. CharLib's package description asks for a modified PySpice from its source repository, which we do not install
+     - ``cli charlib`` runs our ``.measure`` check in CharLib's own environment before CharLib, the report gives its outcome and the pending row keeps it as the reason. The check fails, saying that the row must come off, once a PySpice from the registry returns the value. The report's table of readings adds that CharLib's ``_measure_c2q`` reads a name ``t`` it never defines, as read and not run
+     - ``peers/measure_check.py``, run by ``cli charlib`` in the ``make proof`` of PROOF_COMMIT: ngspice printed 10.524 ps against a hand calculation of 10.524 ps, and PySpice returned nothing (``IndexError: tr``), as ``reports/charlib_tt.md`` gives. ``tests/test_charlib.py`` holds the hand calculation to a stepped RC, fails a check that is garbled, missing, crashed or 1.1% off the hand value, and stops the command when PySpice returns the value
+   * - 35
+     - One test held CI on one core for about seven minutes, which left no room for the next three benches
+     - medium
+     - ``pytest --durations`` on two cores: the Newton tolerance test of the longest net took 398 s of 901 s. A clean CI of af5ae81 took 35.0 min beside a loaded host, and the quiet runs 40.7 to 46.4 min
+     - pytest runs over every core with pytest-xdist, each worker with its own build folder and loky pool and whole files at a time, the tolerance test's file first. The cells of both net sets are characterised once a session. The decks keep ngspice's own iteration limits, because the raised limits of 1000 let gmin stepping take most of a run's CPU, as ``doc/method.rst`` gives under "Run timeline"
+     - the clean-clone CI run of CI_COMMIT in ``doc/ci_budget.rst``, and the ``make proof`` of PROOF_COMMIT, in which no run failed
+   * - 36
+     - A driver model could be read across a gap in its fitted slews
+     - medium
+     - rows fitted at 20, 40, 160 and 320 ps, and a point at 100 ps read from the 40 and 160 ps rows without a word. The bench fits the right pair, so no figure was wrong, but the Liberty and the linear predictor will read the written models
+     - each model carries its cell's grid slews, also in the table file, and refuses a slew between fitted rows that are not neighbours on the grid, naming the cell and the slews
+     - ``tests/test_thevenin.py``, on a model fitted at 10, 30 and 70 ps of a grid of 10, 20, 30 and 70 ps, at 15 and 25 ps, and on a fitted row and between neighbours
+
+The same review found four smaller faults. Each of the first three now fails a test without its repair, which we saw by applying the old line, or the change that lived, to a copy.
+
+- ``peer.Point.difference_pct`` divided by our value, so a negative one of ours (a hold time) reversed its sign against ``difference_ps``. It now divides by the size of ours, and ``tests/test_peer.py`` gives both signs of both.
+- ``kit.logical_lines`` kept a ``+`` line that comes before any other line as a line of its own. Reading such a file now fails, naming the file and the line (``tests/test_kit.py``).
+- In a draw of 12 single-operator changes of the package (seed 221226), the one that lived quoted ``strings[1]`` in place of ``strings[0]`` in the message of ``peer.index_values``, because no test gave the reader an index that does not increase. ``tests/test_peer.py`` now gives it such an index in each axis and checks the message. The draw itself was not run again.
+- The pending list lacked rows for several items of the releases, among them Release 3's test that dropping the correlation moves sigma by more than the mean-and-sigma bound. Reading the releases' items against the list added rows for the holding-resistance iteration, the driver grid past max_capacitance, the linear deck, the ``predict`` command, the direct capture run, the combinational cells, the receivers' arcs, the constraints, power and leakage, the Yosys mapping, SDF and the Dask path of Release 2, and for the variation shapes, the sensitivity check, the agreement of mean and sigma, the choice of proof net and the correlation drop of Release 3.

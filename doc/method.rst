@@ -137,6 +137,13 @@ A slow clock thus stretches the first pulse and the run, so that the clock holds
 
 The operating point needs gmin stepping in every deck, and gmin stepping lands the flip-flops in whatever state it finds, ignoring the ``.nodeset`` on their outputs. The first clock edge therefore gets a whole settling window before the measured edge. This doubles the simulated time, which the run-cost table shows.
 
+The decks keep ngspice's own iteration limits for the operating point. They were raised to 1000 when a deck of three flip-flops failed its operating point at ngspice's limits (commit 073e069), and with the raised limits gmin stepping took most of a run's CPU. We ran decks of the pair bench as commit af5ae81 renders them with ngspice's ``rusage``, at both limits.
+
+- The full-form glitch_low_rise of m4_l85_pair with every line held took 28,396 Newton iterations and 66.9 s at 1000, of which 1,663 iterations and 3.9 s were the transient, and 3,881 iterations and 7.9 s at ngspice's limits. Every waveform agreed within 3 uV.
+- The same deck for glitch_high_fall took 11.1 s and 7.5 s.
+- The reduced glitch_high_fall of m6_l600_vbr at 1 pA, whose transient dominates, took 423 s and 418 s.
+- Each bench of the CI sample ran on two cores of its own, first as commit af5ae81 has it and then with ngspice's limits: 19 s and 14 s (glitch), 110 s and 48 s (delay), 67 s and 62 s (branch), 214 s and 91 s (pair) and 134 s and 96 s (replay). Over their 76 printed figures, a glitch error moved by at most 0.000022% of VDD and a delay or push-out error by at most 0.0010 of its bound, and every replay figure printed the same.
+
 We measured a faster start and did not adopt it. Each driver's storage nodes (the transistor gates whose settled level differs between the two stored states in two runs of the driver alone) were held by ``.ic`` in the operating point, without ``uic``, so that the first pulse could go and the measured edge come 95 ps into a run at a 20 ps slew. ``make studies`` repeats the comparison on one net of each driver, m4_l100, m4_l125_icg and m4_l95_gv, every scenario of the reduced form from both starts. In its first run, on commit 4891d49 with two workers while another batch loaded the machine:
 
 - The figures moved by up to 0.61 mV of peak glitch and 1.66 ps of delay, against the adoption bounds of 0.05 mV and 0.05 ps. Inner stack nodes of the flip-flops keep charge from the first pulse, and the same shift appears on DFFHQNx1 alone into 20 fF (0.40 ps). Holding every node of the driver at its settled voltage removed it, but those voltages are not at a rail.
@@ -189,7 +196,7 @@ Newton's absolute current tolerance is 10 pA in every coupled-net deck, ten time
 
 In the ``make tolerance`` of commit 58cebfd every run ended, and every figure agreed within 0.0028 mV of peak glitch and 0.0391 ps of width or delay, both on the full glitch_high_fall of m6_l600_vbr. The default took 10 to 14 times the CPU of 10 pA on m6_l600_vbr, and up to 5.2 times on the other nets.
 
-- ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr at both settings and requires the peak within 0.05 mV and the width within 0.05 ps. Its decks are those of the same scenario in ``make tolerance``, whose runs of commit 58cebfd differed by 0.0025 mV and 0.034 ps, the default taking 247 s of CPU against 15 s.
+- ``tests/test_tolerance.py`` runs the reduced glitch_high_fall of m6_l600_vbr at both settings and requires the peak within 0.05 mV and the width within 0.05 ps. Its decks are those of the same scenario in ``make tolerance``, whose runs of commit 58cebfd differed by 0.0025 mV and 0.034 ps, the default taking 247 s of CPU against 15 s.
 
 Holding resistance
 ------------------

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,25 @@ from idle_aggressor.simulation import cells, receivers, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 NET_SETS = ("nets_development.toml", "nets_proof.toml")
+
+
+# The file of the longest test, which holds one core for minutes
+LONGEST_FILE = "test_tolerance.py"
+
+
+def pytest_configure(config):
+    # A pytest worker keeps to one of the cores it was given, so that the
+    # parallel runs of one test never crowd the worker of the longest test.
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    if worker:
+        cores = sorted(os.sched_getaffinity(0))
+        os.sched_setaffinity(0, {cores[int(worker.removeprefix("gw")) % len(cores)]})
+
+
+def pytest_collection_modifyitems(items):
+    # Workers take whole files in the order collected, so the longest goes
+    # first and the other workers share every other file while it runs.
+    items.sort(key=lambda item: item.path.name != LONGEST_FILE)
 
 
 def stop_workers():

@@ -3,9 +3,10 @@
 {% for path in cell_files %}
 .include {{ path }}
 {% endfor %}
-* The iteration limits stay at ngspice's own, since raised limits let
-* gmin stepping spend most of a run on its operating point.
-.option klu noinit abstol={{ abstol }}
+* The operating point of some flip-flop decks fails at ngspice's first
+* iteration limit and converges at 1000. Each gmin step keeps ngspice's own
+* limit, because a raised one let gmin stepping take most of a run's CPU.
+.option klu noinit itl1=1000 abstol={{ abstol }}
 
 * SUPPLY
 vsupply vdd 0 pwl({{ supply }})

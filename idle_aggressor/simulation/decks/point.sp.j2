@@ -3,8 +3,8 @@
 {% for path in cell_files %}
 .include {{ path }}
 {% endfor %}
-* The current tolerance of the net decks
-.option klu noinit abstol={{ abstol }}
+* The iteration limits and current tolerance of the net decks
+.option klu noinit itl1=1000 abstol={{ abstol }}
 
 * SUPPLY
 vsupply vdd 0 pwl({{ supply }})

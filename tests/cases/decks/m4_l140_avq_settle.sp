@@ -2,9 +2,10 @@
 .include BUILD/kit/header_tt.sp
 .include BUILD/kit/R/DFFHQNx1_ASAP7_75t_R.sp
 .include BUILD/kit/R/DHLx1_ASAP7_75t_R.sp
-* The iteration limits stay at ngspice's own, since raised limits let
-* gmin stepping spend most of a run on its operating point.
-.option klu noinit abstol=1e-11
+* The operating point of some flip-flop decks fails at ngspice's first
+* iteration limit and converges at 1000. Each gmin step keeps ngspice's own
+* limit, because a raised one let gmin stepping take most of a run's CPU.
+.option klu noinit itl1=1000 abstol=1e-11
 
 * SUPPLY
 vsupply vdd 0 pwl(0p {vdd} 1781p {vdd} 1782p {vdd})

@@ -48,7 +48,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 |---|---|
 | `reports/release1_tt.md`, `build/reports/development_tt.md`, `build/reports/studies_tt.md` | the command and date of the run, the worst reduced glitch and delay errors and the count of listed nets, layer table for each context used, with its sources and setRC.tcl's values beside ours, each net's context, holding resistances, receiver D-pin capacitances, each driver's load against its max_capacitance, each branch's moments, stub and AC check, every figure of the reduced and full forms at every victim pin with its error, the alignment of each aligned scenario with its run count and CPU time, error histogram counts, worst and median errors by figure, form, cell and layer, listed and missed nets, the step comparison, run cost of each form. `make proof` adds both readings of the M6 and M7 rule tables with one M6 net's peak glitch under each, and the CI sample with its last measured time. `make studies` adds the worst errors at each quiet-line section count and the comparison of an `.ic` start with the settling window on one net of each driver |
 | `reports/drivers_tt.md` | the command and date of the run, each driver's grid with the loads its centre checks added, the shared Rd of every driver, edge and slew beside the slope of our own transition, the waveform residual of every load before and after matching, every replay point with its delay and transition errors, the CI sample, the worst per driver and edge, listed and missed drivers, and the run cost of a driver run, a fit and a model run |
-| `reports/charlib_tt.md` | the command and date of the run, CharLib's configuration, each CharLib run with the lines it printed that name a cause, and CharLib's definitions as read in its code with whether its output showed them. Where CharLib runs, every point of the three drivers with its figures beside ours, their difference in ps and percent and the runs they came from, the third determination of each point that differs by more than the larger of 5% and 2 ps, the median and worst per driver, edge and figure, and CharLib's setup and hold |
+| `reports/charlib_tt.md` | the command and date of the run, CharLib's configuration, the check that PySpice returns a `.measure` result with its value against a hand calculation, each CharLib run with the lines it printed that name a cause, and CharLib's definitions as read in its code with whether its output showed them. Where CharLib runs, every point of the three drivers with its figures beside ours, their difference in ps and percent and the runs they came from, the third determination of each point that differs by more than the larger of 5% and 2 ps, the median and worst per driver, edge and figure, and CharLib's setup and hold |
 | `build/drivers/CORNER.json` | our own delay and transition of every driver point run, the grid, each fit and the models of every driver and edge that is not left out |
 | `build/reports/drivers_worst_CORNER.png` | model against transistor output at the worst replay point |
 | `reports/tolerance_tt.md` | the command and date of the run, and for each net and form the largest difference of peak glitch, glitch width and stage delay between the two Newton current tolerances, with the CPU of each |
@@ -87,7 +87,7 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | OpenSTA (`sta`) | reads every SPEF file that a run or a bench writes, with its Verilog, linked against the kit Liberty; a warning, an error or an unannotated driver fails the command and removes the pair |
 | OpenROAD (`openroad`) | OpenRCX extracts test wires on M2 to M7, which our per-um values must match within 0.1% (`tests/test_openrcx.py`) |
 | `signoff` | the project's sign-off |
-| Python 3.11 | numpy, jinja2, joblib, matplotlib, lmfit (which brings scipy), liberty-parser (which reads CharLib's Liberty) and pytest, pinned in `pyproject.toml` |
+| Python 3.11 | numpy, jinja2, joblib, matplotlib, lmfit (which brings scipy), liberty-parser (which reads CharLib's Liberty), pytest and pytest-xdist, pinned in `pyproject.toml` |
 | CharLib 1.0.0 | a peer characteriser on our drivers, in an environment of its own with the published PySpice 1.5, every package pinned in `peers/charlib.txt`; nothing of ours imports it |
 
 `signoff run signoff/crosstalk.toml` judges the benches `glitch`, `delay`, `branch`, `pair` and `replay` against the specification's rows in `signoff/crosstalk.limits.toml` (a copy of the locked file) and our own rows. `signoff/own.limits.toml` holds the push-out row, the branch bench's two rows and the pair bench's glitch row, and nothing else, so that it can be locked as it stands. `signoff/replay.limits.toml` holds the replay bench's delay and transition rows. A later bench's own rows go in a file of their own named after the bench. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which CI prints.
