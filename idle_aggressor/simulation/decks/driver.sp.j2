@@ -3,8 +3,9 @@
 {% for path in cell_files %}
 .include {{ path }}
 {% endfor %}
-* The iteration limits and current tolerance of the net decks
-.option klu noinit itl1=1000 abstol={{ abstol }}
+* The current tolerance of the net decks, and ngspice's own iteration limits,
+* since a driver alone needs no raised one.
+.option klu noinit abstol={{ abstol }}
 
 * SUPPLY
 vsupply vdd 0 pwl({{ supply }})
