@@ -225,13 +225,13 @@ A clean CI with test durations, a CharLib probe outside the project and a draw o
      - high
      - an RC deck with one ``.meas`` through PySpice 1.5's shared library: ngspice prints the result on its standard output only, and ``print tr`` gives 'vector tr is not available'. CharLib's package description asks for a modified PySpice from its source repository, which we do not install
      - ``cli charlib`` runs our ``.measure`` check in CharLib's own environment before CharLib, the report gives its outcome and the pending row keeps it as the reason. The check fails, saying that the row must come off, once a PySpice from the registry returns the value. The report's table of readings adds that CharLib's ``_measure_c2q`` reads a name ``t`` it never defines, as read and not run
-     - ``peers/measure_check.py``, run by ``cli charlib`` in the ``make proof`` of PROOF_COMMIT: ngspice printed 10.524 ps against a hand calculation of 10.524 ps, and PySpice returned nothing (``IndexError: tr``), as ``reports/charlib_tt.md`` gives. ``tests/test_charlib.py`` holds the hand calculation to a stepped RC, fails a check that is garbled, missing, crashed or 1.1% off the hand value, and stops the command when PySpice returns the value
+     - ``peers/measure_check.py``, run by ``cli charlib`` in the ``make proof`` of 6e24d78: ngspice printed 10.524 ps against a hand calculation of 10.524 ps, and PySpice returned nothing (``IndexError: tr``), as ``reports/charlib_tt.md`` gives. ``tests/test_charlib.py`` holds the hand calculation to a stepped RC, fails a check that is garbled, missing, crashed or 1.1% off the hand value, and stops the command when PySpice returns the value
    * - 35
      - One test held CI on one core for about seven minutes, which left no room for the next three benches
      - medium
      - ``pytest --durations`` on two cores: the Newton tolerance test of the longest net took 398 s of 901 s. A clean CI of af5ae81 took 35.0 min beside a loaded host, and the quiet runs 40.7 to 46.4 min
-     - pytest runs over every core with pytest-xdist, each worker with its own build folder and loky pool and whole files at a time, the tolerance test's file first. The cells of both net sets are characterised once a session. The decks keep ngspice's own iteration limits, because the raised limits of 1000 let gmin stepping take most of a run's CPU, as ``doc/method.rst`` gives under "Run timeline"
-     - the clean-clone CI run of CI_COMMIT in ``doc/ci_budget.rst``, and the ``make proof`` of PROOF_COMMIT, in which no run failed
+     - pytest runs over every core with pytest-xdist, each worker with its own build folder and loky pool and whole files at a time, the tolerance test's file first. The cells of both net sets are characterised once a session. The net decks keep ngspice's own limit of each gmin step, and the driver decks both its limits, because the raised limit of 1000 let gmin stepping take most of a run's CPU, as ``doc/method.rst`` gives under "Run timeline"
+     - the clean-clone CI run of CI_COMMIT in ``doc/ci_budget.rst``, and the ``make proof`` of 6e24d78, in which no run failed
    * - 36
      - A driver model could be read across a gap in its fitted slews
      - medium

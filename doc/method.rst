@@ -143,7 +143,7 @@ The decks raise ngspice's first iteration limit (``itl1``) to 1000 and keep its 
 - The same deck for glitch_high_fall took 5,565 and 3,343 iterations.
 - The reduced glitch_high_fall of m6_l600_vbr at 1 pA, whose transient dominates, took 423 s with both limits at 1000 and 418 s with both at ngspice's own.
 - In a ``make proof`` of commit 29b5ffc, with both limits at ngspice's own and stopped partway, the operating points of the reduced delay_rise_opposite and the reference delay_fall_opposite of m6_l55_sdf failed every stepping method. Both converged with the first limit at 1000, which is why it stays raised.
-BENCH_LINE
+- Each bench of the CI sample ran on two cores of its own, first as commit af5ae81 has it and then with the gmin step limit at 50, the replay bench's driver decks with both limits at ngspice's own: 19 s and 17 s (glitch), 110 s and 53 s (delay), 67 s and 61 s (branch), 214 s and 85 s (pair) and 134 s and 96 s (replay). Over their 76 printed figures, a glitch error moved by at most 0.000022% of VDD and a delay or push-out error by at most 0.0010 of its bound, and every replay figure printed the same.
 
 We measured a faster start and did not adopt it. Each driver's storage nodes (the transistor gates whose settled level differs between the two stored states in two runs of the driver alone) were held by ``.ic`` in the operating point, without ``uic``, so that the first pulse could go and the measured edge come 95 ps into a run at a 20 ps slew. ``make studies`` repeats the comparison on one net of each driver, m4_l100, m4_l125_icg and m4_l95_gv, every scenario of the reduced form from both starts. In its first run, on commit 4891d49 with two workers while another batch loaded the machine:
 
@@ -391,7 +391,7 @@ Runs
 
 A driver deck (``idle_aggressor/simulation/decks/driver.sp.j2``) drives a lumped load with the cell's other pins as in the net decks, and shows both edges in one run. A flip-flop takes a value in at its first clock edge while the operating point settles, then shows QN rising at the second edge and falling at the third. A clock gate is enabled throughout and shows GCLK rising and falling with its clock, its first edge a whole window into the run, since a model's ramp may start well before the clock's 50% point. The clock ramps take the slew divided by 0.8, and every corner has its guard point. Each edge's window is the ramp, 100 ps and 40 ps for each fF of load, and the output must sit within 1% of VDD of its rail at the end of each window. The clock of a flip-flop stays high to the end of the window and falls only then.
 
-The decks take the net decks' Newton current tolerance of 10 pA and ngspice's own iteration limits, since the operating point of a driver alone converges without the net decks' raised first limit. DRIVER_LIMITS The longest driver run is DFFHQNx3 at 92.16 fF and a 320 ps slew, and the slowest by CPU the same load at 5 ps. Run with the code of commit 57220e1 at ngspice's default of 1 pA and at 10 pA, their delays and transitions differed by at most 0.016 ps, and ``tests/test_driver_runs.py`` holds both, transistor and model, to 0.05 ps.
+The decks take the net decks' Newton current tolerance of 10 pA and ngspice's own iteration limits, since the operating point of a driver alone converges without the net decks' raised first limit. On two cores the replay bench took 96 s with both limits at ngspice's own and 127 s with the first at 1000, and printed the same figures. In the ``make proof`` of commit 6e24d78 every driver run of the grid and of the replay ended. The longest driver run is DFFHQNx3 at 92.16 fF and a 320 ps slew, and the slowest by CPU the same load at 5 ps. Run with the code of commit 57220e1 at ngspice's default of 1 pA and at 10 pA, their delays and transitions differed by at most 0.016 ps, and ``tests/test_driver_runs.py`` holds both, transistor and model, to 0.05 ps.
 
 - The clock stays high because a clock falling while QN still moves bends QN's edge. In a probe with the clock falling 50 ps after its ramp, DFFHQNx3's falling QN at a 20 ps slew paused just under 10% of VDD, and its transition jumped from 35.5 to 45.4 ps between 2.88 and 3.6 fF. With the clock held high it grows smoothly, from 33.8 to 36.1 ps.
 - The grid is the kit Liberty's own index of the output's delay and transition tables, read at each run: clock slews 5 to 320 ps, and loads from the first index point up to max_capacitance (0.72 to 46.08 fF for DFFHQNx1, 1.44 to 92.16 fF for DFFHQNx3 and ICGx2). The index and its units are read, never its table values.

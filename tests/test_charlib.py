@@ -340,6 +340,11 @@ def test_measure_check_that_returns_the_value_says_the_row_must_come_off():
     (check_output(printed=["tr = 2.104808e-11"]), "the hand calculation gives 1.05239e-11"),
     (check_output(printed=["tr = 1.064e-11"]), "the hand calculation gives"),
     (check_output(returned_s="1e-11"), "PySpice returned '1e-11', not a number"),
+    (check_output(ohms="1k"), "is not a positive RC"),
+    (check_output(ramp_s=[2e-11, 1e-11]), "is not a positive RC"),
+    (check_output(shares=[0.63, 0.1]), "is not a positive RC"),
+    (check_output(farads=0.0), "is not a positive RC"),
+    (check_output(shares=0.1), "is not a positive RC"),
 ])
 def test_missing_or_garbled_measure_check_fails(output, message):
     with pytest.raises(charlib.CharlibError, match=message):

@@ -126,6 +126,18 @@ def ramp_into_rc(volts, ramp_s, ohms, farads, share):
     return ramp_s[0] + tau * math.log(volts * tau / duration * math.expm1(duration / tau) / (volts - target))
 
 
+def circuit_is_plain(data):
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+    pairs = [data["ramp_s"], data["shares"]]
+    if not all(isinstance(pair, list) and len(pair) == 2 and all(number(value) for value in pair) for pair in pairs):
+        return False
+    if not all(number(data[key]) and data[key] > 0 for key in ("volts", "ohms", "farads")):
+        return False
+    return data["ramp_s"][0] < data["ramp_s"][1] and 0 < data["shares"][0] < data["shares"][1] < 1
+
+
 def read_measure_check(output, folder):
     where = f".measure check in {folder}"
     lines = [line for line in output.splitlines() if line.strip()]
@@ -138,6 +150,10 @@ def read_measure_check(output, folder):
     if not isinstance(data, dict) or sorted(data) != sorted(MEASURE_KEYS):
         raise CharlibError(f"{where}: the result holds {sorted(data) if isinstance(data, dict) else data!r}, "
                            f"not {', '.join(MEASURE_KEYS)}")
+    if not circuit_is_plain(data):
+        given = ", ".join(f"{key} {data[key]!r}" for key in ("volts", "ramp_s", "ohms", "farads", "shares"))
+        raise CharlibError(f"{where}: the circuit it gives, {given}, is not a positive RC, a rising ramp and two "
+                           "rising shares of VDD")
     printed = [PRINTED.match(line) for line in data["printed"]]
     values = [float(found.group(2)) for found in printed if found and found.group(1) == data["measure"]]
     if len(values) != 1 or not math.isfinite(values[0]):
