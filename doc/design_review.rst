@@ -203,7 +203,7 @@ Hidden nets and a draw of planted changes were run with the project's own comman
      - high
      - three lines on M6, 600 um, a DFFHQNx3 victim between a quiet DFFHQNx1 line and a DFFHQNx1 aggressor, each into DHLx1, and a 30 um victim branch at 552 um into a fourth DHLx1, at a clock slew of 100 ps: with Newton's absolute current tolerance at 10 pA every run of every form ended with 'Timestep too small' at exactly its end time (7682 ps), naming a latch clock source's branch current. With the default tolerance the same deck ran to its end
      - the tolerance was not the cause. The last 1852 steps of 2 ps ended 3.1e-22 s short of the end time, further than ngspice 45 accepts as the end, and no Newton iteration converges on a step that short. The default tolerance had hidden it by cutting the steps, at 10 to 14 times the CPU, and a run at the default stopped the same way at a latch clock's corner. Every corner of every source and the end of the run now have a guard point half a step before them, and the tolerance stays at 10 pA. Every solver setting is compared with the default on the longest and the slowest net of every net set
-     - the net as m6_l600_vbr in the development set, which ``make run`` runs in every form within every bound (in the ``make run`` of 58cebfd its worst reduced errors were 0.3105% of VDD of peak glitch, 0.2020 of the delay bound and 0.2075 of the push-out bound). ``make tolerance`` compares both tolerances on the longest and the slowest net of every net set in every form (``reports/tolerance_tt.md``, from the ``make tolerance`` of 58cebfd: every figure within 0.0028 mV and 0.0391 ps, and no failed run). ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr to its end, which the fault ``guard_left_out`` stops with 'Timestep too small', ``tests/test_tolerance.py`` compares it at both tolerances, and ``tests/test_spice.py`` checks the guard before every corner of the decks at every slew of the kit's index
+     - the net as m6_l600_vbr in the development set, which ``make run`` runs in every form within every bound (in the ``make run`` of 58cebfd its worst reduced errors were 0.3105% of VDD of peak glitch, 0.2020 of the delay bound and 0.2075 of the push-out bound). ``make tolerance`` compares both tolerances on the longest and the slowest net of every net set in every form (``reports/tolerance_tt.md``, from the ``make tolerance`` of 6e24d78: every figure within 0.0029 mV and 0.0382 ps, and no failed run, against 0.0028 mV and 0.0391 ps in that of 58cebfd). ``tests/test_spice.py`` runs the reduced glitch_high_fall of m6_l600_vbr to its end, which the fault ``guard_left_out`` stops with 'Timestep too small', ``tests/test_tolerance.py`` compares it at both tolerances, and ``tests/test_spice.py`` checks the guard before every corner of the decks at every slew of the kit's index
 
 Review after the driver models and CharLib
 ------------------------------------------
@@ -231,7 +231,7 @@ A clean CI with test durations, a CharLib probe outside the project and a draw o
      - medium
      - ``pytest --durations`` on two cores: the Newton tolerance test of the longest net took 398 s of 901 s. A clean CI of af5ae81 took 35.0 min beside a loaded host, and the quiet runs 40.7 to 46.4 min
      - pytest runs over every core with pytest-xdist, each worker with its own build folder and loky pool and whole files at a time, the tolerance test's file first. The cells of both net sets are characterised once a session. The net decks keep ngspice's own limit of each gmin step, and the driver decks both its limits, because the raised limit of 1000 let gmin stepping take most of a run's CPU, as ``doc/method.rst`` gives under "Run timeline"
-     - the clean-clone CI run of CI_COMMIT in ``doc/ci_budget.rst``, and the ``make proof`` of 6e24d78, in which no run failed
+     - the clean-clone CI run of 5ef6c52 in ``doc/ci_budget.rst``, 19.8 minutes on a quiet host with SIGNOFF PASS, and the ``make proof`` of 6e24d78, in which no run failed and the worst figures of the proof set moved by at most 0.0001 of a bound against the ``make proof`` of ad45362
    * - 36
      - A driver model could be read across a gap in its fitted slews
      - medium

@@ -137,12 +137,13 @@ A slow clock thus stretches the first pulse and the run, so that the clock holds
 
 The operating point needs gmin stepping in every deck, and gmin stepping lands the flip-flops in whatever state it finds, ignoring the ``.nodeset`` on their outputs. The first clock edge therefore gets a whole settling window before the measured edge. This doubles the simulated time, which the run-cost table shows.
 
-The decks raise ngspice's first iteration limit (``itl1``) to 1000 and keep its limit of each gmin step (``itl2``) at 50. Both were raised to 1000 when a deck of three flip-flops failed its operating point at ngspice's limits (commit 073e069), and with both raised gmin stepping took most of a run's CPU. We ran decks as commit af5ae81 renders them, with ngspice's ``rusage``.
+The net decks raise ngspice's first iteration limit (``itl1``) to 1000 and keep its limit of each gmin step (``itl2``) at 50. Both were raised to 1000 when a deck of three flip-flops failed its operating point at ngspice's limits (commit 073e069), and with both raised gmin stepping took most of a run's CPU. We ran decks as commit af5ae81 renders them, with ngspice's ``rusage``.
 
 - The full-form glitch_low_rise of m4_l85_pair with every line held took 28,396 Newton iterations and 66.9 s with both limits at 1000, of which 1,663 iterations and 3.9 s were the transient, and 4,781 iterations and 9.3 s with the gmin step limit at 50. Every waveform agreed within 3 uV.
 - The same deck for glitch_high_fall took 5,565 and 3,343 iterations.
 - The reduced glitch_high_fall of m6_l600_vbr at 1 pA, whose transient dominates, took 423 s with both limits at 1000 and 418 s with both at ngspice's own.
 - In a ``make proof`` of commit 29b5ffc, with both limits at ngspice's own and stopped partway, the operating points of the reduced delay_rise_opposite and the reference delay_fall_opposite of m6_l55_sdf failed every stepping method. Both converged with the first limit at 1000, which is why it stays raised.
+- The ``make proof`` of commit 6e24d78, with the gmin step limit at 50, ran every net of the proof set with no failed run. Its worst figures moved by at most 0.0001 of a bound against the ``make proof`` of ad45362, and the proof set's CPU fell from 12,914 s to 8,772 s, the reference form's from 6,033 s to 4,347 s. The ``make run`` of the same commit ran the 18 development nets with no failed run and met every bound.
 - Each bench of the CI sample ran on two cores of its own, first as commit af5ae81 has it and then with the gmin step limit at 50, the replay bench's driver decks with both limits at ngspice's own: 19 s and 17 s (glitch), 110 s and 53 s (delay), 67 s and 61 s (branch), 214 s and 85 s (pair) and 134 s and 96 s (replay). Over their 76 printed figures, a glitch error moved by at most 0.000022% of VDD and a delay or push-out error by at most 0.0010 of its bound, and every replay figure printed the same.
 
 We measured a faster start and did not adopt it. Each driver's storage nodes (the transistor gates whose settled level differs between the two stored states in two runs of the driver alone) were held by ``.ic`` in the operating point, without ``uic``, so that the first pulse could go and the measured edge come 95 ps into a run at a 20 ps slew. ``make studies`` repeats the comparison on one net of each driver, m4_l100, m4_l125_icg and m4_l95_gv, every scenario of the reduced form from both starts. In its first run, on commit 4891d49 with two workers while another batch loaded the machine:
@@ -195,7 +196,7 @@ Newton's absolute current tolerance is 10 pA in every coupled-net deck, ten time
    * - wide windows
      - m4_l155_wide
 
-In the ``make tolerance`` of commit 58cebfd every run ended, and every figure agreed within 0.0028 mV of peak glitch and 0.0391 ps of width or delay, both on the full glitch_high_fall of m6_l600_vbr. The default took 10 to 14 times the CPU of 10 pA on m6_l600_vbr, and up to 5.2 times on the other nets.
+In the ``make tolerance`` of commit 58cebfd every run ended, and every figure agreed within 0.0028 mV of peak glitch and 0.0391 ps of width or delay, both on the full glitch_high_fall of m6_l600_vbr. The default took 10 to 14 times the CPU of 10 pA on m6_l600_vbr, and up to 5.2 times on the other nets. The ``make tolerance`` of commit 6e24d78, with the iteration limits above, found the same: every run ended, every figure agreed within 0.0029 mV and 0.0382 ps, both on the full glitch_high_fall of m6_l600_vbr, and the default took 17 to 19 times the CPU of 10 pA on m6_l600_vbr and up to 8.2 times on the other nets. The slowest nets of the sets were not chosen again at those limits.
 
 - ``tests/test_tolerance.py`` runs the reduced glitch_high_fall of m6_l600_vbr at both settings and requires the peak within 0.05 mV and the width within 0.05 ps. Its decks are those of the same scenario in ``make tolerance``, whose runs of commit 58cebfd differed by 0.0025 mV and 0.034 ps, the default taking 247 s of CPU against 15 s.
 
