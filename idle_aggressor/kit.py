@@ -86,7 +86,7 @@ def write_atomic(path, text):
 # NETLIST READING
 
 def logical_lines(text, path):
-    # A continuation joins the last line that holds anything, as in ngspice.
+    # A continuation joins the last line that holds anything.
     lines = []
     last = None
     for number, raw in enumerate(text.splitlines(), start=1):
