@@ -318,10 +318,9 @@ def test_hand_calculation_agrees_with_a_stepped_rc():
         level = (level + step / 10e-12 * value) / (1 + step / 10e-12)
         volts[index] = level
     crossings = [times[np.argmax(volts >= share * 0.7)] for share in (0.1, 0.63)]
-    for share, crossing in zip((0.1, 0.63), crossings):
-        assert charlib.ramp_into_rc(0.7, (10e-12, 20e-12), 1000.0, 10e-15, share) == pytest.approx(crossing, abs=5e-15)
     # a share reached before and after the ramp ends
     assert crossings[0] < 20e-12 < crossings[1]
+    assert measure_check().hand_s == pytest.approx(crossings[1] - crossings[0], abs=5e-15)
 
 
 def test_measure_check_that_returns_the_value_says_the_row_must_come_off():

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
+from ..model import thevenin
 from . import drivers, peer, point, spice
 
 VERSION = "1.0.0"
@@ -109,23 +110,6 @@ class MeasureCheck:
         return self.returned_s is not None
 
 
-def ramp_into_rc(volts, ramp_s, ohms, farads, share):
-    # Time at which an RC driven by a linear ramp from ramp_s[0] to ramp_s[1]
-    # first reaches share of volts
-    tau = ohms * farads
-    duration = ramp_s[1] - ramp_s[0]
-    target = share * volts
-    at_end = volts / duration * (duration - tau * -math.expm1(-duration / tau))
-    if target <= at_end:
-        low, high = 0.0, duration
-        for _ in range(200):
-            middle = (low + high) / 2
-            reached = volts / duration * (middle - tau * -math.expm1(-middle / tau))
-            low, high = (middle, high) if reached < target else (low, middle)
-        return ramp_s[0] + (low + high) / 2
-    return ramp_s[0] + tau * math.log(volts * tau / duration * math.expm1(duration / tau) / (volts - target))
-
-
 def circuit_is_plain(data):
     def number(value):
         return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
@@ -158,8 +142,10 @@ def read_measure_check(output, folder):
     values = [float(found.group(2)) for found in printed if found and found.group(1) == data["measure"]]
     if len(values) != 1 or not math.isfinite(values[0]):
         raise CharlibError(f"{where}: ngspice printed {data['printed']!r}, not one value of {data['measure']}")
-    hand = ramp_into_rc(data["volts"], data["ramp_s"], data["ohms"], data["farads"], data["shares"][1]) - \
-        ramp_into_rc(data["volts"], data["ramp_s"], data["ohms"], data["farads"], data["shares"][0])
+    start, end = data["ramp_s"]
+    low, high = (thevenin.crossing_s(share, start, end - start, data["ohms"] * data["farads"])
+                 for share in data["shares"])
+    hand = high - low
     if abs(values[0] - hand) > MEASURE_AGREEMENT * hand:
         raise CharlibError(f"{where}: ngspice printed {data['measure']} = {values[0]:g} s, the hand calculation "
                            f"gives {hand:g} s")
