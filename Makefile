@@ -6,6 +6,7 @@ WORKERS ?= $(shell nproc)
 DEVELOPMENT := tests/cases/nets_development.toml
 WINDOW_BOX := tests/cases/nets_window_box.toml
 PROOF := tests/cases/nets_proof.toml
+CAPTURE := tests/cases/nets_capture.toml
 CHARLIB := build/charlib/venv
 
 # The project itself is never installed into the venv: faults run in copies of
@@ -53,8 +54,9 @@ tolerance: venv
 		--report reports/tolerance_$(CORNER).md --command-line "make tolerance"
 
 # The drivers are fitted on their whole grids and replayed at every unseen
-# point, CharLib runs beside their tables, and the nets are proved, each with
-# its report.
+# point, CharLib runs beside their tables, the nets are proved, and their
+# glitches are set against the receivers' capture thresholds, each with its
+# report.
 proof: venv charlib
 	$(PYTHON) -m idle_aggressor.cli drivers --corner $(CORNER) --workers $(WORKERS) \
 		--report reports/drivers_$(CORNER).md --picture build/reports/drivers_worst_$(CORNER).png \
@@ -63,7 +65,10 @@ proof: venv charlib
 		--command-line "make proof"
 	$(PYTHON) -m idle_aggressor.cli run --nets $(PROOF) --corner $(CORNER) --workers $(WORKERS) \
 		--step-check m4_l160 --spacing-check m6_l225 --ci-sample --title "Release 1 proof set" \
-		--report reports/release1_$(CORNER).md --command-line "make proof"
+		--report reports/release1_$(CORNER).md --glitches build/results/proof_$(CORNER).json --command-line "make proof"
+	$(PYTHON) -m idle_aggressor.cli capture --corner $(CORNER) --workers $(WORKERS) \
+		--glitches build/results/proof_$(CORNER).json --nets $(CAPTURE) \
+		--report reports/capture_$(CORNER).md --picture build/reports/capture_$(CORNER).png --command-line "make proof"
 
 # Each pytest worker takes whole files in the order collected, so a module's
 # fixtures run once and the file of the longest test starts first.

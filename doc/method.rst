@@ -425,6 +425,83 @@ The model and the transistor netlist drive the same lumped load from the same de
 
 The replay bench runs a fixed sample of eight points and fits afresh only the grid slews about them (``idle_aggressor/simulation/replay.py``, ``SAMPLE``). Every driver is replayed at its max_capacitance, where swapped rise and fall resistances show most, and one DFFHQNx1 point lies in the last interval of both axes. The fault ``rise_fall_swap`` drives each edge through the other edge's Rd, and the bench's delay row catches it. ``tests/test_driver_runs.py`` shows that each driver's point at its max_capacitance alone exceeds the delay bound under the swap, so the fault is caught whichever drivers are listed. ``make proof`` fits every driver on its whole grid, replays it at every unseen point and writes ``reports/drivers_tt.md``.
 
+Capture thresholds and margins
+------------------------------
+
+A glitch at a D pin matters only where the receiver stores it. We find, for each receiver and glitch sense, the smallest glitch that changes the stored value, and set each proof net's predicted glitch against it.
+
+Thresholds
+~~~~~~~~~~
+
+A glitch deck (``idle_aggressor/simulation/decks/capture.sp.j2``) drives the receiver's D pin from an ideal source holding its level, with one triangular glitch whose width is taken at half height, so the triangle's base is twice the width. The receiver is connected as in the net decks, with no load on its output. A rising glitch sits on D held low and a falling one on D held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Receiver
+     - Capturing edge
+     - Before the edge
+   * - DHLx1
+     - CLK falling
+     - transparent from the start
+   * - DLLx1
+     - CLK rising
+     - transparent from the start
+   * - SDFHx2, SE and SI low
+     - CLK rising
+     - a first clock pulse stores the held level
+
+The capturing edge has a 20 ps slew (a 25 ps ramp), and its 50% point is the edge time. The glitch's peak lies at a fixed share of its width from that edge, negative before it. Nothing moves between 300 ps and the start of the glitch or of the edge, and the output is read 1 ns after both have ended. It must sit at the held level's rail at 300 ps and within 10% of VDD of a rail at the end. An output between the rails is undecided, and the run fails.
+
+The widths are 40, 60, 100, 160, 250, 400, 650, 1000, 1600 and 2500 ps, which span every glitch width of the proof set (48 to 1318 ps in ``reports/release1_tt.md``). The offsets are -2, -1, -0.5, -0.3, -0.2, -0.12, -0.06, 0, 0.1, 0.3 and 1 widths.
+
+For each receiver, sense, width and offset the search runs in this order:
+
+- A glitch of zero height must leave the stored value, or the point fails.
+- A full-swing glitch that leaves the stored value makes the point immune, which is recorded and is not an error. A latch is immune to a glitch that ends before it closes, and every receiver to one that comes well after its hold time.
+- Ten halvings of the bracket from 0 to VDD follow, ending 0.68 mV apart at 0.7 V. The threshold is the smallest height seen to capture.
+- A second pair of runs, one step below and one step above the threshold, must leave the value and change it, or the point fails.
+
+Every width needs at least one offset that captures, or the search fails naming the receiver, sense and width. The searches of every point run together in rounds, one ngspice run a worker, and a failed point stops the table with every failed point named.
+
+The runs take the net decks' 2 ps maximum time step and their Newton current tolerance of 10 pA. ``make proof`` checks both. The narrowest and widest glitch of DHLx1 in both senses are searched again at a 0.25 ps step, and the widest glitch of every receiver and sense, whose runs are the longest that bisect, at ngspice's own 1 pA. Each point sits at the offset of its smallest threshold, and a threshold that moves by more than one bisection step fails the command.
+
+The table is written to ``capture/CORNER.json`` in the build folder, and the report prints it whole.
+
+Margins
+~~~~~~~
+
+A pin's margin is the smallest threshold over the offsets at its predicted glitch width, less its predicted peak glitch. Each offset's threshold is interpolated linearly in width between the two table widths about the glitch's, and a width outside the table is an error, never an extrapolation. An immune entry enters the interpolation as VDD. Its threshold lies above VDD, so the interpolated threshold errs low, on the side that calls more pins captured.
+
+The prediction may lie anywhere within its bound of the reference, so the verdict has a band of the glitch bound plus one bisection step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Verdict
+   * - below minus the bound less one step
+     - captured
+   * - within the bound plus one step of zero
+     - undecided
+   * - above the bound plus one step
+     - not captured
+
+The report also gives each margin from the reference run's peak and width, and names every pin whose margin changes sign between the two. A latch that is transparent during the glitch (``latch = "transparent"``) passes it to its output whatever the threshold, and the report names such nets.
+
+Direct runs
+~~~~~~~~~~~
+
+Every undecided pin is settled by a direct run, and three kinds of pin are run to check the verdict: the proof pin with the smallest margin, the one with the largest, and every pin of our own capture set, ``tests/cases/nets_capture.toml``. Its net m4_l300_open_x3 holds a DFFHQNx1 victim between two DFFHQNx3 aggressors on 300 um of M4 with nothing routed below or above, so its predicted glitch lies above the threshold.
+
+A direct run is the reference net at the reference's worst alignment, with the pin's receiver clocked by a source of its own. Its capturing edge has the table's 20 ps slew and comes after the reference glitch's peak by the offset of the smallest threshold, scaled by the reference glitch's width. A latch is transparent until that edge. A flip-flop takes the held level in with a short pulse once the lines have settled, and its clock is low again before the edge. The stored value is read before the glitch (a flip-flop as its edge starts) and 500 ps after the edge, and must sit at a rail both times. The run must agree with a captured or not captured verdict. A pin whose run disagrees stays in the report and is listed in ``signoff/pending`` with both figures:
+
+.. code-block:: text
+
+   missed_capture:NET/SCENARIO/PIN  verdict ..., direct run ..., measured by RUN
+
+``make proof`` runs ``cli capture`` after the proof set. The proof run writes each victim pin's predicted and reference glitch to ``results/proof_CORNER.json`` in the build folder, with each net's definition, and ``cli capture`` refuses an entry whose net has changed since. It runs the capture set's glitch scenarios itself.
+
 CharLib beside our tables
 -------------------------
 

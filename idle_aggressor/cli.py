@@ -9,7 +9,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import kit, proof, specification
-from .model import moments, nets, reduce, thevenin, wires
+from .model import immunity, moments, nets, reduce, thevenin, wires
 from .simulation import align, cells, drivers, fit, measure, replay, spice
 from .outputs import driver_report, histograms, report, spef
 
@@ -145,6 +145,12 @@ def run(arguments):
     failed |= set(simulation.failed)
     written = write_spef_set(every_net, failed, spef_dir, table)
     sta_read = read_spef_files(spef_dir, written, chosen.corner)
+
+    if arguments.glitches:
+        # Every net that ran is written, a listed miss too, since its margin
+        # is still asked.
+        paths = list(zip(arguments.nets, [net_list for _, net_list in net_sets]))
+        proof.write_glitches(proof.glitch_entries(records, rows, paths), paths, arguments.glitches, chosen.corner)
 
     drawn = error_histograms(net_sets, rows, full_rows, listed, limits)
     # The CI sample and its time are read once the runs have ended, so that a
@@ -485,6 +491,86 @@ def charlib_proof(arguments):
     return 0
 
 
+# CAPTURE
+
+def direct_nets(entries):
+    # Every net that an entry names, from its own set as it stands
+    found = {}
+    for path in dict.fromkeys(entry["set"] for entry in entries):
+        for net in nets.read_net_set(path):
+            if net.name in found:
+                raise RunFailure(f"net {net.name} is in {found[net.name][0]} and in {path}")
+            found[net.name] = (path, net)
+    return {name: net for name, (_, net) in found.items()}
+
+
+def capture_proof(arguments):
+    from .outputs import capture_report
+    from .simulation import capture
+
+    chosen = spice.setting(arguments.corner)
+    vdd = chosen.vdd
+    bound_v = bounds(arguments.config)["glitch_error_pct_vdd"] / 100 * vdd
+    listed = specification.read_capture_misses(arguments.pending)
+    if not arguments.glitches and not arguments.nets:
+        raise RunFailure("capture needs a glitch file of a proof run, a capture set of its own, or both")
+    entries = [entry for path in arguments.glitches for entry in proof.read_glitches(path, chosen.corner)]
+    try:
+        # THRESHOLDS
+        table = capture.build_table(sorted(kit.RECEIVERS), chosen, arguments.workers)
+        table_file = capture.write_table(table, capture.table_path(chosen))
+        checks = capture.setting_check(table, chosen, arguments.workers)
+
+        # OWN CAPTURE NETS
+        own_sets = [(path, nets.read_net_set(path)) for path in dict.fromkeys(arguments.nets or ())]
+        own_nets = [net for _, net_list in own_sets for net in net_list]
+        every_net = list(direct_nets(entries + [{"set": path} for path, _ in own_sets]).values())
+        cell_table = characterise(every_net, chosen, arguments.workers)
+        if own_nets:
+            simulation = proof.simulate(proof.jobs_for(own_nets, ("glitch",)), chosen, cell_table, arguments.workers,
+                                        progress=True)
+            if simulation.failed:
+                raise RunFailure("a glitch run of the capture nets failed: "
+                                 + "; ".join(failure_text(failure) for failure in failures_of(simulation)))
+            records = simulation.records
+            entries += proof.glitch_entries(records, proof.compare(records, vdd), own_sets)
+
+        # MARGINS AND DIRECT RUNS
+        rows = proof.margins(entries, table, bound_v)
+        choice = proof.direct_choice(rows, {path for path, _ in own_sets})
+        direct = proof.direct_runs(choice, {net.name: net for net in every_net}, chosen, cell_table,
+                                   capture.CLOCK_RAMP_PS, arguments.workers)
+    except (capture.CaptureError, immunity.ImmunityError) as error:
+        raise RunFailure(str(error)) from None
+
+    disagreeing = {row["key"]: row for row in direct if row.get("agrees") is False}
+    agreed = sorted(set(listed) - set(disagreeing))
+    if agreed:
+        raise RunFailure(f"{', '.join(agreed)} are listed as capture misses, and their direct runs agree with the "
+                         f"verdict or were not run; their rows must come off {arguments.pending}")
+    picture = Path(arguments.picture)
+    capture_report.draw(table, rows, picture)
+    command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
+    text = capture_report.report(command, datetime.now(timezone.utc), chosen, table, table_file, checks, rows, direct,
+                                 bound_v, picture, {key: listed[key] for key in disagreeing if key in listed},
+                                 [path for path, _ in own_sets], arguments.glitches)
+    kit.write_atomic(arguments.report, text)
+    print(f"report written to {arguments.report}; thresholds in {table_file}")
+    status = 0
+    for row in direct:
+        if "failed" in row:
+            print(f"failed: direct run of net {row['net']}, {row['scenario']}, pin {row['pin']}: {row['failed']}",
+                  file=sys.stderr)
+            status = 1
+    for key, row in disagreeing.items():
+        if key not in listed:
+            print(f"miss: {key}: verdict {row['verdict']}, and the direct run "
+                  f"{'captured' if row['captured'] else 'left the value'}; it is not listed in {arguments.pending}",
+                  file=sys.stderr)
+            status = 1
+    return status
+
+
 # NEWTON TOLERANCE
 
 def tolerance(arguments):
@@ -556,6 +642,7 @@ def parser():
                             help="net also run from held storage nodes against the settling window")
     run_parser.add_argument("--config", default=CONFIG)
     run_parser.add_argument("--pending", default=PENDING)
+    run_parser.add_argument("--glitches", help="file of every victim pin's glitch, for cli capture")
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a signoff bench: print figures as name = value")
@@ -603,6 +690,20 @@ def parser():
     charlib_parser.add_argument("--report", required=True)
     charlib_parser.add_argument("--command-line", help="the command to name in the report")
     charlib_parser.set_defaults(function=charlib_proof)
+
+    capture_parser = commands.add_parser(
+        "capture", help="capture thresholds by bisection, each net's margin and verdict, and direct runs")
+    capture_parser.add_argument("--glitches", action="append", default=[],
+                                help="glitch file that cli run --glitches wrote")
+    capture_parser.add_argument("--nets", action="append", help="a capture set of our own, run here")
+    capture_parser.add_argument("--corner", default="tt")
+    capture_parser.add_argument("--workers", type=int, default=None)
+    capture_parser.add_argument("--report", required=True)
+    capture_parser.add_argument("--picture", required=True, help="PNG of thresholds against width with each net's glitch")
+    capture_parser.add_argument("--command-line", help="the command to name in the report")
+    capture_parser.add_argument("--config", default=CONFIG)
+    capture_parser.add_argument("--pending", default=PENDING)
+    capture_parser.set_defaults(function=capture_proof)
 
     wire_parser = commands.add_parser("wires", help="print the layer table with its sources")
     wire_parser.set_defaults(function=wire_table)

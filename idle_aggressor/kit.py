@@ -248,6 +248,8 @@ class Receiver:
     # which is never transparent and holds its clock low.
     transparent_clock: int | None
     held: tuple = ()
+    # An inverting output stores the complement of the D level.
+    inverting: bool = False
 
     def connections(self, clock, data, output):
         return role_connections(self, {self.clock: clock, self.data: data, self.output: output})
@@ -269,7 +271,8 @@ DRIVERS = {
 RECEIVERS = {
     "DHLx1_ASAP7_75t_R": Receiver("DHLx1_ASAP7_75t_R", "CLK", "D", "Q", 1),
     "DLLx1_ASAP7_75t_R": Receiver("DLLx1_ASAP7_75t_R", "CLK", "D", "Q", 0),
-    "SDFHx2_ASAP7_75t_R": Receiver("SDFHx2_ASAP7_75t_R", "CLK", "D", "QN", None, held=(("SE", 0), ("SI", 0))),
+    "SDFHx2_ASAP7_75t_R": Receiver("SDFHx2_ASAP7_75t_R", "CLK", "D", "QN", None, held=(("SE", 0), ("SI", 0)),
+                                   inverting=True),
 }
 
 

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -5,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .model import nets, reduce, wires
-from .simulation import align, cells, measure, spice
+from .model import immunity, nets, reduce, wires
+from .simulation import align, capture, cells, measure, spice
 
 @dataclass(frozen=True)
 class Job:
@@ -685,3 +687,219 @@ def tolerance_study(net_list, forms, chosen, table, workers=None):
              for scenario in nets.scenarios(net)]
     rows, failures = run_pairs(pairs, spice.TOLERANCES, chosen, table, workers)
     return ToleranceStudy(rows, failures, agreement(rows, failures), tuple(forms))
+
+
+# CAPTURE
+
+def pin_receiver(net, pin):
+    if pin == spice.RECEIVER_PIN:
+        return net.victim, net.line(net.victim).receiver
+    branch = next((branch for branch in net.branches_of(net.victim) if branch.name == pin), None)
+    if branch is None:
+        raise measure.MeasureError(f"net {net.name}: {pin} is not a D pin of its victim")
+    return branch.name, branch.receiver
+
+
+def glitch_entries(records, rows, net_sets):
+    # One entry a victim D pin and glitch scenario, holding what the margin
+    # and a direct run need of the prediction and of the reference's worst run.
+    every_net = {net.name: (path, net) for path, net_list in net_sets for net in net_list}
+    references = {(record["net"], record["scenario"]): record for record in records
+                  if record["form"] == nets.REFERENCE and record.get("sections") is None
+                  and record["max_step_ps"] == spice.MAX_STEP_PS}
+    entries = []
+    for row in rows:
+        if row["kind"] != "glitch":
+            continue
+        path, net = every_net[row["net"]]
+        scenario = next(item for item in nets.scenarios(net) if item.name == row["scenario"])
+        reference = references[(net.name, scenario.name)]
+        _, cell = pin_receiver(net, row["pin"])
+        entries.append({
+            "set": str(path), "net": net.name, "scenario": scenario.name, "pin": row["pin"], "receiver": cell,
+            "sense": "fall" if scenario.level(net.victim)[0] else "rise", "latch": net.latch,
+            "predicted_peak_v": row["predicted_peak_v"], "predicted_width_s": row["predicted_width_s"],
+            "reference_peak_v": row["reference_peak_v"], "reference_width_s": row["reference_width_s"],
+            "reference_peak_s": pins(reference)[row["pin"]]["peak_s"],
+            "shifts": sorted(reference.get("shifts", {}).items()),
+        })
+    return entries
+
+
+def margins(entries, table, bound_v):
+    # The margin of each entry from its predicted and its reference glitch,
+    # with the verdict of the predicted one.
+    found = []
+    step = table.step_v()
+    for entry in entries:
+        where = f"net {entry['net']}, {entry['scenario']}, pin {entry['pin']}"
+        try:
+            smallest, own = immunity.margin(table, entry["receiver"], entry["sense"],
+                                            entry["predicted_width_s"] * 1e12, entry["predicted_peak_v"])
+            at_reference, other = immunity.margin(table, entry["receiver"], entry["sense"],
+                                                  entry["reference_width_s"] * 1e12, entry["reference_peak_v"])
+        except immunity.ImmunityError as error:
+            raise immunity.ImmunityError(f"{where}: {error}") from None
+        found.append(dict(
+            entry,
+            threshold_v=smallest.volts, share=smallest.share, margin_v=own,
+            verdict=immunity.verdict(own, bound_v, step),
+            reference_threshold_v=at_reference.volts, reference_margin_v=other,
+            sign_change=(own < 0) != (other < 0),
+            transparent=entry["latch"] == "transparent",
+        ))
+    return found
+
+
+def direct_choice(rows, own_sets):
+    # Every undecided pin, the smallest and the largest margin of the other
+    # sets, and every pin of our own capture sets, each once with its reasons.
+    chosen = {}
+
+    def add(row, reason):
+        key = (row["net"], row["scenario"], row["pin"])
+        chosen.setdefault(key, (row, []))[1].append(reason)
+
+    for row in rows:
+        if row["verdict"] == immunity.UNDECIDED:
+            add(row, "undecided")
+    others = [row for row in rows if row["set"] not in own_sets]
+    if others:
+        add(min(others, key=lambda row: row["margin_v"]), "smallest margin")
+        add(max(others, key=lambda row: row["margin_v"]), "largest margin")
+    for row in rows:
+        if row["set"] in own_sets:
+            add(row, "own capture net")
+    return list(chosen.values())
+
+
+def direct_edge(row):
+    # The capturing edge sits the smallest threshold's offset, in widths of
+    # the reference glitch, from the reference glitch's peak.
+    width_ps = row["reference_width_s"] * 1e12
+    return row["reference_peak_s"] * 1e12 - row["share"] * width_ps
+
+
+def direct_folder(row, chosen):
+    return spice.runs_dir() / chosen.corner / row["net"] / "capture" / f"{row['scenario']}_{row['pin']}"
+
+
+@dataclass(frozen=True)
+class Stored:
+    captured: bool
+    edge_ps: float
+    before_v: float
+    end_v: float
+    cpu_seconds: float
+    folder: str
+
+
+def direct_run(net, row, chosen, table, ramp_ps):
+    scenario = next(item for item in nets.scenarios(net) if item.name == row["scenario"])
+    name, cell = pin_receiver(net, row["pin"])
+    circuit = nets.build(net, nets.REFERENCE, pin_ff=branch_pin_ff(net, scenario, table))
+    edge = spice.CaptureEdge(direct_edge(row), ramp_ps)
+    text, measures, _, _ = spice.coupled_net_deck(circuit, scenario, chosen, table, shifts=dict(row["shifts"]),
+                                                  captures={name: edge})
+    folder = direct_folder(row, chosen)
+    result = spice.run_deck(folder, text, measures)
+    rail = capture.output_rail(cell, scenario.level(net.victim)[0])
+    before, end = result.measures[f"stored_{name}_before"], result.measures[f"stored_{name}_end"]
+    found = capture.stored_change(before, end, rail, chosen.vdd, f"{folder}: {cell}")
+    return Stored(found, edge.edge_ps, before, end, result.cpu_seconds, str(folder))
+
+
+def agrees(verdict, captured):
+    # An undecided verdict is settled by the run, whatever it shows.
+    return verdict == immunity.UNDECIDED or (verdict == immunity.CAPTURED) == captured
+
+
+def direct_runs(choice, net_by_name, chosen, table, ramp_ps, workers=None):
+    jobs = [(direct_run, (net_by_name[row["net"]], row, chosen, table, ramp_ps)) for row, _ in choice]
+    names = [f"{row['net']} {row['scenario']} {row['pin']}" for row, _ in choice]
+    results = spice.run_parallel(jobs, workers, names, "capture, ", keep_failures=True)
+    found = []
+    for (row, reasons), result in zip(choice, results):
+        if isinstance(result, spice.FailedRun):
+            found.append(dict(row, key=capture_key(row), reasons=reasons, failed=result.error))
+            continue
+        found.append(dict(row, key=capture_key(row), reasons=reasons, captured=result.captured, edge_ps=result.edge_ps,
+                          before_v=result.before_v, end_v=result.end_v, cpu_s=result.cpu_seconds,
+                          folder=result.folder, agrees=agrees(row["verdict"], result.captured)))
+    return found
+
+
+# GLITCH FILE
+
+def definition(net):
+    # A net's whole definition, so that a file of its figures can be matched
+    # with the net set as it stands.
+    return hashlib.sha256(repr(net).encode()).hexdigest()[:16]
+
+
+def write_glitches(entries, net_sets, path, corner):
+    every_net = {net.name: net for _, net_list in net_sets for net in net_list}
+    data = {"corner": corner, "entries": [dict(entry, definition=definition(every_net[entry["net"]]))
+                                          for entry in entries]}
+    return kit.write_atomic(path, json.dumps(data, indent=1) + "\n")
+
+
+GLITCH_FIGURES = ("predicted_peak_v", "predicted_width_s", "reference_peak_v", "reference_width_s", "reference_peak_s")
+GLITCH_KEYS = ("set", "net", "scenario", "pin", "receiver", "sense", "latch", "shifts", "definition") + GLITCH_FIGURES
+
+
+def read_glitches(path, corner):
+    # The entries of a file that cli run wrote, each checked against its net
+    # as the net set defines it now.
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"glitch file {path} does not exist; cli run --glitches writes it")
+    try:
+        data = json.loads(path.read_text())
+        entries = data["entries"]
+        if data["corner"] != corner:
+            raise measure.MeasureError(f"{path}: holds corner {data['corner']}, not {corner}")
+    except (ValueError, KeyError, TypeError) as error:
+        raise measure.MeasureError(f"{path}: not a glitch file ({error!r})") from None
+    if not isinstance(entries, list) or not entries:
+        raise measure.MeasureError(f"{path}: holds no entry")
+    sets = {}
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}, entry {number}"
+        if not isinstance(entry, dict) or set(entry) != set(GLITCH_KEYS):
+            raise measure.MeasureError(f"{where}: needs exactly the keys {', '.join(GLITCH_KEYS)}")
+        for key in GLITCH_FIGURES:
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)) or not math.isfinite(entry[key]):
+                raise measure.MeasureError(f"{where}: {key} {entry[key]!r} is not a number")
+        if entry["set"] not in sets:
+            sets[entry["set"]] = {net.name: net for net in nets.read_net_set(entry["set"])}
+        net = sets[entry["set"]].get(entry["net"])
+        if net is None or definition(net) != entry["definition"]:
+            raise measure.MeasureError(f"{where}: net {entry['net']} is not in {entry['set']} as the file's run "
+                                       f"defined it; run its set again")
+        entry["shifts"] = checked_shifts(entry["shifts"], net, where)
+        scenario = next((item for item in nets.scenarios(net) if item.name == entry["scenario"]), None)
+        if scenario is None or scenario.kind != "glitch":
+            raise measure.MeasureError(f"{where}: {entry['scenario']!r} is not a glitch scenario of net {net.name}")
+        _, cell = pin_receiver(net, entry["pin"])
+        sense = "fall" if scenario.level(net.victim)[0] else "rise"
+        if (entry["receiver"], entry["sense"], entry["latch"]) != (cell, sense, net.latch):
+            raise measure.MeasureError(f"{where}: receiver, sense and latch {entry['receiver']!r}, {entry['sense']!r} "
+                                       f"and {entry['latch']!r} are not the net's {cell}, {sense} and {net.latch}")
+    return entries
+
+
+def checked_shifts(shifts, net, where):
+    names = {line.name for line in net.lines}
+    try:
+        found = [(line, float(shift)) for line, shift in shifts]
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"{where}: shifts {shifts!r} are not pairs of a line and a time") from None
+    if any(line not in names or not math.isfinite(shift) for line, shift in found):
+        raise measure.MeasureError(f"{where}: shifts {shifts!r} name a line that is not net {net.name}'s "
+                                   f"or a time that is not a number")
+    return found
+
+
+def capture_key(row):
+    return f"{row['net']}/{row['scenario']}/{row['pin']}"

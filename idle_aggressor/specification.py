@@ -142,3 +142,27 @@ def read_misses(path, limits, prefix=MISSED_NET):
             raise SpecificationError(f"{where}: {word} {name} is listed twice")
         found[name] = Miss(name, figure, value, bound, match.group("run").strip(), match.group("reason") or "")
     return found
+
+
+# CAPTURE MISSES
+
+MISSED_CAPTURE = "missed_capture"
+CAPTURE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*/[A-Za-z0-9_]+/[A-Za-z][A-Za-z0-9_]*$")
+
+
+def read_capture_misses(path):
+    # A row reads "missed_capture:NET/SCENARIO/PIN  reason", and the reason
+    # gives the verdict, the direct run's stored value and the run that found them.
+    found = {}
+    for key, text in read_pending(path):
+        kind, _, name = key.partition(":")
+        if kind != MISSED_CAPTURE:
+            continue
+        where = f"{path}, row {key}"
+        if not CAPTURE_NAME.match(name) or "measured by" not in text:
+            raise SpecificationError(f"{where}: a capture miss reads '{MISSED_CAPTURE}:NET/SCENARIO/PIN  verdict ..., "
+                                     f"direct run ..., measured by RUN'")
+        if name in found:
+            raise SpecificationError(f"{where}: {name} is listed twice")
+        found[name] = text
+    return found

@@ -283,21 +283,25 @@ def check_level_before(points, level, edge_ps, what):
 RECEIVER_PIN = "receiver"
 
 
-def receiver_entry(circuit, plan, kind, name, cell, max_step_ps):
+def receiver_entry(circuit, plan, kind, name, cell, max_step_ps, capture=None):
     # Each receiver has its own clock, so that a branch's receiver may be
     # transparent on the other clock level from the line's. A flip-flop's
-    # clock stays low.
+    # clock stays low. A receiver given a capture edge has a clock of its own
+    # making, which capture_clock checks.
     net = circuit.net
     receiver = kit.receiver(cell)
     transparent = receiver.transparent_clock
-    if transparent is None:
+    what = f"net {net.name}, {kind} {name}"
+    before = None
+    if capture is not None:
+        points, before = capture_clock(receiver, plan, capture, what)
+    elif transparent is None:
         points = [(0, 0)]
-        closed_level = 0
+        check_level_before(points, 0, plan.first_switch_ps, what)
     else:
         closed_level = 1 - transparent if net.latch == "closed" else transparent
         points = [(0, transparent), (plan.latch_close_ps, transparent), (plan.latch_close_ps + plan.ramp_ps, closed_level)]
-    what = f"net {net.name}, {kind} {name}"
-    check_level_before(points, closed_level, plan.first_switch_ps, what)
+        check_level_before(points, closed_level, plan.first_switch_ps, what)
     pin = circuit.receiver_node(name)
     return {
         "kind": kind,
@@ -306,7 +310,45 @@ def receiver_entry(circuit, plan, kind, name, cell, max_step_ps):
         "pin": pin,
         "latch_clock": pwl(guarded(points, max_step_ps, f"{what}, latch clock"), f"{what}, latch clock"),
         "nodes": ports(cell, receiver.connections(f"latch_clock_{name}", pin, f"q_{name}")),
+        "stored_before_ps": before,
     }
+
+
+@dataclass(frozen=True)
+class CaptureEdge:
+    # The 50% point of the capturing clock edge and its ramp, in ps
+    edge_ps: float
+    ramp_ps: float
+
+
+# A flip-flop given a capture edge clocks its held level in with a pulse
+# that rises when the latches close and stays high this long.
+CAPTURE_PULSE_PS = 20.0
+# The stored value is read this long after the capturing edge ends.
+CAPTURE_SETTLE_PS = 500.0
+
+
+def capture_clock(receiver, plan, capture, what):
+    # The clock points, and the time at which the stored value is read before
+    # the glitch can reach it. A latch stays transparent until the capturing
+    # edge closes it, so it is read when the earliest line switches. A
+    # flip-flop clocks the held level in once the lines have settled and is
+    # read as its capturing edge starts, since its slave holds until then.
+    start, end = capture.edge_ps - capture.ramp_ps / 2, capture.edge_ps + capture.ramp_ps / 2
+    if receiver.transparent_clock is not None:
+        level = receiver.transparent_clock
+        points = [(0, level), (start, level), (end, 1 - level)]
+        settled, before = plan.first_switch_ps, plan.first_switch_ps
+    else:
+        rise = plan.latch_close_ps
+        fall = rise + capture.ramp_ps + CAPTURE_PULSE_PS
+        points = [(0, 0), (rise, 0), (rise + capture.ramp_ps, 1), (fall, 1), (fall + capture.ramp_ps, 0),
+                  (start, 0), (end, 1)]
+        settled, before = fall + capture.ramp_ps, start
+    if not start > settled:
+        raise SpiceError(f"{what}: a capture edge at {capture.edge_ps:g} ps starts before the receiver holds its "
+                         f"level at {settled:g} ps")
+    return points, before
 
 
 def clock_rises(driver, start):
@@ -376,10 +418,19 @@ def line_shifts(net, shifts=None):
 
 
 def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, shifts=None, start=SETTLE,
-                     abstol_a=None):
+                     abstol_a=None, captures=None):
+    # captures gives a CaptureEdge by the name of each receiver pin whose
+    # stored value is read before and after its capturing edge.
     net = circuit.net
     plan = timing(net, table, start)
+    captures = dict(captures or {})
+    pin_names = [name for line in net.lines for name in [line.name] + [branch.name for branch in net.branches_of(line.name)]]
+    strangers = sorted(set(captures) - set(pin_names))
+    if strangers:
+        raise SpiceError(f"net {net.name}: capture edges name {', '.join(strangers)}, which are not its receivers")
     stop, edge = plan.stop_ps, plan.first_switch_ps
+    if captures:
+        stop = max([stop] + [capture.edge_ps + capture.ramp_ps / 2 + CAPTURE_SETTLE_PS for capture in captures.values()])
     shifts = line_shifts(net, shifts)
     lines, nodesets, storage, levels, vectors, cells = [], [], [], [], [f"v(clock_{net.victim})"], set()
     for line in net.lines:
@@ -396,8 +447,10 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
         what = f"net {net.name}, {scenario.name}, line {line.name}"
         clock, data = driver_waves(driver, (initial, final), plan, shifts[line.name], what)
         first = circuit.driver_node(line.name)
-        receivers = [receiver_entry(circuit, plan, RECEIVER_PIN, line.name, line.receiver, max_step_ps)]
-        receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver, max_step_ps)
+        receivers = [receiver_entry(circuit, plan, RECEIVER_PIN, line.name, line.receiver, max_step_ps,
+                                    captures.get(line.name))]
+        receivers += [receiver_entry(circuit, plan, "branch", branch.name, branch.receiver, max_step_ps,
+                                     captures.get(branch.name))
                       for branch in net.branches_of(line.name)]
         cells.update(entry["cell"] for entry in receivers)
         lines.append({
@@ -419,6 +472,9 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             # Every D pin on the victim is measured, and each other line's end is kept.
             if entry["kind"] == RECEIVER_PIN or line.name == net.victim:
                 vectors.append(f"v({entry['pin']})")
+            if entry["name"] in captures:
+                levels.append((f"stored_{entry['name']}_before", f"q_{entry['name']}", entry["stored_before_ps"]))
+                levels.append((f"stored_{entry['name']}_end", f"q_{entry['name']}", stop))
     end = stop + max_step_ps
     text = render(
         "coupled_net.sp.j2",

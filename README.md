@@ -11,7 +11,7 @@ This release covers two and three parallel lines on one layer of M2 to M7 with s
 | DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R | receiver, a latch | CLK, D, Q |
 | SDFHx2_ASAP7_75t_R | receiver, a flip-flop | CLK, D, QN, SE and SI tied low |
 
-A quiet neighbour of the victim is reduced through its driver's holding resistance, and each side branch becomes a pi stub. Each driver also has a Thevenin model of its own, per edge and clock slew, fitted to our own runs and replayed against the transistor netlist at points the fit never saw. What is not built yet stands in `signoff/pending`.
+A quiet neighbour of the victim is reduced through its driver's holding resistance, and each side branch becomes a pi stub. Each driver also has a Thevenin model of its own, per edge and clock slew, fitted to our own runs and replayed against the transistor netlist at points the fit never saw. Each receiver has a noise immunity table, the smallest glitch it captures by width and offset from its capturing edge, and every proof net's glitch gets a margin and a verdict against it. What is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -51,6 +51,9 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 | `reports/charlib_tt.md` | the command and date of the run, CharLib's configuration, the check that PySpice returns a `.measure` result with its value against a hand calculation, each CharLib run with the lines it printed that name a cause, and CharLib's definitions as read in its code with whether its output showed them. Where CharLib runs, every point of the three drivers with its figures beside ours, their difference in ps and percent and the runs they came from, the third determination of each point that differs by more than the larger of 5% and 2 ps, the median and worst per driver, edge and figure, and CharLib's setup and hold |
 | `build/drivers/CORNER.json` | our own delay and transition of every driver point run, the grid, each fit and the models of every driver and edge that is not left out |
 | `build/reports/drivers_worst_CORNER.png` | model against transistor output at the worst replay point |
+| `reports/capture_tt.md` | the command and date of the run, the noise immunity table of each receiver and glitch sense with the smallest threshold at each width, the time step check, every victim pin's margin and verdict from the predicted glitch and its margin from the reference glitch, the pins whose margin changes sign, and each direct run with its stored value before and after the capturing edge |
+| `build/capture/CORNER.json`, `build/reports/capture_CORNER.png` | every threshold of the table with its bisection step, and the smallest threshold against width per receiver and sense with each pin's predicted glitch |
+| `build/results/proof_CORNER.json` | each victim pin's predicted and reference glitch from the proof run, which `cli capture` reads |
 | `reports/tolerance_tt.md` | the command and date of the run, and for each net and form the largest difference of peak glitch, glitch width and stage delay between the two Newton current tolerances, with the CPU of each |
 | `build/spef/NET.spef`, `build/spef/NET.v` | the reduced form of each net that met every bound, as SPEF (FF, KOHM, PS, no pin capacitance) and a Verilog netlist of its cells |
 | `build/reports/histograms/SET_FIGURE_FORM.png` | error histograms of each net set, figure and form, whose counts per bin the report gives |
@@ -75,7 +78,7 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `[[net.line]]` | `name`, `driver`, `receiver`, in their order across the channel, two or three lines; `role` on a line other than the victim: `aggressor` (default) or `quiet`; `clock_offset_ps` delays a line's clock; on an aggressor, `window_ps = [earliest, latest]` gives its timing window about the victim's clock edge and `opposed = true` makes it switch against the other aggressors |
 | `[[net.branch]]` | `name`, `line`, `at_um` (an inner node of the 25-segment line, from the driver pin), `length_um`, `receiver` |
 
-`tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set. One development net, m4_l155_ww, stands in `tests/cases/nets_window_box.toml`, because its reference searches a box of two windows in some 70 runs a scenario, and `make studies` runs it beside the development set. The longest development net, m6_l600_vbr, runs in `make run`.
+`tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set. `tests/cases/nets_capture.toml` holds a net of our own whose predicted glitch lies above its receiver's capture threshold, which `make proof` runs with the capture step. One development net, m4_l155_ww, stands in `tests/cases/nets_window_box.toml`, because its reference searches a box of two windows in some 70 runs a scenario, and `make studies` runs it beside the development set. The longest development net, m6_l600_vbr, runs in `make run`.
 
 ## Tools the project needs
 
