@@ -249,18 +249,33 @@ def run_folder(point, height_v, max_step_ps, chosen, abstol_a=None):
             / f"width{point.width_ps:g}ps_offset{point.share:+g}{step}{tolerance}" / f"{height_v * 1e6:.0f}uV")
 
 
-def captured(point, height_v, chosen, max_step_ps=MAX_STEP_PS, abstol_a=None):
+@dataclass(frozen=True)
+class Outcome:
+    captured: bool
+    cpu_seconds: float
+
+
+def run_outcome(point, height_v, chosen, max_step_ps=MAX_STEP_PS, abstol_a=None):
     folder = run_folder(point, height_v, max_step_ps, chosen, abstol_a)
     text = glitch_deck(point, height_v, chosen, max_step_ps, abstol_a)
-    measures = spice.run_deck(folder, text, ("level_before", "level_end")).measures
-    return changed(measures, point, chosen.vdd, str(folder))
+    result = spice.run_deck(folder, text, ("level_before", "level_end"))
+    return Outcome(changed(result.measures, point, chosen.vdd, str(folder)), result.cpu_seconds)
 
 
-def glitch_outcomes(chosen, workers=None, max_step_ps=MAX_STEP_PS, abstol_a=None):
+def captured(point, height_v, chosen, max_step_ps=MAX_STEP_PS, abstol_a=None):
+    return run_outcome(point, height_v, chosen, max_step_ps, abstol_a).captured
+
+
+def glitch_outcomes(chosen, workers=None, max_step_ps=MAX_STEP_PS, abstol_a=None, heading="thresholds"):
+    # Each run prints a line as it ends, headed by its round.
+    rounds = []
+
     def outcomes(requests):
-        jobs = [(captured, (point, height, chosen, max_step_ps, abstol_a)) for point, height in requests]
-        results = spice.run_parallel(jobs, workers, keep_failures=True)
-        return [Failed(result.error) if isinstance(result, spice.FailedRun) else result for result in results]
+        rounds.append(len(requests))
+        jobs = [(run_outcome, (point, height, chosen, max_step_ps, abstol_a)) for point, height in requests]
+        names = [f"{point.text()}, {height * 1e3:.3f} mV" for point, height in requests]
+        results = spice.run_parallel(jobs, workers, names, f"{heading} round {len(rounds)}, ", keep_failures=True)
+        return [Failed(result.error) if isinstance(result, spice.FailedRun) else result.captured for result in results]
     return outcomes
 
 
@@ -344,7 +359,7 @@ def setting_check(table, chosen, workers=None):
     rows = []
     for setting, points in check_points(table).items():
         max_step_ps, abstol_a = SETTINGS[setting]
-        found = run_searches(points, glitch_outcomes(chosen, workers, max_step_ps, abstol_a), chosen.vdd)
+        found = run_searches(points, glitch_outcomes(chosen, workers, max_step_ps, abstol_a, setting), chosen.vdd)
         for point, other in zip(points, found):
             coarse, coarse_step = table.entries[(point.cell, point.sense, point.width_ps, point.share)]
             step = max(other.step_v, coarse_step)

@@ -1,11 +1,38 @@
-# Capture nets, whose predicted glitch lies above the receiver's capture threshold. Two DFFHQNx3 aggressors switch the same way around a held DFFHQNx1 victim, with nothing routed below or above.
+# Capture nets. Two DFFHQNx3 aggressors switch the same way around a held DFFHQNx1 victim, with nothing routed below or above.
 
+# Its predicted glitches lie well above the threshold of its receiver.
 [[net]]
 name = "m4_l300_open_x3"
 layer = "M4"
 below = "none"
 above = "none"
 length_um = 300
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Its predicted rising glitch lies within the verdict's band about the threshold, so a direct run settles it.
+[[net]]
+name = "m4_l150_open_x3"
+layer = "M4"
+below = "none"
+above = "none"
+length_um = 150
 clock_slew_ps = 20
 victim = "victim"
 scenarios = ["glitch"]

@@ -24,7 +24,7 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 | `make charlib` | builds CharLib's own environment under `build/charlib/venv` from `peers/charlib.txt` | 45 s, from the `peers/charlib.txt` of commit ad45362 |
 | `make proof` | fits every driver model on its whole grid and replays it at every unseen point, writing `reports/drivers_tt.md`, runs CharLib on the same drivers, writing `reports/charlib_tt.md`, then predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writing `reports/release1_tt.md` and SPEF under `build/spef/` | 27.2 min on six workers beside a pinned CI run on the other two cores (commit 6e24d78) |
 
-Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line, and `WORKERS` also sets the count of pytest workers in `make test`, each keeping to one core. `make run`, `make studies`, `make tolerance` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario, and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
+Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line, and `WORKERS` also sets the count of pytest workers in `make test`, each keeping to one core. `make run`, `make studies`, `make tolerance` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario (a capture threshold's run names its receiver, glitch and height), and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
 
 ## What a run computes
 
