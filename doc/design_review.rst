@@ -111,8 +111,8 @@ The second review read the plan and the specification and simulated nothing. Eve
    * - 2
      - Glitch and delay are never measured at the D pins of side branches
      - Every figure is measured at the victim's receiver pin and at each branch receiver pin on the victim, in the prediction and in the reference, each as a row of its own
-     - fixed for glitch and delay. The capture margin at each pin waits under ``release2:capture_threshold``
-     - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of the proof set on M3, M4 and M5 in ``reports/release1_tt.md``
+     - fixed
+     - the branch bench, which runs m4_l135_vbr in CI, and the branch nets of the proof set on M3, M4 and M5 in ``reports/release1_tt.md``. ``reports/capture_tt.md`` gives the capture margin and verdict at the same pins, branch pins included
    * - 3
      - Prediction and reference can both miss the worst delay alignment
      - The reduced form samples each window and refines around its worst. The reference runs its own search with the reduced form's choice among its runs. Its first version ran a grid across each window at 2.5 ps and failed wherever the delay moved by a quarter of the delay bound or more between neighbouring grid shifts; findings 15 and 16 below replaced that rule by a fixed-count search with bisection. In the ``make proof`` of commit 0ab781c, run under the first version, the largest such move is 0.214 of the bound (m4_l75_mix), and every aligned delay scenario meets the reference's worst within 0.0025 of the bound
@@ -170,12 +170,24 @@ The review of the Release 2 plan found that swapped rise and fall resistances ar
      - Failing case
      - Fix
      - Covered by
+   * - 11
+     - The capture search errors out wherever a full-swing glitch is not captured
+     - medium
+     - DHLx1 closing in 20 ps: a 0.7 V glitch 20 ps wide at half height, centred 30 or 60 ps after the closing edge, moves Q by under 3 mV
+     - a point where a full-swing glitch leaves the stored value is recorded as immune, and every width needs at least one offset that captures, or the search fails naming the receiver, sense and width
+     - ``tests/test_capture.py``, where an offset that never captures is recorded immune beside a capturing offset of its width, and a width that no offset captures fails naming DHLx1, its sense and its width. In the ``make proof`` of commit c9b9f34, 198 of the 660 points of the three receivers are immune, among them every offset of -2, -1 and +1 widths, and every width captures at some offset (``reports/capture_tt.md``)
    * - 18
      - The plan's switching resistances of DFFHQNx3 and ICGx2 were twice too high, and the swap was invisible on DFFHQNx3 at 20 fF
      - medium
      - estimated from the kit's transition slopes over each cell's own last load interval, which ends at 92.16 fF for DFFHQNx3 and ICGx2: DFFHQNx3 1.30 and 0.98 kOhm, ICGx2 1.99 and 1.54 kOhm. The swap moves DFFHQNx3 by 4.2 ps at 20 fF against a bound of 5.2 ps
      - the replay bench drives every driver at its own max_capacitance, where the swap moved DFFHQNx3's delay by about 19 ps against 10 ps
      - the bench's sample in ``idle_aggressor/simulation/replay.py``: DFFHQNx1 at 46.08 fF, DFFHQNx3 and ICGx2 at 92.16 fF, each at a 28.28 ps clock slew. Our own fits give the switching resistances over the seven clock slews as 3.71 to 3.76 kOhm rising and 2.69 to 2.73 kOhm falling for DFFHQNx1, 1.29 and 0.94 kOhm for DFFHQNx3, and 1.87 to 1.90 and 1.38 to 1.39 kOhm for ICGx2, each 0.86 to 0.97 of the slope of our own transition over ln 9 (``reports/drivers_tt.md``, from the ``make proof`` of commit c74d312). ``tests/test_driver_runs.py`` runs each driver's model alone at its max_capacitance and a 20 ps clock slew with the other edge's Rd, and each exceeds the delay bound, so the fault is caught whichever drivers are listed. The fault ``rise_fall_swap``
+   * - 20
+     - The capture verdict can be wrong inside the glitch bound, and wide glitches fall off the table
+     - medium
+     - threshold 340 mV, predicted peak 330 mV (margin +10 mV, 'not captured'), reference peak 351 mV (captured) with the prediction inside its 21 mV bound. Proof widths reach 1.5 ns against a table to 1.1 ns
+     - the verdict is undecided within the glitch bound plus one bisection step of zero, 21.68 mV at tt, and a direct transistor run of the reference net with the capturing edge at the worst offset settles each undecided pin. The widths run from 40 to 2500 ps, and a width outside them is an error
+     - ``tests/test_immunity.py``, where a width just outside each end of the table fails and a margin just past each edge of the band changes its verdict, and ``tests/test_capture_margins.py``, where every undecided pin is chosen for a direct run and agrees with either outcome. In the ``make proof`` of commit c9b9f34 the proof set's predicted widths run from 48.4 to 1318.2 ps, inside the table. The one undecided pin, the rising glitch of our own net m4_l150_open_x3 at a margin of +7.78 mV, was captured in its direct run, so the margin alone would have called it not captured (``reports/capture_tt.md``)
    * - 21
      - A waveform least-squares Thevenin fit misses the transition bound at large loads
      - high

@@ -492,13 +492,15 @@ The report also gives each margin from the reference run's peak and width, and n
 Direct runs
 ~~~~~~~~~~~
 
-Every undecided pin is settled by a direct run, and three kinds of pin are run to check the verdict: the proof pin with the smallest margin, the one with the largest, and every pin of our own capture set, ``tests/cases/nets_capture.toml``. Its net m4_l300_open_x3 holds a DFFHQNx1 victim between two DFFHQNx3 aggressors on 300 um of M4 with nothing routed below or above, so its predicted glitch lies above the threshold.
+Every undecided pin is settled by a direct run, and three kinds of pin are run to check the verdict: the proof pin with the smallest margin, the one with the largest, and every pin of our own capture set, ``tests/cases/nets_capture.toml``. Each of its nets holds a DFFHQNx1 victim between two DFFHQNx3 aggressors on M4 with nothing routed below or above. On 300 um (m4_l300_open_x3) both predicted glitches lie well above the threshold, and on 150 um (m4_l150_open_x3) the rising one lies within the band. Both lengths were chosen from the glitches of a run of the reduced, full and reference forms of several lengths, before the nets were written into the set.
 
 A direct run is the reference net at the reference's worst alignment, with the pin's receiver clocked by a source of its own. Its capturing edge has the table's 20 ps slew and comes after the reference glitch's peak by the offset of the smallest threshold, scaled by the reference glitch's width. A latch is transparent until that edge. A flip-flop takes the held level in with a short pulse once the lines have settled, and its clock is low again before the edge. The stored value is read before the glitch (a flip-flop as its edge starts) and 500 ps after the edge, and must sit at a rail both times. The run must agree with a captured or not captured verdict. A pin whose run disagrees stays in the report and is listed in ``signoff/pending`` with both figures:
 
 .. code-block:: text
 
    missed_capture:NET/SCENARIO/PIN  verdict ..., direct run ..., measured by RUN
+
+In the ``make proof`` of commit c9b9f34 the smallest thresholds fall with width, for DHLx1's rising glitch from 560.5 mV at 40 ps to 363.7 mV at 2500 ps, and lie between -0.3 and -0.06 widths before the edge for every receiver. Every proof pin is not captured, the smallest margin 150.29 mV (m4_l230_ava, glitch_high_fall), and the six direct runs agree with their verdicts (``reports/capture_tt.md``).
 
 ``make proof`` runs ``cli capture`` after the proof set. The proof run writes each victim pin's predicted and reference glitch to ``results/proof_CORNER.json`` in the build folder, with each net's definition, and ``cli capture`` refuses an entry whose net has changed since. It runs the capture set's glitch scenarios itself.
 

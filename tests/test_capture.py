@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from idle_aggressor.model import immunity
 from idle_aggressor.simulation import capture, measure, spice
 from idle_aggressor.simulation.capture import STEPS, CaptureError, Failed, Point
 
@@ -224,3 +225,76 @@ def test_latch_threshold_lies_above_its_switching_point(setting):
 @pytest.mark.parametrize("height_v, expected", [(0.30, False), (0.50, True)])
 def test_latch_captures_above_its_threshold_only(setting, height_v, expected):
     assert capture.captured(PROBED, height_v, setting) is expected
+
+
+# SETTING CHECKS
+
+def small_table(steps_by_kind):
+    # Two widths and two offsets a receiver and sense, the later offset the
+    # smaller, each threshold a whole number of bisection steps as a search
+    # finds it
+    entries = {}
+    for (cell, sense), steps in steps_by_kind.items():
+        for width in (100.0, 200.0):
+            entries[(cell, sense, width, -0.5)] = ((steps + 70) * STEP_V, STEP_V)
+            entries[(cell, sense, width, 0.0)] = (steps * STEP_V, STEP_V)
+    return immunity.Table("tt", VDD, 20.0, entries)
+
+
+def checked_with(monkeypatch, table, shift_v):
+    # Every search with a setting changed finds its table threshold moved by
+    # shift_v. The stand-in's threshold lies half a step below, so the search
+    # ends on the step above it whatever the rounding.
+    def outcomes_for(chosen, workers=None, max_step_ps=capture.MAX_STEP_PS, abstol_a=None, heading=""):
+        thresholds = {}
+
+        def outcomes(requests):
+            for point, _ in requests:
+                volts, _ = table.entries[(point.cell, point.sense, point.width_ps, point.share)]
+                thresholds.setdefault(point, volts + shift_v - STEP_V / 2)
+            return stand_in(thresholds)(requests)
+        return outcomes
+
+    monkeypatch.setattr(capture, "glitch_outcomes", outcomes_for)
+    return capture.setting_check(table, spice.Setting("tt", VDD, None, None))
+
+
+def test_setting_check_takes_each_width_at_its_smallest_offset():
+    table = small_table({(LATCH, "rise"): 585, (LATCH, "fall"): 614, (FLIP_FLOP, "rise"): 658})
+    points = capture.check_points(table)
+    assert [(point.cell, point.sense, point.width_ps, point.share) for point in points["time step"]] == [
+        (LATCH, "fall", 100.0, 0.0), (LATCH, "fall", 200.0, 0.0), (LATCH, "rise", 100.0, 0.0), (LATCH, "rise", 200.0, 0.0)]
+    assert [(point.cell, point.sense, point.width_ps) for point in points["current tolerance"]] == [
+        (LATCH, "fall", 200.0), (LATCH, "rise", 200.0), (FLIP_FLOP, "rise", 200.0)]
+
+
+def test_setting_check_needs_the_time_step_receiver():
+    with pytest.raises(CaptureError, match="holds no DHLx1_ASAP7_75t_R for the time step check"):
+        capture.check_points(small_table({(FLIP_FLOP, "rise"): 658}))
+
+
+@pytest.mark.parametrize("shift_steps", [-1.0, 0.0, 1.0])
+def test_setting_check_passes_within_one_step(monkeypatch, shift_steps):
+    table = small_table({(LATCH, "rise"): 585})
+    rows = checked_with(monkeypatch, table, shift_steps * STEP_V)
+    assert len(rows) == 3
+    assert all(abs(row["fine_v"] - row["coarse_v"]) <= row["step_v"] * (1 + 1e-9) for row in rows)
+
+
+@pytest.mark.parametrize("shift_steps", [-2.0, 2.0])
+def test_setting_check_fails_past_one_step(monkeypatch, shift_steps):
+    table = small_table({(LATCH, "rise"): 585})
+    with pytest.raises(CaptureError, match="more than one bisection step apart"):
+        checked_with(monkeypatch, table, shift_steps * STEP_V)
+
+
+def test_setting_check_fails_where_the_changed_setting_finds_no_capture(monkeypatch):
+    table = small_table({(LATCH, "rise"): 585})
+    with pytest.raises(CaptureError, match="no offset captures even a full-swing glitch"):
+        checked_with(monkeypatch, table, VDD)
+
+
+@pytest.mark.parametrize("before, end", [("0.0", 0.0), (0.0, None), (True, 0.0), (0.0, math.inf)])
+def test_stored_value_that_is_not_a_number_raises(before, end):
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        capture.stored_change(before, end, 0, VDD, "run")

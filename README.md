@@ -22,7 +22,7 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 | `make studies` | runs the development nets again with the window-box net m4_l155_ww, their quiet lines in more sections and one net of each driver from an `.ic` start, writes `build/reports/studies_tt.md` | 25.6 min on six cores beside a CI run on the other two (commit 58cebfd) |
 | `make tolerance` | runs the longest and the slowest net of every net set in every form at ngspice's default Newton current tolerance and at the decks' own, writes `reports/tolerance_tt.md` | 45.9 min on eight cores (commit 6e24d78) |
 | `make charlib` | builds CharLib's own environment under `build/charlib/venv` from `peers/charlib.txt` | 45 s, from the `peers/charlib.txt` of commit ad45362 |
-| `make proof` | fits every driver model on its whole grid and replays it at every unseen point, writing `reports/drivers_tt.md`, runs CharLib on the same drivers, writing `reports/charlib_tt.md`, then predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writing `reports/release1_tt.md` and SPEF under `build/spef/` | 27.2 min on six workers beside a pinned CI run on the other two cores (commit 6e24d78) |
+| `make proof` | fits every driver model on its whole grid and replays it at every unseen point, writing `reports/drivers_tt.md`, runs CharLib on the same drivers, writing `reports/charlib_tt.md`, predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writing `reports/release1_tt.md` and SPEF under `build/spef/`, then searches the receivers' capture thresholds, gives every proof pin its margin and verdict and runs the chosen pins directly, writing `reports/capture_tt.md` | 46.9 min on six workers, beside a pinned CI run on the other two cores for its first 25 minutes (commit c9b9f34) |
 
 Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line, and `WORKERS` also sets the count of pytest workers in `make test`, each keeping to one core. `make run`, `make studies`, `make tolerance` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario (a capture threshold's run names its receiver, glitch and height), and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
 
@@ -78,7 +78,7 @@ A net that misses a bound is not written as SPEF. Unless `signoff/pending` lists
 | `[[net.line]]` | `name`, `driver`, `receiver`, in their order across the channel, two or three lines; `role` on a line other than the victim: `aggressor` (default) or `quiet`; `clock_offset_ps` delays a line's clock; on an aggressor, `window_ps = [earliest, latest]` gives its timing window about the victim's clock edge and `opposed = true` makes it switch against the other aggressors |
 | `[[net.branch]]` | `name`, `line`, `at_um` (an inner node of the 25-segment line, from the driver pin), `length_um`, `receiver` |
 
-`tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set. `tests/cases/nets_capture.toml` holds a net of our own whose predicted glitch lies above its receiver's capture threshold, which `make proof` runs with the capture step. One development net, m4_l155_ww, stands in `tests/cases/nets_window_box.toml`, because its reference searches a box of two windows in some 70 runs a scenario, and `make studies` runs it beside the development set. The longest development net, m6_l600_vbr, runs in `make run`.
+`tests/cases/nets_development.toml` and `tests/cases/nets_proof.toml` hold the two sets. Their lengths and clock slews are disjoint, and nothing is chosen or calibrated on the proof set. `tests/cases/nets_capture.toml` holds two nets of our own for the capture step of `make proof`. The glitches of m4_l300_open_x3 are predicted well above their receiver's capture threshold, and the rising glitch of m4_l150_open_x3 within the verdict's band about it. One development net, m4_l155_ww, stands in `tests/cases/nets_window_box.toml`, because its reference searches a box of two windows in some 70 runs a scenario, and `make studies` runs it beside the development set. The longest development net, m6_l600_vbr, runs in `make run`.
 
 ## Tools the project needs
 
