@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a machine of two cores. We size its sample so that the quiet pinned total stays under 40 minutes, because a loaded host has stretched it by a factor of 1.47 before. Every change that adds to CI runs it again on a clean clone pinned to two cores, once on a quiet host and once beside a loaded one, and brings this table up to date.
 
-The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit 5ef6c52, with nothing else running on the host. It took 1190 s of wall time. The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is what is left of the wall time. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
+The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean clone of commit 6908c29, with nothing else running on the host. It took 1087 s of wall time. The minutes of pytest, of the spec step whole and of the faults whole are those they printed, and the venv row is what is left of the wall time. The minutes of each bench and fault are the spans between the first and last file written in its folder under ``build/signoff/crosstalk``.
 
 .. list-table::
    :header-rows: 1
@@ -13,14 +13,14 @@ The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean cl
      - Minutes
      - What runs
    * - whole .ci/run
-     - 19.8
-     - commit 5ef6c52 on a clean clone pinned to two cores, ending in SIGNOFF PASS
+     - 18.1
+     - commit 6908c29 on a clean clone pinned to two cores, ending in SIGNOFF PASS
    * - venv and pending list
-     - 0.8
+     - 1.0
      - ``make venv`` into an empty ``build/``, pytest-xdist included, then ``cli pending --check``, and signoff's own start
    * - pytest
      - 7.2
-     - 2087 tests over two workers, one a core. One worker runs ``tests/test_tolerance.py`` first, whose reduced glitch_high_fall of m6_l600_vbr at 1 pA holds its core for about seven minutes, and the other every other file
+     - 2252 tests over two workers, one a core. One worker runs ``tests/test_tolerance.py`` first, whose reduced glitch_high_fall of m6_l600_vbr at 1 pA holds its core for about seven minutes, and the other every other file
    * - bench glitch
      - 0.4
      - m2_l50
@@ -28,56 +28,59 @@ The run below is ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean cl
      - 1.5
      - m4_l110_avq
    * - bench branch
-     - 1.6
+     - 1.4
      - m4_l135_vbr
    * - bench pair
-     - 2.5
+     - 2.2
      - m4_l85_pair
    * - bench replay
-     - 2.8
+     - 2.3
      - eight driver points, with DFFHQNx1 fitted at 20, 40, 160 and 320 ps and DFFHQNx3 and ICGx2 at 20 and 40 ps
    * - spec, whole
-     - 4.8
+     - 4.2
      - the five benches, two at a time
    * - fault segment_length_glitch
-     - 0.5
+     - 0.4
      - glitch bench with the planted patch
    * - fault segment_length_pushout
-     - 1.3
+     - 1.1
      - delay bench with the planted patch
    * - fault quiet_grounded_delay
-     - 1.3
+     - 0.9
      - delay bench with the planted patch
    * - fault opposing_sum
-     - 2.2
+     - 1.7
      - pair bench with the planted patch
    * - fault rise_fall_swap
-     - 2.1
+     - 1.7
      - replay bench with the planted patch
    * - fault spef_unread
      - 0.5
      - the garbled-SPEF tests of ``tests/test_cli.py``, on a clean copy and with the planted patch
    * - fault guard_left_out
-     - 0.8
+     - 0.7
      - the characterisation and one run of m6_l600_vbr through pytest, on a clean copy and with the planted patch
    * - faults run by pytest
      - see right
      - 0.1 to 0.2 each: edge_line_shielded, first_crossing, quiet_grounded_moment, branch_sign, pwl_backwards, no_bisection, bench_failure_dropped
    * - faults, whole
-     - 7.1
+     - 5.7
      - the fourteen faults, two at a time
+
 
 Signoff runs two benches or two faults at a time, each with its workers on the two cores, so the sum of the rows is longer than the wall time. A fault given as a command also runs that command on a clean copy first.
 
-The run leaves 20.2 minutes under the 40 minute mark for the capture bench, the Liberty sample and the linear bench that come next.
+The run leaves 21.9 minutes under the 40 minute mark for the Liberty sample and the linear bench that come next. The capture thresholds added 165 tests and no bench. Their ngspice runs are one bisection of DHLx1, two single glitch runs, and the short nets' runs and direct runs of the capture command's tests, which the second pytest worker takes beside the tolerance test, so the pytest time is still set by that test.
 
-Three changes brought CI down from the runs of af5ae81 below, and none of them leaves a test, bench, fault or sample point out or moves a bound.
+On clean clones of commits 591e99e and c9b9f34, which add the capture step with its tests, the same command shared the host with ``make proof`` on the other six cores. It took 1549 s (25.8 minutes) on 591e99e, with 10.2 minutes of pytest, 5.6 of the spec step and 9.1 of the faults, and 1501 s (25.0 minutes) on c9b9f34, with 9.1, 6.3 and 8.7. Both ended in SIGNOFF PASS.
+
+Three changes before the capture step brought CI down from the runs of af5ae81 below, and none of them leaves a test, bench, fault or sample point out or moves a bound.
 
 - pytest runs over one worker a core (pytest-xdist). Each worker keeps to one core, has a build folder of its own and takes whole files, and the file of the Newton tolerance test goes first, so its run of m6_l600_vbr at 1 pA holds one core while the other worker takes every other file.
 - The characterisation of the cells of both net sets runs once a pytest run and worker, not once a module.
 - The net decks keep ngspice's own limit of each gmin step, and the driver decks both of its iteration limits, which ``doc/method.rst`` gives under "Run timeline". The benches run the nets and points given under Sample below, as before.
 
-Before these changes, pytest alone, pinned to two cores on a clean clone of af5ae81 on the day of the run above, with the benches of af5ae81 running on two other cores, took 794 s for 2055 tests, of which the Newton tolerance test took 437 s.
+Before these changes, pytest alone, pinned to two cores on a clean clone of af5ae81 on the day of the quiet run of 5ef6c52, with the benches of af5ae81 running on two other cores, took 794 s for 2055 tests, of which the Newton tolerance test took 437 s.
 
 On a clean clone of commit 6e24d78, whose code differs from 5ef6c52 only in the ``.measure`` check's test of its RC, with five tests fewer, the same command shared the host with ``make proof`` on the other six cores. It took 1537 s (25.6 minutes), with 8.9 minutes of pytest, 5.9 of the spec step and 9.9 of the faults, and ended in SIGNOFF PASS.
 
@@ -94,6 +97,8 @@ Each net bench runs one proof net, and each fault of a bench runs on the same ne
 
 Earlier runs
 ------------
+
+The quiet run of commit 5ef6c52 took 1190 s (19.8 minutes), with 0.8 minutes for the venv and the pending list, 7.2 of pytest (2087 tests), 4.8 of the spec step and 7.1 of the faults. Its benches took 0.4 (glitch), 1.5 (delay), 1.6 (branch), 2.5 (pair) and 2.8 (replay) minutes.
 
 The quiet run of commit 4f08844 took 1996 s (33.3 minutes), with 1.0 minute for the venv and the pending list, 12.8 of pytest (1881 tests), 7.4 of the spec step and 12.1 of the faults. Its benches took 0.4 (glitch), 2.7 (delay), 1.9 (branch), 5.0 (pair) and 3.7 (replay) minutes, and its bench faults 0.4 (segment_length_glitch), 2.5 (segment_length_pushout), 2.6 (quiet_grounded_delay), 5.7 (opposing_sum), 0.7 (spef_unread), 3.1 (rise_fall_swap) and 0.9 (guard_left_out) minutes.
 
