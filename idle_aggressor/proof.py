@@ -700,6 +700,15 @@ def pin_receiver(net, pin):
     return branch.name, branch.receiver
 
 
+def named_scenario(net, name):
+    return next((item for item in nets.scenarios(net) if item.name == name), None)
+
+
+def glitch_sense(net, scenario):
+    # A victim held high sees a falling glitch.
+    return "fall" if scenario.level(net.victim)[0] else "rise"
+
+
 def glitch_entries(records, rows, net_sets):
     # One entry a victim D pin and glitch scenario, holding what the margin
     # and a direct run need of the prediction and of the reference's worst run.
@@ -712,12 +721,12 @@ def glitch_entries(records, rows, net_sets):
         if row["kind"] != "glitch":
             continue
         path, net = every_net[row["net"]]
-        scenario = next(item for item in nets.scenarios(net) if item.name == row["scenario"])
+        scenario = named_scenario(net, row["scenario"])
         reference = references[(net.name, scenario.name)]
         _, cell = pin_receiver(net, row["pin"])
         entries.append({
             "set": str(path), "net": net.name, "scenario": scenario.name, "pin": row["pin"], "receiver": cell,
-            "sense": "fall" if scenario.level(net.victim)[0] else "rise", "latch": net.latch,
+            "sense": glitch_sense(net, scenario), "latch": net.latch,
             "predicted_peak_v": row["predicted_peak_v"], "predicted_width_s": row["predicted_width_s"],
             "reference_peak_v": row["reference_peak_v"], "reference_width_s": row["reference_width_s"],
             "reference_peak_s": pins(reference)[row["pin"]]["peak_s"],
@@ -795,7 +804,7 @@ class Stored:
 
 
 def direct_run(net, row, chosen, table, ramp_ps):
-    scenario = next(item for item in nets.scenarios(net) if item.name == row["scenario"])
+    scenario = named_scenario(net, row["scenario"])
     name, cell = pin_receiver(net, row["pin"])
     circuit = nets.build(net, nets.REFERENCE, pin_ff=branch_pin_ff(net, scenario, table))
     edge = spice.CaptureEdge(direct_edge(row), ramp_ps)
@@ -878,11 +887,14 @@ def read_glitches(path, corner):
             raise measure.MeasureError(f"{where}: net {entry['net']} is not in {entry['set']} as the file's run "
                                        f"defined it; run its set again")
         entry["shifts"] = checked_shifts(entry["shifts"], net, where)
-        scenario = next((item for item in nets.scenarios(net) if item.name == entry["scenario"]), None)
+        scenario = named_scenario(net, entry["scenario"])
         if scenario is None or scenario.kind != "glitch":
             raise measure.MeasureError(f"{where}: {entry['scenario']!r} is not a glitch scenario of net {net.name}")
-        _, cell = pin_receiver(net, entry["pin"])
-        sense = "fall" if scenario.level(net.victim)[0] else "rise"
+        try:
+            _, cell = pin_receiver(net, entry["pin"])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+        sense = glitch_sense(net, scenario)
         if (entry["receiver"], entry["sense"], entry["latch"]) != (cell, sense, net.latch):
             raise measure.MeasureError(f"{where}: receiver, sense and latch {entry['receiver']!r}, {entry['sense']!r} "
                                        f"and {entry['latch']!r} are not the net's {cell}, {sense} and {net.latch}")

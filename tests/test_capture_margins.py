@@ -301,6 +301,8 @@ def first_entry(change):
                  "entry 1: receiver, sense and latch", id="other receiver"),
     pytest.param(first_entry(lambda entry: entry.update(scenario="delay_rise_quiet")),
                  "is not a glitch scenario", id="delay scenario"),
+    pytest.param(first_entry(lambda entry: entry.update(pin="side")),
+                 "entry 1: net m4_l20: side is not a D pin of its victim", id="unknown pin"),
 ])
 def test_garbled_glitch_file_raises(tmp_path, change, message):
     path = written(tmp_path)
