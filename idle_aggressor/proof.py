@@ -782,20 +782,25 @@ def direct_choice(rows, own_sets):
     return list(chosen.values())
 
 
-def direct_edge(row):
-    # The capturing edge sits the smallest threshold's offset, in widths of
-    # the reference glitch, from the reference glitch's peak.
+# The capturing edge of a direct run comes this many widths of the
+# reference glitch after its peak, one run an edge.
+DIRECT_SHARES = tuple(round(0.05 * step, 2) for step in range(11))
+
+
+def direct_edge(row, share):
     width_ps = row["reference_width_s"] * 1e12
-    return row["reference_peak_s"] * 1e12 - row["share"] * width_ps
+    return row["reference_peak_s"] * 1e12 + share * width_ps
 
 
-def direct_folder(row, chosen):
-    return spice.runs_dir() / chosen.corner / row["net"] / "capture" / f"{row['scenario']}_{row['pin']}"
+def direct_folder(row, share, chosen):
+    return (spice.runs_dir() / chosen.corner / row["net"] / "capture" / f"{row['scenario']}_{row['pin']}"
+            / f"edge{share:g}")
 
 
 @dataclass(frozen=True)
 class Stored:
     captured: bool
+    share: float
     edge_ps: float
     before_v: float
     end_v: float
@@ -803,19 +808,19 @@ class Stored:
     folder: str
 
 
-def direct_run(net, row, chosen, table, ramp_ps):
+def direct_run(net, row, share, chosen, table, ramp_ps):
     scenario = named_scenario(net, row["scenario"])
     name, cell = pin_receiver(net, row["pin"])
     circuit = nets.build(net, nets.REFERENCE, pin_ff=branch_pin_ff(net, scenario, table))
-    edge = spice.CaptureEdge(direct_edge(row), ramp_ps)
+    edge = spice.CaptureEdge(direct_edge(row, share), ramp_ps)
     text, measures, _, _ = spice.coupled_net_deck(circuit, scenario, chosen, table, shifts=dict(row["shifts"]),
                                                   captures={name: edge})
-    folder = direct_folder(row, chosen)
+    folder = direct_folder(row, share, chosen)
     result = spice.run_deck(folder, text, measures)
     rail = capture.output_rail(cell, scenario.level(net.victim)[0])
     before, end = result.measures[f"stored_{name}_before"], result.measures[f"stored_{name}_end"]
     found = capture.stored_change(before, end, rail, chosen.vdd, f"{folder}: {cell}")
-    return Stored(found, edge.edge_ps, before, end, result.cpu_seconds, str(folder))
+    return Stored(found, share, edge.edge_ps, before, end, result.cpu_seconds, str(folder))
 
 
 def agrees(verdict, captured):
@@ -823,18 +828,29 @@ def agrees(verdict, captured):
     return verdict == immunity.UNDECIDED or (verdict == immunity.CAPTURED) == captured
 
 
-def direct_runs(choice, net_by_name, chosen, table, ramp_ps, workers=None):
-    jobs = [(direct_run, (net_by_name[row["net"]], row, chosen, table, ramp_ps)) for row, _ in choice]
-    names = [f"{row['net']} {row['scenario']} {row['pin']}" for row, _ in choice]
+def direct_runs(choice, net_by_name, chosen, table, ramp_ps, workers=None, shares=DIRECT_SHARES):
+    # A pin is captured when any of its edges stores the glitch, and a pin
+    # with a failed run has no outcome.
+    pairs = [(row, reasons, share) for row, reasons in choice for share in shares]
+    jobs = [(direct_run, (net_by_name[row["net"]], row, share, chosen, table, ramp_ps)) for row, _, share in pairs]
+    names = [f"{row['net']} {row['scenario']} {row['pin']} edge {share:g} widths after the peak"
+             for row, _, share in pairs]
     results = spice.run_parallel(jobs, workers, names, "capture, ", keep_failures=True)
     found = []
-    for (row, reasons), result in zip(choice, results):
-        if isinstance(result, spice.FailedRun):
-            found.append(dict(row, key=capture_key(row), reasons=reasons, failed=result.error))
+    for index, (row, reasons) in enumerate(choice):
+        own = results[index * len(shares):(index + 1) * len(shares)]
+        failures = [f"edge {share:g} widths after the peak: {result.error}"
+                    for share, result in zip(shares, own) if isinstance(result, spice.FailedRun)]
+        if failures:
+            found.append(dict(row, key=capture_key(row), reasons=reasons, failed="; ".join(failures)))
             continue
-        found.append(dict(row, key=capture_key(row), reasons=reasons, captured=result.captured, edge_ps=result.edge_ps,
-                          before_v=result.before_v, end_v=result.end_v, cpu_s=result.cpu_seconds,
-                          folder=result.folder, agrees=agrees(row["verdict"], result.captured)))
+        captured = any(result.captured for result in own)
+        found.append(dict(row, key=capture_key(row), reasons=reasons, captured=captured,
+                          edges=[{"share": result.share, "edge_ps": result.edge_ps, "before_v": result.before_v,
+                                  "end_v": result.end_v, "captured": result.captured, "folder": result.folder}
+                                 for result in own],
+                          cpu_s=sum(result.cpu_seconds for result in own),
+                          agrees=agrees(row["verdict"], captured)))
     return found
 
 

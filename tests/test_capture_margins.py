@@ -224,10 +224,47 @@ def test_agrees(verdict, captured, expected):
     assert proof.agrees(verdict, captured) is expected
 
 
-@pytest.mark.parametrize("share, edge_ps", [(-0.12, 1024.0), (0.3, 940.0)])
-def test_direct_edge_is_the_reference_peak_less_share_widths(share, edge_ps):
-    row = {"reference_peak_s": 1000e-12, "reference_width_s": 200e-12, "share": share}
-    assert proof.direct_edge(row) == pytest.approx(edge_ps, abs=1e-9)
+@pytest.mark.parametrize("share, edge_ps", [(0.0, 1000.0), (0.3, 1060.0), (0.5, 1100.0)])
+def test_direct_edge_comes_share_widths_after_the_reference_peak(share, edge_ps):
+    row = {"reference_peak_s": 1000e-12, "reference_width_s": 200e-12}
+    assert proof.direct_edge(row, share) == pytest.approx(edge_ps, abs=1e-9)
+
+
+def test_direct_edges_run_from_the_peak_to_half_a_width_in_twentieths():
+    assert proof.DIRECT_SHARES == pytest.approx([0.05 * step for step in range(11)], abs=1e-12)
+
+
+def stand_in_direct_run(stored, failing=()):
+    # A direct run that stores the glitch at the given edges only
+    def run(net, row, share, chosen, table, ramp_ps):
+        if share in failing:
+            raise spice.SpiceError(f"stand-in failure at {share:g}")
+        return proof.Stored(share in stored, share, 1000.0 + share, 0.0, 0.7 if share in stored else 0.0, 1.0,
+                            f"edge{share:g}")
+    return run
+
+
+def chosen_row(verdict):
+    return (dict(glitch_entry(), verdict=verdict, margin_v=0.03), ["own capture net"])
+
+
+@pytest.mark.parametrize("stored, captured", [((), False), ((0.3,), True), ((0.0, 0.5), True)])
+def test_pin_is_captured_when_any_edge_stores(monkeypatch, stored, captured):
+    monkeypatch.setattr(proof, "direct_run", stand_in_direct_run(stored))
+    (row,) = proof.direct_runs([chosen_row(immunity.NOT_CAPTURED)], {"m4_l20": None}, None, None, 25.0, workers=1,
+                               shares=(0.0, 0.3, 0.5))
+    assert row["captured"] is captured
+    assert row["agrees"] is not captured
+    assert [edge["captured"] for edge in row["edges"]] == [share in stored for share in (0.0, 0.3, 0.5)]
+    assert row["cpu_s"] == pytest.approx(3.0)
+
+
+def test_pin_with_one_failed_edge_has_no_outcome(monkeypatch):
+    monkeypatch.setattr(proof, "direct_run", stand_in_direct_run((0.0,), failing=(0.5,)))
+    (row,) = proof.direct_runs([chosen_row(immunity.CAPTURED)], {"m4_l20": None}, None, None, 25.0, workers=1,
+                               shares=(0.0, 0.3, 0.5))
+    assert "captured" not in row and "agrees" not in row
+    assert "edge 0.5 widths after the peak: stand-in failure at 0.5" in row["failed"]
 
 
 # GLITCH FILE
@@ -487,7 +524,7 @@ def test_tiny_glitch_of_the_shortest_net_is_not_captured(setting, cell_table):
     assert (entry["pin"], entry["receiver"], entry["sense"]) == (spice.RECEIVER_PIN, LATCH, "rise")
 
     # The capturing edge closes the latch at the reference glitch's peak.
-    found = proof.direct_run(net, dict(entry, share=0.0), setting, cell_table, capture.CLOCK_RAMP_PS)
+    found = proof.direct_run(net, entry, 0.0, setting, cell_table, capture.CLOCK_RAMP_PS)
     assert found.edge_ps == pytest.approx(entry["reference_peak_s"] * 1e12)
     assert found.captured is False
     assert found.before_v == pytest.approx(0.0, abs=0.01 * setting.vdd)

@@ -104,21 +104,23 @@ def stored_text(row):
     return "captured" if row["captured"] else "value kept"
 
 
+def stored_edges(row):
+    shares = [f"{edge['share']:g}" for edge in row["edges"] if edge["captured"]]
+    return ", ".join(shares) if shares else "none"
+
+
 def direct_table(direct):
     body = []
     for row in direct:
         common = [row["net"], row["scenario"], row["pin"], ", ".join(row["reasons"]), row["verdict"],
                   millivolts(row["margin_v"])]
         if "failed" in row:
-            body.append(common + ["", "", "", "", "failed", "", ""])
+            body.append(common + ["", "failed", "", ""])
             continue
-        offset = row["reference_peak_s"] * 1e12 - row["edge_ps"]
-        body.append(common + [f"{row['edge_ps']:.1f}", f"{offset:+.1f}", f"{row['before_v']:.4f}",
-                              f"{row['end_v']:.4f}", stored_text(row), "yes" if row["agrees"] else "no",
+        body.append(common + [stored_edges(row), stored_text(row), "yes" if row["agrees"] else "no",
                               f"{row['cpu_s']:.1f}"])
-    return table(["Net", "Scenario", "Pin", "Chosen as", "Verdict", "Margin (mV)", "Capturing edge (ps)",
-                  "Peak less edge (ps)", "Output before (V)", "Output at the end (V)", "Direct run", "Agrees",
-                  "CPU (s)"], body)
+    return table(["Net", "Scenario", "Pin", "Chosen as", "Verdict", "Margin (mV)",
+                  "Edges that stored (widths after the peak)", "Direct run", "Agrees", "CPU (s)"], body)
 
 
 # REPORT
@@ -134,6 +136,7 @@ def report(command, when, chosen, thresholds, table_file, checks, rows, direct, 
     failed = [row for row in direct if "failed" in row]
     disagreeing = [row for row in direct if row.get("agrees") is False]
     counts = {verdict: sum(row["verdict"] == verdict for row in rows) for verdict in VERDICT_COLOURS}
+    edge_shares = sorted({edge["share"] for row in direct for edge in row.get("edges", ())})
     lines = [
         f"# Capture thresholds and margins at {chosen.corner}",
         "",
@@ -198,9 +201,9 @@ def report(command, when, chosen, thresholds, table_file, checks, rows, direct, 
         "",
         f"Each chosen pin's reference net is run at transistor level at the reference's worst alignment, with the "
         f"receiver's capturing edge ({capture.CLOCK_SLEW_PS:g} ps slew) placed after the reference glitch's peak by "
-        f"the offset of the smallest threshold, in widths of the reference glitch. A latch is transparent until that "
-        f"edge, and a flip-flop clocks the held level in once the lines have settled. The stored value is read "
-        f"before the glitch and after the edge has settled.",
+        f"{', '.join(f'{share:g}' for share in edge_shares) or 'no'} widths of the reference glitch, one run an edge. A latch is transparent until "
+        f"that edge, and a flip-flop clocks the held level in once the lines have settled. The stored value is read "
+        f"before the glitch and after the edge has settled, and a pin is captured when any edge stores the glitch.",
         "",
         f"Undecided pins: {len(undecided)}. Direct runs: {len(direct)}, of which {len(failed)} failed and "
         f"{len(disagreeing)} disagree with their verdict.",

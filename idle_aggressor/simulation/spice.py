@@ -323,7 +323,7 @@ class CaptureEdge:
 
 # A flip-flop given a capture edge clocks its held level in with a pulse
 # that rises when the latches close and stays high this long.
-CAPTURE_PULSE_PS = 20.0
+CAPTURE_PULSE_PS = 60.0
 # The stored value is read this long after the capturing edge ends.
 CAPTURE_SETTLE_PS = 500.0
 

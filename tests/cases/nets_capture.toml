@@ -51,3 +51,55 @@ receiver = "DHLx1_ASAP7_75t_R"
 name = "second"
 driver = "DFFHQNx3_ASAP7_75t_R"
 receiver = "DHLx1_ASAP7_75t_R"
+
+# Its falling glitch lies just past the band of the glitch bound and one step.
+[[net]]
+name = "m4_l97_open_x3_sdf"
+layer = "M4"
+below = "none"
+above = "none"
+length_um = 97
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+# Its rising glitch lies just past the band of the glitch bound and one step, and the flip-flop stores it.
+[[net]]
+name = "m4_l159p4_open_x3_sdf"
+layer = "M4"
+below = "none"
+above = "none"
+length_um = 159.4
+clock_slew_ps = 20
+victim = "victim"
+scenarios = ["glitch"]
+
+[[net.line]]
+name = "first"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
+
+[[net.line]]
+name = "victim"
+driver = "DFFHQNx1_ASAP7_75t_R"
+receiver = "SDFHx2_ASAP7_75t_R"
+
+[[net.line]]
+name = "second"
+driver = "DFFHQNx3_ASAP7_75t_R"
+receiver = "DHLx1_ASAP7_75t_R"
