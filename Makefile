@@ -7,6 +7,7 @@ DEVELOPMENT := tests/cases/nets_development.toml
 WINDOW_BOX := tests/cases/nets_window_box.toml
 PROOF := tests/cases/nets_proof.toml
 CAPTURE := tests/cases/nets_capture.toml
+ALLOWANCE := tests/cases/nets_allowance.toml
 CHARLIB := build/charlib/venv
 
 # The project itself is never installed into the venv: faults run in copies of
@@ -67,7 +68,7 @@ proof: venv charlib
 		--step-check m4_l160 --spacing-check m6_l225 --ci-sample --title "Release 1 proof set" \
 		--report reports/release1_$(CORNER).md --glitches build/results/proof_$(CORNER).json --command-line "make proof"
 	$(PYTHON) -m idle_aggressor.cli capture --corner $(CORNER) --workers $(WORKERS) \
-		--glitches build/results/proof_$(CORNER).json --nets $(CAPTURE) \
+		--glitches build/results/proof_$(CORNER).json --nets $(CAPTURE) --allowance $(ALLOWANCE) \
 		--report reports/capture_$(CORNER).md --picture build/reports/capture_$(CORNER).png --command-line "make proof"
 
 # Each pytest worker takes whole files in the order collected, so a module's

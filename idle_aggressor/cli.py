@@ -515,17 +515,20 @@ def capture_proof(arguments):
     if not arguments.glitches and not arguments.nets:
         raise RunFailure("capture needs a glitch file of a proof run, a capture set of its own, or both")
     entries = [entry for path in arguments.glitches for entry in proof.read_glitches(path, chosen.corner)]
+    own_sets = [(path, nets.read_net_set(path)) for path in dict.fromkeys(arguments.nets or ())]
+    own_nets = [net for _, net_list in own_sets for net in net_list]
+    allowance_nets = nets.read_net_set(arguments.allowance)
     try:
+        proof.allowance_searches(allowance_nets)
+
         # THRESHOLDS
         table = capture.build_table(sorted(kit.RECEIVERS), chosen, arguments.workers)
         table_file = capture.write_table(table, capture.table_path(chosen))
         checks = capture.setting_check(table, chosen, arguments.workers)
 
         # OWN CAPTURE NETS
-        own_sets = [(path, nets.read_net_set(path)) for path in dict.fromkeys(arguments.nets or ())]
-        own_nets = [net for _, net_list in own_sets for net in net_list]
         every_net = list(direct_nets(entries + [{"set": path} for path, _ in own_sets]).values())
-        cell_table = characterise(every_net, chosen, arguments.workers)
+        cell_table = characterise(every_net + allowance_nets, chosen, arguments.workers)
         if own_nets:
             simulation = proof.simulate(proof.jobs_for(own_nets, ("glitch",)), chosen, cell_table, arguments.workers,
                                         progress=True)
@@ -535,8 +538,15 @@ def capture_proof(arguments):
             records = simulation.records
             entries += proof.glitch_entries(records, proof.compare(records, vdd), own_sets)
 
+        # SHAPE AND SOURCE ALLOWANCE
+        boundaries = proof.measure_allowance(allowance_nets, table, chosen, cell_table, capture.CLOCK_RAMP_PS,
+                                             arguments.workers)
+        allowance = proof.allowance_of(boundaries)
+        boundary_check = proof.allowance_check(boundaries, allowance_nets, table, chosen, cell_table,
+                                               capture.CLOCK_RAMP_PS, arguments.workers)
+
         # MARGINS AND DIRECT RUNS
-        rows = proof.margins(entries, table, bound_v)
+        rows = proof.margins(entries, table, bound_v, allowance)
         choice = proof.direct_choice(rows, {path for path, _ in own_sets})
         direct = proof.direct_runs(choice, {net.name: net for net in every_net}, chosen, cell_table,
                                    capture.CLOCK_RAMP_PS, arguments.workers)
@@ -553,7 +563,8 @@ def capture_proof(arguments):
     command = arguments.command_line or "python -m idle_aggressor.cli " + shlex.join(sys.argv[1:])
     text = capture_report.report(command, datetime.now(timezone.utc), chosen, table, table_file, checks, rows, direct,
                                  bound_v, picture, {key: listed[key] for key in disagreeing if key in listed},
-                                 [path for path, _ in own_sets], arguments.glitches)
+                                 [path for path, _ in own_sets], arguments.glitches,
+                                 (arguments.allowance, boundaries, allowance, boundary_check))
     kit.write_atomic(arguments.report, text)
     print(f"report written to {arguments.report}; thresholds in {table_file}")
     status = 0
@@ -696,6 +707,8 @@ def parser():
     capture_parser.add_argument("--glitches", action="append", default=[],
                                 help="glitch file that cli run --glitches wrote")
     capture_parser.add_argument("--nets", action="append", help="a capture set of our own, run here")
+    capture_parser.add_argument("--allowance", required=True,
+                                help="nets whose length is searched for the margin at which their glitch is stored")
     capture_parser.add_argument("--corner", default="tt")
     capture_parser.add_argument("--workers", type=int, default=None)
     capture_parser.add_argument("--report", required=True)

@@ -735,7 +735,7 @@ def glitch_entries(records, rows, net_sets):
     return entries
 
 
-def margins(entries, table, bound_v):
+def margins(entries, table, bound_v, allowance):
     # The margin of each entry from its predicted and its reference glitch,
     # with the verdict of the predicted one.
     found = []
@@ -752,7 +752,7 @@ def margins(entries, table, bound_v):
         found.append(dict(
             entry,
             threshold_v=smallest.volts, share=smallest.share, margin_v=own,
-            verdict=immunity.verdict(own, bound_v, step),
+            verdict=immunity.verdict(own, bound_v, step, allowance),
             reference_threshold_v=at_reference.volts, reference_margin_v=other,
             sign_change=(own < 0) != (other < 0),
             transparent=entry["latch"] == "transparent",
@@ -792,9 +792,10 @@ def direct_edge(row, share):
     return row["reference_peak_s"] * 1e12 + share * width_ps
 
 
-def direct_folder(row, share, chosen):
+def direct_folder(row, share, chosen, max_step_ps=spice.MAX_STEP_PS):
+    step = "" if max_step_ps == spice.MAX_STEP_PS else f"_step{max_step_ps:g}ps"
     return (spice.runs_dir() / chosen.corner / row["net"] / "capture" / f"{row['scenario']}_{row['pin']}"
-            / f"edge{share:g}")
+            / f"edge{share:g}{step}")
 
 
 @dataclass(frozen=True)
@@ -808,14 +809,14 @@ class Stored:
     folder: str
 
 
-def direct_run(net, row, share, chosen, table, ramp_ps):
+def direct_run(net, row, share, chosen, table, ramp_ps, max_step_ps=spice.MAX_STEP_PS):
     scenario = named_scenario(net, row["scenario"])
     name, cell = pin_receiver(net, row["pin"])
     circuit = nets.build(net, nets.REFERENCE, pin_ff=branch_pin_ff(net, scenario, table))
     edge = spice.CaptureEdge(direct_edge(row, share), ramp_ps)
-    text, measures, _, _ = spice.coupled_net_deck(circuit, scenario, chosen, table, shifts=dict(row["shifts"]),
-                                                  captures={name: edge})
-    folder = direct_folder(row, share, chosen)
+    text, measures, _, _ = spice.coupled_net_deck(circuit, scenario, chosen, table, max_step_ps,
+                                                  shifts=dict(row["shifts"]), captures={name: edge})
+    folder = direct_folder(row, share, chosen, max_step_ps)
     result = spice.run_deck(folder, text, measures)
     rail = capture.output_rail(cell, scenario.level(net.victim)[0])
     before, end = result.measures[f"stored_{name}_before"], result.measures[f"stored_{name}_end"]
@@ -828,30 +829,210 @@ def agrees(verdict, captured):
     return verdict == immunity.UNDECIDED or (verdict == immunity.CAPTURED) == captured
 
 
-def direct_runs(choice, net_by_name, chosen, table, ramp_ps, workers=None, shares=DIRECT_SHARES):
-    # A pin is captured when any of its edges stores the glitch, and a pin
-    # with a failed run has no outcome.
-    pairs = [(row, reasons, share) for row, reasons in choice for share in shares]
-    jobs = [(direct_run, (net_by_name[row["net"]], row, share, chosen, table, ramp_ps)) for row, _, share in pairs]
+def edge_runs(targets, chosen, table, ramp_ps, workers, heading, shares=None, max_step_ps=spice.MAX_STEP_PS):
+    # One direct run a target, a net and its row, and edge. Each target gets
+    # its runs in the order of the shares and the text of any that failed.
+    shares = DIRECT_SHARES if shares is None else shares
+    pairs = [(net, row, share) for net, row in targets for share in shares]
+    jobs = [(direct_run, (net, row, share, chosen, table, ramp_ps, max_step_ps)) for net, row, share in pairs]
     names = [f"{row['net']} {row['scenario']} {row['pin']} edge {share:g} widths after the peak"
-             for row, _, share in pairs]
-    results = spice.run_parallel(jobs, workers, names, "capture, ", keep_failures=True)
+             for _, row, share in pairs]
+    results = spice.run_parallel(jobs, workers, names, heading, keep_failures=True)
     found = []
-    for index, (row, reasons) in enumerate(choice):
+    for index in range(len(targets)):
         own = results[index * len(shares):(index + 1) * len(shares)]
         failures = [f"edge {share:g} widths after the peak: {result.error}"
                     for share, result in zip(shares, own) if isinstance(result, spice.FailedRun)]
+        found.append((own, "; ".join(failures)))
+    return found
+
+
+def edge_figures(own):
+    return [{"share": result.share, "edge_ps": result.edge_ps, "before_v": result.before_v, "end_v": result.end_v,
+             "captured": result.captured, "folder": result.folder} for result in own]
+
+
+def direct_runs(choice, net_by_name, chosen, table, ramp_ps, workers=None, shares=None):
+    # A pin is captured when any of its edges stores the glitch, and a pin
+    # with a failed run has no outcome.
+    targets = [(net_by_name[row["net"]], row) for row, _ in choice]
+    found = []
+    for (row, reasons), (own, failures) in zip(choice, edge_runs(targets, chosen, table, ramp_ps, workers,
+                                                                 "capture, ", shares)):
         if failures:
-            found.append(dict(row, key=capture_key(row), reasons=reasons, failed="; ".join(failures)))
+            found.append(dict(row, key=capture_key(row), reasons=reasons, failed=failures))
             continue
         captured = any(result.captured for result in own)
-        found.append(dict(row, key=capture_key(row), reasons=reasons, captured=captured,
-                          edges=[{"share": result.share, "edge_ps": result.edge_ps, "before_v": result.before_v,
-                                  "end_v": result.end_v, "captured": result.captured, "folder": result.folder}
-                                 for result in own],
-                          cpu_s=sum(result.cpu_seconds for result in own),
-                          agrees=agrees(row["verdict"], captured)))
+        found.append(dict(row, key=capture_key(row), reasons=reasons, captured=captured, edges=edge_figures(own),
+                          cpu_s=sum(result.cpu_seconds for result in own), agrees=agrees(row["verdict"], captured)))
     return found
+
+
+# SHAPE AND SOURCE ALLOWANCE
+
+# Each net of an allowance set is searched in whole um from this length up
+# to its own.
+SHORTEST_UM = 40
+# The search whose kept margin is the greatest has both of its lengths run
+# again at this time step.
+ALLOWANCE_CHECK_STEP_PS = 1.0
+
+
+def at_length(net, length_um):
+    return replace(net, name=f"{net.name}_l{length_um:g}", length_um=float(length_um))
+
+
+@dataclass(frozen=True)
+class Probe:
+    # The reference glitch of one length at the victim's D pin, its margin,
+    # and each direct run's outcome
+    length_um: int
+    peak_v: float
+    width_s: float
+    peak_s: float
+    threshold_v: float
+    margin_v: float
+    edges: tuple
+    cpu_seconds: float
+
+    @property
+    def stored(self):
+        return any(edge["captured"] for edge in self.edges)
+
+
+@dataclass(frozen=True)
+class Boundary:
+    net: str
+    scenario: str
+    receiver: str
+    sense: str
+    # The longest length whose glitch every edge keeps, and the shortest
+    # that some edge stores
+    kept: Probe
+    stored: Probe
+
+
+def length_search(what, shortest_um, longest_um):
+    # Asks for lengths to probe, a tuple a round, and is sent back each
+    # length's probe. Both ends must bracket the boundary.
+    short, long = yield (shortest_um, longest_um)
+    if short.stored:
+        raise capture.CaptureError(f"{what}: the glitch at the shortest length, {shortest_um} um, is stored")
+    if not long.stored:
+        raise capture.CaptureError(f"{what}: the glitch at the longest length, {longest_um} um, is kept at every edge")
+    while long.length_um - short.length_um > 1:
+        (middle,) = yield ((short.length_um + long.length_um) // 2,)
+        if middle.stored:
+            long = middle
+        else:
+            short = middle
+    return short, long
+
+
+def allowance_searches(net_list):
+    # One search a net and glitch scenario, each its receiver and sense
+    searches = []
+    for net in net_list:
+        if net.branches or any(line.window_ps is not None for line in net.lines):
+            raise capture.CaptureError(f"allowance net {net.name}: has a branch or a window, which a search over "
+                                       f"its length cannot keep")
+        if not (net.length_um == int(net.length_um) and net.length_um > SHORTEST_UM):
+            raise capture.CaptureError(f"allowance net {net.name}: its length of {net.length_um:g} um must be whole "
+                                       f"and longer than {SHORTEST_UM} um")
+        for scenario in nets.scenarios(net):
+            if scenario.kind == "glitch":
+                searches.append((net, scenario))
+    found = {(net.line(net.victim).receiver, glitch_sense(net, scenario)) for net, scenario in searches}
+    missing = [(cell, sense) for cell in sorted(kit.RECEIVERS) for sense in immunity.SENSES
+               if (cell, sense) not in found]
+    if missing:
+        raise capture.CaptureError("the allowance set has no glitch of "
+                                   + ", ".join(f"{cell} {sense}" for cell, sense in missing))
+    return searches
+
+
+def probe_lengths(requests, thresholds, chosen, table, ramp_ps, workers, max_step_ps=spice.MAX_STEP_PS):
+    # Each request is a net, a glitch scenario and a length. The reference
+    # runs come first, since every edge is placed from the glitch's peak.
+    variants = [(at_length(net, length), named_scenario(net, scenario.name), length)
+                for net, scenario, length in requests]
+    jobs = [Job(variant, nets.REFERENCE, scenario) for variant, scenario, _ in variants]
+    simulation = simulate(jobs, chosen, table, workers)
+    if simulation.failed:
+        raise capture.CaptureError("allowance reference runs failed: " + "; ".join(
+            f"{name}: {failure.reason()}" for name, failures in simulation.failed.items() for failure in failures))
+    rows, margins_found = [], []
+    for (variant, scenario, _), record in zip(variants, simulation.records):
+        cell = variant.line(variant.victim).receiver
+        smallest, margin_v = immunity.margin(thresholds, cell, glitch_sense(variant, scenario),
+                                             record["width_s"] * 1e12, record["peak_v"])
+        rows.append({"net": variant.name, "scenario": scenario.name, "pin": spice.RECEIVER_PIN, "shifts": [],
+                     "reference_peak_s": record["peak_s"], "reference_width_s": record["width_s"]})
+        margins_found.append((record, smallest.volts, margin_v))
+    runs = edge_runs([(variant, row) for (variant, _, _), row in zip(variants, rows)], chosen, table, ramp_ps,
+                     workers, "allowance, ", max_step_ps=max_step_ps)
+    failures = [f"{variant.name} {scenario.name}: {failed}" for (variant, scenario, _), (_, failed)
+                in zip(variants, runs) if failed]
+    if failures:
+        raise capture.CaptureError("allowance direct runs failed: " + "; ".join(failures))
+    return [Probe(length, record["peak_v"], record["width_s"], record["peak_s"], threshold_v, margin_v,
+                  tuple(edge_figures(own)), sum(result.cpu_seconds for result in own))
+            for (_, _, length), (record, threshold_v, margin_v), (own, _) in zip(variants, margins_found, runs)]
+
+
+def measure_allowance(net_list, thresholds, chosen, table, ramp_ps, workers=None):
+    # Every search runs its lengths in the same rounds.
+    searches = allowance_searches(net_list)
+    plans = {(net.name, scenario.name): length_search(f"allowance net {net.name}, {scenario.name}", SHORTEST_UM,
+                                                      int(net.length_um))
+             for net, scenario in searches}
+    by_key = {(net.name, scenario.name): (net, scenario) for net, scenario in searches}
+    asked = {key: next(plan) for key, plan in plans.items()}
+    found = {}
+    while asked:
+        requests = [(key, length) for key, lengths in asked.items() for length in lengths]
+        probes = probe_lengths([(*by_key[key], length) for key, length in requests], thresholds, chosen, table,
+                               ramp_ps, workers)
+        answers = {}
+        for (key, _), probe in zip(requests, probes):
+            answers.setdefault(key, []).append(probe)
+        following = {}
+        for key in asked:
+            try:
+                following[key] = plans[key].send(tuple(answers[key]))
+            except StopIteration as stop:
+                found[key] = stop.value
+        asked = following
+    boundaries = []
+    for net, scenario in searches:
+        kept, stored = found[(net.name, scenario.name)]
+        boundaries.append(Boundary(net.name, scenario.name, net.line(net.victim).receiver,
+                                   glitch_sense(net, scenario), kept, stored))
+    return boundaries
+
+
+def allowance_of(boundaries):
+    return immunity.allowance([boundary.stored.margin_v for boundary in boundaries],
+                              [boundary.kept.margin_v for boundary in boundaries])
+
+
+def allowance_check(boundaries, net_list, thresholds, chosen, table, ramp_ps, workers=None,
+                    max_step_ps=ALLOWANCE_CHECK_STEP_PS):
+    # Both lengths of the search that sets the allowance's greatest margin
+    # run again at a finer step, and each must give the same outcome.
+    chosen_boundary = max(boundaries, key=lambda boundary: boundary.kept.margin_v)
+    net = next(net for net in net_list if net.name == chosen_boundary.net)
+    scenario = named_scenario(net, chosen_boundary.scenario)
+    lengths = (chosen_boundary.kept.length_um, chosen_boundary.stored.length_um)
+    again = probe_lengths([(net, scenario, length) for length in lengths], thresholds, chosen, table, ramp_ps,
+                          workers, max_step_ps)
+    for before, after in zip((chosen_boundary.kept, chosen_boundary.stored), again):
+        if before.stored != after.stored:
+            raise capture.CaptureError(
+                f"allowance net {net.name}, {scenario.name} at {before.length_um} um: the glitch is "
+                f"{'stored' if before.stored else 'kept'} at a {spice.MAX_STEP_PS:g} ps step and "
+                f"{'stored' if after.stored else 'kept'} at {max_step_ps:g} ps")
+    return chosen_boundary, again, max_step_ps
 
 
 # GLITCH FILE

@@ -19,6 +19,8 @@ VDD = 0.70
 STEP_V = VDD / 1024
 BOUND_V = 0.010
 BAND_V = BOUND_V + STEP_V
+# An allowance at zero leaves the band of the bound and one step.
+ALLOWANCE = immunity.Allowance(0.0, 0.0)
 LATCH = "DHLx1_ASAP7_75t_R"
 
 
@@ -68,7 +70,7 @@ TABLE = Table("tt", VDD, 20.0, {(LATCH, sense, width, share): (volts, STEP_V)
     ("fall", 150.0, 0.43, -0.5),
 ])
 def test_margin_is_the_smallest_threshold_less_the_predicted_peak(sense, width_ps, threshold_v, share):
-    (found,) = proof.margins([glitch_entry(sense=sense, predicted_width_s=width_ps * 1e-12)], TABLE, BOUND_V)
+    (found,) = proof.margins([glitch_entry(sense=sense, predicted_width_s=width_ps * 1e-12)], TABLE, BOUND_V, ALLOWANCE)
     assert found["threshold_v"] == pytest.approx(threshold_v, abs=1e-12)
     assert found["share"] == share
     assert found["margin_v"] == pytest.approx(threshold_v - 0.10, abs=1e-12)
@@ -76,14 +78,14 @@ def test_margin_is_the_smallest_threshold_less_the_predicted_peak(sense, width_p
 
 def test_reference_margin_is_taken_at_the_reference_width_and_peak():
     # 180 ps gives 0.308 V, less the reference peak of 0.05 V
-    (found,) = proof.margins([glitch_entry()], TABLE, BOUND_V)
+    (found,) = proof.margins([glitch_entry()], TABLE, BOUND_V, ALLOWANCE)
     assert found["reference_threshold_v"] == pytest.approx(0.308, abs=1e-12)
     assert found["reference_margin_v"] == pytest.approx(0.258, abs=1e-12)
 
 
 def test_margins_keep_the_entry():
     entry = glitch_entry()
-    (found,) = proof.margins([entry], TABLE, BOUND_V)
+    (found,) = proof.margins([entry], TABLE, BOUND_V, ALLOWANCE)
     assert {key: found[key] for key in entry} == entry
 
 
@@ -95,7 +97,17 @@ def test_margins_keep_the_entry():
 ])
 def test_verdict_just_past_each_edge_of_the_band(margin_v, expected):
     # The threshold at 150 ps is 0.35 V.
-    (found,) = proof.margins([glitch_entry(predicted_peak_v=0.35 - margin_v)], TABLE, BOUND_V)
+    (found,) = proof.margins([glitch_entry(predicted_peak_v=0.35 - margin_v)], TABLE, BOUND_V, ALLOWANCE)
+    assert found["verdict"] == expected
+
+
+@pytest.mark.parametrize("margin_v, expected", [
+    (0.027 + BAND_V - 1e-6, immunity.UNDECIDED),
+    (0.027 + BAND_V + 1e-6, immunity.NOT_CAPTURED),
+])
+def test_verdict_band_reaches_past_the_allowance(margin_v, expected):
+    allowance = immunity.Allowance(0.020, 0.027)
+    (found,) = proof.margins([glitch_entry(predicted_peak_v=0.35 - margin_v)], TABLE, BOUND_V, allowance)
     assert found["verdict"] == expected
 
 
@@ -109,13 +121,13 @@ def test_sign_change_when_the_reference_margin_has_the_other_sign(predicted_peak
     # Both glitches 150 ps wide, under a threshold of 0.35 V
     entry = glitch_entry(predicted_peak_v=predicted_peak_v, reference_peak_v=reference_peak_v,
                          reference_width_s=150e-12)
-    (found,) = proof.margins([entry], TABLE, BOUND_V)
+    (found,) = proof.margins([entry], TABLE, BOUND_V, ALLOWANCE)
     assert found["sign_change"] is expected
 
 
 @pytest.mark.parametrize("latch, expected", [("transparent", True), ("closed", False)])
 def test_transparent_follows_the_net_latch(latch, expected):
-    (found,) = proof.margins([glitch_entry(latch=latch)], TABLE, BOUND_V)
+    (found,) = proof.margins([glitch_entry(latch=latch)], TABLE, BOUND_V, ALLOWANCE)
     assert found["transparent"] is expected
 
 
@@ -128,7 +140,7 @@ def test_width_outside_the_table_raises_naming_net_scenario_and_pin(changes, nam
     outside = glitch_entry(net="m4_l25", scenario="glitch_high_fall", pin="side", **changes)
     with pytest.raises(ImmunityError, match=f"^net m4_l25, glitch_high_fall, pin side: .*a glitch {named} wide "
                                             f"lies outside its widths 100 to 200 ps"):
-        proof.margins([glitch_entry(), outside], TABLE, BOUND_V)
+        proof.margins([glitch_entry(), outside], TABLE, BOUND_V, ALLOWANCE)
 
 
 # DIRECT CHOICE
@@ -236,7 +248,7 @@ def test_direct_edges_run_from_the_peak_to_half_a_width_in_twentieths():
 
 def stand_in_direct_run(stored, failing=()):
     # A direct run that stores the glitch at the given edges only
-    def run(net, row, share, chosen, table, ramp_ps):
+    def run(net, row, share, chosen, table, ramp_ps, max_step_ps):
         if share in failing:
             raise spice.SpiceError(f"stand-in failure at {share:g}")
         return proof.Stored(share in stored, share, 1000.0 + share, 0.0, 0.7 if share in stored else 0.0, 1.0,
@@ -529,3 +541,19 @@ def test_tiny_glitch_of_the_shortest_net_is_not_captured(setting, cell_table):
     assert found.captured is False
     assert found.before_v == pytest.approx(0.0, abs=0.01 * setting.vdd)
     assert found.end_v == pytest.approx(0.0, abs=0.01 * setting.vdd)
+
+
+def test_flip_flop_holds_the_clocked_level_before_the_glitch(setting, cell_table):
+    # A clocking pulse 45 ps wide at half height left SDFHx2's QN where the
+    # operating point put it, at the other rail.
+    net = proof.at_length(named_net(CASES / "nets_allowance.toml", "m4_open_x3_sdf"), 40)
+    scenario = proof.named_scenario(net, "glitch_high_fall")
+    simulation = proof.simulate([proof.Job(net, nets.REFERENCE, scenario)], setting, cell_table, workers=1)
+    assert not simulation.failed
+    (record,) = simulation.records
+    row = {"net": net.name, "scenario": scenario.name, "pin": spice.RECEIVER_PIN, "shifts": [],
+           "reference_peak_s": record["peak_s"], "reference_width_s": record["width_s"]}
+    found = proof.direct_run(net, row, 0.3, setting, cell_table, capture.CLOCK_RAMP_PS)
+    # D held high stores QN low.
+    assert found.before_v == pytest.approx(0.0, abs=0.01 * setting.vdd)
+    assert found.captured is False

@@ -117,6 +117,7 @@ def test_table_without_a_vdd_raises(vdd):
 
 BOUND_V = 0.010
 BAND_V = BOUND_V + STEP_V
+ZERO = immunity.Allowance(0.0, 0.0)
 
 
 @pytest.mark.parametrize("margin_v, expected", [
@@ -126,7 +127,7 @@ BAND_V = BOUND_V + STEP_V
     (BAND_V + 1e-6, immunity.NOT_CAPTURED),
 ])
 def test_verdict_just_past_each_edge_of_the_band(margin_v, expected):
-    assert immunity.verdict(margin_v, BOUND_V, STEP_V) == expected
+    assert immunity.verdict(margin_v, BOUND_V, STEP_V, ZERO) == expected
 
 
 @pytest.mark.parametrize("values, what", [
@@ -136,13 +137,13 @@ def test_verdict_just_past_each_edge_of_the_band(margin_v, expected):
 ])
 def test_verdict_of_nan_raises(values, what):
     with pytest.raises(ImmunityError, match=f"the {what} nan V is not a number"):
-        immunity.verdict(*values)
+        immunity.verdict(*values, ZERO)
 
 
 def test_verdict_with_a_negative_bound_raises():
     # A band of -0.0093 V would call a margin of 0 captured.
     with pytest.raises(ImmunityError):
-        immunity.verdict(0.0, -BOUND_V, STEP_V)
+        immunity.verdict(0.0, -BOUND_V, STEP_V, ZERO)
 
 
 # MARGIN

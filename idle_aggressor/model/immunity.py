@@ -101,19 +101,55 @@ class Table:
         return best
 
 
+# ALLOWANCE
+
+@dataclass(frozen=True)
+class Allowance:
+    """How far from zero the margin of a net's own glitch lies where the
+    receiver starts to store it, over every receiver and sense measured."""
+
+    # The smallest margin of a stored glitch and the largest of a kept one
+    least_v: float
+    greatest_v: float
+
+    def __post_init__(self):
+        for value, what in ((self.least_v, "least"), (self.greatest_v, "greatest")):
+            if not math.isfinite(value):
+                raise ImmunityError(f"the allowance's {what} margin {value!r} V is not a number")
+        if self.least_v > self.greatest_v:
+            raise ImmunityError(f"the allowance's least margin {self.least_v * 1e3:.2f} mV lies above its greatest "
+                                f"{self.greatest_v * 1e3:.2f} mV")
+
+
+def allowance(stored_v, kept_v):
+    # Each search gives the margin of its shortest stored glitch and of its
+    # longest kept one, and the boundary lies between the two.
+    if not stored_v or len(stored_v) != len(kept_v):
+        raise ImmunityError("the allowance needs one stored and one kept margin a search, and at least one search")
+    return Allowance(min(stored_v), max(kept_v))
+
+
 # MARGIN
 
-def verdict(margin_v, bound_v, step_v):
-    # A prediction inside its bound may lie on either side of the threshold.
-    for value, what in ((margin_v, "margin"), (bound_v, "bound"), (step_v, "step")):
+def band(bound_v, step_v, allowance):
+    # A prediction inside its bound may lie on either side of the threshold,
+    # and the boundary of a net's own glitch anywhere in the allowance or at
+    # the table's own zero.
+    for value, what in ((bound_v, "bound"), (step_v, "step")):
         if not math.isfinite(value):
             raise ImmunityError(f"the {what} {value!r} V is not a number")
     if not (bound_v > 0 and step_v > 0):
         raise ImmunityError(f"the bound {bound_v!r} V and the step {step_v!r} V must be positive")
-    band = bound_v + step_v
-    if margin_v < -band:
+    return min(0.0, allowance.least_v) - bound_v - step_v, max(0.0, allowance.greatest_v) + bound_v + step_v
+
+
+def verdict(margin_v, bound_v, step_v, allowance):
+    if not math.isfinite(margin_v):
+        raise ImmunityError(f"the margin {margin_v!r} V is not a number")
+    low, high = band(bound_v, step_v, allowance)
+    if margin_v < low:
         return CAPTURED
-    if margin_v > band:
+    if margin_v > high:
         return NOT_CAPTURED
     return UNDECIDED
 

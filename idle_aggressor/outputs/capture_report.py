@@ -123,11 +123,55 @@ def direct_table(direct):
                   "Edges that stored (widths after the peak)", "Direct run", "Agrees", "CPU (s)"], body)
 
 
+def probe_cells(probe):
+    return [f"{probe.length_um}", millivolts(probe.peak_v), f"{probe.width_s * 1e12:.1f}",
+            millivolts(probe.threshold_v), millivolts(probe.margin_v)]
+
+
+def boundary_table(boundaries):
+    body = []
+    for boundary in boundaries:
+        stored = [f"{edge['share']:g}" for edge in boundary.stored.edges if edge["captured"]]
+        body.append([boundary.net, boundary.scenario, short(boundary.receiver), boundary.sense]
+                    + probe_cells(boundary.kept) + probe_cells(boundary.stored) + [", ".join(stored)])
+    return table(["Net", "Scenario", "Receiver", "Sense", "Kept at (um)", "Its peak (mV)", "Its width (ps)",
+                  "Its threshold (mV)", "Its margin (mV)", "Stored at (um)", "Its peak (mV)", "Its width (ps)",
+                  "Its threshold (mV)", "Its margin (mV)", "Edges that stored (widths after the peak)"], body)
+
+
+def allowance_lines(allowance_part):
+    path, boundaries, allowance, (checked, again, check_step_ps) = allowance_part
+    edges = sorted({edge["share"] for boundary in boundaries for edge in boundary.kept.edges})
+    return [
+        "## Shape and source allowance",
+        "",
+        f"A net's glitch has a rounded top and a long tail, and it reaches D through the wire and the victim driver's "
+        f"holding resistance, so a receiver may store it below the triangle's threshold. Each net of "
+        f"`{relative(path)}` is searched over its length, one search a glitch scenario, by bisection in whole um "
+        f"from its shortest to its longest length. Each length runs the reference net once for its glitch at the "
+        f"victim's D pin, then once for each capturing edge {', '.join(f'{share:g}' for share in edges)} widths "
+        f"after the glitch's peak. A length is stored when any edge stores the glitch. Each margin is the table's "
+        f"smallest threshold at the reference width less the reference peak.",
+        "",
+        boundary_table(boundaries),
+        "",
+        f"The allowance runs from {millivolts(allowance.least_v)} mV, the least margin of a stored glitch, to "
+        f"{millivolts(allowance.greatest_v)} mV, the greatest margin of a kept one.",
+        "",
+        f"Both lengths of {checked.net}, {checked.scenario}, whose kept margin is the greatest, were run again at a "
+        f"{check_step_ps:g} ps time step, and each gave the same outcome: "
+        + "; ".join(f"{probe.length_um} um {'stored' if probe.stored else 'kept'} (peak {millivolts(probe.peak_v)} mV)"
+                    for probe in again) + ".",
+        "",
+    ]
+
+
 # REPORT
 
 def report(command, when, chosen, thresholds, table_file, checks, rows, direct, bound_v, picture, listed, own_sets,
-           glitch_files):
+           glitch_files, allowance_part):
     step_v = thresholds.step_v()
+    low_v, high_v = immunity.band(bound_v, step_v, allowance_part[2])
     widths = sorted({width for cell, sense in thresholds.kinds() for width in thresholds.widths(cell, sense)})
     shares = sorted({share for cell, sense in thresholds.kinds() for share in thresholds.shares(cell, sense)})
     changes = [row for row in rows if row["sign_change"]]
@@ -173,13 +217,15 @@ def report(command, when, chosen, thresholds, table_file, checks, rows, direct, 
         "",
         check_table(checks),
         "",
+        *allowance_lines(allowance_part),
         "## Margins",
         "",
         f"A pin's margin is the smallest threshold over the offsets at its predicted glitch width, interpolated "
         f"linearly in width, less its predicted peak glitch. An immune entry enters the interpolation as VDD. The "
-        f"verdict is captured below {-(bound_v + step_v) * 1e3:.2f} mV and not captured above "
-        f"{(bound_v + step_v) * 1e3:.2f} mV, the glitch bound of {bound_v * 1e3:.2f} mV plus one step, and "
-        f"undecided between. The reference margin takes the reference run's peak and width.",
+        f"verdict is captured below {millivolts(low_v)} mV and not captured above {millivolts(high_v)} mV, and "
+        f"undecided between. Each edge of that band lies past the allowance, or past zero where the allowance does "
+        f"not reach it, by the glitch bound of {bound_v * 1e3:.2f} mV and one step. The reference margin takes the "
+        f"reference run's peak and width.",
         "",
         f"Verdicts: {counts[immunity.CAPTURED]} captured, {counts[immunity.UNDECIDED]} undecided and "
         f"{counts[immunity.NOT_CAPTURED]} not captured, of {len(rows)} pins and scenarios.",

@@ -322,7 +322,9 @@ class CaptureEdge:
 
 
 # A flip-flop given a capture edge clocks its held level in with a pulse
-# that rises when the latches close and stays high this long.
+# that rises when the latches close and stays high this long. A pulse 45 ps
+# wide at half height was too short for SDFHx2, whose output stayed where the
+# operating point had put it.
 CAPTURE_PULSE_PS = 60.0
 # The stored value is read this long after the capturing edge ends.
 CAPTURE_SETTLE_PS = 500.0
