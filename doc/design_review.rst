@@ -186,7 +186,7 @@ The review of the Release 2 plan found that swapped rise and fall resistances ar
      - The capture verdict can be wrong inside the glitch bound, and wide glitches fall off the table
      - medium
      - threshold 340 mV, predicted peak 330 mV (margin +10 mV, 'not captured'), reference peak 351 mV (captured) with the prediction inside its 21 mV bound. Proof widths reach 1.5 ns against a table to 1.1 ns
-     - the verdict is undecided within the glitch bound plus one bisection step of zero, 21.68 mV at tt, and a direct transistor run of the reference net with the capturing edge at the worst offset settles each undecided pin. The widths run from 40 to 2500 ps, and a width outside them is an error
+     - the verdict is undecided within the glitch bound plus one bisection step past the measured allowance of finding 37, and direct transistor runs of the reference net settle each undecided pin. The widths run from 40 to 2500 ps, and a width outside them is an error
      - ``tests/test_immunity.py``, where a width just outside each end of the table fails and a margin just past each edge of the band changes its verdict, and ``tests/test_capture_margins.py``, where every undecided pin is chosen for a direct run and agrees with either outcome. In the ``make proof`` of commit c9b9f34 the proof set's predicted widths run from 48.4 to 1318.2 ps, inside the table. The one undecided pin, the rising glitch of our own net m4_l150_open_x3 at a margin of +7.78 mV, was captured in its direct run, so the margin alone would have called it not captured (``reports/capture_tt.md``)
    * - 21
      - A waveform least-squares Thevenin fit misses the transition bound at large loads
@@ -194,6 +194,12 @@ The review of the Release 2 plan found that swapped rise and fall resistances ar
      - DFFHQNx1 at a 20 ps clock slew, Rd shared over the kit's seven loads: delay within 2.3 ps everywhere, but the 10% to 90% transition 6 to 9% long from 11.5 fF up, 1.73 of the bound on QN rise at 46.08 fF
      - Rd is kept from the waveform fit, and each load's t0 and dt are then solved so that the model's delay and transition equal the transistor's. The report gives each load's waveform residual after matching
      - ``tests/test_driver_runs.py``, where the matched t0 and dt of every driver at a 20 ps clock slew give back each grid point's delay and transition within 0.1 ps. In the ``make proof`` of commit c74d312 all 252 replay points at unseen slews and loads meet both bounds, loads from 11.5 fF up included, the worst at 0.3126 of the delay bound (ICGx2 rise, 226.27 ps, 2.036 fF) and 0.2186 of the transition bound (DFFHQNx3 rise, 28.28 ps, 4.073 fF), with waveform residuals after matching of up to 47.4 mV (``reports/drivers_tt.md``). The replay bench's eight points gave 0.109 and 0.219 in the pinned CI run of commit 4f08844
+   * - 37
+     - Triangle thresholds miss a net's own glitch shape and source
+     - high
+     - SDFHx2 rise on m4_l159p4_open_x3_sdf, margin +21.76 mV, stored
+     - the band holds a measured allowance, and direct runs sweep eleven edges
+     - ``reports/capture_tt.md``
 
 Fourth review
 -------------

@@ -468,23 +468,38 @@ The runs take the net decks' 2 ps maximum time step and their Newton current tol
 
 The table is written to ``capture/CORNER.json`` in the build folder, and the report prints it whole.
 
+Shape and source allowance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table's glitches are triangles from an ideal source. A net's own glitch has a rounded top and a long tail, and it reaches D through the wire and the victim driver's holding resistance, so a receiver may store it at another height than the triangle's. We measure how far on nets of our own, for every receiver and sense.
+
+The allowance set, ``tests/cases/nets_allowance.toml``, holds the capture set's three-line net once for each receiver, with that receiver on the victim. ``cli capture`` searches the length of each net and glitch scenario, six searches in all.
+
+- Each length runs the reference net for its glitch at the victim's D pin, then the direct runs described below, one for each capturing edge. The glitch is stored when any edge stores it.
+- Its margin is the table's smallest threshold at the reference glitch's width less the reference peak, so the prediction is taken as exact.
+- The search starts from 40 um, which must keep the value at every edge, and the net's own 300 um, which must store it, or it fails. Bisection in whole um then ends on a kept length and a stored length 1 um apart.
+
+Each search's boundary lies between the margins of its two last lengths. The allowance reaches from the least margin of a stored glitch to the greatest margin of a kept one, so it holds every boundary. Both lengths of the search with the greatest kept margin are run again at a 1 ps step, and each must give the same outcome, or the command fails.
+
+In the ``make proof`` of commit b471e1d the six boundaries lay between +16.09 mV, where DHLx1 stored its falling glitch at 103 um, and +22.05 mV, where SDFHx2 kept its rising glitch at 159 um and stored it at 160 um. Every stored length stored its glitch only at edges between 0.2 and 0.35 widths after the peak, and both lengths of SDFHx2's rising search gave the same outcome at 1 ps (``reports/capture_tt.md``).
+
 Margins
 ~~~~~~~
 
 A pin's margin is the smallest threshold over the offsets at its predicted glitch width, less its predicted peak glitch. Each offset's threshold is interpolated linearly in width between the two table widths about the glitch's, and a width outside the table is an error, never an extrapolation. An immune entry enters the interpolation as VDD. Its threshold lies above VDD, so the interpolated threshold errs low, on the side that calls more pins captured.
 
-The prediction may lie anywhere within its bound of the reference, so the verdict has a band of the glitch bound plus one bisection step.
+A net's glitch may be stored anywhere within the allowance, and the prediction may lie anywhere within its glitch bound of the reference. The verdict's band therefore reaches from the allowance's least margin to its greatest, each taken as zero where it lies on the other side of zero, and past each end by the glitch bound plus one bisection step.
 
 .. list-table::
    :header-rows: 1
 
    * - Margin
      - Verdict
-   * - below minus the bound less one step
+   * - below the band
      - captured
-   * - within the bound plus one step of zero
+   * - within the band
      - undecided
-   * - above the bound plus one step
+   * - above the band
      - not captured
 
 The report also gives each margin from the reference run's peak and width, and names every pin whose margin changes sign between the two. A latch that is transparent during the glitch (``latch = "transparent"``) passes it to its output whatever the threshold, and the report names such nets.
@@ -492,17 +507,38 @@ The report also gives each margin from the reference run's peak and width, and n
 Direct runs
 ~~~~~~~~~~~
 
-Every undecided pin is settled by a direct run, and three kinds of pin are run to check the verdict: the proof pin with the smallest margin, the one with the largest, and every pin of our own capture set, ``tests/cases/nets_capture.toml``. Each of its nets holds a DFFHQNx1 victim between two DFFHQNx3 aggressors on M4 with nothing routed below or above. On 300 um (m4_l300_open_x3) both predicted glitches lie well above the threshold, and on 150 um (m4_l150_open_x3) the rising one lies within the band. Both lengths were chosen from the glitches of a run of the reduced, full and reference forms of several lengths, before the nets were written into the set.
+Every undecided pin is settled by a direct run, and three kinds of pin are run to check the verdict: the proof pin with the smallest margin, the one with the largest, and every pin of our own capture set, ``tests/cases/nets_capture.toml``. Each of its nets holds a DFFHQNx1 victim between two DFFHQNx3 aggressors on M4 with nothing routed below or above.
 
-A direct run is the reference net at the reference's worst alignment, with the pin's receiver clocked by a source of its own. Its capturing edge has the table's 20 ps slew and comes after the reference glitch's peak by the offset of the smallest threshold, scaled by the reference glitch's width. A latch is transparent until that edge. A flip-flop takes the held level in with a short pulse once the lines have settled, and its clock is low again before the edge. The stored value is read before the glitch (a flip-flop as its edge starts) and 500 ps after the edge, and must sit at a rail both times. The run must agree with a captured or not captured verdict. A pin whose run disagrees stays in the report and is listed in ``signoff/pending`` with both figures:
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Victim's receiver
+     - Why it is in the set
+   * - m4_l300_open_x3
+     - DHLx1
+     - both predicted glitches lie well under the threshold
+   * - m4_l150_open_x3
+     - DHLx1
+     - the rising glitch lies within the band
+   * - m4_l97_open_x3_sdf
+     - SDFHx2
+     - the falling glitch lies past the glitch bound plus one step, within the allowance's reach
+   * - m4_l159p4_open_x3_sdf
+     - SDFHx2
+     - the rising glitch lies past the glitch bound plus one step, and the flip-flop stores it
+
+The first two lengths were chosen from the glitches of a run of the reduced, full and reference forms of several lengths, before the nets were written into the set. The length of m4_l159p4_open_x3_sdf was chosen from the allowance search and from runs of five lengths between 159.3 and 159.5 um, before it was written into the set.
+
+A direct run is the reference net at the reference's worst alignment, with the pin's receiver clocked by a source of its own whose capturing edge has the table's 20 ps slew. Each pin gets eleven runs, with the edge from 0 to 0.5 widths of the reference glitch after its peak in steps of 0.05 widths, and it is captured when any of them stores the glitch. A latch is transparent until the edge. A flip-flop takes the held level in with a pulse once the lines have settled, high for 60 ps between its ramps, and its clock is low again before the edge. The stored value is read before the glitch (a flip-flop as its edge starts) and 500 ps after the edge, and must sit at a rail both times. The run must agree with a captured or not captured verdict. A pin whose run disagrees stays in the report and is listed in ``signoff/pending`` with both figures:
 
 .. code-block:: text
 
    missed_capture:NET/SCENARIO/PIN  verdict ..., direct run ..., measured by RUN
 
-In the ``make proof`` of commit c9b9f34 the smallest thresholds fall with width, for DHLx1's rising glitch from 560.5 mV at 40 ps to 363.7 mV at 2500 ps, and lie between -0.3 and -0.06 widths before the edge for every receiver. Every proof pin is not captured, the smallest margin 150.29 mV (m4_l230_ava, glitch_high_fall), and the six direct runs agree with their verdicts (``reports/capture_tt.md``).
+In the same run the smallest thresholds fall with width, for DHLx1's rising glitch from 560.5 mV at 40 ps to 363.7 mV at 2500 ps, and lie between -0.3 and -0.06 widths before the edge for every receiver. The band runs from -21.68 to +43.74 mV. Every proof pin is not captured, the smallest margin 150.29 mV (m4_l230_ava, glitch_high_fall). Three pins of the capture set are undecided. The rising glitches of m4_l150_open_x3 (+7.78 mV) and m4_l159p4_open_x3_sdf (+21.76 mV) were stored in their direct runs, and the falling glitch of m4_l97_open_x3_sdf (+25.23 mV) was kept at every edge. All ten direct runs agree with their verdicts.
 
-``make proof`` runs ``cli capture`` after the proof set. The proof run writes each victim pin's predicted and reference glitch to ``results/proof_CORNER.json`` in the build folder, with each net's definition, and ``cli capture`` refuses an entry whose net has changed since. It runs the capture set's glitch scenarios itself.
+``make proof`` runs ``cli capture`` after the proof set. The proof run writes each victim pin's predicted and reference glitch to ``results/proof_CORNER.json`` in the build folder, with each net's definition, and ``cli capture`` refuses an entry whose net has changed since. It runs the capture set's glitch scenarios and the allowance searches itself.
 
 CharLib beside our tables
 -------------------------
