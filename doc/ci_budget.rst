@@ -74,7 +74,7 @@ The run leaves 21.9 minutes under the 40 minute mark for the Liberty sample and 
 
 On clean clones of commits 591e99e and c9b9f34, which add the capture step with its tests, the same command shared the host with ``make proof`` on the other six cores. It took 1549 s (25.8 minutes) on 591e99e, with 10.2 minutes of pytest, 5.6 of the spec step and 9.1 of the faults, and 1501 s (25.0 minutes) on c9b9f34, with 9.1, 6.3 and 8.7. Both ended in SIGNOFF PASS.
 
-The capture verdict's allowance and the sweep of the capturing edge add 40 tests and no bench. Their ngspice runs are one reference run and one direct run of SDFHx2 on a 40 um net, and eleven direct runs a pin in place of one in the capture command's tests. On a clean clone of commit b471e1d, which adds them, the same command shared the host with ``make proof`` on the other six cores. It took 1428 s (23.8 minutes), with 10.8 minutes of pytest (2293 tests), 5.3 of the spec step and 6.7 of the faults, and ended in SIGNOFF PASS.
+The capture verdict's allowance and the sweep of the capturing edge add 40 tests and no bench. Their ngspice runs are one reference run and one direct run of SDFHx2 on a 40 um net, and eleven direct runs a pin in place of one in the capture command's tests. On a clean clone of commit b471e1d, which adds them, the same command shared the host with ``make proof`` on the other six cores. It took 1428 s (23.8 minutes), with 10.8 minutes of pytest (2293 tests), 5.3 of the spec step and 6.7 of the faults, and ended in SIGNOFF PASS. A pinned run of commit 2939dc8, whose code is that of b471e1d, took 1353 s (22.6 minutes) on a quiet host, with 9.6 minutes of pytest, 4.2 of the spec step and 8.0 of the faults, and ended in SIGNOFF PASS. It leaves 17.4 minutes under the 40 minute mark.
 
 Three changes before the capture step brought CI down from the runs of af5ae81 below, and none of them leaves a test, bench, fault or sample point out or moves a bound.
 

@@ -479,9 +479,9 @@ The allowance set, ``tests/cases/nets_allowance.toml``, holds the capture set's 
 - Its margin is the table's smallest threshold at the reference glitch's width less the reference peak, so the prediction is taken as exact.
 - The search starts from 40 um, which must keep the value at every edge, and the net's own 300 um, which must store it, or it fails. Bisection in whole um then ends on a kept length and a stored length 1 um apart.
 
-Each search's boundary lies between the margins of its two last lengths. The allowance reaches from the least margin of a stored glitch to the greatest margin of a kept one, so it holds every boundary. Both lengths of the search with the greatest kept margin are run again at a 1 ps step, and each must give the same outcome, or the command fails.
+Each search's boundary lies between the margins of its two last lengths. The allowance reaches from the least margin of a stored glitch to the greatest margin of a kept one, so it holds every boundary. The direct runs of both lengths of the search with the greatest kept margin are run again at a 1 ps step, with their edges placed from the same 2 ps reference runs, and each length must give the same outcome, or the command fails.
 
-In the ``make proof`` of commit b471e1d the six boundaries lay between +16.09 mV, where DHLx1 stored its falling glitch at 103 um, and +22.05 mV, where SDFHx2 kept its rising glitch at 159 um and stored it at 160 um. Every stored length stored its glitch only at edges between 0.2 and 0.35 widths after the peak, and both lengths of SDFHx2's rising search gave the same outcome at 1 ps (``reports/capture_tt.md``).
+In the ``make proof`` of commit b471e1d the six boundaries lay between +16.09 mV, where DHLx1 stored its falling glitch at 103 um, and +22.05 mV, where SDFHx2 kept its rising glitch at 159 um and stored it at 160 um. Every stored length stored its glitch only at edges between 0.2 and 0.35 widths after the peak, and the direct runs of both lengths of SDFHx2's rising search gave the same outcome at 1 ps (``reports/capture_tt.md``).
 
 Margins
 ~~~~~~~
