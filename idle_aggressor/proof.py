@@ -792,15 +792,17 @@ def direct_edge(row, share):
     return row["reference_peak_s"] * 1e12 + share * width_ps
 
 
-def direct_folder(row, share, chosen, max_step_ps=spice.MAX_STEP_PS):
+def direct_folder(row, share, chosen, max_step_ps=spice.MAX_STEP_PS, history_ps=None):
     step = "" if max_step_ps == spice.MAX_STEP_PS else f"_step{max_step_ps:g}ps"
+    history = "dc" if history_ps is None else f"launched{history_ps:g}ps"
     return (spice.runs_dir() / chosen.corner / row["net"] / "capture" / f"{row['scenario']}_{row['pin']}"
-            / f"edge{share:g}{step}")
+            / history / f"edge{share:g}{step}")
 
 
 @dataclass(frozen=True)
 class Stored:
     captured: bool
+    history_ps: float | None
     share: float
     edge_ps: float
     before_v: float
@@ -809,19 +811,25 @@ class Stored:
     folder: str
 
 
-def direct_run(net, row, share, chosen, table, ramp_ps, max_step_ps=spice.MAX_STEP_PS):
+def direct_run(net, row, share, chosen, table, ramp_ps, max_step_ps=spice.MAX_STEP_PS, history_ps=None):
+    # The edge is placed from the reference run from the operating point. A
+    # launched victim moves the switching, and so the edge, later.
     scenario = named_scenario(net, row["scenario"])
     name, cell = pin_receiver(net, row["pin"])
     circuit = nets.build(net, nets.REFERENCE, pin_ff=branch_pin_ff(net, scenario, table))
-    edge = spice.CaptureEdge(direct_edge(row, share), ramp_ps)
+    moved = 0.0
+    if history_ps is not None:
+        moved = spice.timing(net, table, history_ps=history_ps).first_switch_ps - spice.timing(net, table).first_switch_ps
+    edge = spice.CaptureEdge(direct_edge(row, share) + moved, ramp_ps)
     text, measures, _, _ = spice.coupled_net_deck(circuit, scenario, chosen, table, max_step_ps,
-                                                  shifts=dict(row["shifts"]), captures={name: edge})
-    folder = direct_folder(row, share, chosen, max_step_ps)
+                                                  shifts=dict(row["shifts"]), captures={name: edge},
+                                                  history_ps=history_ps)
+    folder = direct_folder(row, share, chosen, max_step_ps, history_ps)
     result = spice.run_deck(folder, text, measures)
     rail = capture.output_rail(cell, scenario.level(net.victim)[0])
     before, end = result.measures[f"stored_{name}_before"], result.measures[f"stored_{name}_end"]
     found = capture.stored_change(before, end, rail, chosen.vdd, f"{folder}: {cell}")
-    return Stored(found, share, edge.edge_ps, before, end, result.cpu_seconds, str(folder))
+    return Stored(found, history_ps, share, edge.edge_ps, before, end, result.cpu_seconds, str(folder))
 
 
 def agrees(verdict, captured):

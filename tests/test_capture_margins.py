@@ -248,11 +248,11 @@ def test_direct_edges_run_from_the_peak_to_half_a_width_in_twentieths():
 
 def stand_in_direct_run(stored, failing=()):
     # A direct run that stores the glitch at the given edges only
-    def run(net, row, share, chosen, table, ramp_ps, max_step_ps):
+    def run(net, row, share, chosen, table, ramp_ps, max_step_ps, history_ps=None):
         if share in failing:
             raise spice.SpiceError(f"stand-in failure at {share:g}")
-        return proof.Stored(share in stored, share, 1000.0 + share, 0.0, 0.7 if share in stored else 0.0, 1.0,
-                            f"edge{share:g}")
+        return proof.Stored(share in stored, history_ps, share, 1000.0 + share, 0.0, 0.7 if share in stored else 0.0,
+                            1.0, f"edge{share:g}")
     return run
 
 

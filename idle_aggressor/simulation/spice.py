@@ -206,6 +206,10 @@ class Timing:
     # The victim's clock edge less the earliest aggressor window.
     first_switch_ps: float
     start: str = SETTLE
+    # The victim driver's launching edge, when the victim reaches its held
+    # level a given time before the first switching instead of from the
+    # operating point
+    launch_ps: float | None = None
 
 
 def first_fall_ps(ramp_ps):
@@ -214,7 +218,7 @@ def first_fall_ps(ramp_ps):
     return FIRST_EDGE_PS + max(HALF_PERIOD_PS, ramp_ps + SETTLED_PS)
 
 
-def timing(net, table, start=SETTLE):
+def timing(net, table, start=SETTLE, history_ps=None):
     # The operating point lands the flops in whatever state gmin stepping finds,
     # whatever the nodesets say, so the first clock edge gets a whole settling
     # window before the measured edge, as long as the window after it. Under
@@ -222,6 +226,8 @@ def timing(net, table, start=SETTLE):
     # instead, and only the window after the edge is kept.
     if start not in STARTS:
         raise SpiceError(f"net {net.name}: start {start!r} is not one of {', '.join(STARTS)}")
+    if history_ps is not None and start != SETTLE:
+        raise SpiceError(f"net {net.name}: a victim launched before the switching needs the {SETTLE} start")
     circuit = nets.build(net, "reference")
     ramp = net.clock_slew_ps / SLEW_SHARE
     slowest = 0.0
@@ -252,6 +258,16 @@ def timing(net, table, start=SETTLE):
     else:
         fall = 0.0
         first = SETTLED_PS + ramp + LATCH_LEAD_PS
+
+    # A launched victim is clocked to its held level where the lines would
+    # otherwise switch. They switch one settling window and history_ps later.
+    launch = None
+    if history_ps is not None:
+        if not (math.isfinite(history_ps) and history_ps >= 0):
+            raise SpiceError(f"net {net.name}: a launched victim's history of {history_ps!r} ps is not a time of "
+                             f"0 or more")
+        launch = first
+        first += settle + history_ps
     measured = first - earliest
     return Timing(
         ramp_ps=ramp,
@@ -262,6 +278,7 @@ def timing(net, table, start=SETTLE):
         stop_ps=measured + latest + settle,
         first_switch_ps=first,
         start=start,
+        launch_ps=launch,
     )
 
 
@@ -402,6 +419,26 @@ def driver_waves(driver, levels, plan, offset_ps, what):
     return clock, [(0, enable), (plan.stop_ps, enable)]
 
 
+def launched_waves(driver, level, plan, offset_ps, what):
+    # Clock and data points of a victim driver that stores the other level
+    # at the first edge and is launched to its held level at plan.launch_ps.
+    # The measured edge clocks the held level in again.
+    if driver.gate:
+        raise SpiceError(f"{what}: {driver.cell} is a clock gate, and only a flip-flop driver is launched")
+    ramp, edge = plan.ramp_ps, plan.measured_edge_ps + offset_ps
+    fall = first_fall_ps(ramp)
+    launch = plan.launch_ps
+    launch_fall = launch + fall - FIRST_EDGE_PS
+    if not launch_fall + ramp < edge:
+        raise SpiceError(f"{what}: the launching pulse ends at {launch_fall + ramp:g} ps, not before the "
+                         f"victim's edge at {edge:g} ps")
+    clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (fall, 1), (fall + ramp, 0),
+             (launch, 0), (launch + ramp, 1), (launch_fall, 1), (launch_fall + ramp, 0), (edge, 0), (edge + ramp, 1)]
+    data = [(0, data_level(driver, 1 - level)), (plan.data_change_ps, data_level(driver, 1 - level)),
+            (plan.data_change_ps + DATA_RAMP_PS, data_level(driver, level))]
+    return clock, data
+
+
 def line_shifts(net, shifts=None):
     # Each line's clock edge after the victim's, in ps.
     shifts = dict(shifts or {})
@@ -420,11 +457,13 @@ def line_shifts(net, shifts=None):
 
 
 def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, shifts=None, start=SETTLE,
-                     abstol_a=None, captures=None):
+                     abstol_a=None, captures=None, history_ps=None):
     # captures gives a CaptureEdge by the name of each receiver pin whose
-    # stored value is read before and after its capturing edge.
+    # stored value is read before and after its capturing edge. With
+    # history_ps the victim is launched to its held level one settling
+    # window and that long before the first switching.
     net = circuit.net
-    plan = timing(net, table, start)
+    plan = timing(net, table, start, history_ps)
     captures = dict(captures or {})
     pin_names = [name for line in net.lines for name in [line.name] + [branch.name for branch in net.branches_of(line.name)]]
     strangers = sorted(set(captures) - set(pin_names))
@@ -447,7 +486,13 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             storage += [(f"x_driver_{line.name}.{node}", volts)
                         for node, volts in table.storage_nodes(line.driver, initial)]
         what = f"net {net.name}, {scenario.name}, line {line.name}"
-        clock, data = driver_waves(driver, (initial, final), plan, shifts[line.name], what)
+        launched = plan.launch_ps is not None and line.name == net.victim
+        if launched and (held or initial != final):
+            raise SpiceError(f"{what}: a launched victim must be driven and hold its level")
+        if launched:
+            clock, data = launched_waves(driver, initial, plan, shifts[line.name], what)
+        else:
+            clock, data = driver_waves(driver, (initial, final), plan, shifts[line.name], what)
         first = circuit.driver_node(line.name)
         receivers = [receiver_entry(circuit, plan, RECEIVER_PIN, line.name, line.receiver, max_step_ps,
                                     captures.get(line.name))]
@@ -466,7 +511,7 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
             "driver_nodes": ports(line.driver, driver.connections(f"clock_{line.name}", f"data_{line.name}", first)),
             "receivers": receivers,
         })
-        nodesets.append((first, initial * chosen.vdd))
+        nodesets.append((first, (1 - initial if launched else initial) * chosen.vdd))
         vectors.append(f"v({first})")
         for entry in receivers:
             levels.append((f"level_{entry['name']}_edge", entry["pin"], edge))
@@ -480,7 +525,9 @@ def coupled_net_deck(circuit, scenario, chosen, table, max_step_ps=MAX_STEP_PS, 
     end = stop + max_step_ps
     text = render(
         "coupled_net.sp.j2",
-        title=f"idle-aggressor net {net.name}, {circuit.form} form, {scenario.name} at {chosen.corner}",
+        title=(f"idle-aggressor net {net.name}, {circuit.form} form, {scenario.name} at {chosen.corner}"
+               + ("" if history_ps is None else f", victim launched {plan.first_switch_ps - plan.launch_ps:g} ps "
+                                                f"before")),
         supply=supply(end, max_step_ps, f"net {net.name}"),
         header=chosen.header,
         cell_files=cell_files(cells, chosen),
