@@ -786,6 +786,19 @@ def direct_choice(rows, own_sets):
 # reference glitch after its peak, one run an edge.
 DIRECT_SHARES = tuple(round(0.05 * step, 2) for step in range(11))
 
+# Each edge is run with the victim's D pin held from the operating point
+# (None), and launched to its held level one settling window and each of
+# these times in ps before the first switching. SDFHx2 stores a smaller
+# falling glitch on a D that rose recently, since a node of its scan
+# multiplexer that nothing drives keeps the charge of the rise.
+HISTORIES_PS = (None, 0.0, 1000.0)
+
+
+def history_text(history_ps):
+    if history_ps is None:
+        return "from the operating point"
+    return f"launched {history_ps:g} ps past its settling window"
+
 
 def direct_edge(row, share):
     width_ps = row["reference_width_s"] * 1e12
@@ -837,36 +850,40 @@ def agrees(verdict, captured):
     return verdict == immunity.UNDECIDED or (verdict == immunity.CAPTURED) == captured
 
 
-def edge_runs(targets, chosen, table, ramp_ps, workers, heading, shares=None, max_step_ps=spice.MAX_STEP_PS):
-    # One direct run a target, a net and its row, and edge. Each target gets
-    # its runs in the order of the shares and the text of any that failed.
+def edge_runs(targets, chosen, table, ramp_ps, workers, heading, shares=None, max_step_ps=spice.MAX_STEP_PS,
+              histories=HISTORIES_PS):
+    # One direct run a target, a net and its row, history and edge. Each
+    # target gets its runs in the order of the histories and then the
+    # shares, and the text of any that failed.
     shares = DIRECT_SHARES if shares is None else shares
-    pairs = [(net, row, share) for net, row in targets for share in shares]
-    jobs = [(direct_run, (net, row, share, chosen, table, ramp_ps, max_step_ps)) for net, row, share in pairs]
-    names = [f"{row['net']} {row['scenario']} {row['pin']} edge {share:g} widths after the peak"
-             for _, row, share in pairs]
+    cases = [(history, share) for history in histories for share in shares]
+    jobs = [(direct_run, (net, row, share, chosen, table, ramp_ps, max_step_ps, history))
+            for net, row in targets for history, share in cases]
+    names = [f"{row['net']} {row['scenario']} {row['pin']} {history_text(history)}, edge {share:g} widths after "
+             f"the peak" for _, row in targets for history, share in cases]
     results = spice.run_parallel(jobs, workers, names, heading, keep_failures=True)
     found = []
     for index in range(len(targets)):
-        own = results[index * len(shares):(index + 1) * len(shares)]
-        failures = [f"edge {share:g} widths after the peak: {result.error}"
-                    for share, result in zip(shares, own) if isinstance(result, spice.FailedRun)]
+        own = results[index * len(cases):(index + 1) * len(cases)]
+        failures = [f"{history_text(history)}, edge {share:g} widths after the peak: {result.error}"
+                    for (history, share), result in zip(cases, own) if isinstance(result, spice.FailedRun)]
         found.append((own, "; ".join(failures)))
     return found
 
 
 def edge_figures(own):
-    return [{"share": result.share, "edge_ps": result.edge_ps, "before_v": result.before_v, "end_v": result.end_v,
-             "captured": result.captured, "folder": result.folder} for result in own]
+    return [{"history_ps": result.history_ps, "share": result.share, "edge_ps": result.edge_ps,
+             "before_v": result.before_v, "end_v": result.end_v, "captured": result.captured,
+             "folder": result.folder} for result in own]
 
 
-def direct_runs(choice, net_by_name, chosen, table, ramp_ps, workers=None, shares=None):
-    # A pin is captured when any of its edges stores the glitch, and a pin
-    # with a failed run has no outcome.
+def direct_runs(choice, net_by_name, chosen, table, ramp_ps, workers=None, shares=None, histories=HISTORIES_PS):
+    # A pin is captured when any history at any edge stores the glitch, and
+    # a pin with a failed run has no outcome.
     targets = [(net_by_name[row["net"]], row) for row, _ in choice]
     found = []
     for (row, reasons), (own, failures) in zip(choice, edge_runs(targets, chosen, table, ramp_ps, workers,
-                                                                 "capture, ", shares)):
+                                                                 "capture, ", shares, histories=histories)):
         if failures:
             found.append(dict(row, key=capture_key(row), reasons=reasons, failed=failures))
             continue
@@ -962,6 +979,9 @@ def allowance_searches(net_list):
 def probe_lengths(requests, thresholds, chosen, table, ramp_ps, workers, max_step_ps=spice.MAX_STEP_PS):
     # Each request is a net, a glitch scenario and a length. The reference
     # runs come first, since every edge is placed from the glitch's peak.
+    # The launched histories run only at lengths whose glitch every edge
+    # from the operating point keeps, since they cannot change a length
+    # that is stored already.
     variants = [(at_length(net, length), named_scenario(net, scenario.name), length)
                 for net, scenario, length in requests]
     jobs = [Job(variant, nets.REFERENCE, scenario) for variant, scenario, _ in variants]
@@ -977,15 +997,27 @@ def probe_lengths(requests, thresholds, chosen, table, ramp_ps, workers, max_ste
         rows.append({"net": variant.name, "scenario": scenario.name, "pin": spice.RECEIVER_PIN, "shifts": [],
                      "reference_peak_s": record["peak_s"], "reference_width_s": record["width_s"]})
         margins_found.append((record, smallest.volts, margin_v))
-    runs = edge_runs([(variant, row) for (variant, _, _), row in zip(variants, rows)], chosen, table, ramp_ps,
-                     workers, "allowance, ", max_step_ps=max_step_ps)
+    targets = [(variant, row) for (variant, _, _), row in zip(variants, rows)]
+    runs = edge_runs(targets, chosen, table, ramp_ps, workers, "allowance, ", max_step_ps=max_step_ps,
+                     histories=HISTORIES_PS[:1])
+    allowance_failures(variants, runs)
+    kept = [index for index, (own, _) in enumerate(runs) if not any(result.captured for result in own)]
+    launched = edge_runs([targets[index] for index in kept], chosen, table, ramp_ps, workers, "allowance, ",
+                         max_step_ps=max_step_ps, histories=HISTORIES_PS[1:])
+    allowance_failures([variants[index] for index in kept], launched)
+    every = [own for own, _ in runs]
+    for index, (own, _) in zip(kept, launched):
+        every[index] = every[index] + own
+    return [Probe(length, record["peak_v"], record["width_s"], record["peak_s"], threshold_v, margin_v,
+                  tuple(edge_figures(own)), sum(result.cpu_seconds for result in own))
+            for (_, _, length), (record, threshold_v, margin_v), own in zip(variants, margins_found, every)]
+
+
+def allowance_failures(variants, runs):
     failures = [f"{variant.name} {scenario.name}: {failed}" for (variant, scenario, _), (_, failed)
                 in zip(variants, runs) if failed]
     if failures:
         raise capture.CaptureError("allowance direct runs failed: " + "; ".join(failures))
-    return [Probe(length, record["peak_v"], record["width_s"], record["peak_s"], threshold_v, margin_v,
-                  tuple(edge_figures(own)), sum(result.cpu_seconds for result in own))
-            for (_, _, length), (record, threshold_v, margin_v), (own, _) in zip(variants, margins_found, runs)]
 
 
 def measure_allowance(net_list, thresholds, chosen, table, ramp_ps, workers=None):

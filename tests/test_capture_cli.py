@@ -40,7 +40,7 @@ def glitch_file(setting, tmp_path_factory):
 def stand_in_boundary():
     def probe(length_um, stored, margin_v):
         return proof.Probe(length_um, 0.43, 130e-12, 700e-12, 0.45, margin_v,
-                           ({"share": 0.3, "captured": stored, "folder": "edge0.3"},), 1.0)
+                           ({"history_ps": None, "share": 0.3, "captured": stored, "folder": "edge0.3"},), 1.0)
     return proof.Boundary("m4_open_x3_sdf", "glitch_high_fall", "SDFHx2_ASAP7_75t_R", "fall",
                           probe(96, False, 0.027), probe(97, True, 0.025))
 

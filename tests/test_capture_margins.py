@@ -264,7 +264,7 @@ def chosen_row(verdict):
 def test_pin_is_captured_when_any_edge_stores(monkeypatch, stored, captured):
     monkeypatch.setattr(proof, "direct_run", stand_in_direct_run(stored))
     (row,) = proof.direct_runs([chosen_row(immunity.NOT_CAPTURED)], {"m4_l20": None}, None, None, 25.0, workers=1,
-                               shares=(0.0, 0.3, 0.5))
+                               shares=(0.0, 0.3, 0.5), histories=(None,))
     assert row["captured"] is captured
     assert row["agrees"] is not captured
     assert [edge["captured"] for edge in row["edges"]] == [share in stored for share in (0.0, 0.3, 0.5)]
@@ -274,7 +274,7 @@ def test_pin_is_captured_when_any_edge_stores(monkeypatch, stored, captured):
 def test_pin_with_one_failed_edge_has_no_outcome(monkeypatch):
     monkeypatch.setattr(proof, "direct_run", stand_in_direct_run((0.0,), failing=(0.5,)))
     (row,) = proof.direct_runs([chosen_row(immunity.CAPTURED)], {"m4_l20": None}, None, None, 25.0, workers=1,
-                               shares=(0.0, 0.3, 0.5))
+                               shares=(0.0, 0.3, 0.5), histories=(None,))
     assert "captured" not in row and "agrees" not in row
     assert "edge 0.5 widths after the peak: stand-in failure at 0.5" in row["failed"]
 

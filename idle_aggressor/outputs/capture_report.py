@@ -104,23 +104,59 @@ def stored_text(row):
     return "captured" if row["captured"] else "value kept"
 
 
-def stored_edges(row):
-    shares = [f"{edge['share']:g}" for edge in row["edges"] if edge["captured"]]
-    return ", ".join(shares) if shares else "none"
+# HISTORIES OF D
+
+def histories_of(edges):
+    # The histories that the runs hold, the operating point (None) first
+    found = {edge["history_ps"] for edge in edges}
+    return ([None] if None in found else []) + sorted(found - {None})
 
 
-def direct_table(direct):
+def history_heading(history_ps):
+    if history_ps is None:
+        return "From the operating point"
+    return f"Launched, {history_ps:g} ps past settling"
+
+
+def launch_words(launched):
+    return (f"launched to its held level one settling window and "
+            f"{' or '.join(f'{history:g}' for history in launched)} ps before the first switching")
+
+
+def stored_edges(edges, histories):
+    # The edges that stored, in widths after the peak, a cell a history
+    cells = []
+    for history in histories:
+        own = [edge for edge in edges if edge["history_ps"] == history]
+        shares = [f"{edge['share']:g}" for edge in own if edge["captured"]]
+        cells.append(", ".join(shares) if shares else "none" if own else "not run")
+    return cells
+
+
+def direct_table(direct, histories):
     body = []
     for row in direct:
         common = [row["net"], row["scenario"], row["pin"], ", ".join(row["reasons"]), row["verdict"],
                   millivolts(row["margin_v"])]
         if "failed" in row:
-            body.append(common + ["", "failed", "", ""])
+            body.append(common + [""] * len(histories) + ["failed", "", ""])
             continue
-        body.append(common + [stored_edges(row), stored_text(row), "yes" if row["agrees"] else "no",
-                              f"{row['cpu_s']:.1f}"])
-    return table(["Net", "Scenario", "Pin", "Chosen as", "Verdict", "Margin (mV)",
-                  "Edges that stored (widths after the peak)", "Direct run", "Agrees", "CPU (s)"], body)
+        body.append(common + stored_edges(row["edges"], histories)
+                    + [stored_text(row), "yes" if row["agrees"] else "no", f"{row['cpu_s']:.1f}"])
+    return table(["Net", "Scenario", "Pin", "Chosen as", "Verdict", "Margin (mV)"]
+                 + [f"{history_heading(history)}, edges that stored" for history in histories]
+                 + ["Direct run", "Agrees", "CPU (s)"], body)
+
+
+def history_table(direct, histories):
+    # Each history's pins captured and edges that stored, over the direct runs
+    rows = [row for row in direct if "failed" not in row]
+    body = []
+    for history in histories:
+        own = [[edge for edge in row["edges"] if edge["history_ps"] == history] for row in rows]
+        body.append([history_heading(history), f"{sum(any(edge['captured'] for edge in edges) for edges in own)}",
+                     f"{sum(edge['captured'] for edges in own for edge in edges)}"])
+    return table(["History of D", "Pins captured", "Edges that stored"], body)
 
 
 def probe_cells(probe):
@@ -128,20 +164,23 @@ def probe_cells(probe):
             millivolts(probe.threshold_v), millivolts(probe.margin_v)]
 
 
-def boundary_table(boundaries):
+def boundary_table(boundaries, histories):
     body = []
     for boundary in boundaries:
-        stored = [f"{edge['share']:g}" for edge in boundary.stored.edges if edge["captured"]]
         body.append([boundary.net, boundary.scenario, short(boundary.receiver), boundary.sense]
-                    + probe_cells(boundary.kept) + probe_cells(boundary.stored) + [", ".join(stored)])
+                    + probe_cells(boundary.kept) + probe_cells(boundary.stored)
+                    + stored_edges(boundary.stored.edges, histories))
     return table(["Net", "Scenario", "Receiver", "Sense", "Kept at (um)", "Its peak (mV)", "Its width (ps)",
                   "Its threshold (mV)", "Its margin (mV)", "Stored at (um)", "Its peak (mV)", "Its width (ps)",
-                  "Its threshold (mV)", "Its margin (mV)", "Edges that stored (widths after the peak)"], body)
+                  "Its threshold (mV)", "Its margin (mV)"]
+                 + [f"{history_heading(history)}, edges that stored" for history in histories], body)
 
 
 def allowance_lines(allowance_part):
     path, boundaries, allowance, (checked, again, check_step_ps) = allowance_part
     edges = sorted({edge["share"] for boundary in boundaries for edge in boundary.kept.edges})
+    histories = histories_of([edge for boundary in boundaries for edge in boundary.kept.edges])
+    launched = [history for history in histories if history is not None]
     return [
         "## Shape and source allowance",
         "",
@@ -149,17 +188,22 @@ def allowance_lines(allowance_part):
         f"holding resistance, so a receiver may store it below the triangle's threshold. Each net of "
         f"`{relative(path)}` is searched over its length, one search a glitch scenario, by bisection in whole um "
         f"from its shortest to its longest length. Each length runs the reference net once for its glitch at the "
-        f"victim's D pin, then once for each capturing edge {', '.join(f'{share:g}' for share in edges)} widths "
-        f"after the glitch's peak. A length is stored when any edge stores the glitch. Each margin is the table's "
-        f"smallest threshold at the reference width less the reference peak.",
+        f"victim's D pin, from the operating point, then once for each capturing edge "
+        f"{', '.join(f'{share:g}' for share in edges)} widths after the glitch's peak with the victim held from "
+        f"the operating point. "
+        + (f"Where every one of those edges keeps the value, the same edges run again with the victim "
+           f"{launch_words(launched)}, each edge moved with the switching. " if launched else "")
+        + "A length is stored when any history at any edge stores the glitch. Each margin is the table's smallest "
+        "threshold at the reference width less the reference peak.",
         "",
-        boundary_table(boundaries),
+        boundary_table(boundaries, histories),
         "",
         f"The allowance runs from {millivolts(allowance.least_v)} mV, the least margin of a stored glitch, to "
         f"{millivolts(allowance.greatest_v)} mV, the greatest margin of a kept one.",
         "",
-        f"Both lengths of {checked.net}, {checked.scenario}, whose kept margin is the greatest, were run again at a "
-        f"{check_step_ps:g} ps time step, and each gave the same outcome: "
+        f"The direct runs of both lengths of {checked.net}, {checked.scenario}, whose kept margin is the greatest, "
+        f"were run again at a {check_step_ps:g} ps time step, their edges placed from the reference runs at the "
+        f"{spice.MAX_STEP_PS:g} ps step, and each length gave the same outcome: "
         + "; ".join(f"{probe.length_um} um {'stored' if probe.stored else 'kept'} (peak {millivolts(probe.peak_v)} mV)"
                     for probe in again) + ".",
         "",
@@ -181,6 +225,7 @@ def report(command, when, chosen, thresholds, table_file, checks, rows, direct, 
     disagreeing = [row for row in direct if row.get("agrees") is False]
     counts = {verdict: sum(row["verdict"] == verdict for row in rows) for verdict in VERDICT_COLOURS}
     edge_shares = sorted({edge["share"] for row in direct for edge in row.get("edges", ())})
+    histories = histories_of([edge for row in direct for edge in row.get("edges", ())])
     lines = [
         f"# Capture thresholds and margins at {chosen.corner}",
         "",
@@ -247,14 +292,22 @@ def report(command, when, chosen, thresholds, table_file, checks, rows, direct, 
         "",
         f"Each chosen pin's reference net is run at transistor level at the reference's worst alignment, with the "
         f"receiver's capturing edge ({capture.CLOCK_SLEW_PS:g} ps slew) placed after the reference glitch's peak by "
-        f"{', '.join(f'{share:g}' for share in edge_shares) or 'no'} widths of the reference glitch, one run an edge. A latch is transparent until "
-        f"that edge, and a flip-flop clocks the held level in once the lines have settled. The stored value is read "
-        f"before the glitch and after the edge has settled, and a pin is captured when any edge stores the glitch.",
+        f"{', '.join(f'{share:g}' for share in edge_shares) or 'no'} widths of the reference glitch, one run an "
+        f"edge. Each edge runs with the victim's D pin held from the operating point"
+        + (f", and again with the victim {launch_words(histories[1:])}, the edge moved with the switching"
+           if len(histories) > 1 else "")
+        + ". A latch is transparent until that edge, and a flip-flop clocks the held level in once the lines have "
+        "settled. The stored value is read before the glitch and after the edge has settled, and a pin is captured "
+        "when any history at any edge stores the glitch.",
         "",
         f"Undecided pins: {len(undecided)}. Direct runs: {len(direct)}, of which {len(failed)} failed and "
         f"{len(disagreeing)} disagree with their verdict.",
         "",
-        direct_table(direct),
+        direct_table(direct, histories),
+        "",
+        "Each history's pins and edges over the direct runs that did not fail:",
+        "",
+        history_table(direct, histories),
         "",
     ]
     if disagreeing:

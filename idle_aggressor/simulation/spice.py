@@ -260,14 +260,16 @@ def timing(net, table, start=SETTLE, history_ps=None):
         first = SETTLED_PS + ramp + LATCH_LEAD_PS
 
     # A launched victim is clocked to its held level where the lines would
-    # otherwise switch. They switch one settling window and history_ps later.
+    # otherwise switch. They switch one settling window and history_ps later,
+    # and never before the launching pulse has fallen and held SETTLED_PS,
+    # which only a slow clock reaches.
     launch = None
     if history_ps is not None:
         if not (math.isfinite(history_ps) and history_ps >= 0):
             raise SpiceError(f"net {net.name}: a launched victim's history of {history_ps!r} ps is not a time of "
                              f"0 or more")
         launch = first
-        first += settle + history_ps
+        first += max(settle, first_fall_ps(ramp) - FIRST_EDGE_PS + ramp + SETTLED_PS) + history_ps
     measured = first - earliest
     return Timing(
         ramp_ps=ramp,
@@ -420,14 +422,25 @@ def driver_waves(driver, levels, plan, offset_ps, what):
 
 
 def launched_waves(driver, level, plan, offset_ps, what):
-    # Clock and data points of a victim driver that stores the other level
-    # at the first edge and is launched to its held level at plan.launch_ps.
-    # The measured edge clocks the held level in again.
+    # Clock and data points of a victim driver that shows the other level
+    # from the first edge and is launched to its held level at
+    # plan.launch_ps. A flip-flop stores the other level at the first edge
+    # and the held one at the launching pulse. A clock gate, which holds only
+    # a low output, passes its clock's first rise and falls with it at the
+    # launch, and its enable then falls while the clock is low.
+    ramp, edge, launch = plan.ramp_ps, plan.measured_edge_ps + offset_ps, plan.launch_ps
     if driver.gate:
-        raise SpiceError(f"{what}: {driver.cell} is a clock gate, and only a flip-flop driver is launched")
-    ramp, edge = plan.ramp_ps, plan.measured_edge_ps + offset_ps
+        if level == 1:
+            raise SpiceError(f"{what}: {driver.cell} can hold {driver.output} high only while its clock is high, "
+                             f"across the whole measurement")
+        disable = launch + ramp + SETTLED_PS
+        if not disable + DATA_RAMP_PS < edge:
+            raise SpiceError(f"{what}: the enable falls at {disable:g} ps, too late for the victim's edge at "
+                             f"{edge:g} ps")
+        clock = [(0, 0), (FIRST_EDGE_PS, 0), (FIRST_EDGE_PS + ramp, 1), (launch, 1), (launch + ramp, 0), (edge, 0),
+                 (edge + ramp, 1)]
+        return clock, [(0, 1), (disable, 1), (disable + DATA_RAMP_PS, 0)]
     fall = first_fall_ps(ramp)
-    launch = plan.launch_ps
     launch_fall = launch + fall - FIRST_EDGE_PS
     if not launch_fall + ramp < edge:
         raise SpiceError(f"{what}: the launching pulse ends at {launch_fall + ramp:g} ps, not before the "
