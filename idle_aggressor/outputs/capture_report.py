@@ -226,6 +226,7 @@ def report(command, when, chosen, thresholds, table_file, checks, rows, direct, 
     counts = {verdict: sum(row["verdict"] == verdict for row in rows) for verdict in VERDICT_COLOURS}
     edge_shares = sorted({edge["share"] for row in direct for edge in row.get("edges", ())})
     histories = histories_of([edge for row in direct for edge in row.get("edges", ())])
+    launched = [history for history in histories if history is not None]
     lines = [
         f"# Capture thresholds and margins at {chosen.corner}",
         "",
@@ -293,9 +294,9 @@ def report(command, when, chosen, thresholds, table_file, checks, rows, direct, 
         f"Each chosen pin's reference net is run at transistor level at the reference's worst alignment, with the "
         f"receiver's capturing edge ({capture.CLOCK_SLEW_PS:g} ps slew) placed after the reference glitch's peak by "
         f"{', '.join(f'{share:g}' for share in edge_shares) or 'no'} widths of the reference glitch, one run an "
-        f"edge. Each edge runs with the victim's D pin held from the operating point"
-        + (f", and again with the victim {launch_words(histories[1:])}, the edge moved with the switching"
-           if len(histories) > 1 else "")
+        f"edge. Each edge runs with the victim's D pin "
+        + " and ".join((["held from the operating point"] if None in histories else [])
+                       + ([f"{launch_words(launched)}, the edge moved with the switching"] if launched else []))
         + ". A latch is transparent until that edge, and a flip-flop clocks the held level in once the lines have "
         "settled. The stored value is read before the glitch and after the edge has settled, and a pin is captured "
         "when any history at any edge stores the glitch.",

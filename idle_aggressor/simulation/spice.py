@@ -265,7 +265,8 @@ def timing(net, table, start=SETTLE, history_ps=None):
     # which only a slow clock reaches.
     launch = None
     if history_ps is not None:
-        if not (math.isfinite(history_ps) and history_ps >= 0):
+        if (isinstance(history_ps, bool) or not isinstance(history_ps, (int, float))
+                or not (math.isfinite(history_ps) and history_ps >= 0)):
             raise SpiceError(f"net {net.name}: a launched victim's history of {history_ps!r} ps is not a time of "
                              f"0 or more")
         launch = first
