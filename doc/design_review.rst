@@ -200,6 +200,12 @@ The review of the Release 2 plan found that swapped rise and fall resistances ar
      - SDFHx2 rise on m4_l159p4_open_x3_sdf, margin +21.76 mV, stored
      - the band holds a measured allowance, and direct runs sweep eleven edges
      - ``reports/capture_tt.md``
+   * - 38
+     - Capture runs held D from the operating point only
+     - high
+     - SDFHx2 fall on m4_l97_open_x3_sdf, +25.23 mV, kept there but stored once D rose recently
+     - direct runs and allowance searches also launch D shortly before the glitch
+     - ``tests/test_history.py``, ``reports/capture_tt.md``
 
 Fourth review
 -------------

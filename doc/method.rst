@@ -475,13 +475,13 @@ The table's glitches are triangles from an ideal source. A net's own glitch has 
 
 The allowance set, ``tests/cases/nets_allowance.toml``, holds the capture set's three-line net once for each receiver, with that receiver on the victim. ``cli capture`` searches the length of each net and glitch scenario, six searches in all.
 
-- Each length runs the reference net for its glitch at the victim's D pin, then the direct runs described below, one for each capturing edge. The glitch is stored when any edge stores it.
+- Each length runs the reference net for its glitch at the victim's D pin, then the direct runs described below, one for each capturing edge, from the operating point. Where every edge keeps the value, the same edges run again for each launched history of D, since those runs cannot change a length that is stored already. The glitch is stored when any history at any edge stores it.
 - Its margin is the table's smallest threshold at the reference glitch's width less the reference peak, so the prediction is taken as exact.
 - The search starts from 40 um, which must keep the value at every edge, and the net's own 300 um, which must store it, or it fails. Bisection in whole um then ends on a kept length and a stored length 1 um apart.
 
 Each search's boundary lies between the margins of its two last lengths. The allowance reaches from the least margin of a stored glitch to the greatest margin of a kept one, so it holds every boundary. The direct runs of both lengths of the search with the greatest kept margin are run again at a 1 ps step, with their edges placed from the same 2 ps reference runs, and each length must give the same outcome, or the command fails.
 
-In the ``make proof`` of commit b471e1d the six boundaries lay between +16.09 mV, where DHLx1 stored its falling glitch at 103 um, and +22.05 mV, where SDFHx2 kept its rising glitch at 159 um and stored it at 160 um. Every stored length stored its glitch only at edges between 0.2 and 0.35 widths after the peak, and the direct runs of both lengths of SDFHx2's rising search gave the same outcome at 1 ps (``reports/capture_tt.md``).
+In the ``make proof`` of commit 8985e4c the six boundaries lay between +19.35 mV, where DHLx1 stored its falling glitch at 101 um, and +32.36 mV, where SDFHx2 kept its falling glitch at 93 um and stored it at 94 um. At every stored length the operating point kept the value at all eleven edges, and only the history launched 0 ps past settling stored the glitch, at edges between 0.2 and 0.35 widths after the peak. Each boundary is therefore 1 to 8 um shorter than from the operating point alone in the run of commit b471e1d, where SDFHx2's falling glitch was kept at 101 um. The direct runs of both lengths of SDFHx2's falling search gave the same outcome at 1 ps (``reports/capture_tt.md``).
 
 Margins
 ~~~~~~~
@@ -523,20 +523,38 @@ Every undecided pin is settled by a direct run, and three kinds of pin are run t
      - the rising glitch lies within the band
    * - m4_l97_open_x3_sdf
      - SDFHx2
-     - the falling glitch lies past the glitch bound plus one step, within the allowance's reach
+     - the falling glitch lies within the band, and the flip-flop stores it only when D reached its level recently
    * - m4_l159p4_open_x3_sdf
      - SDFHx2
      - the rising glitch lies past the glitch bound plus one step, and the flip-flop stores it
 
 The first two lengths were chosen from the glitches of a run of the reduced, full and reference forms of several lengths, before the nets were written into the set. The length of m4_l159p4_open_x3_sdf was chosen from the allowance search and from runs of five lengths between 159.3 and 159.5 um, before it was written into the set.
 
-A direct run is the reference net at the reference's worst alignment, with the pin's receiver clocked by a source of its own whose capturing edge has the table's 20 ps slew. Each pin gets eleven runs, with the edge from 0 to 0.5 widths of the reference glitch after its peak in steps of 0.05 widths, and it is captured when any of them stores the glitch. A latch is transparent until the edge. A flip-flop takes the held level in with a pulse once the lines have settled, high for 60 ps between its ramps, and its clock is low again before the edge. The stored value is read before the glitch (a flip-flop as its edge starts) and 500 ps after the edge, and must sit at a rail both times. The run must agree with a captured or not captured verdict. A pin whose run disagrees stays in the report and is listed in ``signoff/pending`` with both figures:
+A direct run is the reference net at the reference's worst alignment, with the pin's receiver clocked by a source of its own whose capturing edge has the table's 20 ps slew. Each pin gets eleven edges, from 0 to 0.5 widths of the reference glitch after its peak in steps of 0.05 widths, and each edge runs for every history of D below. The pin is captured when any history at any edge stores the glitch. A latch is transparent until the edge. A flip-flop takes the held level in with a pulse once the lines have settled, high for 60 ps between its ramps, and its clock is low again before the edge. The stored value is read before the glitch (a flip-flop as its edge starts) and 500 ps after the edge, and must sit at a rail both times. The run must agree with a captured or not captured verdict. A pin whose run disagrees stays in the report and is listed in ``signoff/pending`` with both figures:
 
 .. code-block:: text
 
    missed_capture:NET/SCENARIO/PIN  verdict ..., direct run ..., measured by RUN
 
-In the same run the smallest thresholds fall with width, for DHLx1's rising glitch from 560.5 mV at 40 ps to 363.7 mV at 2500 ps, and lie between -0.3 and -0.06 widths before the edge for every receiver. The band runs from -21.68 to +43.74 mV. Every proof pin is not captured, the smallest margin 150.29 mV (m4_l230_ava, glitch_high_fall). Three pins of the capture set are undecided. The rising glitches of m4_l150_open_x3 (+7.78 mV) and m4_l159p4_open_x3_sdf (+21.76 mV) were stored in their direct runs, and the falling glitch of m4_l97_open_x3_sdf (+25.23 mV) was kept at every edge. All ten direct runs agree with their verdicts.
+A receiver may store a smaller glitch on a D pin that reached its level recently. SDFHx2's scan multiplexer has a node between two p-channel pairs, one to VDD gated by D and by SE's complement and one to the multiplexer's output gated by SE and SI, and nothing drives it while D is high. After D rises it keeps charge that leaks away over nanoseconds. A falling glitch must charge it less before the output rises, so the flip-flop stores a smaller glitch than from the operating point. The direct runs therefore hold three histories of D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - History of D
+     - Victim driver
+   * - from the operating point
+     - stores the held level at the first clock edge from a state near it
+   * - launched, 0 ps past settling
+     - stores the other level at the first edge, and a second clock pulse, high for 100 ps, launches the held level one settling window before the first switching
+   * - launched, 1000 ps past settling
+     - as above, one settling window and 1000 ps before the first switching
+
+A launched run moves the switching, every later source and the capturing edge by the same time, and the edge keeps its place after the reference peak from the operating point. The settling window is the timeline's own, 620 ps on m4_l97_open_x3_sdf and 2420 ps on m4_l300_open_x3, so D is near its rail when the lines switch. A clock-gate victim holds only a low output, so it passes its clock's first rise and falls with it at the launch, and its enable falls while the clock is low.
+
+In direct runs of m4_l97_open_x3_sdf's falling glitch with the code of commit edbc420 the flip-flop kept its value at every edge from the operating point. Launched 0, 250, 500, 1000 and 1500 ps past settling it stored the glitch at 6, 4, 3, 2 and 2 of the eleven edges, and launched 3000 ps past settling at none. The history just past settling stores the most, and the effect fades over a few nanoseconds, so we run 0 and 1000 ps. A D pin launched within its settling window is not run, since the glitch would ride on the tail of its own transition.
+
+In the ``make proof`` of commit 8985e4c the smallest thresholds fall with width, for DHLx1's rising glitch from 560.5 mV at 40 ps to 363.7 mV at 2500 ps, and lie between -0.3 and -0.06 widths before the edge for every receiver. The band runs from -21.68 to +54.04 mV. Every proof pin is not captured, the smallest margin 150.29 mV (m4_l230_ava, glitch_high_fall). Three pins of the capture set are undecided, and their direct runs stored all three. The rising glitches of m4_l150_open_x3 (+7.78 mV) and m4_l159p4_open_x3_sdf (+21.76 mV) were stored from the operating point. The falling glitch of m4_l97_open_x3_sdf (+25.23 mV) was kept at every edge from the operating point and stored at 0.2 to 0.45 widths launched 0 ps past settling and at 0.3 and 0.35 widths launched 1000 ps past it. All ten direct runs agree with their verdicts.
 
 ``make proof`` runs ``cli capture`` after the proof set. The proof run writes each victim pin's predicted and reference glitch to ``results/proof_CORNER.json`` in the build folder, with each net's definition, and ``cli capture`` refuses an entry whose net has changed since. It runs the capture set's glitch scenarios and the allowance searches itself.
 

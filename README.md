@@ -11,7 +11,7 @@ This release covers two and three parallel lines on one layer of M2 to M7 with s
 | DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R | receiver, a latch | CLK, D, Q |
 | SDFHx2_ASAP7_75t_R | receiver, a flip-flop | CLK, D, QN, SE and SI tied low |
 
-A quiet neighbour of the victim is reduced through its driver's holding resistance, and each side branch becomes a pi stub. Each driver also has a Thevenin model of its own, per edge and clock slew, fitted to our own runs and replayed against the transistor netlist at points the fit never saw. Each receiver has a noise immunity table, the smallest glitch it captures by width and offset from its capturing edge, and every proof net's glitch gets a margin and a verdict against it. The verdict's band holds the margins at which the nets of our allowance set start to store their own glitches. What is not built yet stands in `signoff/pending`.
+A quiet neighbour of the victim is reduced through its driver's holding resistance, and each side branch becomes a pi stub. Each driver also has a Thevenin model of its own, per edge and clock slew, fitted to our own runs and replayed against the transistor netlist at points the fit never saw. Each receiver has a noise immunity table, the smallest glitch it captures by width and offset from its capturing edge, and every proof net's glitch gets a margin and a verdict against it. The verdict's band holds the margins at which the nets of our allowance set start to store their own glitches, with the victim's D pin held from the operating point or launched to its level shortly before. What is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -22,7 +22,7 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 | `make studies` | runs the development nets again with the window-box net m4_l155_ww, their quiet lines in more sections and one net of each driver from an `.ic` start, writes `build/reports/studies_tt.md` | 25.6 min on six cores beside a CI run on the other two (commit 58cebfd) |
 | `make tolerance` | runs the longest and the slowest net of every net set in every form at ngspice's default Newton current tolerance and at the decks' own, writes `reports/tolerance_tt.md` | 45.9 min on eight cores (commit 6e24d78) |
 | `make charlib` | builds CharLib's own environment under `build/charlib/venv` from `peers/charlib.txt` | 45 s, from the `peers/charlib.txt` of commit ad45362 |
-| `make proof` | fits every driver model on its whole grid and replays it at every unseen point, writing `reports/drivers_tt.md`, runs CharLib on the same drivers, writing `reports/charlib_tt.md`, predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writing `reports/release1_tt.md` and SPEF under `build/spef/`, then searches the receivers' capture thresholds and the allowance nets' lengths, gives every proof pin its margin and verdict and runs the chosen pins directly, writing `reports/capture_tt.md` | 71 min on six workers, beside a pinned CI run on the other two cores for its first 24 minutes (commit b471e1d) |
+| `make proof` | fits every driver model on its whole grid and replays it at every unseen point, writing `reports/drivers_tt.md`, runs CharLib on the same drivers, writing `reports/charlib_tt.md`, predicts and proves the whole proof set at tt, with one net also at a 0.5 ps step and one M6 net with its rule table read at the first row, writing `reports/release1_tt.md` and SPEF under `build/spef/`, then searches the receivers' capture thresholds and the allowance nets' lengths, gives every proof pin its margin and verdict and runs the chosen pins directly, writing `reports/capture_tt.md` | 56 min on six workers, beside a pinned CI run on the other two cores for 14 of its minutes (commit 8985e4c) |
 
 Each target first installs what it needs into `build/venv`, so on a fresh machine these commands are all the set-up. `CORNER` and `WORKERS` may be set on the make command line, and `WORKERS` also sets the count of pytest workers in `make test`, each keeping to one core. `make run`, `make studies`, `make tolerance` and `make proof` print a line to standard error as each simulation ends, with its count out of its round's total, its net, form and scenario (a capture threshold's run names its receiver, glitch and height), and its CPU seconds. A run that ngspice fails prints the word failed and its error in place of its CPU seconds. Its net, like a net whose figures cannot be taken from a run, is dropped while the other nets run on. Standard error names each failed run with its error and the path of its deck, and the report gives the net one row with its count of failed runs and the deck and error of the first. The net gets no SPEF, and the command exits with an error. A signoff bench with a failed net fails whole.
 
@@ -51,7 +51,7 @@ The method, its timeline and its measurements are described in `doc/method.rst`.
 | `reports/charlib_tt.md` | the command and date of the run, CharLib's configuration, the check that PySpice returns a `.measure` result with its value against a hand calculation, each CharLib run with the lines it printed that name a cause, and CharLib's definitions as read in its code with whether its output showed them. Where CharLib runs, every point of the three drivers with its figures beside ours, their difference in ps and percent and the runs they came from, the third determination of each point that differs by more than the larger of 5% and 2 ps, the median and worst per driver, edge and figure, and CharLib's setup and hold |
 | `build/drivers/CORNER.json` | our own delay and transition of every driver point run, the grid, each fit and the models of every driver and edge that is not left out |
 | `build/reports/drivers_worst_CORNER.png` | model against transistor output at the worst replay point |
-| `reports/capture_tt.md` | the command and date of the run, the noise immunity table of each receiver and glitch sense with the smallest threshold at each width, the time step check, each allowance search's two last lengths with their glitches and margins and the allowance, every victim pin's margin and verdict from the predicted glitch and its margin from the reference glitch, the pins whose margin changes sign, and each direct run with the capturing edges that stored its glitch |
+| `reports/capture_tt.md` | the command and date of the run, the noise immunity table of each receiver and glitch sense with the smallest threshold at each width, the time step check, each allowance search's two last lengths with their glitches and margins and the allowance, every victim pin's margin and verdict from the predicted glitch and its margin from the reference glitch, the pins whose margin changes sign, and each direct run with the capturing edges that stored its glitch for each history of D |
 | `build/capture/CORNER.json`, `build/reports/capture_CORNER.png` | every threshold of the table with its bisection step, and the smallest threshold against width per receiver and sense with each pin's predicted glitch |
 | `build/results/proof_CORNER.json` | each victim pin's predicted and reference glitch from the proof run, which `cli capture` reads |
 | `reports/tolerance_tt.md` | the command and date of the run, and for each net and form the largest difference of peak glitch, glitch width and stage delay between the two Newton current tolerances, with the CPU of each |
