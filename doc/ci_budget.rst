@@ -76,7 +76,7 @@ On clean clones of commits 591e99e and c9b9f34, which add the capture step with 
 
 The capture verdict's allowance and the sweep of the capturing edge add 40 tests and no bench. Their ngspice runs are one reference run and one direct run of SDFHx2 on a 40 um net, and eleven direct runs a pin in place of one in the capture command's tests. On a clean clone of commit b471e1d, which adds them, the same command shared the host with ``make proof`` on the other six cores. It took 1428 s (23.8 minutes), with 10.8 minutes of pytest (2293 tests), 5.3 of the spec step and 6.7 of the faults, and ended in SIGNOFF PASS. A pinned run of commit 2939dc8, whose code is that of b471e1d, took 1353 s (22.6 minutes) on a quiet host, with 9.6 minutes of pytest, 4.2 of the spec step and 8.0 of the faults, and ended in SIGNOFF PASS. It leaves 17.4 minutes under the 40 minute mark.
 
-The histories of D add 40 tests and no bench. Their ngspice runs are two launched runs of m4_l20, and three histories in place of one in the direct runs of the capture command's tests. On a clean clone of commit 060268d, which adds them, the same command shared the host with ``make proof`` on the other six cores. It took 808 s (13.5 minutes), with 6.8 minutes of pytest (2333 tests), 2.5 of the spec step and 3.7 of the faults, and ended in SIGNOFF PASS. Every part ran faster than in the quiet run of 2939dc8, so the host itself was faster that day.
+The histories of D add 40 tests and no bench. Their ngspice runs are two launched runs of m4_l20, and three histories in place of one in the direct runs of the capture command's tests. On a clean clone of commit 060268d, which adds them, the same command shared the host with ``make proof`` on the other six cores. It took 808 s (13.5 minutes), with 6.8 minutes of pytest (2333 tests), 2.5 of the spec step and 3.7 of the faults, and ended in SIGNOFF PASS. Every part ran faster than in the quiet run of 2939dc8, so the host itself was faster that day. A pinned run of commit 4f86a28, whose code is that of 060268d, took 733 s (12.2 minutes) on a quiet host, with 6.2 minutes of pytest, 2.1 of the spec step and 3.5 of the faults, and ended in SIGNOFF PASS. It leaves 27.8 minutes under the 40 minute mark.
 
 Three changes before the capture step brought CI down from the runs of af5ae81 below, and none of them leaves a test, bench, fault or sample point out or moves a bound.
 

@@ -18,7 +18,7 @@ A quiet neighbour of the victim is reduced through its driver's holding resistan
 | Command | What it does | Measured time |
 |---|---|---|
 | `make run` | predicts and proves the development nets at tt, writes `build/reports/development_tt.md` and SPEF under `build/spef/` | 12.5 min on six cores (commit 58cebfd) |
-| `make test` | pytest over one worker a core, then `signoff run signoff/crosstalk.toml` whole | 22.6 min pinned to two cores as `.ci/run` on a quiet host (commit 2939dc8) |
+| `make test` | pytest over one worker a core, then `signoff run signoff/crosstalk.toml` whole | 12.2 min pinned to two cores as `.ci/run` on a quiet host (commit 4f86a28) |
 | `make studies` | runs the development nets again with the window-box net m4_l155_ww, their quiet lines in more sections and one net of each driver from an `.ic` start, writes `build/reports/studies_tt.md` | 25.6 min on six cores beside a CI run on the other two (commit 58cebfd) |
 | `make tolerance` | runs the longest and the slowest net of every net set in every form at ngspice's default Newton current tolerance and at the decks' own, writes `reports/tolerance_tt.md` | 45.9 min on eight cores (commit 6e24d78) |
 | `make charlib` | builds CharLib's own environment under `build/charlib/venv` from `peers/charlib.txt` | 45 s, from the `peers/charlib.txt` of commit ad45362 |
